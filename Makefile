@@ -1,0 +1,84 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+PYTHON ?= python3
+CORNER ?= tt_1v80_25
+CORNERS := tt_1v80_25 ss_1v62_m40 ff_1v98_m40 sf_1v62_125 fs_1v98_m40
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/xschem_home
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+CELL_NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
+GENERATED := netlist/rs_array.spice netlist/rs_columns.spice netlist/rusense.spice \
+  benches/read.sp benches/read_full.sp
+
+.PHONY: all setup netlist size read mc test check clean check-corner
+
+all: netlist
+
+# CELL NETLISTS
+netlist: $(CELL_NETLISTS) $(GENERATED)
+
+# xschem comments out the top-level .subckt line, its continuation and .ends,
+# so they are restored here.
+build/%.spice: cells/%.sch | $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory' -o build -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	  build/$*.raw.spice > $@
+	rm -f build/$*.raw.spice
+	grep -q '^\.subckt $* ' $@
+
+$(XSCHEM_HOME)/.xschem:
+	mkdir -p $@
+
+netlist/rs_array.spice: netlist/gen_array.py
+	$(PYTHON) $< > $@
+
+netlist/rs_columns.spice: netlist/gen_columns.py
+	$(PYTHON) $< > $@
+
+netlist/rusense.spice: netlist/gen_top.py
+	$(PYTHON) $< > $@
+
+benches/read.sp: rusense/readdeck.py
+	$(PYTHON) -m rusense.readdeck short > $@
+
+benches/read_full.sp: rusense/readdeck.py
+	$(PYTHON) -m rusense.readdeck full > $@
+
+# SIZING
+size: netlist
+	$(PYTHON) -m rusense.size
+
+# LONG RUNS
+check-corner:
+	@echo " $(CORNERS) " | grep -q " $(CORNER) " || \
+	  { echo "unknown corner '$(CORNER)'; known corners: $(CORNERS)" >&2; exit 2; }
+
+read: check-corner netlist
+	/usr/bin/time -v signoff sim signoff/rusense.toml read_full --corner $(CORNER)
+
+SAMPLES ?= 30
+mc: netlist
+	/usr/bin/time -v signoff sim signoff/rusense.toml offset --corner tt_1v80_25 --samples $(SAMPLES)
+
+# SET-UP
+APT_PACKAGES := time
+PIP_PACKAGES := numpy scipy pytest matplotlib
+setup:
+	apt-get update -qq && apt-get install -y -qq $(APT_PACKAGES)
+	$(PYTHON) -m pip install --no-cache-dir -q $(PIP_PACKAGES)
+	for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || \
+	  { echo "$$tool is not installed; it comes with the chip machine image" >&2; exit 1; }; done
+
+# TESTS
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: netlist test
+	signoff run -j $(JOBS) signoff/rusense.toml
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build
