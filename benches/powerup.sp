@@ -9,13 +9,17 @@ vgnd vss 0 0
 * ROW UNDER TEST
 * Control, decoder, wordline drivers, timing path and se driver, with row 0's
 * 16 cells on their own columns (precharge, write driver and bitline wire).
+* The other rows' cells are left off the bitlines, a lighter load. The pins
+* ask for a read of row 0 at code 7.
 .subckt powerup_row clk_src vdd vss
 xbclk clk_src clk vdd vss tb_buf
 xblow vss low vdd vss tb_buf
 xbhigh vdd high vdd vss tb_buf
-xctl clk low low low low low low low low low low low low low low low low low low low low low high high high se_in a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+xctl clk low low low low low low low low low low low low low low low low low low low low low
++ high high high se_in a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + c0 c1 c2 pre_n rep_en wl_en wen ren act vdd vss rs_control
-xdec a0 a1 a2 a3 wlg rep_en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 rsel vdd vss rs_decoder
+xdec a0 a1 a2 a3 wlg rep_en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12
++ sel13 sel14 sel15 rsel vdd vss rs_decoder
 xtim rsel wl_en act pre_n c0 c1 c2 se_in wlg vdd vss rs_timing
 xsed se_in ren act se vdd vss rs_se_driver
 cw_se se vss 170f
@@ -158,38 +162,8 @@ xrun2 clk_src vdd vss powerup_row
 
 .tran 10p 8n
 .save v(vdd) v(xrun1.pre_n) v(xrun1.se_in) v(xrun1.xtim.rwl) v(xrun2.pre_n) v(xrun2.se_in) v(xrun2.xtim.rwl)
-.save v(xrun1.wl0)
-.save v(xrun1.wl1)
-.save v(xrun1.wl2)
-.save v(xrun1.wl3)
-.save v(xrun1.wl4)
-.save v(xrun1.wl5)
-.save v(xrun1.wl6)
-.save v(xrun1.wl7)
-.save v(xrun1.wl8)
-.save v(xrun1.wl9)
-.save v(xrun1.wl10)
-.save v(xrun1.wl11)
-.save v(xrun1.wl12)
-.save v(xrun1.wl13)
-.save v(xrun1.wl14)
-.save v(xrun1.wl15)
-.save v(xrun2.wl0)
-.save v(xrun2.wl1)
-.save v(xrun2.wl2)
-.save v(xrun2.wl3)
-.save v(xrun2.wl4)
-.save v(xrun2.wl5)
-.save v(xrun2.wl6)
-.save v(xrun2.wl7)
-.save v(xrun2.wl8)
-.save v(xrun2.wl9)
-.save v(xrun2.wl10)
-.save v(xrun2.wl11)
-.save v(xrun2.wl12)
-.save v(xrun2.wl13)
-.save v(xrun2.wl14)
-.save v(xrun2.wl15)
+.save v(xrun1.wl0) v(xrun1.wl1) v(xrun1.wl2) v(xrun1.wl3) v(xrun1.wl4) v(xrun1.wl5) v(xrun1.wl6) v(xrun1.wl7) v(xrun1.wl8) v(xrun1.wl9) v(xrun1.wl10) v(xrun1.wl11) v(xrun1.wl12) v(xrun1.wl13) v(xrun1.wl14) v(xrun1.wl15)
+.save v(xrun2.wl0) v(xrun2.wl1) v(xrun2.wl2) v(xrun2.wl3) v(xrun2.wl4) v(xrun2.wl5) v(xrun2.wl6) v(xrun2.wl7) v(xrun2.wl8) v(xrun2.wl9) v(xrun2.wl10) v(xrun2.wl11) v(xrun2.wl12) v(xrun2.wl13) v(xrun2.wl14) v(xrun2.wl15)
 
 .control
 set num_threads=1

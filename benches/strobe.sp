@@ -114,7 +114,39 @@ xsa0 se bl0 blb0 out0 outb0 vdd vss rs_sense_amp
 xlat0 out0 outb0 q0 vdd vss rs_out_latch
 cq0 q0 vss 10f
 
-* The written columns' data wires, which the control drives
+* COLUMNS 1 TO 15
+* Their precharge and write drivers load pre_n, wen and d1 to d15 as in the
+* array. The bitlines sit at vdd, which only these gates see.
+xpre1 pre_n vdd vdd vdd rs_precharge
+xpre2 pre_n vdd vdd vdd rs_precharge
+xpre3 pre_n vdd vdd vdd rs_precharge
+xpre4 pre_n vdd vdd vdd rs_precharge
+xpre5 pre_n vdd vdd vdd rs_precharge
+xpre6 pre_n vdd vdd vdd rs_precharge
+xpre7 pre_n vdd vdd vdd rs_precharge
+xpre8 pre_n vdd vdd vdd rs_precharge
+xpre9 pre_n vdd vdd vdd rs_precharge
+xpre10 pre_n vdd vdd vdd rs_precharge
+xpre11 pre_n vdd vdd vdd rs_precharge
+xpre12 pre_n vdd vdd vdd rs_precharge
+xpre13 pre_n vdd vdd vdd rs_precharge
+xpre14 pre_n vdd vdd vdd rs_precharge
+xpre15 pre_n vdd vdd vdd rs_precharge
+xwd1 wen d1 vdd vdd vdd vss rs_write_driver
+xwd2 wen d2 vdd vdd vdd vss rs_write_driver
+xwd3 wen d3 vdd vdd vdd vss rs_write_driver
+xwd4 wen d4 vdd vdd vdd vss rs_write_driver
+xwd5 wen d5 vdd vdd vdd vss rs_write_driver
+xwd6 wen d6 vdd vdd vdd vss rs_write_driver
+xwd7 wen d7 vdd vdd vdd vss rs_write_driver
+xwd8 wen d8 vdd vdd vdd vss rs_write_driver
+xwd9 wen d9 vdd vdd vdd vss rs_write_driver
+xwd10 wen d10 vdd vdd vdd vss rs_write_driver
+xwd11 wen d11 vdd vdd vdd vss rs_write_driver
+xwd12 wen d12 vdd vdd vdd vss rs_write_driver
+xwd13 wen d13 vdd vdd vdd vss rs_write_driver
+xwd14 wen d14 vdd vdd vdd vss rs_write_driver
+xwd15 wen d15 vdd vdd vdd vss rs_write_driver
 cw_d1 d1 vss 6.6f
 cw_d2 d2 vss 7.2f
 cw_d3 d3 vss 7.8f
@@ -144,7 +176,7 @@ cw_se se vss 10f
 cw_sein se_in vss 5f
 cw_act act vss 6f
 cw_ren ren vss 4f
-cw_pre pre_n vss 84f
+cw_pre pre_n vss 14f
 cw_wen wen vss 4f
 rref1 vdd ref 1k
 rref2 ref vss 19k

@@ -68,13 +68,15 @@ def build():
     # fall through rs_wl_delay, the NAND3 and its driver.
     sch.section("PRECHARGE")
     chain(sch, "act_b", "act_late", PRECHARGE_INVERTERS, why="wordline fall margin", **PRECHARGE_DELAY)
-    nor(sch, ["act_late", "act_state"], "precharge", why="series pmos into pre_n driver", wp=4.0, wn=1.0)
-    inverter(sch, "precharge", "pre_n", why="17 precharges, delay line reset, wire", wp=14.0, wn=7.0)
+    nor(sch, ["act_late", "act_state"], "precharge", why="series pmos into pre_n driver", wp=6.0, wn=1.5)
+    inverter(sch, "precharge", "pre_n", why="17 precharges, delay line reset, wire", wp=24.0, wn=12.0)
 
-    # The registers close two gates after clk rises, well inside the 300 ps
-    # that a code pin may change after the edge at ss_1v62_m40.
+    # The registers close two gates after clk rises, inside the 300 ps that a
+    # code pin may change after the edge at ss_1v62_m40. The wide series pmos
+    # opens them soon after pre_n falls, which a long cycle at code 7 needs to
+    # meet setup before the next edge.
     sch.section("REGISTER GATE")
-    nor(sch, ["pre_n", "act", "clk"], "open", why="wide nmos for a fast close", wp=2.5, wn=2.0)
+    nor(sch, ["pre_n", "act", "clk"], "open", why="fast close and fast open", wp=5.0, wn=2.0)
     inverter(sch, "open", "closed", why="24 latches", wp=3.0, wn=1.5)
 
     sch.section("REGISTERS")

@@ -11,8 +11,8 @@ from gen_rs_strobe_delay import (
 
 # rs_se_driver's NAND3, then one NOR in place of its three inverters, into the
 # decoder's wl_en (about a third of the se load). The NAND3 width sets how far
-# the data wordline trails the strobe, so it sets the code 1 swing (51 mV at
-# tt in the strobe testbench at 1.1/1.65, 3 mV at 0.84/1.26, 98 mV at 1.3/2.0).
+# the data wordline trails the strobe, so it trims the code 1 swing (28 mV at
+# tt in the strobe testbench, moving about 4 mV for each ps of shift).
 DRIVER_NAND = dict(wp=1.1, wn=1.65)
 OUTPUT_NOR = dict(wp=16.0, wn=4.0)
 

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Types out rs_columns: the write drivers of all 16 columns and the periphery of columns 4 to 15."""
-
 import sys
 
 COLUMNS = 16

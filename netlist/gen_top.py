@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Types out the top level rusense from its blocks."""
-
 import sys
 
 ROWS = 16

@@ -1,5 +1,3 @@
-"""Writes the read benches: the short read bench for sign-off and the full pattern for make read."""
-
 import argparse
 import sys
 from dataclasses import dataclass
