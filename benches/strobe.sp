@@ -212,7 +212,9 @@ xlat14 out14 outb14 q14 vdd vss rs_out_latch
 xlat15 out15 outb15 q15 vdd vss rs_out_latch
 
 * STATE AT START
-* Idle control, and row 9 holding 0 against 15 cells holding 1.
+* Idle control, and row 9 holding 0 against 15 cells holding 1. q0 starts
+* at 1, so the first read of row 9 moves it, for the output segment.
+.ic v(xlat0.state)={vdd} v(xlat0.state_b)=0
 .ic v(xctl.act_state)=0 v(xctl.keep)={vdd}
 .ic v(xc9.q)=0 v(xc9.qb)={vdd}
 .ic v(xc0.q)={vdd} v(xc0.qb)=0 v(xc1.q)={vdd} v(xc1.qb)=0 v(xc2.q)={vdd} v(xc2.qb)=0
@@ -223,6 +225,7 @@ xlat15 out15 outb15 q15 vdd vss rs_out_latch
 
 .tran 10p 37n
 .save v(clk) v(se) v(bl0) v(blb0) v(act) v(pre_n) v(wl9) v(vdd)
+.save v(rep_en) v(xtim.rwl) v(xtim.rbl) v(xtim.xstrobe.tap0) v(se_in) v(out0) v(outb0) v(q0)
 
 .control
 set num_threads=1
@@ -319,6 +322,54 @@ if all_ran > 0
     let code_hold_errors = 1
   end
   echo "code_hold_errors = $&code_hold_errors"
+
+  * ACCESS SEGMENTS
+  * Along the se path in the code 2 cycle, 50% to 50%, as the access table
+  * of the plan splits it. Row 9 holds 0, so out0 is the amplifier output
+  * that falls in a correct read. The output segment is taken from the read
+  * that moved q0, from the out0 fall within 500 ps before it.
+  let start = 0.8e-9 + 4e-9 * 2
+  let t_clk = -1
+  let t_rep = -1
+  let t_act = -1
+  let t_rwl = -1
+  let t_tap = -1
+  let t_sein = -1
+  let t_se = -1
+  let t_out = -1
+  let t_q = -1
+  let t_qsrc = -1
+  meas tran t_clk when v(clk)=$&half rise=1 td=$&start
+  meas tran t_act when v(act)=$&half rise=1 td=$&start
+  meas tran t_rep when v(rep_en)=$&half rise=1 td=$&start
+  meas tran t_rwl when v(xtim.rwl)=$&half rise=1 td=$&start
+  meas tran t_tap when v(xtim.xstrobe.tap0)=$&half rise=1 td=$&start
+  meas tran t_sein when v(se_in)=$&half rise=1 td=$&start
+  meas tran t_se when v(se)=$&half rise=1 td=$&start
+  meas tran t_out when v(out0)=$&half fall=1 td=$&t_se
+  meas tran t_q when v(q0)=$&half fall=1 td=0.8e-9
+  let from_q = t_q - 0.5e-9
+  meas tran t_qsrc when v(out0)=$&half fall=1 td=$&from_q
+  if t_clk > 0 & t_act > t_clk & t_rep > t_clk & t_rwl > t_rep & t_tap > t_rwl & t_sein > t_tap & t_se > t_sein & t_out > t_se & t_q > 0 & t_qsrc > 0 & t_qsrc < t_q
+    let seg_clk_act = (t_act - t_clk) * 1e12
+    let seg_clk_rep = (t_rep - t_clk) * 1e12
+    let seg_rep_rwl = (t_rwl - t_rep) * 1e12
+    let seg_rwl_detect = (t_tap - t_rwl) * 1e12
+    let seg_detect_sein = (t_sein - t_tap) * 1e12
+    let seg_sein_se = (t_se - t_sein) * 1e12
+    let seg_se_out = (t_out - t_se) * 1e12
+    let seg_out_q = (t_q - t_qsrc) * 1e12
+    echo "seg_clk_act_ps = $&seg_clk_act"
+    echo "seg_clk_rep_en_ps = $&seg_clk_rep"
+    echo "seg_rep_en_rwl_ps = $&seg_rep_rwl"
+    echo "seg_rwl_detector_ps = $&seg_rwl_detect"
+    echo "seg_detector_se_in_ps = $&seg_detect_sein"
+    echo "seg_se_in_se_ps = $&seg_sein_se"
+    echo "seg_se_out_ps = $&seg_se_out"
+    echo "seg_out_q_ps = $&seg_out_q"
+  else
+    echo "strobe: an access segment edge is missing"
+  end
 else
   echo "strobe: a cycle lacks its clock, se, wordline or precharge edge"
   print ran

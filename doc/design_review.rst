@@ -129,7 +129,9 @@ this tree holds for each one today.
      - serious
      - Open. The code must also move the data wordline, in slightly shorter
        steps than the strobe, so that each code removes about 20 mV, with a
-       higher default code. The first-cut rs_wl_delay does not do this yet.
+       higher default code. The first-cut rs_wl_delay does not do this yet,
+       and the strobe bench shows code 1 at 27.7 mV (tt_1v80_25), 0.16 mV
+       (ss_1v62_m40) and 113 mV (ff_1v98_m40), schematic.
      - listed in signoff/pending as margin_resolution.
    * - S2
      - Wordlines stayed up about 490 ps (1 ns at slow corners) after act fell,
@@ -137,14 +139,17 @@ this tree holds for each one today.
        were open.
      - serious
      - act gates the last stage of rs_wl_delay, and pre_n falls only after the
-       wordline has fallen. The address registers are edge-triggered, so their
-       outputs cannot change before the next rising edge.
-     - strobe bench (pre_after_wl_ps), read bench.
+       wordline has fallen. The input registers are latches, open only while
+       clk, act and pre_n are all low; they close two gates after clk rises
+       and stay closed until pre_n falls, after the wordline.
+     - strobe bench, row wordline_before_precharge (pre_after_wl_ps: 178 ps
+       at tt_1v80_25, 262 ps at ss_1v62_m40, 97 ps at ff_1v98_m40,
+       schematic), and the read bench.
    * - S3
      - The strobe code went straight from the pins to the mux, so a sequencer
        changing it after the edge moved the strobe of the read in flight.
      - serious
      - rs_control captures code with addr and drives the mux from that
        register.
-     - strobe bench (code_hold_errors, with the code pins changed 300 ps after
-       the edge).
+     - strobe bench, row code_captured (code_hold_errors, with the code pins
+       changed 300 ps after the edge).

@@ -7,7 +7,10 @@ COLUMNS = 16
 ROW_PITCH_UM = 2.0
 COLUMN_PITCH_UM = 3.0
 WIRE_FF_PER_UM = 0.2
-REPLICA_CELLS_ON = 8  # k, replica cells whose wordline is rwl
+# k, replica cells whose wordline is rwl. make size asks for 12.1; 8 is kept
+# because the strobe bench's code 1 swing hardly moved with k (see the design
+# failure "Code 1 swing does not track the corners").
+REPLICA_CELLS_ON = 8
 
 
 def bitline_wire_ff():

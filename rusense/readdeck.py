@@ -155,7 +155,17 @@ def deck(rows, title):
         for column, value in enumerate(bits(contents[row])):
             cell = f"xtop.xarray.xr{row}c{column}"
             lines.append(f".ic v({cell}.q)={{vdd*{value}}} v({cell}.qb)={{vdd*{1 - value}}}")
-    lines += ["", f".tran 5p {stop_ns:.4g}n", ""]
+    # The operating point is skipped (uic): at ff_1v98_m40 ngspice spent an hour
+    # in gmin stepping on the operating point with the 512 preset cell nodes.
+    # The run starts with the supply up, the preset cells and the idle control,
+    # every other node at 0, and settles for START_NS before the first edge.
+    lines += [
+        "",
+        "* The run starts from the preset state with the supply up, skipping the",
+        "* operating point, and settles before the first clock edge.",
+        f".tran 5p {stop_ns:.4g}n uic",
+        "",
+    ]
     saves = ["v(vdd)", "v(clk)", "v(xtop.se)", "i(vmacro)"]
     saves += [f"v(q{bit})" for bit in range(BITS)]
     saves += [f"v(xtop.bl{bit})" for bit in range(BITS)] + [f"v(xtop.blb{bit})" for bit in range(BITS)]

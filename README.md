@@ -35,7 +35,28 @@ Sense-enable is not a fixed inverter chain. A replica bitline starts the strobe 
 
 ## Results
 
-RESULTS_TABLE
+Every figure here comes from ngspice on the kit's transistors with the schematic netlists (no part is drawn yet, so nothing is extracted), at the corners of signoff/rusense.toml. Runs, all of 2026-12-25:
+
+- **CI**: `signoff run signoff/rusense.toml` as `make check` runs it, schematic.
+- **sim**: `signoff sim signoff/rusense.toml BENCH --corner CORNER`, schematic, the same deck as CI.
+- **size**: `make size`, schematic sweeps at tt_1v80_25.
+
+| Figure | Limit | tt_1v80_25 | ss_1v62_m40 | ff_1v98_m40 | sf_1v62_125 | fs_1v98_m40 | Run |
+|---|---|---|---|---|---|---|---|
+READ_ROWS| strobe step, least, ps | at least 60 | 100.1 | 148.1 | 72.6 | 123.1 | 81.8 | CI, strobe |
+| strobe step, largest, ps | at most 240 | 103.5 | 159.6 | 74.6 | 125.3 | 83.7 | CI, strobe |
+| se time after clk at code 0 / 7, ps | | 868 / 1586 | | | | | sim, strobe |
+| bitline differential at code 0, mV | | 0.00 | 0.00 | 0.00 | 0.03 | 0.00 | CI, strobe |
+| bitline differential at code 1, mV | | 27.7 | 0.16 | 112.7 | 14.8 | 60.6 | CI, strobe |
+| bitline differential at code 2 (default), mV | | 508 | 376 | 729 | 469 | 550 | CI, strobe |
+| pre_n falls after the wordline, ps | at least 0 (own row) | 178 | 262 | 97 | 252 | 116 | CI, strobe |
+| cycles whose strobe moved when code changed after the edge | 0 (own row) | 0 | 0 | 0 | 0 | 0 | CI, strobe |
+| done before the next edge at code 7 | 1 (own row) | 1 | 1 | 1 | 1 | 1 | CI, strobe |
+| offset sigma, 30 samples, mV | at most 8 (stretch 5) | 6.82 | | | | | CI, offset |
+| latch input-referred noise, mV rms (.noise estimate) | at most 1.2 | **1.23** | **1.42** | 1.03 | **1.51** | 0.97 | CI, noise |
+| cycles from a forced state to idle | at most 1 (own row) | 0 | 0 | 0 | 0 | 0 | CI, powerup |
+
+Figures in bold miss their limit and stand in signoff/pending. The offset sigma meets 8 mV but not the 5 mV stretch target. Not built yet, and listed in signoff/pending: the real-number model and model_agreement, the March C- sequencer with its bench, reset test and flow rows, the slice layout with its extracted runs, the four planted faults, make margin, and the crossings outside CI. Code 1 does not yet read out the sense margin (pending as margin_resolution; see doc/design_review.rst, case S1).
 
 ## Getting started
 
@@ -76,8 +97,52 @@ Inputs are captured at the rising edge and held while a cycle is active, so they
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design review and design failures |
 
-SIZING
+## Sizing
+
+`make size` runs two ngspice sweeps at tt_1v80_25 on the kit's transistors and fits them (run of 2026-12-25, schematic, 73 s CPU, 0.41 GB peak):
+
+| Figure | Value |
+|---|---|
+| stage delay fit, d = tau (p + f) | tau = 15.42 ps, p = 0.61, residual 0.2% |
+| best stage ratio, f (ln f - 1) = p | 3.27 |
+| latch delay fit, t = tau_l ln(V_swing/dV) + t0 | tau_l = 12.23 ps, t0 = 101.9 ps, V_swing = 0.90 V, residual 1.0% |
+| wordline chain (16 cells and wire, 22.2 fF) | 1 stage after the NAND3, ratio 5.86 |
+| se chain (16 amplifiers and trunk, 140.7 fF) | 3 stages after the gate, ratio 3.34 |
+| column C_BL, I_cell, slew s = I_cell/C_BL | 22.0 fF, 133.4 uA, 6.06 mV/ps |
+| dV* = tau_l s | 74.2 mV (bitline 12.2 ps, latch 30.5 ps plus t0) |
+| six offset sigmas plus three noise sigmas, from the plan's 5 mV and 0.8 mV | 32.4 mV |
+| target strobe swing | 74.2 mV |
+| replica k = (vdd - V_trip) / target | 12.1 |
+
+The chains follow these counts. The replica has K = 8 cells, not 12: in the strobe bench the code 1 swing hardly moved with K, because the data wordline waits in a copy of the strobe path and code 0 lands at the wordline's rise (see doc/failures.md, "Code 1 swing does not track the corners"). With the measured offset sigma (6.82 mV) and noise (1.23 mV), six and three sigmas give 44.6 mV, still below dV*, so the target swing stays at dV*.
 
 LONG_RUNS
 
-BUDGETS
+## Budgets
+
+CPU time (user) and peak resident memory of one bench run at tt_1v80_25, from `/usr/bin/time -v` around `signoff sim` (sim runs above, with other simulations sharing the machine), against the plan:
+
+| Bench | Plan, CPU | Measured, CPU | Plan, memory | Measured, peak |
+|---|---|---|---|---|
+READ_BUDGET| strobe | 4 min | 5.5 min (328 s) | 1 GB | 1.40 GB |
+| offset, one sample | 30 s | 56 s (1679 s for 30 samples) | 0.5 GB | 0.40 GB |
+| noise | 10 s | 26 s | 0.1 GB | 0.22 GB |
+| powerup | 1 min | 2.5 min (152 s) | 0.3 GB | 1.88 GB |
+| model, march, march_reset, flow | 6 min, 5 min | not built | 3 GB, 2 GB | not built |
+
+The strobe and powerup benches carry the whole control, decoder, wordline drivers and a full column, more than the plan counted, and powerup runs two forced states. CI_TIME
+
+Access time per segment at tt_1v80_25 along the se path, 50% to 50%, from the strobe bench at code 2 (the default), sim run of the strobe bench, schematic, against the plan's table:
+
+| Segment | Plan, ps | Measured, ps | Measured between |
+|---|---|---|---|
+| clock buffer, registers, act | 120 | 226 | clk to rep_en (act itself at 283) |
+| replica NAND3 and wordline driver | 120 | 91 | rep_en to the replica wordline |
+| replica discharge and detector | 60 | 115 | replica wordline to the detector output |
+| mux and default code (two steps) | 330 | 416 | detector output to se_in |
+| se gate and driver into 16 amplifiers | 230 | 222 | se_in to se |
+| amplifier resolution | 100 | 103 | se to the amplifier output |
+| output latch and Q driver | 120 | 123 | amplifier output to q |
+| total | 1080 | 1296 | |
+
+The read bench gives READ_TT_ACCESS ns worst clk to q at tt_1v80_25. The clock path to rep_en and the two steps plus mux are over the plan; the slack against the 3.5 ns limit is still large, and the extracted slice will add to the last three segments.

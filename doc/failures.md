@@ -11,3 +11,96 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Seen: the same run printed errors = 0 while every timing measure had failed.
 - Cause: the threshold was taken from v(vdd), which the .save list left out, so every comparison with it silently failed and the error count stayed at its start value.
 - Fix: v(vdd) is saved, the threshold starts at -1 and a bad threshold counts as a missing measure, every sampled bit is checked to have been measured, and errors is printed only when every bit was sampled.
+
+## Decoder and control netlists lost ports
+- Seen: rs_decoder came out of make netlist with ports only up to sel14, and rs_control was cut the same way.
+- Cause: xschem wraps a long .subckt line into comment continuation lines (`*+`), and the netlist rule restored only the first line.
+- Fix: the rule restores the continuation lines too.
+
+## Wordline path too slow
+- Seen: wl_en to wordline took 155 ps at tt against 120 ps in a one-row bench.
+- Cause: the driver stage ran at a fan-out of about 8 and the NAND3 at about 3.
+- Fix: NAND3 NMOS 2.0 um and driver PMOS 4.8 um, NMOS 1.5 um, skewed for the rise, giving 122 ps. The wordline fall is slower (229 ps at tt).
+
+## Precharge too weak
+- Seen: 350 ps to restore 99% of vdd at tt, and 271 mV of imbalance 300 ps after pre_n at ss_1v62_m40.
+- Fix: 3.0 um precharge devices and a 1.5 um equalizer, giving 198 ps at tt and 14 mV at ss.
+
+## Systematic offset from the output latch
+- Seen: about 36 mV of offset with a NAND set-reset latch on out and outb.
+- Cause: out drove the bottom of one NAND stack and outb the top of the other, and their loads depended on the stored state. 1 fF of imbalance moved the offset by more than 40 mV.
+- Fix: equal inverters on out and outb ahead of a NOR latch, which leaves about 0.2 mV. The cell is a NOR latch behind inverters, not the NAND latch of the plan.
+
+## Offset sigma over the limit
+- Seen: 11.7 mV over 6 samples with a 2/0.3 NMOS latch pair.
+- Cause: with the inputs near vdd the input pair runs at about 1 V of overdrive, so the NMOS latch's mismatch reached the input at a gain of about 1.4.
+- Fix: input pair 8/0.35, NMOS latch 6/0.25, PMOS latch 1.5/0.15 and tail 3/0.15, giving 6.82 mV over 30 samples.
+
+## Offset bench gave no figure near the offset
+- Cause: near its offset the latch was still undecided after 1 ns at a 0.2 V threshold.
+- Fix: the decision is the sign of a split of at least 50 mV, read 0.7 ns after se.
+
+## Noise bench without gain
+- Seen: 217 mV at the bias the plan names (se high, outputs balanced).
+- Cause: with se fully high the input pair's drains sit at vss, so the pair is in triode and has no gain.
+- Fix: se is biased where the drains sit one threshold below vdd, the point where the latch takes over, and noise is read at the drains.
+
+## Output latch fall too slow
+- Seen: q fell 207 ps after out.
+- Cause: the reset inverter drove too many gates.
+- Fix: wider input inverters and output device, giving 145 ps.
+
+## Mismatch samples not reproduced outside sign-off
+- Cause: sign-off's ngspice start-up sets ngbehavior=hsa, which changes the mismatch draws.
+- Fix: make size writes the same start-up file, and scratch reruns point SPICE_USERINIT_DIR at sign-off's.
+
+## Unequal strobe steps
+- Seen: steps from 75 to 161 ps with a NAND-NAND mux tree ending in a NAND4.
+- Cause: taps entered the series stacks at different positions.
+- Fix: one NAND2 per tap and merge gates with swapped twin stacks, giving 100 to 104 ps at tt.
+
+## Strobe steps too long
+- Seen: 375 ps a step with four gates at L = 0.3 um, 145 ps at L = 0.15 um.
+- Fix: a NAND2 and one inverter a stage at L = 0.17 um, giving 100 ps at tt, 150 to 160 ps at ss_1v62_m40 and 72 to 74 ps at ff_1v98_m40.
+
+## Replica precharge on while the replica wordline rose
+- Seen: the detector waited 262 ps.
+- Cause: pre_n rose five gates after act, so the replica bitline's precharge fought the replica cells.
+- Fix: pre_n is driven from the act latch through a NOR2 and one large inverter, ahead of rep_en, giving 80 ps for the detector.
+
+## Precharge before the wordline fell
+- Seen: pre_n fell 52 ps before the data wordline.
+- Cause: the wordline delay fell back through the whole copy of the se driver, 434 ps after act.
+- Fix: the copy ends in a NOR with inverted act, and the pre_n delay chain uses L = 0.4 um, giving 178 ps of margin at tt, 97 ps at ff_1v98_m40 and 262 ps at ss_1v62_m40.
+
+## Code 0 read
+- Seen: se at code 0 came 93 ps after the data wordline, with 360 mV on the bitline.
+- Cause: the wordline copy was slower than the strobe path.
+- Fix: a NAND3 straight into the output NOR, a faster act_b and a trimmed NAND3, so code 0 gives no differential at the corners run.
+
+## Code register hold at ss
+- Seen: code_hold_errors = 1 at ss_1v62_m40.
+- Cause: the registers closed four gates after clk, more than 300 ps at ss.
+- Fix: a NOR3 on the clk pin drives the transmission gates directly, and its series PMOS was widened from 2.5 to 5 um for the setup after a long cycle.
+
+## Read bench operating point at ff_1v98_m40
+- Seen: in the first whole signoff run the read bench at ff_1v98_m40 spent its 60 minutes in dynamic gmin stepping and gave no figure; the other four corners found their operating point at once.
+- Cause: the operating point of a transient holds every .ic node with a large conductance. With the 512 preset cell nodes at ff_1v98_m40 the first Newton iteration failed, and gmin stepping did not converge. Without the cell presets it converged in under a minute. Spice3 gmin stepping, source stepping, itl1 = 1000, rshunt = 1e12, .nodeset beside the .ic, and presets on rows 0 and 15 only were each tried on the operating point alone, and none had converged when stopped after 4 to 12 minutes of CPU; an operating point found by a transient run (optran) converged but dropped the presets.
+- Fix: the read bench skips the operating point (uic). It starts from the preset cells and the idle control with the supply up and every other node at 0, and settles for 2 ns before the first edge. At ff_1v98_m40 the control was idle, the bitlines precharged and the preset cells held by 1.5 ns.
+
+## Latch noise over its limit (not fixed)
+- Seen: vn_mv = 1.23 at tt_1v80_25 in the noise bench (schematic), against 1.2 mV rms; 1.42 at ss_1v62_m40 and 1.51 at sf_1v62_125.
+- Cause: the integrated noise is kT/C-like on the small internal nodes of the latch; the input pair is sized for offset and speed, not for node capacitance.
+- Attempt 1: 4 fF of gate capacitance added on the internal nodes pair_bl and pair_blb gave 1.19 mV at tt but slowed the resolution; reverted for a poor return.
+- Attempt 2: 17 fF on the same nodes gave 1.125 mV at tt, still over the limit at the slow corners, with a larger loss of resolution time; reverted.
+- Status: two attempts recorded; the row stays in signoff/pending with its figure. A third attempt (a longer input pair, which also lowers the offset) waits for the slice layout, where the node capacitances are known.
+
+## Code 1 swing does not track the corners (not fixed)
+- Seen: the data-bitline differential at code 1 is 27.7 mV at tt_1v80_25, 0.16 mV at ss_1v62_m40, 113 mV at ff_1v98_m40, 14.8 mV at sf_1v62_125 and 60.6 mV at fs_1v98_m40 in the strobe bench (signoff run, schematic), against a target swing of 74.2 mV from make size.
+- Cause: the data wordline waits in a copy of the strobe path's gates, so code 0 holds at about 0 mV at every corner, but one step of the delay line is worth a different bitline swing at each corner. The replica's k moved the code 1 swing very little.
+- Status: open and listed in signoff/pending as margin_resolution, together with the need for steps of about 20 mV each.
+
+## Shortest clock period at the slow corner
+- Seen: with a 3 ns period, the slow corner at code 7 had not finished its precharge by the next rising edge in an early strobe bench (schematic, ss_1v62_m40).
+- Cause: seven steps of 150 to 160 ps add about 1.1 ns to the slow corner's cycle, on top of the replica, the wordline fall and the precharge.
+- Fix: none in the circuit; the strobe bench runs a 4 ns period and its row done_before_next_edge checks that done at code 7 comes before a 3 ns edge. The specification sets no cycle time; the README gives the period used.
