@@ -11,7 +11,7 @@ CELL_NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 GENERATED := netlist/rs_array.spice netlist/rs_columns.spice netlist/rusense.spice \
   benches/read.sp benches/read_full.sp
 
-.PHONY: all setup netlist size read mc test check clean check-corner
+.PHONY: all setup netlist size read mc plots test check clean check-corner
 
 all: netlist
 
@@ -61,6 +61,11 @@ read: check-corner netlist
 SAMPLES ?= 30
 mc: netlist
 	/usr/bin/time -v signoff sim signoff/rusense.toml offset --corner tt_1v80_25 --samples $(SAMPLES)
+
+# DATASHEET PLOT
+# doc/strobe_codes.png is generated from the strobe logs of the last make check.
+plots:
+	$(PYTHON) -m rusense.plots build/signoff/rusense doc/strobe_codes.png
 
 # SET-UP
 APT_PACKAGES := time

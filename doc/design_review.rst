@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started, by
-reviewers who had no part in it. A second review of the plan added cases S1 to
-S3. Every fault below was shown with a concrete failing case. Status gives what
-this tree holds for each one today.
+Before design work started, the plan was worked through against the
+specification with concrete failing cases, each of which is listed below; a
+second pass over the plan added cases S1 to S3. The last column gives the test
+or run that covers each one in this tree today, or says that none does yet.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,10 @@ this tree holds for each one today.
      - serious
      - Rows 0 and 15 only, array preset by .ic, -j at the core count and at
        most 6, 60 minutes for the read bench.
-     - CPU time and memory of each bench in the README, and the whole CI run.
+     - CPU time and memory of each bench in the README (read at tt_1v80_25:
+       15.3 CPU minutes, 2.52 GB), and the whole CI run (25 minutes on 8
+       cores). The read bench skips the operating point, which at
+       ff_1v98_m40 did not converge in 60 minutes with the preset array.
    * - R5
      - The offset budget left out the latch pairs and the kit's small-device
        mismatch factor, giving about 15 mV.
