@@ -13,24 +13,18 @@ def test_reads_every_code_in_order():
     assert dv == [0, 30, 500]
 
 
-def test_missing_log_fails():
-    with pytest.raises(plots.PlotError, match="no strobe log"):
-        plots.strobe_figures(CASES / "good", "ss_1v62_m40")
-
-
-def test_garbled_value_fails():
-    with pytest.raises(plots.PlotError, match="se_t3_ps"):
-        plots.strobe_figures(CASES / "garbled", "tt_1v80_25")
-
-
-def test_missing_value_fails():
-    with pytest.raises(plots.PlotError, match="dv_code2_mv"):
-        plots.strobe_figures(CASES / "short", "tt_1v80_25")
-
-
-def test_se_times_out_of_order_fail():
-    with pytest.raises(plots.PlotError, match="do not rise"):
-        plots.strobe_figures(CASES / "unordered", "tt_1v80_25")
+@pytest.mark.parametrize(
+    "case, corner, message",
+    [
+        ("good", "ss_1v62_m40", "no strobe log"),
+        ("garbled", "tt_1v80_25", "se_t3_ps"),
+        ("short", "tt_1v80_25", "dv_code2_mv"),
+        ("unordered", "tt_1v80_25", "do not rise"),
+    ],
+)
+def test_bad_log_fails(case, corner, message):
+    with pytest.raises(plots.PlotError, match=message):
+        plots.strobe_figures(CASES / case, corner)
 
 
 def test_main_fails_without_a_run(tmp_path):
