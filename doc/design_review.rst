@@ -47,7 +47,7 @@ or run that covers each one in this tree today, or says that none does yet.
      - Rows 0 and 15 only, array preset by .ic, -j at the core count and at
        most 6, 60 minutes for the read bench.
      - CPU time and memory of each bench in the README (read at tt_1v80_25:
-       15.3 CPU minutes, 2.52 GB), and the whole CI run (25 minutes on 8
+       15.3 CPU minutes, 2.52 GB), and the whole CI run (25 to 28 minutes on 8
        cores). The read bench skips the operating point, which at
        ff_1v98_m40 did not converge in 60 minutes with the preset array.
    * - R5

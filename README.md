@@ -130,11 +130,11 @@ Runs outside CI, on the schematic, 2026-12-25, CPU time (user) and peak memory f
 
 | Command | What it ran | Result | CPU | Peak memory |
 |---|---|---|---|---|
-| `make read` | all 16 words at tt_1v80_25: warm-up read, checkerboard written and read, then the inverse | errors 0, access 1.304 ns, least bitline differential 497.8 mV, energy 11.72 pJ a read | 104 min (6261 s) | 2.55 GB |
-| `make mc` | offset bench, 30 fixed-seed mismatch samples at tt_1v80_25, several at once (run as `signoff sim signoff/rusense.toml offset --corner tt_1v80_25`, which is make mc without `--samples 30`, the row's own count) | sigma 6.82 mV, samples from -15.8 to +10.2 mV | 28 min in all, 56 s a sample | 0.40 GB a sample |
+| `make read` | all 16 words at tt_1v80_25: warm-up read, checkerboard written and read, then the inverse | errors 0, access 1.304 ns, least bitline differential 497.8 mV, energy 11.72 pJ a read | 92 min (5542 s) | 2.55 GB |
+| `make mc` | offset bench, 30 fixed-seed mismatch samples at tt_1v80_25, several at once | sigma 6.82 mV, samples from -15.8 to +10.2 mV | 25 min in all (1515 s, 50 s a sample), 3.8 min on the clock | 0.40 GB a sample |
 | `make size` | the two sizing sweeps and fits at tt_1v80_25 | see Sizing | 73 s | 0.41 GB |
 
-The make read figures come from the read bench as it was before it skipped the operating point (uic); at tt_1v80_25 the short read bench gave the same figures both ways to within 0.3 ps and 0.3 mV.
+make read ran from a clean clone. An earlier run, with the operating point still computed, gave the same figures in 104 CPU minutes.
 
 
 ## Budgets
@@ -145,12 +145,12 @@ CPU time (user) and peak resident memory of one bench run at tt_1v80_25, from `/
 |---|---|---|---|---|
 | read, rows 0 and 15 | 15 min | 15.3 min (919 s) | 3 GB | 2.52 GB |
 | strobe | 4 min | 5.5 min (328 s) | 1 GB | 1.40 GB |
-| offset, one sample | 30 s | 56 s (1679 s for 30 samples) | 0.5 GB | 0.40 GB |
+| offset, one sample | 30 s | 50 s (1515 s for 30 samples, make mc) | 0.5 GB | 0.40 GB |
 | noise | 10 s | 26 s | 0.1 GB | 0.22 GB |
 | powerup | 1 min | 2.5 min (152 s) | 0.3 GB | 1.88 GB |
 | model, march, march_reset, flow | 6 min, 5 min | not built | 3 GB, 2 GB | not built |
 
-The strobe and powerup benches carry the whole control, decoder, wordline drivers and a full column, more than the plan counted, and powerup runs two forced states. The whole of `.ci/run` on a clean clone with an empty HOME took 25 minutes on 8 cores (2026-12-25, `signoff run -j 6`, 1506 s, while one `make read` ran beside it), against the plan's aim of 30 minutes.
+The strobe and powerup benches carry the whole control, decoder, wordline drivers and a full column, more than the plan counted, and powerup runs two forced states. The whole of `.ci/run` on a clean clone with an empty HOME took 25 and 28 minutes on 8 cores in two runs of 2026-12-25 (`signoff run -j 6`: 1506 and 1752 s, while one `make read` ran beside it), against the plan's aim of 30 minutes.
 
 Access time per segment at tt_1v80_25 along the se path, 50% to 50%, from the strobe bench at code 2 (the default), CI run, schematic, against the plan's table:
 
