@@ -8,8 +8,9 @@ ROW_PITCH_UM = 2.0
 COLUMN_PITCH_UM = 3.0
 WIRE_FF_PER_UM = 0.2
 # k, replica cells whose wordline is rwl. make size asks for 12.1; 8 is kept
-# because the strobe bench's code 1 swing hardly moved with k (see the design
-# failure "Code 1 swing does not track the corners").
+# because the code 1 swing does not follow k: at tt_1v80_25 the strobe bench
+# gave 27.7 mV with k = 8 and 27.6 mV with k = 12 (see the design failure
+# "Code 1 swing does not track the corners").
 REPLICA_CELLS_ON = 8
 
 

@@ -122,7 +122,7 @@ Inputs are captured at the rising edge and held while a cycle is active, so they
 | target strobe swing | 74.2 mV |
 | replica k = (vdd - V_trip) / target | 12.1 |
 
-The chains follow these counts. The replica has K = 8 cells, not 12: in the strobe bench the code 1 swing hardly moved with K, because the data wordline waits in a copy of the strobe path and code 0 lands at the wordline's rise (see doc/failures.md, "Code 1 swing does not track the corners"). With the measured offset sigma (6.82 mV) and noise (1.23 mV), six and three sigmas give 44.6 mV, still below dV*, so the target swing stays at dV*.
+The chains follow these counts. The replica has K = 8 cells, not 12: at tt_1v80_25 the strobe bench gave 27.7 mV at code 1 with K = 8 and 27.6 mV with K = 12 (signoff sim, schematic), because the data wordline waits in a copy of the strobe path and code 0 lands at the wordline's rise (see doc/failures.md, "Code 1 swing does not track the corners"). With the measured offset sigma (6.82 mV) and noise (1.23 mV), six and three sigmas give 44.6 mV, still below dV*, so the target swing stays at dV*.
 
 ## Long runs
 

@@ -86,7 +86,7 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 ## Read bench operating point at ff_1v98_m40
 - Seen: in the first whole signoff run the read bench at ff_1v98_m40 spent its 60 minutes in dynamic gmin stepping and gave no figure; the other four corners found their operating point at once.
 - Cause: the operating point of a transient holds every .ic node with a large conductance. With the 512 preset cell nodes at ff_1v98_m40 the first Newton iteration failed, and gmin stepping did not converge. Without the cell presets it converged in under a minute. Spice3 gmin stepping, source stepping, itl1 = 1000, rshunt = 1e12, .nodeset beside the .ic, and presets on rows 0 and 15 only were each tried on the operating point alone, and none had converged when stopped after 4 to 12 minutes of CPU; an operating point found by a transient run (optran) converged but dropped the presets.
-- Fix: the read bench skips the operating point (uic). It starts from the preset cells and the idle control with the supply up and every other node at 0, and settles for 2 ns before the first edge. At ff_1v98_m40 the control was idle, the bitlines precharged and the preset cells held by 1.5 ns.
+- Fix: the read bench skips the operating point (uic). It starts from the preset cells and the idle control with the supply up and every other node at 0, and settles for 2 ns before the first edge. A scratch run of the read deck to 1.95 ns at each of the five corners found none of the 256 preset cells lost, the control idle, pre_n low, the wordlines low and the bitlines at vdd. At ss_1v62_m40 pre_n is high from about 0.2 to 0.65 ns while the control settles, so the bitlines reach vdd only at about 1 ns, and q0 is still undecided (0.70 V) at 1.95 ns; the warm-up read, which is not checked, settles it before the first checked cycle.
 
 ## Latch noise over its limit (not fixed)
 - Seen: vn_mv = 1.23 at tt_1v80_25 in the noise bench (schematic), against 1.2 mV rms; 1.42 at ss_1v62_m40 and 1.51 at sf_1v62_125.
@@ -97,10 +97,15 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 
 ## Code 1 swing does not track the corners (not fixed)
 - Seen: the data-bitline differential at code 1 is 27.7 mV at tt_1v80_25, 0.16 mV at ss_1v62_m40, 113 mV at ff_1v98_m40, 14.8 mV at sf_1v62_125 and 60.6 mV at fs_1v98_m40 in the strobe bench (signoff run, schematic), against a target swing of 74.2 mV from make size.
-- Cause: the data wordline waits in a copy of the strobe path's gates, so code 0 holds at about 0 mV at every corner, but one step of the delay line is worth a different bitline swing at each corner. The replica's k moved the code 1 swing very little.
+- Cause: the data wordline waits in a copy of the strobe path's gates, so code 0 holds at about 0 mV at every corner, but one step of the delay line is worth a different bitline swing at each corner. The replica's k does not move it: k = 12, as make size asks, gave 27.6 mV at tt_1v80_25 against 27.7 mV with k = 8 (strobe bench, signoff sim, schematic, k = 12 in a scratch copy).
 - Status: open and listed in signoff/pending as margin_resolution, together with the need for steps of about 20 mV each.
 
 ## Shortest clock period at the slow corner
-- Seen: with a 3 ns period, the slow corner at code 7 had not finished its precharge by the next rising edge in an early strobe bench (schematic, ss_1v62_m40).
+- Seen: the strobe bench runs a 4 ns period; its comments record that a 3 ns period left the slow corner at code 7 too little time to precharge before the next edge. That run is not in this tree and was not repeated.
 - Cause: seven steps of 150 to 160 ps add about 1.1 ns to the slow corner's cycle, on top of the replica, the wordline fall and the precharge.
-- Fix: none in the circuit; the strobe bench runs a 4 ns period and its row done_before_next_edge checks that done at code 7 comes before a 3 ns edge. The specification sets no cycle time; the README gives the period used.
+- Fix: none in the circuit; the row done_before_next_edge checks that done at code 7 comes before a 3 ns edge. The specification sets no cycle time.
+
+## Access segments voided the strobe bench
+- Seen: the first strobe bench with access segments gave no figure at tt_1v80_25, and signoff voided every strobe row.
+- Cause: it measured the fall of outb0 as well as out0, and outb0 never falls when row 9 holds 0; a failed measure that other lines use voids the run.
+- Fix: only out0, the output that falls in a correct read, is measured.
