@@ -46,29 +46,29 @@ C {lab_pin.sym} 1720 -270 0 0 {name=l23 lab=pair_blb}
 C {lab_pin.sym} 1720 -300 0 0 {name=l24 lab=vdd}
 T {reset within one precharge, small se load} 760 -380 0 0 0.2 0.2 {}
 T {NMOS LATCH PAIR} 160 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M3 W=6 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M3 W=12 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l25 lab=out}
 C {lab_pin.sym} 220 -30 0 0 {name=l26 lab=outb}
 C {lab_pin.sym} 220 30 0 0 {name=l27 lab=pair_bl}
 C {lab_pin.sym} 220 0 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M4 W=6 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M4 W=12 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 0 0 0 {name=l29 lab=outb}
 C {lab_pin.sym} 520 -30 0 0 {name=l30 lab=out}
 C {lab_pin.sym} 520 30 0 0 {name=l31 lab=pair_blb}
 C {lab_pin.sym} 520 0 0 0 {name=l32 lab=vss}
-T {1.5 um2, its mismatch reaches the input at gain 1 (gate-shift run at tt)} 160 -80 0 0 0.2 0.2 {}
+T {3 um2, its mismatch reaches the input at gain 0.9 (gate-shift run at tt)} 160 -80 0 0 0.2 0.2 {}
 T {INPUT PAIR} 160 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M1 W=8 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M1 W=16 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 300 0 0 {name=l33 lab=bl}
 C {lab_pin.sym} 220 270 0 0 {name=l34 lab=pair_bl}
 C {lab_pin.sym} 220 330 0 0 {name=l35 lab=tail}
 C {lab_pin.sym} 220 300 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=M2 W=8 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=M2 W=16 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 300 0 0 {name=l37 lab=blb}
 C {lab_pin.sym} 520 270 0 0 {name=l38 lab=pair_blb}
 C {lab_pin.sym} 520 330 0 0 {name=l39 lab=tail}
 C {lab_pin.sym} 520 300 0 0 {name=l40 lab=vss}
-T {2.8 um2 for a 3 mV pair sigma, low overdrive} 160 220 0 0 0.2 0.2 {}
+T {5.6 um2, its channel noise is most of the latch noise} 160 220 0 0 0.2 0.2 {}
 T {TAIL} 160 480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M11 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 600 0 0 {name=l41 lab=se}
