@@ -11,7 +11,7 @@ CELL_NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 GENERATED := netlist/rs_array.spice netlist/rs_columns.spice netlist/rusense.spice \
   benches/read.sp benches/read_full.sp
 
-.PHONY: all setup netlist size read mc plots test check clean check-corner
+.PHONY: all setup netlist size read mc crossings plots test check clean check-corner
 
 all: netlist
 
@@ -61,6 +61,24 @@ read: check-corner netlist
 SAMPLES ?= 30
 mc: netlist
 	/usr/bin/time -v signoff sim signoff/rusense.toml offset --corner tt_1v80_25 --samples $(SAMPLES)
+
+# CROSSINGS
+# Outside CI. Each block's shortest bench at the three corners that the supply
+# and temperature ranges also allow, reached from a CI corner through --at.
+# The three run side by side, each in its own folder.
+CROSSING_BENCHES ?= noise offset powerup strobe read
+CROSSING_JOBS ?= 2
+crossings: netlist
+	mkdir -p build/crossings
+	run() { name=$$1; shift; signoff sim signoff/rusense.toml $(CROSSING_BENCHES) --samples 0 \
+	  -j $(CROSSING_JOBS) --out build/crossings/$$name "$$@" > build/crossings/$$name.log 2>&1; }; \
+	run ss_1v62_125 --corner ss_1v62_m40 --at temp=125 & first=$$!; \
+	run ff_1v98_125 --corner ff_1v98_m40 --at temp=125 & second=$$!; \
+	run ff_1v62_125 --corner ff_1v98_m40 --at vdd=1.62 --at temp=125 & third=$$!; \
+	status=0; for job in $$first $$second $$third; do wait $$job || status=1; done; \
+	for crossing in ss_1v62_125 ff_1v98_125 ff_1v62_125; do \
+	  echo "== $$crossing"; grep -E '^row |^[a-z_]+ [a-z0-9_]+ .*[:=]' build/crossings/$$crossing.log; done; \
+	exit $$status
 
 # DATASHEET PLOT
 # doc/strobe_codes.png is generated from the strobe logs of the last make check.
