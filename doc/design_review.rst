@@ -2,9 +2,11 @@ Design review
 =============
 
 Before design work started, the plan was worked through against the
-specification with concrete failing cases, each of which is listed below; a
-second pass over the plan added cases S1 to S3. The last column gives the test
-or run that covers each one in this tree today, or says that none does yet.
+specification with concrete failing cases, each of which is listed below. A
+second pass over the plan added cases S1 to S3, and a review of the first
+cut's netlists and waveforms against the revised plan added T1 to T18. The
+last column gives the test or run that covers each one in this tree today, or
+says that none does yet.
 
 .. list-table::
    :header-rows: 1
@@ -156,3 +158,125 @@ or run that covers each one in this tree today, or says that none does yet.
        register.
      - strobe bench, row code_captured (code_hold_errors, with the code pins
        changed 300 ps after the edge).
+   * - T1
+     - pre_n rose 12 ps after the replica wordline and the detector is
+       NOR(pre, rbl), so tap 0 followed the release of precharge and not the
+       replica bitline. K = 8 and K = 12 gave the same se.
+     - serious
+     - pre_n and the detector's clear release before rep_en rises.
+     - strobe bench at every corner, and a strobe run at another K recorded
+       in doc/failures.md.
+   * - T2
+     - At 2.5 to 8.4 mV/ps no default code gave both a failing code 0 and
+       70 mV, because the fixed part of se minus the wordline follows gate
+       delay while the bitline slew follows the cell current.
+     - serious
+     - A cell of about 30 to 35 uA, so the bitline slews about 1 mV/ps, and a
+       vernier: the wordline's line has steps of T - delta.
+     - strobe bench rows margin_step_min and margin_step_max, and
+       bitline_differential at the default code in the read bench.
+   * - T3
+     - The amplifier integrates for 15 to 30 ps after se, so a differential
+       of zero at se's 50% point did not make a code 0 read fail.
+     - serious
+     - Code 0 holds the data wordline low in a read.
+     - strobe bench row code0_no_differential and the read result at each
+       code.
+   * - T4
+     - The replica wordline outlived act and fought the replica precharge
+       for 0.2 to 0.7 ns.
+     - serious
+     - The replica NAND3 is gated by act, and wordline_before_precharge takes
+       the later of the two wordlines.
+     - strobe bench row wordline_before_precharge, read_energy.
+   * - T5
+     - Read energy sat at 11.87 of 12 pJ, 2.1 pJ of it a DC current through
+       the dummy row on the replica wordline, and the data wordline stayed up
+       600 ps after se.
+     - serious
+     - Dummy cells without a DC path, a wordline that ends soon after se,
+       lighter loads on pre_n and the output latches.
+     - read_energy at tt_1v80_25 and the energy bench with a supply a block.
+   * - T6
+     - Latch noise missed 1.2 mV at three corners, and capacitance on the
+       integrating nodes hardly helped.
+     - serious
+     - Input pair 16/0.35.
+     - latch_noise at every corner.
+   * - T7
+     - The offset comes from the input pair and the NMOS latch, not the PMOS
+       latch, and 0.1 fF between out and outb is 2.3 mV of systematic offset.
+     - serious
+     - NMOS latch 12/0.25, PMOS latch small, out and outb drawn as mirror
+       images, and the offset bench prints its mean.
+     - offset_sigma on the extracted slice, slice_offset_sigma, and the mean
+       offset in the README.
+   * - T8
+     - The strobe kicked the floating high bitline down by 0.6 V, which the
+       offset bench hid by holding its bitlines through 5 kOhm.
+     - serious
+     - The offset bench precharges and releases its bitlines.
+     - offset bench, and the cell's write trip against the kicked bitline at
+       fs_1v98_m40.
+   * - T9
+     - make size took s from I_cell/C_BL where the bench gave less.
+     - minor
+     - s from a bitline sweep in make size.
+     - make size's printout against the strobe bench.
+   * - T10
+     - At the default code se follows the wordline closely, so the far end of
+       a resistive wordline matters.
+     - minor
+     - The slower bitline makes 5 ps worth about 5 mV.
+     - least differential over columns in the read bench.
+   * - T11
+     - The access table was stale.
+     - minor
+     - Rebased on the strobe bench.
+     - segment table in the README.
+   * - T12
+     - With code 1 at 30 mV or more every die passed code 1 and read the
+       same margin.
+     - serious
+     - The wordline copy is trimmed so that the commit-point differential is
+       about zero at code 1, code 0 is an end stop, and the default is code 7.
+     - strobe bench row code1_near_zero. make margin on mismatch seeds is not
+       built yet.
+   * - T13
+     - No replica size could make the replica's own swing small enough to
+       sit in the differential.
+     - serious
+     - Both lines start at the detector's output, so the replica's discharge
+       is common to both.
+     - strobe bench rows code1_near_zero, margin_step_min and margin_step_max
+       at every corner.
+   * - T14
+     - The energy budget left out the larger NMOS latch and the second line.
+     - minor
+     - Budget 10 pJ.
+     - read_energy and the energy by block in the README.
+   * - T15
+     - A slower cell makes writes slow, and a code-dependent wordline pulse
+       is shortest at code 0.
+     - minor
+     - A write fires the wordline long enough whatever the code.
+     - a code 0 write at ss_1v62_m40 and sf_1v62_125.
+   * - T16
+     - The larger input pair makes C_BL about 32 fF, so delta must be 20 to
+       30 ps.
+     - minor
+     - make size takes s with the input pair's load.
+     - make size's printout against the strobe bench.
+   * - T17
+     - The access table used 90 ps steps and left out 868 ps from clk to se
+       at code 0.
+     - minor
+     - Steps of 90 to 95 ps, the clock path and mux trimmed.
+     - access_time on the extracted slice and the segment table in the
+       README.
+   * - T18
+     - CI grows past its 30-minute aim with the slice, the model and the
+       faults.
+     - minor
+     - Faults aimed at short benches, no bench run twice for one figure.
+     - the whole CI time in the README.
