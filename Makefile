@@ -8,15 +8,15 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
-GENERATED := netlist/rs_array.spice netlist/rs_columns.spice netlist/rusense.spice \
-  benches/read.sp benches/read_full.sp
+GENERATED := netlist/rs_array.spice netlist/rs_columns.spice netlist/rusense.spice
+READ_DECKS := build/read.sp build/read_full.sp
 
 .PHONY: all setup netlist size read mc crossings plots test check clean check-corner
 
 all: netlist
 
 # CELL NETLISTS
-netlist: $(CELL_NETLISTS) $(GENERATED)
+netlist: $(CELL_NETLISTS) $(GENERATED) $(READ_DECKS)
 
 # xschem comments out the top-level .subckt line, its continuation and .ends,
 # so they are restored here.
@@ -40,10 +40,11 @@ netlist/rs_columns.spice: netlist/gen_columns.py
 netlist/rusense.spice: netlist/gen_top.py
 	$(PYTHON) $< > $@
 
-benches/read.sp: rusense/readdeck.py
+# The read decks are typed out into build/ from the pattern.
+build/read.sp: rusense/readdeck.py | $(XSCHEM_HOME)/.xschem
 	$(PYTHON) -m rusense.readdeck short > $@
 
-benches/read_full.sp: rusense/readdeck.py
+build/read_full.sp: rusense/readdeck.py | $(XSCHEM_HOME)/.xschem
 	$(PYTHON) -m rusense.readdeck full > $@
 
 # SIZING

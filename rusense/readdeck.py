@@ -6,7 +6,7 @@ WORDS = 16
 BITS = 16
 EVEN_WORD = 0xAAAA
 ODD_WORD = 0x5555
-DEFAULT_CODE = 2
+DEFAULT_CODE = 7
 
 PERIOD_NS = 4.0
 HIGH_NS = 1.0
@@ -125,40 +125,42 @@ def deck(rows, title):
         + " vdd 0 rusense",
     ]
     lines += [f"cq{bit} q{bit} 0 {Q_LOAD_FF:g}f" for bit in range(BITS)]
-    lines += ["", "* CLOCK"]
-    clock_points = [(0.0, "0")]
-    for index in range(len(cycles)):
-        rise = edge_time(index)
-        clock_points += [(rise, "0"), (rise + 0.05, "{vdd}"), (rise + HIGH_NS, "{vdd}"), (rise + HIGH_NS + 0.05, "0")]
-    lines.append(f"vclk clk_src 0 pwl({pwl(clock_points)})")
-    lines.append("xdclk clk_src clk vdrv 0 tb_buf")
-    lines += ["", "* INPUTS", "* Each changes at the falling edge before the cycle that uses it."]
+    lines += [
+        "",
+        "* CLOCK",
+        f"vclk clk_src 0 pulse(0 {{vdd}} {START_NS:g}n 50p 50p {HIGH_NS - 0.05:g}n {PERIOD_NS:g}n)",
+        "xdclk clk_src clk vdrv 0 tb_buf",
+        "",
+        "* INPUTS",
+        "* Each changes at the falling edge before the cycle that uses it.",
+    ]
     waves = {}
     for bit in range(4):
         waves[f"addr{bit}"] = [(cycle.row >> bit) & 1 for cycle in cycles]
     waves["we"] = [int(cycle.write) for cycle in cycles]
     for bit in range(BITS):
         waves[f"din{bit}"] = [(cycle.word >> bit) & 1 if cycle.write else 0 for cycle in cycles]
-    for bit in range(3):
-        waves[f"code{bit}"] = [(DEFAULT_CODE >> bit) & 1 for _ in cycles]
     for name, values in waves.items():
         lines.append(f"v{name} {name}_src 0 pwl({input_wave(values)})")
         lines.append(f"xd{name} {name}_src {name} vdrv 0 tb_buf")
+    for bit in range(3):
+        level = "{vdd}" if (DEFAULT_CODE >> bit) & 1 else "0"
+        lines.append(f"xdcode{bit} {level} code{bit} vdrv 0 tb_buf")
     lines += [
         "",
         "* CONTROL IDLE",
         ".ic v(xtop.xctl.act_state)=0 v(xtop.xctl.keep)={vdd}",
         "",
         "* ARRAY PRESET",
+        "* Written rows only hold the inverse of their first write, so every write",
+        "* flips its cells. The other rows are never selected.",
     ]
-    for row in range(WORDS):
+    for row in sorted({cycle.row for cycle in cycles}):
         for column, value in enumerate(bits(contents[row])):
             cell = f"xtop.xarray.xr{row}c{column}"
             lines.append(f".ic v({cell}.q)={{vdd*{value}}} v({cell}.qb)={{vdd*{1 - value}}}")
     # The operating point is skipped (uic): at ff_1v98_m40 ngspice spent an hour
-    # in gmin stepping on the operating point with the 512 preset cell nodes.
-    # The run starts with the supply up, the preset cells and the idle control,
-    # every other node at 0, and settles for START_NS before the first edge.
+    # in gmin stepping on the operating point with the preset cell nodes.
     lines += [
         "",
         "* The run starts from the preset state with the supply up, skipping the",
@@ -182,84 +184,123 @@ def control(cycles, held):
     return lines
 
 
+def compose(name, values):
+    return f"compose {name} values " + " ".join(f"{value:g}" for value in values)
+
+
 def measures(cycles, held):
-    lines = ["let half = -1", "let half = v(vdd)[0]/2", "let supply = 2*half"]
-    lines += ["let errors = 0", "let unsampled = 0", "let missing = 0", "let access = 0", "let swing = 10", "let energy = 0", "let reads = 0"]
-    previous_q = None
-    lines += ["if half lt 0.5", "  let unsampled = unsampled + 1", "  let missing = missing + 1", "end"]
-    for index, cycle in enumerate(cycles):
-        start = edge_time(index)
-        sample = edge_time(index + 1) - SAMPLE_BEFORE_NS
-        tag = f"c{index}"
-        lines.append(f"* CYCLE {index}: {'write' if cycle.write else 'read'} row {cycle.row} word {cycle.word:#06x}")
-        if not cycle.checked:
-            previous_q = held[index]
-            continue
-        if cycle.write:
-            for bit in range(BITS):
-                before = f"qb_{tag}_{bit}"
-                after = f"qa_{tag}_{bit}"
-                lines += [
-                    f"let {before} = {UNMEASURED}",
-                    f"let {after} = {UNMEASURED}",
-                    f"meas tran {before} find v(q{bit}) at={start - 0.05:.4g}n",
-                    f"meas tran {after} find v(q{bit}) at={sample:.4g}n",
-                    f"if ({before} lt {UNMEASURED + 1}) or ({after} lt {UNMEASURED + 1})",
-                    "  let unsampled = unsampled + 1",
-                    "end",
-                    f"let errors = errors + ((({before} gt half) + ({after} gt half)) eq 1)",
-                ]
-            continue
-        lines += [
-            f"let tclk_{tag} = -1",
-            f"meas tran tclk_{tag} when v(clk)=$&half rise=1 td={start - 0.3:.4g}n",
-            f"let tse_{tag} = -1",
-            f"meas tran tse_{tag} when v(xtop.se)=$&half rise=1 td={start:.4g}n",
-            f"let e_{tag} = 1",
-            f"meas tran e_{tag} integ i(vmacro) from={start:.4g}n to={edge_time(index + 1):.4g}n",
-            f"if e_{tag} ge 0",
-            "  let missing = missing + 1",
-            "end",
-            f"let energy = energy - e_{tag}*supply",
-            "let reads = reads + 1",
-        ]
-        for bit, value in enumerate(bits(cycle.word)):
-            name = f"qs_{tag}_{bit}"
-            lines += [
-                f"let {name} = {UNMEASURED}",
-                f"meas tran {name} find v(q{bit}) at={sample:.4g}n",
-                f"if {name} lt {UNMEASURED + 1}",
-                "  let unsampled = unsampled + 1",
-                "end",
-                f"let errors = errors + (({name} gt half) ne {value})",
-            ]
-        for bit in toggled(previous_q, cycle.word) if previous_q is not None else range(BITS):
-            name = f"tq_{tag}_{bit}"
-            lines += [
-                f"let {name} = -1",
-                f"meas tran {name} when v(q{bit})=$&half cross=1 td={start:.4g}n",
-                f"if {name} lt 0",
-                "  let missing = missing + 1",
-                "else",
-                f"  let access = max(access, {name} - tclk_{tag})",
-                "end",
-            ]
-        lines += [f"if tse_{tag} lt 0", "  let missing = missing + 1", "else"]
-        for bit in range(BITS):
-            name = f"dv_{tag}_{bit}"
-            lines += [
-                f"  let diff{bit} = v(xtop.bl{bit}) - v(xtop.blb{bit})",
-                f"  let {name} = {UNMEASURED}",
-                f"  meas tran {name} find diff{bit} at=$&tse_{tag}",
-                f"  if {name} lt {UNMEASURED + 1}",
-                "    let missing = missing + 1",
-                "  else",
-                f"    let swing = min(swing, abs({name}))",
-                "  end",
-            ]
-        lines += ["end", f"if tclk_{tag} lt 0", "  let missing = missing + 1", "end"]
-        previous_q = cycle.word
-    lines += [
+    """ngspice .control lines that judge every checked cycle, looping over cycles and bits.
+
+    A read must give its word on q and toggle q from the word held before it; a
+    write must leave q alone. errors is printed only when every bit was sampled,
+    and the timing, swing and energy only when every measure ran.
+    """
+    before = [held[index - 1] if index > 0 and held[index - 1] is not None else -1
+              for index in range(len(cycles))]
+    lines = [
+        "* PATTERN",
+        compose("edge", [edge_time(index) * 1e-9 for index in range(len(cycles))]),
+        compose("write", [int(cycle.write) for cycle in cycles]),
+        compose("checked", [int(cycle.checked) for cycle in cycles]),
+        compose("word", [cycle.word for cycle in cycles]),
+        compose("before", before),
+        f"let period = {PERIOD_NS * 1e-9:g}",
+        f"let sample_before = {SAMPLE_BEFORE_NS * 1e-9:g}",
+        "",
+        "* COUNTERS",
+        "* A failed meas keeps its old value, so each measure starts out of range.",
+        "let half = -1",
+        "let half = v(vdd)[0]/2",
+        "let supply = 2*half",
+        "let errors = 0",
+        "let unsampled = 0",
+        "let missing = 0",
+        "let access = 0",
+        "let swing = 10",
+        "let energy = 0",
+        "let reads = 0",
+        "if half lt 0.5",
+        "  let unsampled = unsampled + 1",
+        "  let missing = missing + 1",
+        "end",
+        "",
+        "* CYCLES",
+        "let k = 0",
+        "while k lt length(edge)",
+        "  let start = edge[k]",
+        "  let sample = start + period - sample_before",
+        "  let settled = start - 0.05e-9",
+        "  let stop = start + period",
+        "  if checked[k] gt 0",
+        "    if write[k] gt 0",
+        "",
+        "      * WRITE: q holds",
+        "      let b = 0",
+        "      while b lt 16",
+        f"        let q_before = {UNMEASURED}",
+        f"        let q_after = {UNMEASURED}",
+        "        meas tran q_before find v(q$&b) at=$&settled",
+        "        meas tran q_after find v(q$&b) at=$&sample",
+        f"        if (q_before lt {UNMEASURED + 1}) or (q_after lt {UNMEASURED + 1})",
+        "          let unsampled = unsampled + 1",
+        "        end",
+        "        let errors = errors + (((q_before gt half) + (q_after gt half)) eq 1)",
+        "        let b = b + 1",
+        "      end",
+        "    else",
+        "",
+        "      * READ: clock, strobe and energy of the cycle",
+        "      let from_clock = start - 0.3e-9",
+        "      let t_clk = -1",
+        "      let t_se = -1",
+        "      let cycle_charge = 1",
+        "      meas tran t_clk when v(clk)=$&half rise=1 td=$&from_clock",
+        "      meas tran t_se when v(xtop.se)=$&half rise=1 td=$&start",
+        "      meas tran cycle_charge integ i(vmacro) from=$&start to=$&stop",
+        "      if (t_clk lt 0) or (t_se lt 0) or (cycle_charge ge 0)",
+        "        let missing = missing + 1",
+        "      end",
+        "      let energy = energy - cycle_charge*supply",
+        "      let reads = reads + 1",
+        "",
+        "      * READ: every bit",
+        "      let b = 0",
+        "      while b lt 16",
+        "        let expected = floor(word[k] / 2^b) - 2*floor(word[k] / 2^(b + 1))",
+        "        let previous = floor(before[k] / 2^b) - 2*floor(before[k] / 2^(b + 1))",
+        f"        let q_level = {UNMEASURED}",
+        "        meas tran q_level find v(q$&b) at=$&sample",
+        f"        if q_level lt {UNMEASURED + 1}",
+        "          let unsampled = unsampled + 1",
+        "        end",
+        "        let errors = errors + ((q_level gt half) ne expected)",
+        "        if (before[k] lt 0) or (previous ne expected)",
+        "          let t_q = -1",
+        "          meas tran t_q when v(q$&b)=$&half cross=1 td=$&start",
+        "          if t_q lt 0",
+        "            let missing = missing + 1",
+        "          else",
+        "            let access = max(access, t_q - t_clk)",
+        "          end",
+        "        end",
+        "        if t_se gt 0",
+        "          let difference = v(xtop.bl$&b) - v(xtop.blb$&b)",
+        f"          let dv = {UNMEASURED}",
+        "          meas tran dv find difference at=$&t_se",
+        f"          if dv lt {UNMEASURED + 1}",
+        "            let missing = missing + 1",
+        "          else",
+        "            let swing = min(swing, abs(dv))",
+        "          end",
+        "        end",
+        "        let b = b + 1",
+        "      end",
+        "    end",
+        "  end",
+        "  let k = k + 1",
+        "end",
+        "",
+        "* FIGURES",
         "if unsampled eq 0",
         "  echo \"errors = $&errors\"",
         "else",

@@ -76,20 +76,38 @@ def test_inputs_change_at_falling_edge():
     assert change > readdeck.edge_time(0)
 
 
-def test_deck_measures_every_read_and_presets_every_cell():
+def composed(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(f"compose {name} values "))
+    return [float(value) for value in line.split()[3:]]
+
+
+def test_deck_presets_the_written_rows():
     text = readdeck.deck([0, 15], "title")
     assert text.startswith("title\n")
-    assert text.count(".ic v(xtop.xarray.") == 256
-    assert len(re.findall(r"meas tran tclk_c\d+ when v\(clk\)=\$&half rise=1", text)) == 4
-    assert "echo \"errors = $&errors\"" in text
-    # the warm-up read is not judged
-    assert "qs_c0_" not in text
-    # every bit of the first checked read toggles, since it follows the preset word of row 0
-    assert len(re.findall(r"meas tran tq_c3_\d+ ", text)) == 16
+    assert text.count(".ic v(xtop.xarray.") == 32
+    assert ".ic v(xtop.xarray.xr0c1.q)={vdd*0}" in text
+    assert ".ic v(xtop.xarray.xr15c0.q)={vdd*0}" in text
+    assert "xr1c0" not in text
 
 
-def test_energy_is_taken_over_whole_cycle():
+def test_deck_pattern_vectors():
     text = readdeck.deck([0, 15], "title")
-    start = readdeck.edge_time(3)
-    stop = readdeck.edge_time(4)
-    assert f"meas tran e_c3 integ i(vmacro) from={start:.4g}n to={stop:.4g}n" in text
+    cycles = readdeck.pattern([0, 15])
+    edges = composed(text, "edge")
+    assert edges == pytest.approx([readdeck.edge_time(index) * 1e-9 for index in range(len(cycles))])
+    assert composed(text, "checked") == [0] + [1] * (len(cycles) - 1)
+    assert composed(text, "write") == [float(cycle.write) for cycle in cycles]
+    assert composed(text, "word")[3] == 0xAAAA
+    # the first checked read follows the warm-up read of the preset row 0
+    assert composed(text, "before")[3] == 0x5555
+    assert composed(text, "before")[0] == -1
+    assert "echo \"errors = $&errors\"" in text
+
+
+def test_deck_default_code_and_cycle_energy():
+    text = readdeck.deck([0, 15], "title")
+    levels = [line.split()[1] for line in text.splitlines() if line.startswith("xdcode")]
+    assert len(levels) == 3 and readdeck.DEFAULT_CODE == 7
+    assert levels == ["{vdd}"] * 3
+    assert "integ i(vmacro) from=$&start to=$&stop" in text
+    assert "let stop = start + period" in text
