@@ -1,6 +1,8 @@
 rusense power-up: control, timing path and one row from forced states
 .include $ROOT/benches/lib/drivers.spice
 .include $ROOT/netlist/rs_timing.spice
+.include $ROOT/netlist/rs_control.spice
+.include $ROOT/netlist/rs_decoder.spice
 .include $ROOT/netlist/rs_array.spice
 
 vsup vdd 0 {vdd}
@@ -17,10 +19,10 @@ xblow vss low vdd vss tb_buf
 xbhigh vdd high vdd vss tb_buf
 xctl clk low low low low low low low low low low low low low low low low low low low low low
 + high high high se_in a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ c0 c1 c2 pre_n rep_en wl_en wen ren act vdd vss rs_control
-xdec a0 a1 a2 a3 wlg rep_en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12
-+ sel13 sel14 sel15 rsel vdd vss rs_decoder
-xtim rsel wl_en act pre_n c0 c1 c2 se_in wlg vdd vss rs_timing
++ cs0 cs1 cs2 cw0 cw1 cw2 pre_n rep_en wen ren act vdd vss rs_control
+xdec a0 a1 a2 a3 wlg sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12
++ sel13 sel14 sel15 vdd vss rs_decoder
+xtim rep_en act pre_n wen cs0 cs1 cs2 cw0 cw1 cw2 se_in wlg vdd vss rs_timing
 xsed se_in ren act se vdd vss rs_se_driver
 cw_se se vss 170f
 xwl0 sel0 wl0 vdd vss rs_wl_driver
@@ -149,16 +151,16 @@ vclk clk_src vss pulse(0 {vdd} 2n 30p 30p 0.97n 3n)
 * RUN 1: act and we high together, code 7 and row 0 held
 xrun1 clk_src vdd vss powerup_row
 .ic v(xrun1.xctl.act_state)={vdd} v(xrun1.xctl.keep)=0
-.ic v(xrun1.xctl.write_store)={vdd} v(xrun1.xctl.write_store_b)=0
-.ic v(xrun1.xctl.a0_store)=0 v(xrun1.xctl.a0_store_b)={vdd} v(xrun1.xctl.a1_store)=0 v(xrun1.xctl.a1_store_b)={vdd}
-.ic v(xrun1.xctl.a2_store)=0 v(xrun1.xctl.a2_store_b)={vdd} v(xrun1.xctl.a3_store)=0 v(xrun1.xctl.a3_store_b)={vdd}
-.ic v(xrun1.xctl.c0_store)={vdd} v(xrun1.xctl.c0_store_b)=0 v(xrun1.xctl.c1_store)={vdd} v(xrun1.xctl.c1_store_b)=0
-.ic v(xrun1.xctl.c2_store)={vdd} v(xrun1.xctl.c2_store_b)=0
+.ic v(xrun1.xctl.xwe.store)={vdd} v(xrun1.xctl.xwe.store_b)=0
+.ic v(xrun1.xctl.xaddr0.store)=0 v(xrun1.xctl.xaddr0.store_b)={vdd} v(xrun1.xctl.xaddr1.store)=0 v(xrun1.xctl.xaddr1.store_b)={vdd}
+.ic v(xrun1.xctl.xaddr2.store)=0 v(xrun1.xctl.xaddr2.store_b)={vdd} v(xrun1.xctl.xaddr3.store)=0 v(xrun1.xctl.xaddr3.store_b)={vdd}
+.ic v(xrun1.xctl.xcode0.store)={vdd} v(xrun1.xctl.xcode0.store_b)=0 v(xrun1.xctl.xcode1.store)={vdd} v(xrun1.xctl.xcode1.store_b)=0
+.ic v(xrun1.xctl.xcode2.store)={vdd} v(xrun1.xctl.xcode2.store_b)=0
 
 * RUN 2: act low with we held high
 xrun2 clk_src vdd vss powerup_row
 .ic v(xrun2.xctl.act_state)=0 v(xrun2.xctl.keep)={vdd}
-.ic v(xrun2.xctl.write_store)={vdd} v(xrun2.xctl.write_store_b)=0
+.ic v(xrun2.xctl.xwe.store)={vdd} v(xrun2.xctl.xwe.store_b)=0
 
 .tran 10p 8n
 .save v(vdd) v(xrun1.pre_n) v(xrun1.se_in) v(xrun1.xtim.rwl) v(xrun2.pre_n) v(xrun2.se_in) v(xrun2.xtim.rwl)

@@ -9,37 +9,37 @@ C {iopin.sym} -600 -350 0 0 {name=p2 lab=bl}
 C {iopin.sym} -600 -300 0 0 {name=p3 lab=blb}
 C {iopin.sym} -600 -250 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -600 -200 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -100 0 0 {name=M1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -100 0 0 {name=M1 W=0.42 L=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 -130 0 0 {name=l1 lab=bl}
 C {lab_pin.sym} -320 -100 0 0 {name=l2 lab=wl}
 C {lab_pin.sym} -280 -70 0 0 {name=l3 lab=q}
 C {lab_pin.sym} -280 -100 0 0 {name=l4 lab=vss}
-T {minimum access, sets the read current} -360 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {long access, about 33 uA read at tt, 1 mV/ps on the bitline} -360 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M2 W=0.42 L=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=qb}
 C {lab_pin.sym} 20 -170 0 0 {name=l7 lab=q}
 C {lab_pin.sym} 20 -200 0 0 {name=l8 lab=vdd}
-T {minimum pull-up, weaker than access for writes} 40 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {long pull-up, weak against the access so writes hold at sf and ss} 40 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=q}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=qb}
 C {lab_pin.sym} 20 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vss}
-T {2x access for read stability} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M4 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {short pull-down, far stronger than the long access} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M4 W=0.42 L=0.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 380 -200 0 0 {name=l14 lab=q}
 C {lab_pin.sym} 420 -170 0 0 {name=l15 lab=qb}
 C {lab_pin.sym} 420 -200 0 0 {name=l16 lab=vdd}
 T {matches M2} 440 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M5 W=0.84 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M5 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l17 lab=qb}
 C {lab_pin.sym} 380 0 0 0 {name=l18 lab=q}
 C {lab_pin.sym} 420 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l20 lab=vss}
 T {matches M3} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=M6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=M6 W=0.42 L=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -130 0 0 {name=l21 lab=blb}
 C {lab_pin.sym} 680 -100 0 0 {name=l22 lab=wl}
 C {lab_pin.sym} 720 -70 0 0 {name=l23 lab=qb}

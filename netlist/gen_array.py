@@ -7,10 +7,8 @@ COLUMNS = 16
 ROW_PITCH_UM = 2.0
 COLUMN_PITCH_UM = 3.0
 WIRE_FF_PER_UM = 0.2
-# k, replica cells whose wordline is rwl. make size asks for 12.1; 8 is kept
-# because the code 1 swing does not follow k: at tt_1v80_25 the strobe bench
-# gave 27.7 mV with k = 8 and 27.6 mV with k = 12 (see the design failure
-# "Code 1 swing does not track the corners").
+# k, replica cells whose wordline is rwl. Both delay lines start at the
+# detector, so k sets only how soon the detector trips.
 REPLICA_CELLS_ON = 8
 
 
@@ -63,6 +61,13 @@ def replica_lines(cells_on):
     lines.append(f"* IDLE CELLS ({ROWS - cells_on})")
     for index in range(cells_on, ROWS):
         lines.append(f"xrep{index} vss rbl vdd vss rs_replica_cell")
+    lines.append("")
+
+    # The rest of the replica row loads rwl as a data row loads its wordline.
+    # Their cells sit on vss in place of a bitline, so no current flows.
+    lines.append(f"* DUMMY CELLS ON RWL ({COLUMNS - cells_on})")
+    for index in range(cells_on, COLUMNS):
+        lines.append(f"xdummy{index} rwl vss vdd vss rs_replica_cell")
     lines.append("")
 
     lines.append("* WIRES")

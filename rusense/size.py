@@ -33,6 +33,12 @@ LATCH_SWING = VDD / 2          # output moves from vdd to its vdd/2 crossing
 BITLINE_STEP = 0.2             # bitline capacitance is taken over the sensing range
 TIME_STEP = "1p"
 
+# BITLINE SWEEP
+# The slew is taken between these drops below vdd, inside the sensing range.
+SLEW_FROM_MV = 20.0
+SLEW_TO_MV = 120.0
+CODE_STEP_MV = 20.0
+
 # BUDGETS
 OFFSET_SIGMA_MV = 5.0
 NOISE_SIGMA_MV = 0.8
@@ -226,8 +232,60 @@ def loads(folder):
     return result
 
 
+# BITLINE SWEEP
+def bitline_deck():
+    """One column as the array has it: 16 cells, the wire, precharge and write
+    driver off, and the amplifier's input pair with se low. Row 0 reads a 0."""
+    lines = header("rusense size: bitline slew of one read", CELLS)
+    lines += [
+        "vsrc src 0 pulse(0 {vdd} 100p 40p 40p 2n 4n)",
+        "xwl_in src wl_b vdd vss unit",
+        "xwl_drive wl_b wl vdd vss unit",
+        f"cwl wl vss {WORDLINE_WIRE_FF}f",
+        "xread wl bl blb vdd vss rs_bitcell",
+        ".ic v(xread.q)=0 v(xread.qb)={vdd} v(bl)={vdd} v(blb)={vdd}",
+    ]
+    for index in range(1, ROWS):
+        lines.append(f"xidle{index} vss bl blb vdd vss rs_bitcell")
+        lines.append(f".ic v(xidle{index}.q)={{vdd}} v(xidle{index}.qb)=0")
+    wire = ROWS * ROW_PITCH_UM * WIRE_FF_PER_UM
+    lines += [
+        f"cw_bl bl vss {wire:.2f}f",
+        f"cw_blb blb vss {wire:.2f}f",
+        "xpre vdd bl blb vdd rs_precharge",
+        "xwrite vss vss bl blb vdd vss rs_write_driver",
+        "xsense vss bl blb sense_out sense_outb vdd vss rs_sense_amp",
+    ]
+    measures = [
+        f"meas tran slew_from when v(bl)={VDD - SLEW_FROM_MV / 1000} fall=1",
+        f"meas tran slew_to when v(bl)={VDD - SLEW_TO_MV / 1000} fall=1",
+    ]
+    return "\n".join(lines + control(f"tran {TIME_STEP} 1.5n", measures))
+
+
+def bitline_slew(t_from, t_to, from_mv=SLEW_FROM_MV, to_mv=SLEW_TO_MV):
+    """Slew in V/s from the times at which the bitline fell from_mv and to_mv."""
+    if not 0 < t_from < t_to:
+        raise SizeError(f"bitline sweep: the {to_mv:g} mV crossing ({t_to:.3g} s) must follow "
+                        f"the {from_mv:g} mV crossing ({t_from:.3g} s)")
+    return (to_mv - from_mv) / 1000 / (t_to - t_from)
+
+
+def vernier_delta(slew, step_mv=CODE_STEP_MV):
+    """Difference of the two delay lines' steps that adds step_mv a code."""
+    if slew <= 0:
+        raise SizeError(f"vernier: slew {slew:.3g} V/s, it must be positive")
+    return step_mv / 1000 / slew
+
+
+def bitline_sweep(folder):
+    log = ngspice.run(bitline_deck(), folder, "bitline")
+    values = ngspice.parse_values(log, ["slew_from", "slew_to"], "bitline sweep")
+    return bitline_slew(values["slew_from"], values["slew_to"])
+
+
 # REPORT
-def plan(stage, latch, parts, offset_mv, noise_mv, v_trip):
+def plan(stage, latch, parts, offset_mv, noise_mv, v_trip, swept_slew=None):
     tau, parasitic, _ = stage
     tau_l, t0, _ = latch
 
@@ -239,7 +297,8 @@ def plan(stage, latch, parts, offset_mv, noise_mv, v_trip):
         chains[name] = (load, ratio) + fit.choose_stages(ratio, parasitic, odd=True)
 
     bitline_ff = sum(parts[name] for name in ("bl_wire_ff", "bl_cells_ff", "bl_precharge_ff", "bl_write_ff", "bl_sense_ff"))
-    slew = parts["cell_current_ua"] * 1e-6 / (bitline_ff * 1e-15)
+    estimate = parts["cell_current_ua"] * 1e-6 / (bitline_ff * 1e-15)
+    slew = estimate if swept_slew is None else swept_slew
     best_swing = tau_l * slew
     statistical = (6 * offset_mv + 3 * noise_mv) / 1000
     target = max(best_swing, statistical)
@@ -247,6 +306,8 @@ def plan(stage, latch, parts, offset_mv, noise_mv, v_trip):
         "chains": chains,
         "bitline_ff": bitline_ff,
         "slew": slew,
+        "slew_estimate": estimate,
+        "delta": vernier_delta(slew),
         "best_swing": best_swing,
         "bitline_time": best_swing / slew,
         "latch_time": tau_l * math.log(LATCH_SWING / best_swing) + t0,
@@ -280,7 +341,10 @@ def report(stage, latch, parts, result, offset_mv, noise_mv, v_trip):
           f"precharge {parts['bl_precharge_ff']:.1f} fF, write driver {parts['bl_write_ff']:.1f} fF, "
           f"amplifier input {parts['bl_sense_ff']:.1f} fF")
     print(f"  C_BL = {result['bitline_ff']:.1f} fF   I_cell = {parts['cell_current_ua']:.1f} uA   "
-          f"s = {result['slew'] * 1e-9:.2f} mV/ps")
+          f"I_cell/C_BL = {result['slew_estimate'] * 1e-9:.3f} mV/ps")
+    print(f"  swept s = {result['slew'] * 1e-9:.3f} mV/ps (bitline {SLEW_FROM_MV:g} to {SLEW_TO_MV:g} mV below vdd)")
+    print("VERNIER")
+    print(f"  delta = {CODE_STEP_MV:g} mV / s = {result['delta'] * 1e12:.1f} ps a code")
     print("SENSING AT dV* = tau_l s")
     print(f"  dV* = {result['best_swing'] * 1000:.1f} mV")
     print(f"  bitline {result['bitline_time'] * 1e12:.1f} ps, latch tau_l ln(V_swing/dV*) "
@@ -311,7 +375,8 @@ def main(argv=None):
         differences, latch_delays = latch_sweep(args.out)
         latch = fit.fit_latch(differences, latch_delays, LATCH_SWING)
         parts = loads(args.out)
-        result = plan(stage, latch, parts, args.offset_mv, args.noise_mv, args.v_trip)
+        swept = bitline_sweep(args.out)
+        result = plan(stage, latch, parts, args.offset_mv, args.noise_mv, args.v_trip, swept)
     except (ngspice.NgspiceError, fit.FitError, SizeError) as error:
         print(f"size: {error}", file=sys.stderr)
         return 1

@@ -49,13 +49,16 @@ def test_unequal_chain_loads_get_their_own_counts_in_either_order():
 
 
 # STROBE SWING
+STROBE_PARTS = {
+    "unit_ff": 4.0, "wl_cells_ff": 14.0, "se_amplifiers_ff": 150.0,
+    "bl_wire_ff": 6.4, "bl_cells_ff": 4.0, "bl_precharge_ff": 3.0,
+    "bl_write_ff": 1.0, "bl_sense_ff": 5.6, "cell_current_ua": 100.0,
+}
+
+
 def test_strobe_swing_and_replica_ratio():
     stage = (15e-12, 0.6, 0.0)
-    parts = {
-        "unit_ff": 4.0, "wl_cells_ff": 14.0, "se_amplifiers_ff": 150.0,
-        "bl_wire_ff": 6.4, "bl_cells_ff": 4.0, "bl_precharge_ff": 3.0,
-        "bl_write_ff": 1.0, "bl_sense_ff": 5.6, "cell_current_ua": 100.0,
-    }
+    parts = STROBE_PARTS
     # C_BL = 20 fF and 100 uA give 5 mV/ps, so tau_l = 10 ps puts dV* at 50 mV.
     result = size.plan(stage, (10e-12, 80e-12, 0.0), parts, 5.0, 0.8, 0.9)
     assert result["bitline_ff"] == pytest.approx(20.0)
@@ -100,3 +103,40 @@ def test_missing_cell_netlist_stops_size(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(size, "BUILD", tmp_path)
     assert size.main(["--out", str(tmp_path / "size")]) == 2
     assert "missing netlists" in capsys.readouterr().err
+
+
+# BITLINE SLEW AND VERNIER
+def test_slew_from_the_two_crossings():
+    # 100 mV in 100 ps is 1 mV/ps, and 20 mV a code then needs 20 ps.
+    values = ngspice.parse_values((CASES / "bitline_ok.log").read_text(), ["slew_from", "slew_to"])
+    slew = size.bitline_slew(values["slew_from"], values["slew_to"])
+    assert slew == pytest.approx(1e9)
+    assert size.vernier_delta(slew) == pytest.approx(20e-12)
+    assert size.vernier_delta(2 * slew) == pytest.approx(10e-12)
+
+
+@pytest.mark.parametrize("t_from, t_to", [(3.1e-10, 2.1e-10), (0.0, 1e-10), (2e-10, 2e-10)])
+def test_slew_rejects_swapped_or_empty_crossings(t_from, t_to):
+    with pytest.raises(size.SizeError, match="must follow"):
+        size.bitline_slew(t_from, t_to)
+
+
+def test_vernier_rejects_a_slew_that_is_not_positive():
+    with pytest.raises(size.SizeError, match="positive"):
+        size.vernier_delta(-1e9)
+
+
+def test_bitline_log_without_its_second_crossing_fails():
+    with pytest.raises(ngspice.NgspiceError):
+        ngspice.check_log((CASES / "bitline_missing.log").read_text())
+        ngspice.parse_values((CASES / "bitline_missing.log").read_text(), ["slew_from", "slew_to"])
+
+
+def test_plan_takes_the_swept_slew_over_the_estimate():
+    stage = (15e-12, 0.6, 0.0)
+    parts = dict(STROBE_PARTS, wl_cells_ff=64.0, cell_current_ua=20.0)
+    # I_cell/C_BL is 1 mV/ps here; the sweep's 0.8 mV/ps sets s and delta.
+    result = size.plan(stage, (10e-12, 80e-12, 0.0), parts, 5.0, 0.8, 0.9, swept_slew=0.8e9)
+    assert result["slew_estimate"] == pytest.approx(1e9)
+    assert result["slew"] == pytest.approx(0.8e9)
+    assert result["delta"] == pytest.approx(25e-12)

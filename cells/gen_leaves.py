@@ -1,0 +1,243 @@
+#!/usr/bin/env python3
+"""Types out the small leaf cells of the delay lines, the control and the
+decoder. The SPICE levels in netlist/ place them."""
+
+from pathlib import Path
+
+from gates import Schematic, balanced_nand2, balanced_nor2, chain, inverter, nand, nor
+
+GENERATOR = "gen_leaves.py"
+
+# DELAY LINES (W and L in um)
+DETECTOR = dict(wp=6.0, wn=0.42)                  # NOR2 on rbl, drives both lines
+STAGE_NAND = dict(wp=0.84, wn=1.68, l=0.15)     # only the rising tap is timed
+STAGE_INVERTER = dict(wp=2.5, wn=0.84, l=0.15)
+STEP_LOAD = dict(wp=1.68, wn=0.84)                # one unit of the strobe line's extra load
+# Only the rising tap is timed: the select NAND falls, the merge NAND rises,
+# the NOR falls and the output NAND rises. The other devices only reset.
+SELECT_NAND = dict(wp=0.84, wn=1.26)
+MERGE_NAND = dict(wp=2.5, wn=1.26)
+MERGE_NOR = dict(wp=2.5, wn=3.0)
+OUTPUT_NAND = dict(wp=5.0, wn=2.0)
+SMALL_INVERTER = dict(wp=0.84, wn=0.42)
+DECODE_NAND = dict(wp=0.42, wn=0.42)
+
+# WORDLINE MUX OUTPUT
+# The strobe mux ends in a NAND2 into rs_se_driver's NAND3 (P 1.0, N 1.5)
+# and the done delay. The wordline's ends in an AOI21 into the decoder's 16
+# row NAND3 and wlg: the same NAND2 scaled to that load, with a stop input
+# that ends the data wordline. Its pmos width is the trim that puts code 1
+# near zero differential at the commit point.
+WORDLINE_OUTPUT = dict(wp=10.0, wn=2.0, stop_wp=10.0, stop_wn=4.0)
+STOP_INVERTERS = 3
+
+# CONTROL
+REGISTER_OUTPUT = dict(wp=1.68, wn=0.84)
+DELAY = dict(wp=0.84, wn=0.42, l=0.3)
+PRECHARGE_DELAY = dict(wp=0.84, wn=0.42, l=0.4)
+PULSE_INVERTERS = 5
+DONE_INVERTERS = 4
+PRECHARGE_INVERTERS = 3
+
+# DECODER
+ADDRESS_INVERTER = dict(wp=0.84, wn=0.42)
+PREDECODE_NAND = dict(wp=0.84, wn=0.84)
+PREDECODE_INVERTER = dict(wp=2.0, wn=1.0)
+ROW_NAND = dict(wp=0.84, wn=2.0)
+
+
+# DELAY LINE LEAVES
+def detector():
+    sch = Schematic("rs_detector", GENERATOR)
+    sch.pins(["rbl", "pre_n"], ["tap0"])
+    inverter(sch, "pre_n", "pre", why="clear, one gate after pre_n", **SMALL_INVERTER)
+    # The clear input is the outer device, so the inner node stays charged and
+    # the trip point follows the rbl device alone.
+    nor(sch, ["pre", "rbl"], "tap0", why="wide series pmos for a trip near vdd/2", **DETECTOR)
+    return sch
+
+
+def delay_stage():
+    sch = Schematic("rs_delay_stage", GENERATOR)
+    sch.pins(["in", "en"], ["out"])
+    nand(sch, ["in", "en"], "gated", why="in next to the output, held low while en is low", **STAGE_NAND)
+    inverter(sch, "gated", "out", why="one step with the next stage and a select gate as load", **STAGE_INVERTER)
+    return sch
+
+
+def step_load():
+    sch = Schematic("rs_step_load", GENERATOR)
+    sch.pins(["in"], [])
+    inverter(sch, "in", "idle", why="gate load only, sets delta against the wordline line", **STEP_LOAD)
+    return sch
+
+
+def code_decoder():
+    sch = Schematic("rs_code_decoder", GENERATOR)
+    sch.pins(["c0", "c1", "c2"], [f"s{code}" for code in range(8)])
+    for bit in range(3):
+        inverter(sch, f"c{bit}", f"c{bit}_b", why="four select gates", **SMALL_INVERTER)
+    for code in range(8):
+        bits = [f"c{bit}" if code >> bit & 1 else f"c{bit}_b" for bit in range(3)]
+        nand(sch, bits, f"s{code}_b", why="static during a cycle", **DECODE_NAND)
+        inverter(sch, f"s{code}_b", f"s{code}", why="static during a cycle", **SMALL_INVERTER)
+    return sch
+
+
+def mux_select():
+    sch = Schematic("rs_mux_select", GENERATOR)
+    sch.pins(["tap", "sel"], ["out_b"])
+    nand(sch, ["tap", "sel"], "out_b", why="tap next to the output, one gate kind for every tap", **SELECT_NAND)
+    return sch
+
+
+def mux_merge(cell, gate, sizes, why):
+    sch = Schematic(cell, GENERATOR)
+    sch.pins(["a", "b"], ["y"])
+    gate(sch, "a", "b", "y", why=why, **sizes)
+    return sch
+
+
+def line_enable():
+    sch = Schematic("rs_line_enable", GENERATOR)
+    sch.pins(["pre_n", "se_in"], ["en", "stop"])
+    # The wordline's line resets and its output stops once se_in rises, so
+    # the data wordline ends soon after se rather than when done clears act.
+    inverter(sch, "pre_n", "pre", why="one gate load", **SMALL_INVERTER)
+    nor(sch, ["pre", "se_in"], "en", why="enable of 8 stages", wp=3.36, wn=0.84)
+    chain(sch, "en", "stop", STOP_INVERTERS, why="holds the wordline past the commit point", **SMALL_INVERTER)
+    return sch
+
+
+def wordline_output():
+    sch = Schematic("rs_wl_out", GENERATOR)
+    sch.pins(["a", "b", "stop"], ["y"])
+    sizes = WORDLINE_OUTPUT
+    why = "a and b swapped in the two stacks, as in the strobe mux"
+    for top, bottom in (("a", "b"), ("b", "a")):
+        middle = sch.node("y_stack")
+        sch.mos("n", sizes["wn"], 0.15, "y", top, middle, why)
+        sch.mos("n", sizes["wn"], 0.15, middle, bottom, "vss", why)
+    sch.mos("n", sizes["stop_wn"], 0.15, "y", "stop", "vss", "fast end of wlg")
+    for gate in ("a", "b"):
+        sch.mos("p", sizes["wp"], 0.15, "y", gate, "pass", "timed rise into 16 row NAND3 and wlg")
+    sch.mos("p", sizes["stop_wp"], 0.15, "pass", "stop", "vdd", "in series with the timed rise")
+    return sch
+
+
+# CONTROL LEAVES
+def register():
+    sch = Schematic("rs_register", GENERATOR)
+    sch.pins(["d", "open", "closed"], ["q"])
+    sch.mos("n", 0.42, 0.15, "store", "open", "d", "input gate")
+    sch.mos("p", 0.84, 0.15, "store", "closed", "d", "input gate")
+    inverter(sch, "store", "store_b", why="keeper and output inverter", **SMALL_INVERTER)
+    sch.mos("p", 0.42, 0.15, "keep_p", "store_b", "vdd", "weak keeper")
+    sch.mos("p", 0.42, 0.15, "store", "open", "keep_p", "weak keeper")
+    sch.mos("n", 0.42, 0.15, "store", "closed", "keep_n", "weak keeper")
+    sch.mos("n", 0.42, 0.15, "keep_n", "store_b", "vss", "weak keeper")
+    inverter(sch, "store_b", "q", why="drives the wire to its block", **REGISTER_OUTPUT)
+    return sch
+
+
+def act_latch():
+    sch = Schematic("rs_act_latch", GENERATOR)
+    sch.pins(["set_b", "done_b"], ["act_state", "keep"])
+    nand(sch, ["set_b", "keep"], "act_state", why="drives the pre_n and act buffers", wp=2.0, wn=2.0)
+    nand(sch, ["act_state", "done_b"], "keep", why="set-reset latch", wp=0.84, wn=0.84)
+    return sch
+
+
+def control_core():
+    sch = Schematic("rs_control_core", GENERATOR)
+    sch.pins(["clk", "se_in", "act_state", "write"],
+             ["set_b", "done_b", "act", "pre_n", "rep_en", "open", "closed", "wen", "ren"])
+
+    # act is set by a pulse on the rising edge and cleared by done. The set
+    # side wins only while the pulse lasts, so done must be gone before the
+    # next edge.
+    sch.section("SET AND DONE")
+    chain(sch, "clk", "clk_late_b", PULSE_INVERTERS, why="sets the set pulse width", **SMALL_INVERTER)
+    nand(sch, ["clk", "clk_late_b"], "set_b", why="set pulse", wp=1.68, wn=1.68)
+    chain(sch, "se_in", "se_in_late", DONE_INVERTERS, why="done after the amplifier resolves", **DELAY)
+    nand(sch, ["se_in", "se_in_late"], "done_b", why="done falls with se_in", wp=0.84, wn=0.84)
+
+    sch.section("ACT BUFFERS")
+    inverter(sch, "act_state", "act_b", why="act and the precharge delay", wp=3.0, wn=1.5)
+    inverter(sch, "act_b", "act", why="se driver, replica gate and the register gate", wp=8.0, wn=4.0)
+
+    # pre_n rises two gates after act_state and falls after the delayed copy
+    # of act, past the fall of both wordlines.
+    sch.section("PRECHARGE")
+    chain(sch, "act_b", "act_late", PRECHARGE_INVERTERS, why="wordline fall margin", **PRECHARGE_DELAY)
+    nor(sch, ["act_late", "act_state"], "precharge", why="wide nmos, the timed fall into the pre_n driver", wp=6.0, wn=4.0)
+    inverter(sch, "precharge", "pre_n", why="17 precharges, line resets and wire", wp=24.0, wn=12.0)
+
+    # rep_en waits for pre_n, so the replica precharge and the detector's
+    # clear are off before the replica wordline rises.
+    sch.section("REPLICA ENABLE")
+    nand(sch, ["pre_n", "act"], "rep_en_b", why="pre_n next to the output, it arrives last", wp=1.68, wn=1.68)
+    inverter(sch, "rep_en_b", "rep_en", why="replica NAND3 and wire", wp=2.0, wn=1.0)
+
+    # The registers close two gates after clk rises, inside the 300 ps that a
+    # code pin may change after the edge at ss_1v62_m40.
+    sch.section("REGISTER GATE")
+    nor(sch, ["pre_n", "act", "clk"], "open", why="fast close and fast open", wp=5.0, wn=2.0)
+    inverter(sch, "open", "closed", why="24 latches", wp=3.0, wn=1.5)
+
+    sch.section("WRITE AND READ ENABLES")
+    nand(sch, ["write", "act"], "wen_b", why="series nmos", wp=0.84, wn=0.84)
+    inverter(sch, "wen_b", "wen", why="16 write drivers", wp=4.0, wn=2.0)
+    inverter(sch, "write", "ren", why="se driver, wordline gate and code forcing", wp=1.68, wn=0.84)
+    return sch
+
+
+def code_force():
+    sch = Schematic("rs_code_force", GENERATOR)
+    sch.pins(["c", "ren"], ["cs", "cw"])
+    # In a write the strobe line takes code 7 and the wordline's line code 0,
+    # so the write pulse is seven steps long whatever the code.
+    inverter(sch, "c", "c_b", why="one gate load", **SMALL_INVERTER)
+    nand(sch, ["c_b", "ren"], "cs", why="c or write, into the strobe decoder", **SMALL_INVERTER)
+    nand(sch, ["c", "ren"], "cw_b", why="c and read", **SMALL_INVERTER)
+    inverter(sch, "cw_b", "cw", why="into the wordline decoder", **SMALL_INVERTER)
+    return sch
+
+
+# DECODER LEAVES
+def predecoder():
+    sch = Schematic("rs_predecoder", GENERATOR)
+    sch.pins(["x0", "x1"], [f"y{code}" for code in range(4)])
+    for bit in range(2):
+        inverter(sch, f"x{bit}", f"x{bit}_b", why="drives two NAND2 inputs", **ADDRESS_INVERTER)
+    for code in range(4):
+        first = "x0" if code & 1 else "x0_b"
+        second = "x1" if code & 2 else "x1_b"
+        nand(sch, [first, second], f"y{code}_b", why="stack of 2 at 2x", **PREDECODE_NAND)
+        inverter(sch, f"y{code}_b", f"y{code}", why="drives four row NAND3 inputs", **PREDECODE_INVERTER)
+    return sch
+
+
+def row_gate():
+    sch = Schematic("rs_row_gate", GENERATOR)
+    sch.pins(["a", "b", "c"], ["y"])
+    # a arrives last (wlg, or rep_en in the replica row), so it sits next to
+    # the output and only the top node discharges.
+    nand(sch, ["a", "b", "c"], "y", why="stack of 3 at 2x, fan-out near 4 into the driver", **ROW_NAND)
+    return sch
+
+
+LEAVES = [
+    detector, delay_stage, step_load, code_decoder, mux_select,
+    lambda: mux_merge("rs_mux_nand", balanced_nand2, MERGE_NAND, "first merge, wide pmos for the timed rise"),
+    lambda: mux_merge("rs_mux_nor", balanced_nor2, MERGE_NOR, "second merge, wide nmos for the timed fall"),
+    lambda: mux_merge("rs_mux_out", balanced_nand2, OUTPUT_NAND, "mux output into the next gate and wire"),
+    line_enable, wordline_output,
+    register, act_latch, control_core, code_force, predecoder, row_gate,
+]
+
+
+if __name__ == "__main__":
+    folder = Path(__file__).parent
+    for build in LEAVES:
+        build().write(folder)
