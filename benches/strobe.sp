@@ -9,17 +9,18 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 * CLOCK AND INPUTS
-* Clock high for 1 ns in a 3.5 ns period. The code pins move at the falling
+* Clock high for 1 ns in a 4.5 ns period, which ss_1v62_m40 needs after a
+* code 7 read to precharge and reopen the registers. The code pins move at the falling
 * edges: reads at codes 0 to 7, a read at code 3 whose pins move to 6 at
 * 300 ps after the rising edge, a write at code 0 and a read at code 7.
-vclk clk_src vss pulse(0 {vdd} 1n 30p 30p 0.97n 3.5n)
-vcode0 code0_src vss pwl(0 0 2n 0 2.03n {vdd} 5.5n {vdd} 5.53n 0 9n 0 9.03n {vdd} 12.5n {vdd} 12.53n 0
-+ 16n 0 16.03n {vdd} 19.5n {vdd} 19.53n 0 23n 0 23.03n {vdd} 29.3n {vdd} 29.33n 0 33.5n 0 33.53n {vdd})
-vcode1 code1_src vss pwl(0 0 5.5n 0 5.53n {vdd} 12.5n {vdd} 12.53n 0 19.5n 0 19.53n {vdd} 30n {vdd} 30.03n 0
-+ 33.5n 0 33.53n {vdd})
-vcode2 code2_src vss pwl(0 0 12.5n 0 12.53n {vdd} 26.5n {vdd} 26.53n 0 29.3n 0 29.33n {vdd} 30n {vdd} 30.03n 0
-+ 33.5n 0 33.53n {vdd})
-vwe we_src vss pwl(0 0 30n 0 30.03n {vdd} 33.5n {vdd} 33.53n 0)
+vclk clk_src vss pulse(0 {vdd} 1n 30p 30p 0.97n 4.5n)
+vcode0 code0_src vss pwl(0 0 2n 0 2.03n {vdd} 6.5n {vdd} 6.53n 0 11n 0 11.03n {vdd} 15.5n {vdd} 15.53n 0
++ 20n 0 20.03n {vdd} 24.5n {vdd} 24.53n 0 29n 0 29.03n {vdd} 37.3n {vdd} 37.33n 0 42.5n 0 42.53n {vdd})
+vcode1 code1_src vss pwl(0 0 6.5n 0 6.53n {vdd} 15.5n {vdd} 15.53n 0 24.5n 0 24.53n {vdd} 38n {vdd} 38.03n 0
++ 42.5n 0 42.53n {vdd})
+vcode2 code2_src vss pwl(0 0 15.5n 0 15.53n {vdd} 33.5n {vdd} 33.53n 0 37.3n 0 37.33n {vdd} 38n {vdd} 38.03n 0
++ 42.5n 0 42.53n {vdd})
+vwe we_src vss pwl(0 0 38n 0 38.03n {vdd} 42.5n {vdd} 42.53n 0)
 xbclk clk_src clk vdd vss tb_buf
 xbc0 code0_src code0 vdd vss tb_buf
 xbc1 code1_src code1 vdd vss tb_buf
@@ -255,7 +256,7 @@ xlat15 out15 outb15 q15 vdd vss rs_out_latch
 .ic v(xc13.q)={vdd} v(xc13.qb)=0 v(xd13.q)=0 v(xd13.qb)={vdd}
 .ic v(xc14.q)={vdd} v(xc14.qb)=0 v(xd14.q)=0 v(xd14.qb)={vdd}
 .ic v(xc15.q)={vdd} v(xc15.qb)=0 v(xd15.q)=0 v(xd15.qb)={vdd}
-.tran 10p 40n
+.tran 10p 50.5n
 .save v(clk) v(se) v(bl0) v(blb0) v(act) v(pre_n) v(wl9) v(vdd) v(we)
 .save v(xsa0.pair_bl) v(xsa0.pair_blb) v(out0) v(outb0) v(out1) v(outb1) v(q0)
 .save v(xtim.rbl) v(rep_en) v(xtim.rwl) v(xtim.tap0) v(se_in) v(xc9.q) v(xd9.q)
@@ -275,7 +276,7 @@ let diff = v(blb0) - v(bl0)
 * cycle counts only when every measure it needs ran. Cycles 0 to 7 read at
 * codes 0 to 7, cycle 8 is the code hold read, cycle 9 the code 0 write and
 * cycle 10 a read at code 7 of the written data.
-let period = 3.5e-9
+let period = 4.5e-9
 let cycles = 11
 let edge = vector(cycles)
 let se_time = vector(cycles)
@@ -428,11 +429,13 @@ if vecmin(ran) > 0
 
   * ACCESS SEGMENTS
   * Along the se path of the code 7 read in cycle 10, 50% to 50%. Column 0
-  * now holds 1, so outb0 falls and q0 rises in a right read.
+  * now holds 1, so outb0 falls and q0 rises in a right read, and the output
+  * edges are measured only then.
   let start = 0.8e-9 + period * 10
   let t_clk = -1
   let t_act = -1
   let t_rep = -1
+  let t_release = -1
   let t_rwl = -1
   let t_tap = -1
   let t_sein = -1
@@ -442,13 +445,16 @@ if vecmin(ran) > 0
   meas tran t_clk when v(clk)=$&half rise=1 td=$&start
   meas tran t_act when v(act)=$&half rise=1 td=$&start
   meas tran t_rep when v(rep_en)=$&half rise=1 td=$&start
+  meas tran t_release when v(pre_n)=$&half rise=1 td=$&start
   meas tran t_rwl when v(xtim.rwl)=$&half rise=1 td=$&start
   meas tran t_tap when v(xtim.tap0)=$&half rise=1 td=$&start
   meas tran t_sein when v(se_in)=$&half rise=1 td=$&start
   meas tran t_se when v(se)=$&half rise=1 td=$&start
-  meas tran t_out when v(outb0)=$&half fall=1 td=$&t_se
-  meas tran t_q when v(q0)=$&half rise=1 td=$&t_out
-  if t_clk > 0 & t_act > t_clk & t_rep > t_clk & t_rwl > t_rep & t_tap > t_rwl & t_sein > t_tap & t_se > t_sein & t_out > t_se & t_q > t_out
+  if read_ok[10] > 0
+    meas tran t_out when v(outb0)=$&half fall=1 td=$&t_se
+    meas tran t_q when v(q0)=$&half rise=1 td=$&t_out
+  end
+  if t_clk > 0 & t_act > t_clk & t_rep > t_clk & t_release > t_clk & t_rwl > t_rep & t_tap > t_rwl & t_sein > t_tap & t_se > t_sein & t_out > t_se & t_q > t_out
     let seg_clk_act = (t_act - t_clk) * 1e12
     let seg_clk_rep = (t_rep - t_clk) * 1e12
     let seg_rep_rwl = (t_rwl - t_rep) * 1e12
@@ -458,6 +464,7 @@ if vecmin(ran) > 0
     let seg_se_out = (t_out - t_se) * 1e12
     let seg_out_q = (t_q - t_out) * 1e12
     let seg_total = (t_q - t_clk) * 1e12
+    let release_lead = (t_rep - t_release) * 1e12
     echo "seg_clk_act_ps = $&seg_clk_act"
     echo "seg_clk_rep_en_ps = $&seg_clk_rep"
     echo "seg_rep_en_rwl_ps = $&seg_rep_rwl"
@@ -467,6 +474,7 @@ if vecmin(ran) > 0
     echo "seg_se_out_ps = $&seg_se_out"
     echo "seg_out_q_ps = $&seg_out_q"
     echo "seg_clk_q_ps = $&seg_total"
+    echo "pre_n_before_rep_en_ps = $&release_lead"
   else
     echo "strobe: an access segment edge is missing"
   end

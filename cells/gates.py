@@ -1,6 +1,3 @@
-"""Gate writer for the generated leaf cells: kit devices on a grid, every pin
-reached by a label, a reason beside every device."""
-
 from pathlib import Path
 
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Types out the small leaf cells of the delay lines, the control and the
-decoder. The SPICE levels in netlist/ place them."""
 
 from pathlib import Path
 
@@ -23,20 +21,23 @@ SMALL_INVERTER = dict(wp=0.84, wn=0.42)
 DECODE_NAND = dict(wp=0.42, wn=0.42)
 
 # WORDLINE MUX OUTPUT
-# The strobe mux ends in a NAND2 into rs_se_driver's NAND3 (P 1.0, N 1.5)
-# and the done delay. The wordline's ends in an AOI21 into the decoder's 16
-# row NAND3 and wlg: the same NAND2 scaled to that load, with a stop input
-# that ends the data wordline. Its pmos width is the trim that puts code 1
-# near zero differential at the commit point.
+# Past the mux both sides have the same gates. se_in drives rs_se_driver, a
+# NAND3 (P 1.0, N 1.5) and inverters of 2/1, 7/3.5 and 24/12 into 16
+# amplifiers. wlg drives the decoder's row NAND3 (P 0.84, N 2.0) and the
+# three-stage rs_wl_driver (2/1, 5.4/2.7, 14.5/7.2) into 16 cells. The
+# wordline's mux ends in an AOI21, the strobe mux's NAND2 scaled to wlg with
+# a stop input that ends the data wordline. Its pmos width is the trim that
+# puts code 1 near zero differential at the commit point, and must follow
+# any resize of rs_se_driver.
 WORDLINE_OUTPUT = dict(wp=10.0, wn=2.0, stop_wp=10.0, stop_wn=4.0)
 STOP_INVERTERS = 3
 
 # CONTROL
 REGISTER_OUTPUT = dict(wp=1.68, wn=0.84)
 DELAY = dict(wp=0.84, wn=0.42, l=0.3)
-PRECHARGE_DELAY = dict(wp=0.84, wn=0.42, l=0.4)
+PRECHARGE_DELAY = dict(wp=0.84, wn=0.42, l=0.25)
 PULSE_INVERTERS = 5
-DONE_INVERTERS = 4
+DONE_INVERTERS = 2
 PRECHARGE_INVERTERS = 3
 
 # DECODER
@@ -143,7 +144,7 @@ def register():
 def act_latch():
     sch = Schematic("rs_act_latch", GENERATOR)
     sch.pins(["set_b", "done_b"], ["act_state", "keep"])
-    nand(sch, ["set_b", "keep"], "act_state", why="drives the pre_n and act buffers", wp=2.0, wn=2.0)
+    nand(sch, ["set_b", "keep"], "act_state", why="wide pmos, drives the pre_n and act buffers", wp=5.0, wn=2.5)
     nand(sch, ["act_state", "done_b"], "keep", why="set-reset latch", wp=0.84, wn=0.84)
     return sch
 
@@ -158,12 +159,12 @@ def control_core():
     # next edge.
     sch.section("SET AND DONE")
     chain(sch, "clk", "clk_late_b", PULSE_INVERTERS, why="sets the set pulse width", **SMALL_INVERTER)
-    nand(sch, ["clk", "clk_late_b"], "set_b", why="set pulse", wp=1.68, wn=1.68)
+    nand(sch, ["clk", "clk_late_b"], "set_b", why="set pulse, wide nmos for the timed fall", wp=1.68, wn=3.36)
     chain(sch, "se_in", "se_in_late", DONE_INVERTERS, why="done after the amplifier resolves", **DELAY)
     nand(sch, ["se_in", "se_in_late"], "done_b", why="done falls with se_in", wp=0.84, wn=0.84)
 
     sch.section("ACT BUFFERS")
-    inverter(sch, "act_state", "act_b", why="act and the precharge delay", wp=3.0, wn=1.5)
+    inverter(sch, "act_state", "act_b", why="act and the precharge delay", wp=4.0, wn=2.0)
     inverter(sch, "act_b", "act", why="se driver, replica gate and the register gate", wp=8.0, wn=4.0)
 
     # pre_n rises two gates after act_state and falls after the delayed copy

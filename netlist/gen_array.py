@@ -8,8 +8,10 @@ ROW_PITCH_UM = 2.0
 COLUMN_PITCH_UM = 3.0
 WIRE_FF_PER_UM = 0.2
 # k, replica cells whose wordline is rwl. Both delay lines start at the
-# detector, so k sets only how soon the detector trips.
-REPLICA_CELLS_ON = 8
+# detector, so k sets only how soon the detector trips. The whole replica
+# row reads, because the rising rwl kicks rbl above vdd through the long
+# access devices and more cells pull it back sooner.
+REPLICA_CELLS_ON = 16
 
 
 def bitline_wire_ff():

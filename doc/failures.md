@@ -109,3 +109,33 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Seen: the first strobe bench with access segments gave no figure at tt_1v80_25, and signoff voided every strobe row.
 - Cause: it measured the fall of outb0 as well as out0, and outb0 never falls when row 9 holds 0; a failed measure that other lines use voids the run.
 - Fix: only out0, the output that falls in a correct read, is measured.
+
+## Wordline edge kicks the bitlines through the long access device
+- Seen: strobe bench at tt_1v80_25 (signoff sim, schematic), first run of the slower cell. The rising replica wordline took rbl from 1.93 to 2.27 V, and the detector tripped 287 ps after rwl. On the data column the bitline of the cell reading 0 sat 17 mV above its partner 50 ps after wl9 rose, and with wl9 75 ps ahead of se at code 7 the differential at se was 0.2 mV.
+- Cause: the gate of the 0.42/1.4 access device couples the wordline edge into the bitline, and the long channel takes about 100 ps to carry the full read current, so the discharge starts well after the wordline's 50% point.
+- Fix: the data wordline is placed earlier against se (next entry), and every cell of the replica row reads (K = 16), which brought the detector to 204 ps after rwl at tt.
+
+## Data wordline too late for code 1
+- Seen: the same run. wl9 rose 75 ps after se at code 1, codes 1 to 4 read wrong, and one code added 2 to 12 mV at the commit point.
+- Cause: the copy of the se driver (its NAND3 and one inverter) ahead of the row NAND3 and the three-stage wordline driver made the wordline side about 140 ps longer than the strobe side.
+- Fix: the copy is gone. The wordline's line ends in its own mux output gate sized for wlg, an AOI21 whose stop input ends the wordline, and a code 0 read is held by a write-only gate on tap 0. With three load units a tap on the strobe line the same bench gave 0.25 mV at the commit point at code 1 and 14.7 to 15.2 mV a code.
+
+## Write wordline held into the next cycle
+- Seen: strobe bench at tt_1v80_25, the code 0 write's wordline fell 215 ps before the next rising edge, and the read that followed failed.
+- Cause: the wordline ended through the reset edge of the mux, whose devices were sized for the rising tap alone and were slowest into the wide output gate.
+- Fix: the stop input of the output AOI21, three inverters after se_in, ends the wordline in reads and writes. The code 0 write's wordline pulse is 1051 ps at tt_1v80_25, 1513 ps at ss_1v62_m40 and 1255 ps at sf_1v62_125, and pre_n falls 118 ps or more after the later wordline at every corner.
+
+## Strobe bench voided by a comparison in let
+- Seen: "ambiguous output redirect" in the strobe bench log, and no figure.
+- Cause: in ngspice's control language `>` in a let expression is an output redirection.
+- Fix: comparisons in let use gt and lt.
+
+## Lost cycles at ss_1v62_m40
+- Seen: strobe bench at ss_1v62_m40 (signoff sim, schematic). With a 3.5 ns period act was cleared just after it was set in cycle 1 and se never rose. With done two inverters shorter and a 4 ns period, pre_n fell 3.52 ns after the code 7 edge, the next cycle kept code 7 (se 2.52 ns after clk where code 3 gives 1.98 ns), and the write after it failed.
+- Cause: done was four L = 0.3 inverters after se_in and pre_n three L = 0.4 inverters after act, so se_in was still high at the next edge. With those shortened, the registers, which open only once pre_n falls, had 0.48 ns to take the new code before the edge.
+- Fix: the precharge delay uses L = 0.25, done two inverters, and the strobe bench runs a 4.5 ns period. At ss_1v62_m40 a code 7 read then ends with act falling 2.89 ns after the edge, inside the 3 ns that the row done_before_next_edge allows, and every cycle reads right. The shortest period at code 7 at that corner is between 4 and 4.5 ns.
+
+## Replica size moves the detector, not the differential
+- Seen: strobe bench at tt_1v80_25 (signoff sim, schematic) with K = 8 replica cells in a scratch copy, against the design's K = 16. The detector fired 262.0 ps after the replica wordline against 203.8 ps, and se at code 1 came at 1261.2 ps after clk against 1200.5 ps. The commit-point differential at code 1 was 0.41 mV against 0.28 mV, and one code added 14.8 to 15.1 mV against 14.7 to 15.2 mV.
+- Cause: pre_n rises 77 ps before rep_en, so the replica bitline is released first and its discharge times the detector. Both delay lines start at the detector, so that time is common to se and the data wordline.
+- Fix: none needed. K = 16 is kept for the shorter access.
