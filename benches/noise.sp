@@ -98,10 +98,26 @@ if split < 1e-3
 * density at those drains is therefore integrated from 1 MHz to 1/(2T). The input
 * pair runs here at a small part of its strobe current, so the figure is
 * pessimistic.
-  noise v(xsa.pair_bl, xsa.pair_blb) vbl dec 40 1meg $&band
+  noise v(xsa.pair_bl, xsa.pair_blb) vbl dec 40 1meg $&band 1
   setplot noise2
   let vn_mv = inoise_total * 1000
   echo "vn_mv = $&vn_mv"
+
+* BREAKDOWN
+* Share of the input-referred noise power, per device of the amplifier and for
+* the output latch as a whole. The summary points of .noise keep each
+* generator's integral.
+  let total_power = inoise_total^2
+  foreach device m.xsa.xm1.msky130_fd_pr__nfet_01v8 m.xsa.xm2.msky130_fd_pr__nfet_01v8 m.xsa.xm3.msky130_fd_pr__nfet_01v8 m.xsa.xm4.msky130_fd_pr__nfet_01v8 m.xsa.xm11.msky130_fd_pr__nfet_01v8 m.xsa.xm5.msky130_fd_pr__pfet_01v8 m.xsa.xm6.msky130_fd_pr__pfet_01v8 m.xsa.xm7.msky130_fd_pr__pfet_01v8 m.xsa.xm8.msky130_fd_pr__pfet_01v8 m.xsa.xm9.msky130_fd_pr__pfet_01v8 m.xsa.xm10.msky130_fd_pr__pfet_01v8
+    let share = 100 * inoise_total.$device^2 / total_power
+    echo "noise share, $device: $&share %"
+  end
+  let latch_power = 0
+  foreach device m.xlat.xm2.msky130_fd_pr__nfet_01v8 m.xlat.xm4.msky130_fd_pr__nfet_01v8 m.xlat.xm7.msky130_fd_pr__nfet_01v8 m.xlat.xm8.msky130_fd_pr__nfet_01v8 m.xlat.xm11.msky130_fd_pr__nfet_01v8 m.xlat.xm12.msky130_fd_pr__nfet_01v8 m.xlat.xm15.msky130_fd_pr__nfet_01v8 m.xlat.xm16.msky130_fd_pr__nfet_01v8 m.xlat.xm1.msky130_fd_pr__pfet_01v8 m.xlat.xm3.msky130_fd_pr__pfet_01v8 m.xlat.xm5.msky130_fd_pr__pfet_01v8 m.xlat.xm6.msky130_fd_pr__pfet_01v8 m.xlat.xm9.msky130_fd_pr__pfet_01v8 m.xlat.xm10.msky130_fd_pr__pfet_01v8 m.xlat.xm13.msky130_fd_pr__pfet_01v8 m.xlat.xm14.msky130_fd_pr__pfet_01v8
+    let latch_power = latch_power + inoise_total.$device^2
+  end
+  let share = 100 * latch_power / total_power
+  echo "noise share, output latch: $&share %"
 end
 .endc
 

@@ -1,50 +1,55 @@
-* rusense offset: input offset of sense amplifier column 1 by bisection over repeated strobes
+rusense offset: input offset of sense amplifier column 1 on precharged floating bitlines, by bisection over repeated reads
 
 .include $ROOT/netlist/rs_slice.spice
 .include $ROOT/benches/lib/drivers.spice
 
-* The higher bitline sits at the precharge level and the other one is dv below it,
-* so bl - blb = dv with the common mode of a real read.
-.param dv = 0
-.param bl_level = {vdd - 0.5 * (abs(dv) - dv)}
-.param blb_level = {vdd - 0.5 * (abs(dv) + dv)}
+* The input is a charge step through a small capacitor onto one released
+* bitline. kick is the step at the source in volts: positive pulls blb1 down,
+* negative pulls bl1 down. The bitline sees about 25 mV a volt, and the
+* figure uses the differential measured at se, not this ratio.
+.param kick = 0
+.param kick_blb = {max(kick, 0)}
+.param kick_bl = {max(-kick, 0)}
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 
 * CONTROLS
-* Precharge stays off, and the bitlines are held by the bench sources below.
-vpre pre_src 0 {vdd}
+* Two reads. The first one has a large input and leaves every output latch in
+* a known state. The second one carries the trial input, after 800 ps of
+* precharge in which the amplifier resets and the bitlines settle. pre_n
+* releases the bitlines 100 ps before the step and 200 ps before se_in.
+vpre pre_src 0 pwl(0 0 0.15n 0 0.19n {vdd} 0.85n {vdd} 0.89n 0 1.65n 0 1.69n {vdd})
 xpre pre_src pre_n vdd vss tb_buf
 ven en_src 0 {vdd}
 xren en_src ren vdd vss tb_buf
 xact en_src act vdd vss tb_buf
-vse se_src 0 pulse(0 {vdd} 100p 40p 40p 2n 4n)
+vse se_src 0 pwl(0 0 0.35n 0 0.39n {vdd} 0.8n {vdd} 0.84n 0 1.85n 0 1.89n {vdd})
 xse se_src se_in vdd vss tb_buf
 
-* BITLINES
-* A 5 kOhm source resistance keeps the kickback of the strobe on the bitline, as
-* the floating bitline of a read sees it. 25 fF plus the amplifier and precharge
-* gives about 35 fF on each line.
-vbl bl_src 0 {bl_level}
-vblb blb_src 0 {blb_level}
-rbl0 bl_src bl0 5k
-rbl1 bl_src bl1 5k
-rbl2 bl_src bl2 5k
-rbl3 bl_src bl3 5k
-rblb0 blb_src blb0 5k
-rblb1 blb_src blb1 5k
-rblb2 blb_src blb2 5k
-rblb3 blb_src blb3 5k
-cbl0 bl0 vss 25f
-cbl1 bl1 vss 25f
-cbl2 bl2 vss 25f
-cbl3 bl3 vss 25f
-cblb0 blb0 vss 25f
-cblb1 blb1 vss 25f
-cblb2 blb2 vss 25f
-cblb3 blb3 vss 25f
+* CHARGE STEPS
+* The steps fall after release and return while precharge holds the lines.
+vkick_blb kick_blb_src 0 pwl(0 0 0.25n 0 0.3n -1.6 0.95n -1.6 1.1n 0 1.75n 0 1.8n {-kick_blb})
+vkick_bl kick_bl_src 0 pwl(0 0 1.75n 0 1.8n {-kick_bl})
+vkick_other kick_other_src 0 pwl(0 0 0.25n 0 0.3n -1.6 0.95n -1.6 1.1n 0 1.75n 0 1.8n -1.6)
+ckick_blb1 blb1 kick_blb_src 2f
+ckick_bl1 bl1 kick_bl_src 2f
+ckick_blb0 blb0 kick_other_src 2f
+ckick_blb2 blb2 kick_other_src 2f
+ckick_blb3 blb3 kick_other_src 2f
+
+* COLUMN LOADS
+* Sixteen access junctions, the write driver and 6.4 fF of wire on each line,
+* from make size. The amplifier and the precharge are in the slice.
+cbl0 bl0 vss 12f
+cbl1 bl1 vss 12f
+cbl2 bl2 vss 12f
+cbl3 bl3 vss 12f
+cblb0 blb0 vss 12f
+cblb1 blb1 vss 12f
+cblb2 blb2 vss 12f
+cblb3 blb3 vss 12f
 
 * SLICE
 xslice pre_n se_in ren act bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 q0 q1 q2 q3 se vdd vss rs_slice
@@ -54,24 +59,24 @@ cq2 q2 vss 10f
 cq3 q3 vss 10f
 
 * COLUMNS 4 TO 15 ON SE
-* Their bitlines are shared, since only their load on se matters here.
-rblx bl_src blx 5k
-rblbx blb_src blbx 5k
-cblx blx vss 300f
-cblbx blbx vss 300f
+* A divider gives them about 90 mV of input, so they resolve promptly and
+* load se as in a read.
+rref1 vdd ref 1k
+rref2 ref vss 19k
+cref ref vss 1p
 cse_trunk se vss 7.2f
-xsa4 se blx blbx out4 outb4 vdd vss rs_sense_amp
-xsa5 se blx blbx out5 outb5 vdd vss rs_sense_amp
-xsa6 se blx blbx out6 outb6 vdd vss rs_sense_amp
-xsa7 se blx blbx out7 outb7 vdd vss rs_sense_amp
-xsa8 se blx blbx out8 outb8 vdd vss rs_sense_amp
-xsa9 se blx blbx out9 outb9 vdd vss rs_sense_amp
-xsa10 se blx blbx out10 outb10 vdd vss rs_sense_amp
-xsa11 se blx blbx out11 outb11 vdd vss rs_sense_amp
-xsa12 se blx blbx out12 outb12 vdd vss rs_sense_amp
-xsa13 se blx blbx out13 outb13 vdd vss rs_sense_amp
-xsa14 se blx blbx out14 outb14 vdd vss rs_sense_amp
-xsa15 se blx blbx out15 outb15 vdd vss rs_sense_amp
+xsa4 se vdd ref out4 outb4 vdd vss rs_sense_amp
+xsa5 se vdd ref out5 outb5 vdd vss rs_sense_amp
+xsa6 se vdd ref out6 outb6 vdd vss rs_sense_amp
+xsa7 se vdd ref out7 outb7 vdd vss rs_sense_amp
+xsa8 se vdd ref out8 outb8 vdd vss rs_sense_amp
+xsa9 se vdd ref out9 outb9 vdd vss rs_sense_amp
+xsa10 se vdd ref out10 outb10 vdd vss rs_sense_amp
+xsa11 se vdd ref out11 outb11 vdd vss rs_sense_amp
+xsa12 se vdd ref out12 outb12 vdd vss rs_sense_amp
+xsa13 se vdd ref out13 outb13 vdd vss rs_sense_amp
+xsa14 se vdd ref out14 outb14 vdd vss rs_sense_amp
+xsa15 se vdd ref out15 outb15 vdd vss rs_sense_amp
 xlat4 out4 outb4 q4 vdd vss rs_out_latch
 xlat5 out5 outb5 q5 vdd vss rs_out_latch
 xlat6 out6 outb6 q6 vdd vss rs_out_latch
@@ -97,55 +102,73 @@ cq13 q13 vss 10f
 cq14 q14 vss 10f
 cq15 q15 vss 10f
 
-* LATCH STATES
-.ic v(xslice.xlat0.state)=0 v(xslice.xlat1.state)=0 v(xslice.xlat2.state)=0 v(xslice.xlat3.state)=0
-.ic v(xlat4.state)=0 v(xlat5.state)=0 v(xlat6.state)=0 v(xlat7.state)=0
-.ic v(xlat8.state)=0 v(xlat9.state)=0 v(xlat10.state)=0 v(xlat11.state)=0
-.ic v(xlat12.state)=0 v(xlat13.state)=0 v(xlat14.state)=0 v(xlat15.state)=0
-
 .control
 set num_threads=1
-save xslice.out1 xslice.outb1
+save xslice.out1 xslice.outb1 bl1 blb1 se q1 vdd
 
 * BISECTION
-* Eight strobes over +-40 mV leave a 0.31 mV interval. The sign of out1 - outb1 at
-* the end of each strobe is the decision. Near the offset the latch starts from a
-* fraction of a millivolt, so each strobe gets 0.7 ns after se to reach a 50 mV
-* split, and a smaller split counts as no decision.
-let low = -0.04
-let high = 0.04
+* Ten reads over about +-60 mV at the bitline leave an interval of about
+* 0.1 mV. The decision is the sign of out1 - outb1 0.7 ns after se_in, and a
+* split under 50 mV counts as a balanced read. Each read also gives the
+* differential that the amplifier saw at se's 50% point.
+let low = -2.4
+let high = 2.4
+let low_dv = 0
+let high_dv = 0
+let balanced_dv = 0
 let above = 0
 let below = 0
-let undecided = 0
-repeat 8
+let balanced = 0
+let missed = 0
+repeat 10
   let middle = (low + high) / 2
-  alterparam dv = $&middle
+  alterparam kick = $&middle
   reset
-  tran 2p 1.1n
+  tran 5p 2.8n
+  let half = v(vdd)[0] / 2
+  let input = v(bl1) - v(blb1)
+  let dv_se = 1
+  meas tran dv_se find input when v(se)=$&half rise=2
+  if dv_se = 1
+    let missed = missed + 1
+  end
   let split = v(xslice.out1)[length(time) - 1] - v(xslice.outb1)[length(time) - 1]
   if split > 0.05
     let high = middle
+    let high_dv = dv_se
     let above = above + 1
   else
     if split < -0.05
       let low = middle
+      let low_dv = dv_se
       let below = below + 1
     else
-      let undecided = undecided + 1
+      let balanced_dv = dv_se
+      let balanced = 1
     end
   end
   destroy all
+  if balanced > 0
+    break
+  end
 end
 
 * RESULT
-* Only a search that saw both decisions and no undecided strobe gives a figure.
-if above > 0
-  if below > 0
-    if undecided = 0
-      let offset_mv = 500 * (low + high)
-      echo "offset_mv = $&offset_mv"
-    end
+* Only a search that saw both decisions and every se edge gives a figure. The
+* offset is the bitline differential at se midway between the last read of
+* each decision. A read still balanced after 0.7 ns lies inside that interval
+* and ends the search, and its own differential is the offset.
+if above > 0 & below > 0 & missed = 0
+  let offset_mv = 500 * (low_dv + high_dv)
+  if balanced > 0
+    let offset_mv = 1000 * balanced_dv
+    echo "offset: search ended on a balanced read"
   end
+  let interval_mv = 1000 * (high_dv - low_dv)
+  echo "offset_mv = $&offset_mv"
+  echo "offset: last interval $&interval_mv mV at the bitlines"
+else
+  echo "offset: search gave no figure (above $&above, below $&below, missed $&missed)"
 end
 .endc
 

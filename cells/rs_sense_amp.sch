@@ -22,29 +22,29 @@ C {lab_pin.sym} 480 -300 0 0 {name=l5 lab=outb}
 C {lab_pin.sym} 520 -330 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 520 -270 0 0 {name=l7 lab=out}
 C {lab_pin.sym} 520 -300 0 0 {name=l8 lab=vdd}
-T {short, its mismatch barely reaches the input (gate-shift run at tt)} 160 -380 0 0 0.2 0.2 {}
+T {1.5/0.15: its mismatch barely reaches the input (gate-shift run at tt), so it stays small} 160 -380 0 0 0.2 0.2 {}
 T {PRECHARGE, OFF WHILE SE IS HIGH} 760 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M7 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -300 0 0 {name=l9 lab=se}
 C {lab_pin.sym} 820 -330 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 820 -270 0 0 {name=l11 lab=outb}
 C {lab_pin.sym} 820 -300 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=M8 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=M8 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 -300 0 0 {name=l13 lab=se}
 C {lab_pin.sym} 1120 -330 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 1120 -270 0 0 {name=l15 lab=out}
 C {lab_pin.sym} 1120 -300 0 0 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=M9 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=M9 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 -300 0 0 {name=l17 lab=se}
 C {lab_pin.sym} 1420 -330 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 1420 -270 0 0 {name=l19 lab=pair_bl}
 C {lab_pin.sym} 1420 -300 0 0 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=M10 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=M10 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 -300 0 0 {name=l21 lab=se}
 C {lab_pin.sym} 1720 -330 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 1720 -270 0 0 {name=l23 lab=pair_blb}
 C {lab_pin.sym} 1720 -300 0 0 {name=l24 lab=vdd}
-T {reset within one precharge, small se load} 760 -380 0 0 0.2 0.2 {}
+T {2/0.15: out, outb and the pair drains back at vdd 450 ps after se falls, with the 12 um latch on them (offset bench at tt)} 760 -380 0 0 0.2 0.2 {}
 T {NMOS LATCH PAIR} 160 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M3 W=12 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l25 lab=out}
@@ -56,23 +56,23 @@ C {lab_pin.sym} 480 0 0 0 {name=l29 lab=outb}
 C {lab_pin.sym} 520 -30 0 0 {name=l30 lab=out}
 C {lab_pin.sym} 520 30 0 0 {name=l31 lab=pair_blb}
 C {lab_pin.sym} 520 0 0 0 {name=l32 lab=vss}
-T {3 um2, its mismatch reaches the input at gain 0.9 (gate-shift run at tt)} 160 -80 0 0 0.2 0.2 {}
+T {12/0.25, 3 um2: its mismatch reaches the input at gain 0.9 (gate-shift run at tt)} 160 -80 0 0 0.2 0.2 {}
 T {INPUT PAIR} 160 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M1 W=16 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M1 W=18 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 300 0 0 {name=l33 lab=bl}
 C {lab_pin.sym} 220 270 0 0 {name=l34 lab=pair_bl}
 C {lab_pin.sym} 220 330 0 0 {name=l35 lab=tail}
 C {lab_pin.sym} 220 300 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=M2 W=16 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=M2 W=18 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 300 0 0 {name=l37 lab=blb}
 C {lab_pin.sym} 520 270 0 0 {name=l38 lab=pair_blb}
 C {lab_pin.sym} 520 330 0 0 {name=l39 lab=tail}
 C {lab_pin.sym} 520 300 0 0 {name=l40 lab=vss}
-T {5.6 um2, its channel noise is most of the latch noise} 160 220 0 0 0.2 0.2 {}
+T {18/0.35, 6.3 um2: its channel noise is 85% of the latch noise, and 18 um holds it under 1 mV rms at ss_1v62_m40 (noise bench)} 160 220 0 0 0.2 0.2 {}
 T {TAIL} 160 480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M11 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M11 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 600 0 0 {name=l41 lab=se}
 C {lab_pin.sym} 220 570 0 0 {name=l42 lab=tail}
 C {lab_pin.sym} 220 630 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 220 600 0 0 {name=l44 lab=vss}
-T {sets the overdrive of the input pair} 160 520 0 0 0.2 0.2 {}
+T {4/0.15: scaled with the input pair, sets its overdrive and the resolution time} 160 520 0 0 0.2 0.2 {}
