@@ -9,9 +9,9 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 GENERATED := netlist/rs_array.spice netlist/rs_columns.spice netlist/rusense.spice \
-  benches/read.sp benches/read_full.sp
+  benches/read.sp benches/read_full.sp benches/energy.sp
 
-.PHONY: all setup netlist size read mc plots test check clean check-corner
+.PHONY: all setup netlist size read mc energy plots test check clean check-corner
 
 all: netlist
 
@@ -46,6 +46,9 @@ benches/read.sp: rusense/readdeck.py
 benches/read_full.sp: rusense/readdeck.py
 	$(PYTHON) -m rusense.readdeck full > $@
 
+benches/energy.sp: rusense/energydeck.py rusense/readdeck.py $(wildcard netlist/*.spice)
+	$(PYTHON) -m rusense.energydeck > $@
+
 # SIZING
 size: netlist
 	$(PYTHON) -m rusense.size
@@ -60,7 +63,10 @@ read: check-corner netlist
 
 SAMPLES ?= 30
 mc: netlist
-	/usr/bin/time -v signoff sim signoff/rusense.toml offset --corner tt_1v80_25 --samples $(SAMPLES)
+	/usr/bin/time -v signoff sim -j $(JOBS) signoff/rusense.toml offset --corner tt_1v80_25 --samples $(SAMPLES)
+
+energy: check-corner netlist
+	/usr/bin/time -v signoff sim signoff/rusense.toml energy --corner $(CORNER)
 
 # DATASHEET PLOT
 # doc/strobe_codes.png is generated from the strobe logs of the last make check.

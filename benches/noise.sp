@@ -93,7 +93,7 @@ if split < 1e-3
 * NOISE BAND
 * This is an estimate from .noise, since ngspice has no periodic noise analysis.
 * The amplifier integrates its input on the input pair's drains for the time T
-* measured above (58 ps in this bench at tt_1v80_25) before the latch takes over,
+* measured above (75 ps in this bench at tt_1v80_25) before the latch takes over,
 * and an integration over T has a noise bandwidth of 1/(2T). The input-referred
 * density at those drains is therefore integrated from 1 MHz to 1/(2T). The input
 * pair runs here at a small part of its strobe current, so the figure is

@@ -13,27 +13,27 @@ T {INPUT INVERTERS} 160 -420 0 0 0.3 0.3 {}
 T {Both inverters sit in the same state while the amplifier precharges, so out and outb
 see equal loads whatever the latch holds. The amplifier is very sensitive to unequal
 output loads: in a transient run at tt, 1 fF more on outb moved its offset past 40 mV.} 160 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=M1 W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=M1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 -300 0 0 {name=l1 lab=outb}
 C {lab_pin.sym} 220 -330 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 220 -270 0 0 {name=l3 lab=set}
 C {lab_pin.sym} 220 -300 0 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M2 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 -100 0 0 {name=l5 lab=outb}
 C {lab_pin.sym} 220 -130 0 0 {name=l6 lab=set}
 C {lab_pin.sym} 220 -70 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 220 -100 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=M3 W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -300 0 0 {name=l9 lab=out}
 C {lab_pin.sym} 520 -330 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 520 -270 0 0 {name=l11 lab=reset}
 C {lab_pin.sym} 520 -300 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=M4 W=1.26 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=M4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -100 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 520 -130 0 0 {name=l14 lab=reset}
 C {lab_pin.sym} 520 -70 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 520 -100 0 0 {name=l16 lab=vss}
-T {2:1 keeps the threshold below the common-mode dip of out and outb, wide for the reset fan-out} 160 -380 0 0 0.2 0.2 {}
+T {2/0.15 and 1/0.15: 2:1 keeps the threshold below the common-mode dip of out and outb, lighter than 2.5/1.26 on the amplifier outputs} 160 -380 0 0 0.2 0.2 {}
 T {NOR LATCH, STATE HIGH AFTER OUTB FELL} 760 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -300 0 0 {name=l17 lab=state}

@@ -1,0 +1,51 @@
+from pathlib import Path
+
+import pytest
+
+from rusense import energydeck
+
+CASES = Path(__file__).parent / "cases" / "energy"
+
+
+def split_lines(folder):
+    levels = energydeck.read_levels(CASES / folder)
+    text, blocks = energydeck.split_path(levels)
+    return {line.split()[0]: line.split() for line in text if line.startswith("x")}, blocks
+
+
+def test_leaves_take_the_supply_of_their_block():
+    lines, blocks = split_lines("good")
+    assert lines["xsa"][6] == "sup_amplifiers"
+    # the precharge inside the timing level belongs to the replica, not to the bitline restore
+    assert lines["xpre"][4] == "sup_replica"
+    assert lines["xstrobe"][4] == "sup_strobe"
+    assert lines["xcore"][3] == "sup_control"
+    assert lines["xaddr0"][5] == "sup_registers"
+    assert blocks == ["amplifiers", "control", "registers", "strobe", "replica"]
+
+
+def test_levels_pass_every_used_supply_down():
+    lines, blocks = split_lines("good")
+    assert lines["xtim"][-1] == "rs_timing__replica"
+    assert lines["xtim"][-1 - len(blocks):-1] == [f"sup_{block}" for block in blocks]
+    assert "vdd" not in lines["xtim"]
+
+
+def test_deck_prints_one_figure_per_used_block():
+    levels = energydeck.read_levels(CASES / "good")
+    text = energydeck.deck(levels)
+    assert sum(line.startswith("vsup_") for line in text.splitlines()) == 5
+    for block in ("amplifiers", "control", "registers", "strobe", "replica"):
+        assert f"echo \"energy_{block}_pj" in text
+    assert "energy_restore_pj" not in text
+
+
+@pytest.mark.parametrize("folder", ["unknown_leaf", "no_vdd", "missing"])
+def test_bad_levels_fail(folder):
+    with pytest.raises(energydeck.EnergyDeckError):
+        energydeck.split_path(energydeck.read_levels(CASES / folder))
+
+
+def test_shipped_deck_is_current():
+    shipped = (Path(__file__).parent.parent / "benches" / "energy.sp").read_text()
+    assert shipped == energydeck.deck()
