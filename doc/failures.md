@@ -109,3 +109,23 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Seen: the first strobe bench with access segments gave no figure at tt_1v80_25, and signoff voided every strobe row.
 - Cause: it measured the fall of outb0 as well as out0, and outb0 never falls when row 9 holds 0; a failed measure that other lines use voids the run.
 - Fix: only out0, the output that falls in a correct read, is measured.
+
+## Amplifier reset too slow for the larger latch
+- Seen: in the first run of the offset bench on released bitlines (tt_1v80_25, schematic, no mismatch), every read decided for bl even with bl1 17.7 mV below blb1 at se. outb1 was still at 0.7 V 850 ps after se fell, and the bitlines had been lifted to 2.1 V through the input pair's gates while the pair drains recovered.
+- Cause: the four precharge devices were still 0.84 um wide, against the 16 um input pair and 12 um NMOS latch on the nodes they reset, so the next read started from the last decision.
+- Fix: 2/0.15 on the pair drains and 1.5/0.15 on out and outb, with the tail at 4/0.15. Every node is back at vdd 450 ps after se falls, and the bench gives 0.12 mV of offset without mismatch.
+
+## Offset search undecided at the offset
+- Seen: 2 of 30 samples gave no figure in the first 30-sample run of the new offset bench at tt_1v80_25 (schematic).
+- Cause: the last read of the bisection fell within 0.1 mV of the offset, and out1 and outb1 were still within 50 mV of each other 0.7 ns after se_in.
+- Fix: a balanced read lies inside the last interval, so it ends the search and its own differential at se is the offset.
+
+## Read energy over its limit with the larger amplifier (open)
+- Seen: 14.21 pJ for one read at tt_1v80_25 in the energy bench (schematic) with an 18/0.35 input pair and a 12/0.25 NMOS latch, against 12 pJ. The amplifiers drew 4.56 pJ, against 2.69 pJ with the first cut's pair and latch in the same bench.
+- Cause: the pair drains and out and outb swing fully in every read, and the larger pair also kicks the bitlines harder, which the precharge then restores (1.56 against 1.19 pJ).
+- Fix so far: NMOS latch 8/0.25 and 1.5 um output precharge, which gave 13.41 pJ (amplifiers 3.86 pJ) for an offset sigma of 3.41 mV against 3.14 mV over the same 30 samples. Narrower precharge devices alone moved the amplifiers by 0.03 pJ. The replica's dummy row (2.24 pJ) and the wordline that outlives se are the remaining items of the energy budget, in the timing path.
+
+## Latch noise met
+- Seen: the open entry above. With the input pair at 18/0.35 and the pair-drain precharge at 2/0.15 the noise bench gives 0.79, 0.96, 0.67, 0.97 and 0.63 mV rms at tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40 (schematic).
+- Cause of the earlier miss: the input pair's channel noise was most of the power, and the figure also falls as the pair-drain precharge widens, because the bench's operating point then carries more of the pair's current.
+- Fix: the sizes above. The input pair is 82% of the noise power at tt_1v80_25 and 81% at sf_1v62_125, and the pair-drain precharge the rest.
