@@ -64,6 +64,7 @@ read: check-corner netlist
 SAMPLES ?= 30
 mc: netlist
 	/usr/bin/time -v signoff sim -j $(JOBS) signoff/rusense.toml offset --corner tt_1v80_25 --samples $(SAMPLES)
+	$(PYTHON) -m rusense.offsets build/signoff/rusense.sim.offset
 
 energy: check-corner netlist
 	/usr/bin/time -v signoff sim signoff/rusense.toml energy --corner $(CORNER)

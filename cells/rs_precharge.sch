@@ -13,7 +13,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pre_n}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=bl}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {2.5/0.15: restores a written bitline of 31 fF to 99% in 263 ps at tt, lighter on pre_n than 3 um} 40 40 0 0 0.2 0.2 {}
+T {2.5/0.15: lighter on pre_n than 3 um, and still restores a fully written 31 fF bitline to 99% in 263 ps at tt and 358 ps at ss_1v62_m40 (one-off run of the cell alone)} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2 W=2.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=pre_n}
@@ -25,4 +25,4 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=bl}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=pre_n}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=blb}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
-T {1.5/0.15: equalizer, holds the pair within 6 mV 300 ps after a write at ss_1v62_m40} 640 40 0 0 0.2 0.2 {}
+T {1.5/0.15: equalizer, leaves 6 mV between the lines 300 ps after a write at ss_1v62_m40 (same run)} 640 40 0 0 0.2 0.2 {}
