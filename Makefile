@@ -9,9 +9,9 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 GENERATED := netlist/rs_array.spice netlist/rs_columns.spice netlist/rusense.spice
-READ_DECKS := build/read.sp build/read_full.sp
+READ_DECKS := build/read.sp build/read_full.sp build/energy.sp
 
-.PHONY: all setup netlist size read mc crossings plots test check clean check-corner
+.PHONY: all setup netlist size read mc energy crossings plots test check clean check-corner
 
 all: netlist
 
@@ -47,6 +47,9 @@ build/read.sp: rusense/readdeck.py | $(XSCHEM_HOME)/.xschem
 build/read_full.sp: rusense/readdeck.py | $(XSCHEM_HOME)/.xschem
 	$(PYTHON) -m rusense.readdeck full > $@
 
+build/energy.sp: rusense/energydeck.py rusense/readdeck.py $(wildcard netlist/*.spice) | $(XSCHEM_HOME)/.xschem
+	$(PYTHON) -m rusense.energydeck > $@
+
 # SIZING
 size: netlist
 	$(PYTHON) -m rusense.size
@@ -61,7 +64,11 @@ read: check-corner netlist
 
 SAMPLES ?= 30
 mc: netlist
-	/usr/bin/time -v signoff sim signoff/rusense.toml offset --corner tt_1v80_25 --samples $(SAMPLES)
+	/usr/bin/time -v signoff sim -j $(JOBS) signoff/rusense.toml offset --corner tt_1v80_25 --samples $(SAMPLES)
+	$(PYTHON) -m rusense.offsets build/signoff/rusense.sim.offset
+
+energy: check-corner netlist
+	/usr/bin/time -v signoff sim signoff/rusense.toml energy --corner $(CORNER)
 
 # CROSSINGS
 # Outside CI. Each block's shortest bench at the three corners that the supply
