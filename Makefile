@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CORNER ?= tt_1v80_25
 CORNERS := tt_1v80_25 ss_1v62_m40 ff_1v98_m40 sf_1v62_125 fs_1v98_m40
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -11,7 +12,7 @@ CELL_NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 GENERATED := netlist/rs_array.spice netlist/rs_columns.spice netlist/rusense.spice \
   benches/read.sp benches/read_full.sp
 
-.PHONY: all setup netlist size read mc plots test check clean check-corner
+.PHONY: all setup netlist size read mc plots test check clean check-corner slice lvs pex slice-png
 
 all: netlist
 
@@ -66,6 +67,25 @@ mc: netlist
 # doc/strobe_codes.png is generated from the strobe logs of the last make check.
 plots:
 	$(PYTHON) -m rusense.plots build/signoff/rusense doc/strobe_codes.png
+
+# SLICE LAYOUT
+# make slice lvs checks the drawn slice, make slice pex extracts it.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+slice: build/layout/rs_slice.gds
+
+build/layout/rs_slice.gds: layout/rs_slice.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< $@ < /dev/null > build/layout/magic.log 2>&1
+	test -s $@
+
+lvs: slice netlist
+	/usr/bin/time -v signoff run signoff/slice.toml --only drc,lvs
+
+pex: slice netlist
+	/usr/bin/time -v signoff extract signoff/slice.toml rs_slice
+
+slice-png: slice
+	$(PYTHON_EXE) layout/render.py build/layout/rs_slice.gds doc/rs_slice.png
 
 # SET-UP
 APT_PACKAGES := time

@@ -24,18 +24,4 @@ xlat3 out3 outb3 q3 vdd vss rs_out_latch
 * SE DRIVER
 xsed se_in ren act se vdd vss rs_se_driver
 
-* SLICE WIRES
-* Estimated at a 3.0 um column pitch, 0.2 fF/um on metal 1 and 2. This group
-* is dropped once the slice is drawn and extracted.
-cw_se se vss 2.4f
-cw_sein se_in vss 1.0f
-cw_pre pre_n vss 2.4f
-cw_out0 out0 vss 0.8f
-cw_outb0 outb0 vss 0.8f
-cw_out1 out1 vss 0.8f
-cw_outb1 outb1 vss 0.8f
-cw_out2 out2 vss 0.8f
-cw_outb2 outb2 vss 0.8f
-cw_out3 out3 vss 0.8f
-cw_outb3 outb3 vss 0.8f
 .ends rs_slice
