@@ -215,6 +215,14 @@ proc tap {kind ytop {names {I2 I3}}} {
   return [expr {$ytop - 0.29}]
 }
 
+# via1 from an m1 rail up to a track
+proc railvia {name net y} {
+  global track
+  set x $track($name)
+  rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+  hit $name $net $y
+}
+
 # m3 band over the supply vias drawn since the last band
 proc band {net} {
   global supply pitch bands
@@ -246,22 +254,26 @@ proc column {} {
 
   # precharge
   set well_top [expr {$y + 0.5}]
-  set y [row p $y 1.5 0.15 {
-    blb/R pre_n:rail:up vdd/I2,I3 pre_n:rail:up bl/L pre_n:rail:up
-    vdd/I2,I3 pre_n:rail:up blb/R pre_n:rail:up bl/L}]
+  set y [row p $y 1.25 0.15 {blb/R pre_n:rail:up vdd/I2,I3 pre_n:rail:up bl/L pre_n:rail:up vdd/I2,I3 pre_n:rail:up blb/R}]
+  set y [expr {$y - 1.0}]
+  set y [row p $y 1.5 0.15 {bl/L pre_n:rail:up blb/R}]
+  foreach r $rails {
+    lassign $r net y0 y1
+    foreach name {I1 I4} { railvia $name $net [expr {($y0 + $y1) / 2.0}] }
+  }
   set y [tap n [expr {$y - 0.35}]]
   rect nwell 0 [expr {$y - 0.2}] $pitch $well_top
   band vdd
   set y [expr {$y - 0.95}]
 
   # tail
-  set y [row n $y 1.5 0.15 {vss/I1,I4 se:rail:up T/I2,I3 se:rail:up vss/I1,I4}]
+  set y [row n $y 2.0 0.15 {vss/I1,I4 se:rail:up T/I2,I3 se:rail:up vss/I1,I4}]
   set y [expr {$y - 0.3}]
 
   # input pair, ABBA with a dummy at each end
   set a {bl:spine:L pA/I1 bl:spine:L T/I2,I3}
   set b {blb:spine:R pB/I4 blb:spine:R T/I2,I3}
-  set y [row n $y 2.0 0.35 [list T/I2,I3 T:tie T/I2,I3 {*}[times 2 $a] {*}[times 4 $b] {*}[times 2 $a] T:tie T/I2,I3]]
+  set y [row n $y 1.5 0.35 [list T/I2,I3 T:tie T/I2,I3 {*}[times 3 $a] {*}[times 6 $b] {*}[times 3 $a] T:tie T/I2,I3]]
   set y [expr {$y - 0.3}]
 
   # NMOS latch, ABBA in three diffusions with a dummy at each end
@@ -276,7 +288,7 @@ proc column {} {
 
   # amplifier PMOS and output latch inverters
   set well_top [expr {$y + 0.75}]
-  set y [row p $y 0.42 0.15 {
+  set y [row p $y 1.0 0.15 {
     vdd/I2,I3 se:rail:up outb/R se:rail:up vdd/I2,I3 se:rail:up pA/I1 se:rail:up
     vdd/I2,I3 se:rail:up pB/I4 se:rail:up vdd/I2,I3 se:rail:up out/L se:rail:up vdd/I2,I3}]
   set y [expr {$y - 0.3}]
@@ -357,13 +369,15 @@ proc driver {} {
 
   # PMOS
   set well_top [expr {$y + 0.5}]
+  set y [tap n $y {I6 I7}]
+  set y [expr {$y - 0.35}]
   set y [row p $y 1.0 0.15 {vdd/I6,I7 se_in:via:L gate_b/I3 ren:via:R vdd/I6,I7 act:line:L:I1 gate_b/I3} 0.7]
   set y [expr {$y - 0.3}]
   set y [row p $y 2.0 0.15 {vdd/I6,I7 gate_b:line:L:I3 c1/I4} 0.7]
   set y [expr {$y - 0.3}]
-  set y [row p $y 1.75 0.15 [list {*}[times 2 {vdd/I6,I7 c1:spine:L:I4 c2/I5 c1:spine:L:I4}] vdd/I6,I7]]
+  set y [row p $y 2.0 0.15 [list {*}[times 2 {vdd/I6,I7 c1:spine:L:I4 c2/I5 c1:spine:L:I4}] vdd/I6,I7]]
   set y [expr {$y - 0.3}]
-  set y [row p $y 3.0 0.15 [list {*}[times 4 {vdd/I6,I7 c2:spine:L:I5 se/I1,I2 c2:spine:L:I5}] vdd/I6,I7]]
+  set y [row p $y 2.0 0.15 [list {*}[times 8 {vdd/I6,I7 c2:spine:L:I5 se/I1,I2 c2:spine:L:I5}] vdd/I6,I7]]
   set y [tap n [expr {$y - 0.35}] {I6 I7}]
   rect nwell 0 [expr {$y - 0.2}] $pitch $well_top
   band vdd
@@ -372,9 +386,9 @@ proc driver {} {
   # NMOS
   set y [tap p $y {I6 I7}]
   set y [expr {$y - 0.35}]
-  set y [row n $y 3.0 0.15 [list {*}[times 2 {vss/I6,I7 c2:spine:L:I5 se/I1,I2 c2:spine:L:I5}] vss/I6,I7]]
+  set y [row n $y 2.0 0.15 [list {*}[times 4 {vss/I6,I7 c2:spine:L:I5 se/I1,I2 c2:spine:L:I5}] vss/I6,I7]]
   set y [expr {$y - 0.3}]
-  set y [row n $y 1.75 0.15 {vss/I6,I7 c1:spine:L:I4 c2/I5 c1:spine:L:I4 vss/I6,I7}]
+  set y [row n $y 2.0 0.15 {vss/I6,I7 c1:spine:L:I4 c2/I5 c1:spine:L:I4 vss/I6,I7}]
   set y [expr {$y - 0.3}]
   set y [row n $y 1.0 0.15 {vss/I6,I7 gate_b:line:L:I3 c1/I4} 0.7]
   band vss
@@ -459,8 +473,9 @@ for {set i 0} {$i < $columns} {incr i} {
 }
 foreach r $column_rails {
   lassign $r net y0 y1
-  if {$net eq "pre_n"} { port pre_n m1 0.3 [expr {($y0 + $y1) / 2.0}] }
+  if {$net eq "pre_n"} { set pre_y [expr {($y0 + $y1) / 2.0}] }
 }
+port pre_n m1 0.3 $pre_y
 port se m2 $trunk [expr {[lindex $ys 0] + 0.5}]
 port se_in m2 [expr {$drv_x + 0.225}] 0.0
 port ren m2 [expr {$drv_x + 4.275}] 0.0
