@@ -143,19 +143,21 @@ proc row {kind ytop w l seq {h 0.29}} {
         pad $side $yc $net $mode $to
       }
       tie {
-        rect poly [expr {$x0 - 0.13}] $gy0 [mx R 0.09] $gy1
+        if {$side eq ""} { set side R }
+        set xe [expr {$side eq "R" ? $pitch - $x0 + 0.13 : $x1 + 0.13}]
+        rect poly [mx $side $xe] $gy0 [mx $side 0.09] $gy1
         set outer [expr {$i == 0 ? [lindex $strips 0] : [lindex $strips end]}]
         set oy [expr {([lindex $outer 0] + [lindex $outer 1]) / 2.0}]
-        rect poly [mx R 0.09] [expr {$yc - 0.165}] [mx R 0.36] [expr {$yc + 0.165}]
-        rect pc [mx R 0.31] [expr {$yc - 0.085}] [mx R 0.14] [expr {$yc + 0.085}]
+        rect poly [mx $side 0.09] [expr {$yc - 0.165}] [mx $side 0.36] [expr {$yc + 0.165}]
+        rect pc [mx $side 0.31] [expr {$yc - 0.085}] [mx $side 0.14] [expr {$yc + 0.085}]
         set ly [expr {$oy > $yc ? $yc - 0.165 : $yc + 0.165}]
-        rect li [mx R 0.31] $ly [mx R 0.14] $oy
-        rect li [expr {$x1}] [expr {$oy - 0.085}] [mx R 0.14] [expr {$oy + 0.085}]
+        rect li [mx $side 0.31] $ly [mx $side 0.14] $oy
+        rect li [mx $side [expr {$pitch - $x1}]] [expr {$oy - 0.085}] [mx $side 0.14] [expr {$oy + 0.085}]
       }
       spine - rail {
         set xs [expr {$side eq "R" ? $pitch - 0.37 : 0.2}]
         set xe [expr {$side eq "R" ? $x0 - 0.13 : $x1 + 0.13}]
-        if {$mode eq "rail"} { set xs 0.2; set xe [expr {$x1 + 0.13}] }
+        if {$mode eq "rail"} { set xs 0.2; set xe [expr {$pitch - 0.2}] }
         rect poly $xs $gy0 $xe $gy1
       }
     }
@@ -167,13 +169,16 @@ proc row {kind ytop w l seq {h 0.29}} {
     lassign [lindex $gates $i] gy0 gy1 net mode side
     if {$mode ne "spine" && $mode ne "rail"} { incr i; continue }
     set j $i
-    while {$j + 1 < $n && [lrange [lindex $gates [expr {$j + 1}]] 2 4] eq [list $net $mode $side]} { incr j }
+    while {$j + 1 < $n && [lrange [lindex $gates [expr {$j + 1}]] 2 end] eq [lrange [lindex $gates $i] 2 end]} { incr j }
     set top [lindex $gates $i 1]
     set bot [lindex $gates $j 0]
     if {$mode eq "spine"} {
-      set to [lindex $gates $i 5]
+      lassign [lrange [lindex $gates $i] 5 6] to end
+      set yc [expr {($top + $bot) / 2.0}]
+      if {$end eq "up"} { set yc [expr {$ytop + 0.275}]; set top [expr {$yc + 0.165}] }
+      if {$end eq "dn"} { set yc [expr {$ybot - 0.275}]; set bot [expr {$yc - 0.165}] }
       rect poly [mx $side 0.2] $bot [mx $side 0.37] $top
-      pad $side [expr {($top + $bot) / 2.0}] $net [expr {$to eq "" ? "via" : "line"}] $to
+      pad $side $yc $net [expr {$to eq "" ? "via" : "line"}] $to
     } else {
       set gap [expr {$kind eq "n" ? 0.19 : 0.235}]
       if {$side eq "up"} {
@@ -203,14 +208,20 @@ proc row {kind ytop w l seq {h 0.29}} {
 
 # TAPS
 proc tap {kind ytop {names {I2 I3}}} {
-  global pitch
+  global pitch track
   set d [expr {$kind eq "n" ? "nsd" : "psd"}]
   set c [expr {$kind eq "n" ? "nsc" : "psc"}]
   set net [expr {$kind eq "n" ? "vdd" : "vss"}]
   set yc [expr {$ytop - 0.145}]
   rect $d 0.45 [expr {$ytop - 0.29}] [expr {$pitch - 0.45}] $ytop
   rect $c 0.57 [expr {$yc - 0.085}] [expr {$pitch - 0.57}] [expr {$yc + 0.085}]
-  rect li 0.43 [expr {$yc - 0.085}] [expr {$pitch - 0.43}] [expr {$yc + 0.085}]
+  set la 0.43
+  set lb [expr {$pitch - 0.43}]
+  foreach name $names {
+    set la [expr {min($la, $track($name) - 0.085)}]
+    set lb [expr {max($lb, $track($name) + 0.085)}]
+  }
+  rect li $la [expr {$yc - 0.085}] $lb [expr {$yc + 0.085}]
   foreach name $names { stack $name $net $yc }
   return [expr {$ytop - 0.29}]
 }
@@ -272,39 +283,46 @@ proc column {} {
 
   # input pair, ABBA with a dummy at each end
   set a {bl:spine:L pA/I1 bl:spine:L T/I2,I3}
-  set b {blb:spine:R pB/I4 blb:spine:R T/I2,I3}
-  set y [row n $y 1.5 0.35 [list T/I2,I3 T:tie T/I2,I3 {*}[times 3 $a] {*}[times 6 $b] {*}[times 3 $a] T:tie T/I2,I3]]
+  set b {blb:spine:R::upper pB/I4 blb:spine:R::upper T/I2,I3}
+  set c {blb:spine:R::lower pB/I4 blb:spine:R::lower T/I2,I3}
+  set y [row n $y 1.5 0.35 [list T/I2,I3 T:tie T/I2,I3 {*}[times 3 $a] {*}[times 3 $b] {*}[times 3 $c] {*}[times 3 $a] T:tie T/I2,I3]]
   set y [expr {$y - 0.3}]
 
-  # NMOS latch, ABBA in three diffusions with a dummy at each end
-  set y [row n $y 2.0 0.25 {pA/I1 pA:tie pA/I1 out:spine:L outb/R out:spine:L pA/I1 out:spine:L outb/R}]
-  set y [expr {$y - 0.3}]
-  set y [row n $y 2.0 0.25 [list pB/I4 {*}[times 3 {outb:spine:R out/L outb:spine:R pB/I4}]]]
-  set y [expr {$y - 0.3}]
-  set y [row n $y 2.0 0.25 {outb/R out:spine:L pA/I1 out:spine:L outb/R out:spine:L pA/I1 pA:tie pA/I1}]
-  set y [tap p [expr {$y - 0.35}]]
+  # NMOS latch, ABBA in four diffusions, mirrored about the middle gap. The
+  # outer two end in dummies on pA and the inner two in dummies on pB, so both
+  # pair nodes carry two. The gate contacts sit in the outer gaps, so out and
+  # outb run on I2 and I3 with mirrored neighbours, and no column's output
+  # runs beside another's.
+  set y [row n $y 2.0 0.25 {pA/I1 pA:tie pA/I1 out:spine:L:I2:dn outb/I3 out:spine:L:I2:dn pA/I1 out:spine:L:I2:dn outb/I3}]
+  set y [expr {$y - 1.1}]
+  set y [row n $y 2.0 0.25 {out/I2 outb:spine:R:I3:up pB/I4 outb:spine:R:I3:up out/I2 outb:spine:R:I3:up pB/I4 pB:tie:L pB/I4}]
+  set y [expr {$y - 0.55}]
+  set y [row n $y 2.0 0.25 {pB/I4 pB:tie:L pB/I4 outb:spine:R:I3:dn out/I2 outb:spine:R:I3:dn pB/I4 outb:spine:R:I3:dn out/I2}]
+  set y [expr {$y - 1.1}]
+  set y [row n $y 2.0 0.25 {outb/I3 out:spine:L:I2:up pA/I1 out:spine:L:I2:up outb/I3 out:spine:L:I2:up pA/I1 pA:tie pA/I1}]
+  set y [tap p [expr {$y - 0.35}] {L R}]
   band vss
   set y [expr {$y - 1.0}]
 
   # amplifier PMOS and output latch inverters
   set well_top [expr {$y + 0.75}]
   set y [row p $y 1.0 0.15 {
-    vdd/I2,I3 se:rail:up outb/R se:rail:up vdd/I2,I3 se:rail:up pA/I1 se:rail:up
-    vdd/I2,I3 se:rail:up pB/I4 se:rail:up vdd/I2,I3 se:rail:up out/L se:rail:up vdd/I2,I3}]
+    vdd/L,R se:rail:up outb/I3 se:rail:up vdd/L,R se:rail:up pA/I1 se:rail:up
+    vdd/L,R se:rail:up pB/I4 se:rail:up vdd/L,R se:rail:up out/I2 se:rail:up vdd/L,R}]
   set y [expr {$y - 0.3}]
-  set y [row p $y 1.5 0.15 {outb/R out:via:L vdd/I2,I3 outb:via:R out/L}]
+  set y [row p $y 1.5 0.15 {outb/I3 out:line:L:I2 vdd/L,R outb:line:R:I3 out/I2} 0.7]
   set y [expr {$y - 0.3}]
   set y [row p $y 1.25 0.15 {
-    vdd/I2,I3 outb:via:R set/I1 outb:via:R vdd/I2,I3 out:via:L reset/I4 out:via:L vdd/I2,I3} 0.7]
-  set y [tap n [expr {$y - 0.35}]]
+    vdd/L,R outb:line:R:I3 set/I1 outb:line:R:I3 vdd/L,R out:line:L:I2 reset/I4 out:line:L:I2 vdd/L,R} 0.7]
+  set y [tap n [expr {$y - 0.35}] {L R}]
   rect nwell 0 [expr {$y - 0.2}] $pitch $well_top
   band vdd
   set y [expr {$y - 0.95}]
 
   # output latch NMOS
-  set y [tap p $y]
+  set y [tap p $y {L R}]
   set y [expr {$y - 0.35}]
-  set y [row n $y 1.26 0.15 {set/I1 outb:via:R vss/I2,I3 out:via:L reset/I4} 0.7]
+  set y [row n $y 1.26 0.15 {set/I1 outb:line:R:I3 vss/L,R out:line:L:I2 reset/I4} 0.7]
   set y [expr {$y - 0.3}]
   set y [row n $y 2.0 0.15 {state_b/I2 set:line:L:I1 vss/L,R reset:line:R:I4 state/I3} 0.7]
   set y [expr {$y - 0.3}]
@@ -333,13 +351,22 @@ proc column {} {
   hit L bl $top
   hit R blb $top
   hit L q $bottom
-  tracks
+  tracks {bl blb pA pB out outb set reset}
   return [list $top $bottom]
 }
 
-# m2 along every track between the first and the last via of each net
-proc tracks {} {
+# m2 along every track between the first and the last via of each net.
+# The two nets of a mirrored pair run the same length, so each sees the same
+# neighbours.
+proc tracks {{mirrored {}}} {
   global hits track
+  foreach {a b} $mirrored {
+    set ka [lindex [array names hits *,$a] 0]
+    set kb [lindex [array names hits *,$b] 0]
+    set ys [lsort -real [concat $hits($ka) $hits($kb)]]
+    lappend hits($ka) [lindex $ys 0] [lindex $ys end]
+    lappend hits($kb) [lindex $ys 0] [lindex $ys end]
+  }
   foreach key [lsort [array names hits]] {
     lassign [split $key ,] name net
     set ys [lsort -real $hits($key)]
