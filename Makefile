@@ -101,7 +101,7 @@ JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlist test
+check: netlist slice test
 	signoff run -j $(JOBS) signoff/rusense.toml
 	@echo "signoff/pending:"; cat signoff/pending
 

@@ -109,3 +109,8 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Seen: the first strobe bench with access segments gave no figure at tt_1v80_25, and signoff voided every strobe row.
 - Cause: it measured the fall of outb0 as well as out0, and outb0 never falls when row 9 holds 0; a failed measure that other lines use voids the run.
 - Fix: only out0, the output that falls in a correct read, is measured.
+
+## Extracted slice decided against its input
+- Seen: in the first extracted offset run (signoff sim of signoff/slice.toml, offset bench, tt_1v80_25, two samples) every read of the search came out with out1 low, even with about 35 mV of bitline differential the other way, so no sample gave a figure. The same deck on the schematic gave -2.06 and +1.14 mV.
+- Cause: two layout asymmetries. The margin tracks put outb of one column 0.19 um beside out of the next over about 25 um, 2.5 fF of coupling from a neighbour that switches in the same read. The dummies at both ends of the NMOS latch row were both tied to pair_bl, about 1 fF more on that node than on pair_blb.
+- Fix: out and outb move to the inner tracks I2 and I3 with their gate contacts in the gaps between the latch diffusions, the latch is drawn in four diffusions whose dummies go two to each pair node, the input pair's B fingers get two gate contacts like the A fingers, and each mirrored pair of nets (bl and blb, the pair nodes, out and outb, set and reset) is drawn over the same length. The extracted out and outb of column 1 then differ by 0.065 fF, and the two samples gave +6.01 and -1.75 mV.
