@@ -111,6 +111,6 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Fix: only out0, the output that falls in a correct read, is measured.
 
 ## Extracted slice decided against its input
-- Seen: in the first extracted offset run (signoff sim of signoff/slice.toml, offset bench, tt_1v80_25, two samples) every read of the search came out with out1 low, even with about 35 mV of bitline differential the other way, so no sample gave a figure. The same deck on the schematic gave -2.06 and +1.14 mV.
-- Cause: two layout asymmetries. The margin tracks put outb of one column 0.19 um beside out of the next over about 25 um, 2.5 fF of coupling from a neighbour that switches in the same read. The dummies at both ends of the NMOS latch row were both tied to pair_bl, about 1 fF more on that node than on pair_blb.
-- Fix: out and outb move to the inner tracks I2 and I3 with their gate contacts in the gaps between the latch diffusions, the latch is drawn in four diffusions whose dummies go two to each pair node, the input pair's B fingers get two gate contacts like the A fingers, and each mirrored pair of nets (bl and blb, the pair nodes, out and outb, set and reset) is drawn over the same length. The extracted out and outb of column 1 then differ by 0.065 fF, and the two samples gave +6.01 and -1.75 mV.
+- Seen: in the first two extracted offset runs (signoff sim of signoff/slice.toml, offset bench, tt_1v80_25, two samples each) every read of the search came out with out1 low, so no sample gave a figure. In a scratch run of the second deck with the largest trial input, out1 fell although bl1 stood 35 mV above blb1 when se fired. The same deck on the schematic gave -2.06 and +1.14 mV.
+- Cause: two layout asymmetries. In the first layout out and outb ran on the margin tracks, so outb of one column ran 0.19 um beside out of the next, and the extracted netlist held 2.5 fF between them, from a neighbour that switches in the same read. In the second, out and outb had moved inward, but both dummies at the ends of the NMOS latch row were still tied to pair_bl, so only that node carried their gate and junction capacitance.
+- Fix: out and outb run on the inner tracks I2 and I3 with their gate contacts in the gaps between the latch diffusions, the latch is drawn in four diffusions whose dummies go two to each pair node, the input pair's B fingers get two gate contacts like the A fingers, and each mirrored pair of nets (bl and blb, the pair nodes, out and outb, set and reset) is drawn over the same length. The extracted out and outb of column 1 then differ by 0.065 fF, and the two samples gave +6.01 and -1.75 mV.
