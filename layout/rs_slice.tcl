@@ -1,6 +1,3 @@
-# Magic layout of rs_slice: four sense columns at the bitcell pitch and the se driver.
-# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rs_slice.tcl OUT.gds
-
 set out_gds [lindex $argv end]
 drc off
 snap internal
@@ -8,7 +5,6 @@ snap internal
 # GEOMETRY
 # Rows stack horizontal gates downwards; W runs across the column.
 set pitch 3.0
-set sd 0.29                             ;# source/drain strip: licon and its poly space
 array set track {L 0.225 I1 0.78 I2 1.26 I3 1.74 I4 2.22 R 2.775}
 
 proc um {v} { return [expr {round($v * 200.0)}] }
@@ -39,6 +35,7 @@ proc stack {name net y} {
   global track
   set x $track($name)
   rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+  # A margin pad runs along the track, to clear the next column's margin.
   if {$name eq "L" || $name eq "R"} {
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
   } else {
@@ -84,14 +81,16 @@ proc pad {side yc net mode {to ""}} {
 
 # ROW OF FINGERS
 # seq alternates strips and gates, from the top down.
-#   strip: NET/TRACK,TRACK (a margin track pulls the strip out to the margin)
-#   gate:  NET:via:L|R    pad at the margin, via onto the margin track
+#   strip: NET/TRACK,TRACK      li out to each track, vias up to m2 (or m3 for a supply)
+#   gate:  NET:via:L|R          pad at the margin, via onto the margin track
 #          NET:line:L|R:TRACK   pad at the margin, m1 along the gate to TRACK
-#          NET:spine:L|R  joined with its neighbours of the same net by a spine, one pad
-#          NET:rail:up|dn spine on the left to a contact past the row end (m1 rail)
-#          NET:tie        dummy, tied to the outer strip through a right-hand pad
+#          NET:spine:L|R[:TRACK[:up|dn|GROUP]]
+#                               neighbours with the same token share a spine and one
+#                               pad, at their middle or past the row's top or bottom
+#          NET:rail:up|dn       spine on the left to an m1 rail past the row end
+#          NET:tie[:L|R]        dummy, tied to the outer strip through its own pad
 proc row {kind ytop w l seq {h 0.29}} {
-  global pitch sd track rails
+  global pitch track rails
   set x0 [expr {$pitch / 2.0 - $w / 2.0}]
   set x1 [expr {$pitch / 2.0 + $w / 2.0}]
   set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
