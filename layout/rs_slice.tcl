@@ -292,26 +292,26 @@ proc column {} {
   # pair nodes carry two. The gate contacts sit in the outer gaps, so out and
   # outb run on I2 and I3 with mirrored neighbours, and no column's output
   # runs beside another's.
-  set y [row n $y 2.0 0.25 {pA/I1 pA:tie pA/I1 out:spine:L:I2:dn outb/I3 out:spine:L:I2:dn pA/I1 out:spine:L:I2:dn outb/I3}]
+  set y [row n $y 2.0 0.25 {pA/I1 pA:tie pA/I1 out:spine:L:I2:dn outb/I3 out:spine:L:I2:dn pA/I1}]
   set y [expr {$y - 1.1}]
-  set y [row n $y 2.0 0.25 {out/I2 outb:spine:R:I3:up pB/I4 outb:spine:R:I3:up out/I2 outb:spine:R:I3:up pB/I4 pB:tie:L pB/I4}]
+  set y [row n $y 2.0 0.25 {pB/I4 outb:spine:R:I3:up out/I2 outb:spine:R:I3:up pB/I4 pB:tie:L pB/I4}]
   set y [expr {$y - 0.55}]
-  set y [row n $y 2.0 0.25 {pB/I4 pB:tie:L pB/I4 outb:spine:R:I3:dn out/I2 outb:spine:R:I3:dn pB/I4 outb:spine:R:I3:dn out/I2}]
+  set y [row n $y 2.0 0.25 {pB/I4 pB:tie:L pB/I4 outb:spine:R:I3:dn out/I2 outb:spine:R:I3:dn pB/I4}]
   set y [expr {$y - 1.1}]
-  set y [row n $y 2.0 0.25 {outb/I3 out:spine:L:I2:up pA/I1 out:spine:L:I2:up outb/I3 out:spine:L:I2:up pA/I1 pA:tie pA/I1}]
+  set y [row n $y 2.0 0.25 {pA/I1 out:spine:L:I2:up outb/I3 out:spine:L:I2:up pA/I1 pA:tie pA/I1}]
   set y [tap p [expr {$y - 0.35}] {L R}]
   band vss
   set y [expr {$y - 1.0}]
 
   # amplifier PMOS and output latch inverters
   set well_top [expr {$y + 0.75}]
-  set y [row p $y 1.0 0.15 {
-    vdd/L,R se:rail:up outb/I3 se:rail:up vdd/L,R se:rail:up pA/I1 se:rail:up
-    vdd/L,R se:rail:up pB/I4 se:rail:up vdd/L,R se:rail:up out/I2 se:rail:up vdd/L,R}]
+  set y [row p $y 1.0 0.15 {vdd/L,R se:rail:up pA/I1 se:rail:up vdd/L,R se:rail:up pB/I4 se:rail:up vdd/L,R}]
+  set y [expr {$y - 1.0}]
+  set y [row p $y 0.75 0.15 {vdd/L,R se:rail:up outb/I3 se:rail:up vdd/L,R se:rail:up out/I2 se:rail:up vdd/L,R}]
   set y [expr {$y - 0.3}]
   set y [row p $y 1.5 0.15 {outb/I3 out:line:L:I2 vdd/L,R outb:line:R:I3 out/I2} 0.7]
   set y [expr {$y - 0.3}]
-  set y [row p $y 1.25 0.15 {
+  set y [row p $y 1.0 0.15 {
     vdd/L,R outb:line:R:I3 set/I1 outb:line:R:I3 vdd/L,R out:line:L:I2 reset/I4 out:line:L:I2 vdd/L,R} 0.7]
   set y [tap n [expr {$y - 0.35}] {L R}]
   rect nwell 0 [expr {$y - 0.2}] $pitch $well_top
@@ -321,7 +321,7 @@ proc column {} {
   # output latch NMOS
   set y [tap p $y {L R}]
   set y [expr {$y - 0.35}]
-  set y [row n $y 1.26 0.15 {set/I1 outb:line:R:I3 vss/L,R out:line:L:I2 reset/I4} 0.7]
+  set y [row n $y 1.0 0.15 {set/I1 outb:line:R:I3 vss/L,R out:line:L:I2 reset/I4} 0.7]
   set y [expr {$y - 0.3}]
   set y [row n $y 2.0 0.15 {state_b/I2 set:line:L:I1 vss/L,R reset:line:R:I4 state/I3} 0.7]
   set y [expr {$y - 0.3}]
@@ -401,9 +401,9 @@ proc driver {} {
   set y [expr {$y - 0.3}]
   set y [row p $y 2.0 0.15 {vdd/I6,I7 gate_b:line:L:I3 c1/I4} 0.7]
   set y [expr {$y - 0.3}]
-  set y [row p $y 2.0 0.15 [list {*}[times 2 {vdd/I6,I7 c1:spine:L:I4 c2/I5 c1:spine:L:I4}] vdd/I6,I7]]
+  set y [row p $y 1.95 0.15 [list {*}[times 2 {vdd/I6,I7 c1:spine:L:I4 c2/I5 c1:spine:L:I4}] vdd/I6,I7]]
   set y [expr {$y - 0.3}]
-  set y [row p $y 2.0 0.15 [list {*}[times 8 {vdd/I6,I7 c2:spine:L:I5 se/I1,I2 c2:spine:L:I5}] vdd/I6,I7]]
+  set y [row p $y 2.55 0.15 [list {*}[times 6 {vdd/I6,I7 c2:spine:L:I5 se/I1,I2 c2:spine:L:I5}] vdd/I6,I7]]
   set y [tap n [expr {$y - 0.35}] {I6 I7}]
   rect nwell 0 [expr {$y - 0.2}] $pitch $well_top
   band vdd
@@ -412,9 +412,9 @@ proc driver {} {
   # NMOS
   set y [tap p $y {I6 I7}]
   set y [expr {$y - 0.35}]
-  set y [row n $y 2.0 0.15 [list {*}[times 4 {vss/I6,I7 c2:spine:L:I5 se/I1,I2 c2:spine:L:I5}] vss/I6,I7]]
+  set y [row n $y 1.275 0.15 [list {*}[times 6 {vss/I6,I7 c2:spine:L:I5 se/I1,I2 c2:spine:L:I5}] vss/I6,I7]]
   set y [expr {$y - 0.3}]
-  set y [row n $y 2.0 0.15 {vss/I6,I7 c1:spine:L:I4 c2/I5 c1:spine:L:I4 vss/I6,I7}]
+  set y [row n $y 1.95 0.15 {vss/I6,I7 c1:spine:L:I4 c2/I5 c1:spine:L:I4 vss/I6,I7}]
   set y [expr {$y - 0.3}]
   set y [row n $y 1.0 0.15 {vss/I6,I7 gate_b:line:L:I3 c1/I4} 0.7]
   band vss
