@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CORNER ?= tt_1v80_25
 CORNERS := tt_1v80_25 ss_1v62_m40 ff_1v98_m40 sf_1v62_125 fs_1v98_m40
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -11,7 +12,7 @@ CELL_NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 GENERATED := netlist/rs_array.spice netlist/rs_columns.spice netlist/rusense.spice
 READ_DECKS := build/read.sp build/read_full.sp build/energy.sp
 
-.PHONY: all setup netlist size read mc energy crossings plots test check clean check-corner
+.PHONY: all setup netlist size read mc energy crossings plots test check clean check-corner slice lvs pex slice-png
 
 all: netlist
 
@@ -93,6 +94,25 @@ crossings: netlist
 plots:
 	$(PYTHON) -m rusense.plots build/signoff/rusense doc/strobe_codes.png
 
+# SLICE LAYOUT
+# make slice lvs checks the drawn slice, make slice pex extracts it.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+slice: build/layout/rs_slice.gds
+
+build/layout/rs_slice.gds: layout/rs_slice.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< $@ < /dev/null > build/layout/magic.log 2>&1
+	test -s $@
+
+lvs: slice netlist
+	/usr/bin/time -v signoff run signoff/slice.toml --only drc,lvs
+
+pex: slice netlist
+	/usr/bin/time -v signoff extract signoff/slice.toml rs_slice
+
+slice-png: slice
+	$(PYTHON_EXE) layout/render.py build/layout/rs_slice.gds doc/rs_slice.png
+
 # SET-UP
 APT_PACKAGES := time
 PIP_PACKAGES := numpy scipy pytest matplotlib
@@ -107,7 +127,7 @@ JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: netlist test
+check: netlist slice test
 	signoff run -j $(JOBS) signoff/rusense.toml
 	@echo "signoff/pending:"; cat signoff/pending
 
