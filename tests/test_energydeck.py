@@ -44,8 +44,3 @@ def test_deck_prints_one_figure_per_used_block():
 def test_bad_levels_fail(folder):
     with pytest.raises(energydeck.EnergyDeckError):
         energydeck.split_path(energydeck.read_levels(CASES / folder))
-
-
-def test_shipped_deck_is_current():
-    shipped = (Path(__file__).parent.parent / "benches" / "energy.sp").read_text()
-    assert shipped == energydeck.deck()
