@@ -119,7 +119,7 @@ PIP_PACKAGES := numpy scipy pytest matplotlib
 setup:
 	apt-get update -qq && apt-get install -y -qq $(APT_PACKAGES)
 	$(PYTHON) -m pip install --no-cache-dir -q $(PIP_PACKAGES)
-	for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || \
+	for tool in ngspice xschem magic signoff; do command -v $$tool >/dev/null || \
 	  { echo "$$tool is not installed; it comes with the chip machine image" >&2; exit 1; }; done
 
 # TESTS
@@ -127,9 +127,13 @@ JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The whole read path, then the drawn slice alone; both run even if the first fails.
 check: netlist slice test
-	signoff run -j $(JOBS) signoff/rusense.toml
-	@echo "signoff/pending:"; cat signoff/pending
+	status=0; \
+	signoff run -j $(JOBS) signoff/rusense.toml || status=1; \
+	signoff run -j $(JOBS) signoff/slice.toml || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
 
 clean:
 	rm -rf build

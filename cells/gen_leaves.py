@@ -8,9 +8,16 @@ GENERATOR = "gen_leaves.py"
 
 # DELAY LINES (W and L in um)
 DETECTOR = dict(wp=6.0, wn=0.42)                  # NOR2 on rbl, drives both lines
-STAGE_NAND = dict(wp=0.84, wn=1.68, l=0.15)     # only the rising tap is timed
-STAGE_INVERTER = dict(wp=2.5, wn=0.84, l=0.15)
-STEP_LOAD = dict(wp=1.68, wn=0.84)                # one unit of the strobe line's extra load
+# The stages are half the first cut's size (NAND 0.84/1.68, inverter 2.5/0.84)
+# for read energy: the two lines drew 2.33 pJ a read at that size and 1.65 pJ
+# at this one (energy bench at tt).
+STAGE_NAND = dict(wp=0.42, wn=0.84, l=0.15)     # only the rising tap is timed
+STAGE_INVERTER = dict(wp=1.26, wn=0.42, l=0.15)
+# A MOS capacitor pair, not an inverter: no output node to charge and no
+# current through it while the tap slews. Its size sets delta and so the
+# differential a code adds, whose spread over corners nearly fills the 10 to
+# 30 mV window: ss_1v62 at 125 C gives the least and ff_1v98_m40 the most.
+STEP_LOAD = dict(wp=1.15, wn=0.575)              # one unit of the strobe line's extra load
 # Only the rising tap is timed: the select NAND falls, the merge NAND rises,
 # the NOR falls and the output NAND rises. The other devices only reset.
 SELECT_NAND = dict(wp=0.84, wn=1.26)
@@ -29,12 +36,12 @@ DECODE_NAND = dict(wp=0.42, wn=0.42)
 # a stop input that ends the data wordline. Its pmos width is the trim that
 # puts code 1 near zero differential at the commit point, and must follow
 # any resize of rs_se_driver.
-WORDLINE_OUTPUT = dict(wp=10.0, wn=2.0, stop_wp=10.0, stop_wn=4.0)
-STOP_INVERTERS = 3
+WORDLINE_OUTPUT = dict(wp=7.0, wn=2.0, stop_wp=10.0, stop_wn=4.0)
+STOP_CHAIN = [(0.84, 0.42), (1.68, 0.84), (4.0, 2.0)]   # three inverters after se_in
 
 # CONTROL
 REGISTER_OUTPUT = dict(wp=1.68, wn=0.84)
-DELAY = dict(wp=0.84, wn=0.42, l=0.3)
+DELAY = dict(wp=0.84, wn=0.42, l=0.15)
 PRECHARGE_DELAY = dict(wp=0.84, wn=0.42, l=0.25)
 PULSE_INVERTERS = 5
 DONE_INVERTERS = 2
@@ -69,7 +76,8 @@ def delay_stage():
 def step_load():
     sch = Schematic("rs_step_load", GENERATOR)
     sch.pins(["in"], [])
-    inverter(sch, "in", "idle", why="gate load only, sets delta against the wordline line", **STEP_LOAD)
+    sch.mos("p", STEP_LOAD["wp"], 0.15, "vdd", "in", "vdd", "gate load, sets delta against the wordline line")
+    sch.mos("n", STEP_LOAD["wn"], 0.15, "vss", "in", "vss", "gate load, source and drain on its rail")
     return sch
 
 
@@ -105,8 +113,12 @@ def line_enable():
     # The wordline's line resets and its output stops once se_in rises, so
     # the data wordline ends soon after se rather than when done clears act.
     inverter(sch, "pre_n", "pre", why="one gate load", **SMALL_INVERTER)
-    nor(sch, ["pre", "se_in"], "en", why="enable of 8 stages", wp=3.36, wn=0.84)
-    chain(sch, "en", "stop", STOP_INVERTERS, why="holds the wordline past the commit point", **SMALL_INVERTER)
+    nor(sch, ["pre", "se_in"], "en", why="wide nmos, the timed fall into 8 stage enables", wp=3.36, wn=2.0)
+    net = "en"
+    for stage, (wp, wn) in enumerate(STOP_CHAIN):
+        out = "stop" if stage == len(STOP_CHAIN) - 1 else f"stop_{stage + 1}"
+        inverter(sch, net, out, wp, wn, why="tapered into the AOI21 stop gates")
+        net = out
     return sch
 
 
@@ -145,7 +157,7 @@ def act_latch():
     sch = Schematic("rs_act_latch", GENERATOR)
     sch.pins(["set_b", "done_b"], ["act_state", "keep"])
     nand(sch, ["set_b", "keep"], "act_state", why="wide pmos, drives the pre_n and act buffers", wp=5.0, wn=2.5)
-    nand(sch, ["act_state", "done_b"], "keep", why="set-reset latch", wp=0.84, wn=0.84)
+    nand(sch, ["act_state", "done_b"], "keep", why="set-reset latch, wide pmos for the timed rise into act_state", wp=2.5, wn=0.84)
     return sch
 
 
@@ -171,8 +183,8 @@ def control_core():
     # of act, past the fall of both wordlines.
     sch.section("PRECHARGE")
     chain(sch, "act_b", "act_late", PRECHARGE_INVERTERS, why="wordline fall margin", **PRECHARGE_DELAY)
-    nor(sch, ["act_late", "act_state"], "precharge", why="wide nmos, the timed fall into the pre_n driver", wp=6.0, wn=4.0)
-    inverter(sch, "precharge", "pre_n", why="17 precharges, line resets and wire", wp=24.0, wn=12.0)
+    nor(sch, ["act_late", "act_state"], "precharge", why="wide nmos, the timed fall into the pre_n driver", wp=4.5, wn=3.0)
+    inverter(sch, "precharge", "pre_n", why="17 precharges of 5 um, line resets and wire", wp=18.0, wn=9.0)
 
     # rep_en waits for pre_n, so the replica precharge and the detector's
     # clear are off before the replica wordline rises.

@@ -24,12 +24,12 @@ C {lab_pin.sym} 520 -270 0 0 {name=l7 lab=out}
 C {lab_pin.sym} 520 -300 0 0 {name=l8 lab=vdd}
 T {1.5/0.15: its mismatch barely reaches the input (gate-shift run at tt), so it stays small} 160 -380 0 0 0.2 0.2 {}
 T {PRECHARGE, OFF WHILE SE IS HIGH} 760 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M7 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -300 0 0 {name=l9 lab=se}
 C {lab_pin.sym} 820 -330 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 820 -270 0 0 {name=l11 lab=outb}
 C {lab_pin.sym} 820 -300 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=M8 W=1.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=M8 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 -300 0 0 {name=l13 lab=se}
 C {lab_pin.sym} 1120 -330 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 1120 -270 0 0 {name=l15 lab=out}
@@ -44,35 +44,35 @@ C {lab_pin.sym} 1680 -300 0 0 {name=l21 lab=se}
 C {lab_pin.sym} 1720 -330 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 1720 -270 0 0 {name=l23 lab=pair_blb}
 C {lab_pin.sym} 1720 -300 0 0 {name=l24 lab=vdd}
-T {1.5/0.15 on out and outb, 2/0.15 on the pair drains: every node back at vdd 450 ps after se falls (offset bench at tt), and 2 um on the pair drains keeps the noise bench under 1 mV} 760 -380 0 0 0.2 0.2 {}
+T {1/0.15 on out and outb, 2/0.15 on the pair drains: the amplifier is reset within the offset bench's 800 ps of precharge (0.1 mV without mismatch), and 2 um on the pair drains keeps the noise bench under 1 mV} 760 -380 0 0 0.2 0.2 {}
 T {NMOS LATCH PAIR} 160 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M3 W=8 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M3 W=6 L=0.25 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l25 lab=out}
 C {lab_pin.sym} 220 -30 0 0 {name=l26 lab=outb}
 C {lab_pin.sym} 220 30 0 0 {name=l27 lab=pair_bl}
 C {lab_pin.sym} 220 0 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M4 W=8 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M4 W=6 L=0.25 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 0 0 0 {name=l29 lab=outb}
 C {lab_pin.sym} 520 -30 0 0 {name=l30 lab=out}
 C {lab_pin.sym} 520 30 0 0 {name=l31 lab=pair_blb}
 C {lab_pin.sym} 520 0 0 0 {name=l32 lab=vss}
-T {8/0.25: its mismatch reaches the input at gain 0.9, and 8 um gave 3.4 mV offset sigma against 3.1 mV at 12 um for 0.7 pJ less a read (offset and energy benches at tt)} 160 -80 0 0 0.2 0.2 {}
+T {6/0.25 in 4 fingers, as drawn: its mismatch reaches the input at gain 0.9, so it is sized by read energy against offset (3.1 mV sigma at 12 um, 3.4 mV at 8 um, offset bench at tt), 0.4 pJ a read less than 8 um} 160 -80 0 0 0.2 0.2 {}
 T {INPUT PAIR} 160 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M1 W=18 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M1 W=16 L=0.35 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 300 0 0 {name=l33 lab=bl}
 C {lab_pin.sym} 220 270 0 0 {name=l34 lab=pair_bl}
 C {lab_pin.sym} 220 330 0 0 {name=l35 lab=tail}
 C {lab_pin.sym} 220 300 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=M2 W=18 L=0.35 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 300 0 0 {name=M2 W=16 L=0.35 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 300 0 0 {name=l37 lab=blb}
 C {lab_pin.sym} 520 270 0 0 {name=l38 lab=pair_blb}
 C {lab_pin.sym} 520 330 0 0 {name=l39 lab=tail}
 C {lab_pin.sym} 520 300 0 0 {name=l40 lab=vss}
-T {18/0.35, 6.3 um2: its channel noise is 82% of the latch noise power, and 18 um holds it under 1 mV rms at ss_1v62_m40 (noise bench)} 160 220 0 0 0.2 0.2 {}
+T {16/0.35 in 8 fingers of 2 um, as drawn: its channel noise is most of the latch noise power (0.88, 1.02 and 1.06 mV rms at tt, ss_1v62_m40 and sf_1v62_125, noise bench), and its channel charge most of the read energy (18 um drew 0.2 pJ a read more)} 160 220 0 0 0.2 0.2 {}
 T {TAIL} 160 480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M11 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M11 W=3.5 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 600 0 0 {name=l41 lab=se}
 C {lab_pin.sym} 220 570 0 0 {name=l42 lab=tail}
 C {lab_pin.sym} 220 630 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 220 600 0 0 {name=l44 lab=vss}
-T {4/0.15: scaled with the input pair, sets its overdrive and the resolution time} 160 520 0 0 0.2 0.2 {}
+T {3.5/0.15 in 2 fingers: scaled with the input pair, sets its overdrive and the resolution time, and loads se} 160 520 0 0 0.2 0.2 {}

@@ -201,14 +201,17 @@ says that none does yet.
      - Latch noise missed 1.2 mV at three corners, and capacitance on the
        integrating nodes hardly helped.
      - serious
-     - Input pair 16/0.35.
+     - Input pair 16/0.35, drawn in 8 fingers of 2 um a side.
      - latch_noise at every corner.
    * - T7
      - The offset comes from the input pair and the NMOS latch, not the PMOS
        latch, and 0.1 fF between out and outb is 2.3 mV of systematic offset.
      - serious
-     - NMOS latch 12/0.25, PMOS latch small, out and outb drawn as mirror
-       images, and the offset bench prints its mean.
+     - PMOS latch small, out and outb drawn as mirror images, and the
+       offset bench prints its mean. The NMOS latch is 6/0.25, not the
+       planned 12/0.25: it is sized by read energy against offset (3.1 mV
+       sigma at 12 um, 3.4 mV at 8 um, offset bench at tt_1v80_25,
+       schematic).
      - offset_sigma on the extracted slice, slice_offset_sigma, and the mean
        offset in the README.
    * - T8
@@ -253,8 +256,11 @@ says that none does yet.
    * - T14
      - The energy budget left out the larger NMOS latch and the second line.
      - minor
-     - Budget 10 pJ.
-     - read_energy and the energy by block in the README.
+     - Budget 10 pJ. Not met: the energy bench gives 11.41 pJ and the read
+       bench 12.73 pJ at tt_1v80_25, over the 12 pJ limit, after the three
+       attempts in doc/failures.md.
+     - read_energy (listed in signoff/pending) and the energy by block in
+       the README.
    * - T15
      - A slower cell makes writes slow, and a code-dependent wordline pulse
        is shortest at code 0.
@@ -271,7 +277,9 @@ says that none does yet.
      - The access table used 90 ps steps and left out 868 ps from clk to se
        at code 0.
      - minor
-     - Steps of 90 to 95 ps, the clock path and mux trimmed.
+     - Steps of 90 to 95 ps, the clock path and mux trimmed. The delay
+       stages were then halved for read energy, which made the step 104 to
+       106 ps at tt_1v80_25; access at code 7 stays inside access_time.
      - access_time on the extracted slice and the segment table in the
        README.
    * - T18

@@ -264,9 +264,9 @@ proc column {} {
 
   # precharge
   set well_top [expr {$y + 0.5}]
-  set y [row p $y 1.25 0.15 {blb/R pre_n:rail:up vdd/I2,I3 pre_n:rail:up bl/L pre_n:rail:up vdd/I2,I3 pre_n:rail:up blb/R}]
+  set y [row p $y 1.0 0.15 {blb/R pre_n:rail:up vdd/I2,I3 pre_n:rail:up bl/L pre_n:rail:up vdd/I2,I3 pre_n:rail:up blb/R}]
   set y [expr {$y - 1.0}]
-  set y [row p $y 1.5 0.15 {bl/L pre_n:rail:up blb/R}]
+  set y [row p $y 1.0 0.15 {bl/L pre_n:rail:up blb/R}]
   foreach r $rails {
     lassign $r net y0 y1
     foreach name {I1 I4} { railvia $name $net [expr {($y0 + $y1) / 2.0}] }
@@ -277,14 +277,14 @@ proc column {} {
   set y [expr {$y - 0.95}]
 
   # tail
-  set y [row n $y 2.0 0.15 {vss/I1,I4 se:rail:up T/I2,I3 se:rail:up vss/I1,I4}]
+  set y [row n $y 1.75 0.15 {vss/I1,I4 se:rail:up T/I2,I3 se:rail:up vss/I1,I4}]
   set y [expr {$y - 0.3}]
 
-  # input pair, ABBA with a dummy at each end
+  # input pair, 8 fingers of 2 um a side, ABBA with a dummy at each end
   set a {bl:spine:L pA/I1 bl:spine:L T/I2,I3}
   set b {blb:spine:R::upper pB/I4 blb:spine:R::upper T/I2,I3}
   set c {blb:spine:R::lower pB/I4 blb:spine:R::lower T/I2,I3}
-  set y [row n $y 1.5 0.35 [list T/I2,I3 T:tie T/I2,I3 {*}[times 3 $a] {*}[times 3 $b] {*}[times 3 $c] {*}[times 3 $a] T:tie T/I2,I3]]
+  set y [row n $y 2.0 0.35 [list T/I2,I3 T:tie T/I2,I3 {*}[times 2 $a] {*}[times 2 $b] {*}[times 2 $c] {*}[times 2 $a] T:tie T/I2,I3]]
   set y [expr {$y - 0.3}]
 
   # NMOS latch, ABBA in four diffusions, mirrored about the middle gap. The
@@ -292,13 +292,13 @@ proc column {} {
   # pair nodes carry two. The gate contacts sit in the outer gaps, so out and
   # outb run on I2 and I3 with mirrored neighbours, and no column's output
   # runs beside another's.
-  set y [row n $y 2.0 0.25 {pA/I1 pA:tie pA/I1 out:spine:L:I2:dn outb/I3 out:spine:L:I2:dn pA/I1}]
+  set y [row n $y 1.5 0.25 {pA/I1 pA:tie pA/I1 out:spine:L:I2:dn outb/I3 out:spine:L:I2:dn pA/I1}]
   set y [expr {$y - 1.1}]
-  set y [row n $y 2.0 0.25 {pB/I4 outb:spine:R:I3:up out/I2 outb:spine:R:I3:up pB/I4 pB:tie:L pB/I4}]
+  set y [row n $y 1.5 0.25 {pB/I4 outb:spine:R:I3:up out/I2 outb:spine:R:I3:up pB/I4 pB:tie:L pB/I4}]
   set y [expr {$y - 0.55}]
-  set y [row n $y 2.0 0.25 {pB/I4 pB:tie:L pB/I4 outb:spine:R:I3:dn out/I2 outb:spine:R:I3:dn pB/I4}]
+  set y [row n $y 1.5 0.25 {pB/I4 pB:tie:L pB/I4 outb:spine:R:I3:dn out/I2 outb:spine:R:I3:dn pB/I4}]
   set y [expr {$y - 1.1}]
-  set y [row n $y 2.0 0.25 {pA/I1 out:spine:L:I2:up outb/I3 out:spine:L:I2:up pA/I1 pA:tie pA/I1}]
+  set y [row n $y 1.5 0.25 {pA/I1 out:spine:L:I2:up outb/I3 out:spine:L:I2:up pA/I1 pA:tie pA/I1}]
   set y [tap p [expr {$y - 0.35}] {L R}]
   band vss
   set y [expr {$y - 1.0}]
@@ -307,7 +307,7 @@ proc column {} {
   set well_top [expr {$y + 0.75}]
   set y [row p $y 1.0 0.15 {vdd/L,R se:rail:up pA/I1 se:rail:up vdd/L,R se:rail:up pB/I4 se:rail:up vdd/L,R}]
   set y [expr {$y - 1.0}]
-  set y [row p $y 0.75 0.15 {vdd/L,R se:rail:up outb/I3 se:rail:up vdd/L,R se:rail:up out/I2 se:rail:up vdd/L,R}]
+  set y [row p $y 0.5 0.15 {vdd/L,R se:rail:up outb/I3 se:rail:up vdd/L,R se:rail:up out/I2 se:rail:up vdd/L,R}]
   set y [expr {$y - 0.3}]
   set y [row p $y 1.5 0.15 {outb/I3 out:line:L:I2 vdd/L,R outb:line:R:I3 out/I2} 0.7]
   set y [expr {$y - 0.3}]

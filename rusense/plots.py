@@ -1,6 +1,6 @@
-"""Datasheet plot of the strobe code: se time and bitline differential
-against the code at each corner, read from the strobe bench's logs of a
-signoff run.
+"""Datasheet plot of the strobe code: se time and the data-bitline
+differential at the amplifier's commit point against the code at each
+corner, read from the strobe bench's logs of a signoff run.
 
     python3 -m rusense.plots RUN_FOLDER OUT.png
 
@@ -16,7 +16,7 @@ from rusense.ngspice import NgspiceError, parse_values
 CORNERS = ("tt_1v80_25", "ss_1v62_m40", "ff_1v98_m40", "sf_1v62_125", "fs_1v98_m40")
 CODES = 8
 SE_NAMES = [f"se_t{code}_ps" for code in range(CODES)]
-DV_NAMES = ["dv_code0_mv", "dv_code1_mv", "dv_code2_mv"]
+DV_NAMES = [f"dv_commit_code{code}_mv" for code in range(CODES)]
 
 
 class PlotError(RuntimeError):
@@ -24,7 +24,7 @@ class PlotError(RuntimeError):
 
 
 def strobe_figures(run_folder, corner):
-    """se time of each code (ps) and the bitline differential at codes 0 to 2 (mV)."""
+    """se time of each code (ps) and the commit-point differential of each code (mV)."""
     log_path = Path(run_folder) / "spec" / "strobe" / corner / "run.log"
     if not log_path.is_file():
         raise PlotError(f"no strobe log at {log_path}; run make check first")
@@ -52,9 +52,9 @@ def plot(figures, out_path):
     left.set_ylabel("se after clk (ns)")
     left.set_title("Sense-enable time")
     right.set_xlabel("strobe code")
-    right.set_ylabel("bitline differential at se (mV)")
-    right.set_title("Read swing at the strobe")
-    right.set_xticks(range(len(DV_NAMES)))
+    right.set_ylabel("differential at commit (mV)")
+    right.set_title("Sense margin a code")
+    right.set_xticks(range(CODES))
     for axes in (left, right):
         axes.grid(True, alpha=0.3)
     left.legend(fontsize=7)

@@ -8,7 +8,9 @@ EVEN_WORD = 0xAAAA
 ODD_WORD = 0x5555
 DEFAULT_CODE = 7
 
-PERIOD_NS = 4.0
+# At code 7 a cycle at ss_1v62_m40 ends 4.4 ns after its edge, when the strobe
+# line has reset and se_in is low again, so the bench runs a 5 ns period.
+PERIOD_NS = 5.0
 HIGH_NS = 1.0
 START_NS = 2.0
 SAMPLE_BEFORE_NS = 0.1

@@ -10,7 +10,7 @@ CASES = Path(__file__).parent / "cases" / "plots"
 def test_reads_every_code_in_order():
     se, dv = plots.strobe_figures(CASES / "good", "tt_1v80_25")
     assert se == [800, 900, 1000.5, 1100, 1200, 1300, 1400, 1500]
-    assert dv == [0, 30, 500]
+    assert dv == [0.5, 4, 18, 31.5, 45, 58, 72, 85]
 
 
 @pytest.mark.parametrize(
@@ -18,7 +18,7 @@ def test_reads_every_code_in_order():
     [
         ("good", "ss_1v62_m40", "no strobe log"),
         ("garbled", "tt_1v80_25", "se_t3_ps"),
-        ("short", "tt_1v80_25", "dv_code2_mv"),
+        ("short", "tt_1v80_25", "dv_commit_code7_mv"),
         ("unordered", "tt_1v80_25", "do not rise"),
     ],
 )

@@ -151,9 +151,12 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Fix: a balanced read lies inside the last interval, so it ends the search and its own differential at se is the offset.
 
 ## Read energy over its limit with the larger amplifier (open)
-- Seen: 14.21 pJ for one read at tt_1v80_25 in the energy bench (schematic) with an 18/0.35 input pair and a 12/0.25 NMOS latch, against 12 pJ. The amplifiers drew 4.56 pJ, against 2.69 pJ with the first cut's pair and latch in the same bench.
-- Cause: the pair drains and out and outb swing fully in every read, and the larger pair also kicks the bitlines harder, which the precharge then restores (1.56 against 1.19 pJ).
-- Fix so far: NMOS latch 8/0.25 and 1.5 um output precharge, which gave 13.41 pJ (amplifiers 3.86 pJ) for an offset sigma of 3.41 mV against 3.14 mV over the same 30 samples. Narrower precharge devices alone moved the amplifiers by 0.03 pJ. The replica's dummy row (2.24 pJ) and the wordline that outlives se are the remaining items of the energy budget, in the timing path.
+- Seen: 14.21 pJ for one read at tt_1v80_25 in the energy bench (schematic) with an 18/0.35 input pair and a 12/0.25 NMOS latch, against 12 pJ. The amplifiers drew 4.56 pJ, against 2.69 pJ with the first cut's pair and latch in the same bench. After the timing rework the read bench gave 14.90 pJ at tt_1v80_25 (signoff sim, extracted slice in columns 0 to 3, schematic elsewhere), and the energy bench 13.69 pJ.
+- Cause: the input pair and the nodes it discharges swing fully in every read in all 16 amplifiers, both delay lines run all their stages at code 7, and the drawn slice adds about 11 fF of wiring on each of out, outb and the pair nodes of its four columns.
+- Attempt 1, the amplifier: NMOS latch 8/0.25, then 6/0.25, output precharge 1 um and a 3.5 um tail gave 13.16 pJ in the energy bench (amplifiers 4.59 pJ). A 12/0.35 pair with the 6/0.25 latch gave 11.79 pJ but 1.26 mV of latch noise; a 14/0.35 pair 12.45 pJ and 1.18 mV (noise bench at ss_1v62_m40 and sf_1v62_125). Shorter pairs saved little: 16/0.30 and 16/0.25 drew 0.09 and 0.18 pJ less than 16/0.35 and gave 1.08 and 1.15 mV at ss_1v62_m40.
+- Attempt 2, fingers as drawn: the pair in 8 fingers of 2 um at 16/0.35, the NMOS latch in 4 and the tail in 2, so the schematic carries the drawn drain areas: amplifiers 3.80 pJ, total 12.37 pJ in the energy bench.
+- Attempt 3, the delay lines and pre_n: both lines' stages at half size with MOS capacitors as step loads (strobe line 1.17 to 0.72 pJ, wordline line 1.17 to 0.94 pJ), then bitline precharge 2 um with the pre_n driver at 18/9 (control 1.74 to 1.56 pJ): 11.41 pJ in the energy bench and 12.73 pJ in the read bench at tt_1v80_25 (signoff sim). The step grew from 91 to 104 ps at tt_1v80_25.
+- Still open: the read bench stands 0.73 pJ over the limit. It sits 1.32 pJ above the energy bench because its reads toggle every q and some carry the next write's data into the input registers, and because its columns 0 to 3 are the extracted slice.
 
 ## Latch noise met
 - Seen: the open entry above. With the input pair at 18/0.35 and the pair-drain precharge at 2/0.15 the noise bench gives 0.79, 0.96, 0.67, 0.97 and 0.63 mV rms at tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40 (schematic).
@@ -164,3 +167,18 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Seen: in the first two extracted offset runs (signoff sim of signoff/slice.toml, offset bench, tt_1v80_25, two samples each) every read of the search came out with out1 low, so no sample gave a figure. In a scratch run of the second deck with the largest trial input, out1 fell although bl1 stood 35 mV above blb1 when se fired. The same deck on the schematic gave -2.06 and +1.14 mV.
 - Cause: two layout asymmetries. In the first layout out and outb ran on the margin tracks, so outb of one column ran 0.19 um beside out of the next, and the extracted netlist held 2.5 fF between them, from a neighbour that switches in the same read. In the second, out and outb had moved inward, but both dummies at the ends of the NMOS latch row were still tied to pair_bl, so only that node carried their gate and junction capacitance.
 - Fix: out and outb run on the inner tracks I2 and I3 with their gate contacts in the gaps between the latch diffusions, the latch is drawn in four diffusions whose dummies go two to each pair node, the input pair's B fingers get two gate contacts like the A fingers, and each mirrored pair of nets (bl and blb, the pair nodes, out and outb, set and reset) is drawn over the same length. The extracted out and outb of column 1 then differ by 0.065 fF, and the two samples gave +6.01 and -1.75 mV.
+
+## Reads lost at ss_1v62_m40 in the read bench
+- Seen: with the half-size delay stages the read bench at ss_1v62_m40 (signoff sim, 4 ns period, code 7) gave 32 wrong bits and no access time. In a copy of the deck cut at 19 ns, se_in of the warm-up read rose 2.35 ns after its edge and fell only 4.41 ns after it, past the next edge, so done still held act clear when the write's set pulse came and that write was lost.
+- Cause: at code 7 the strobe line reaches se_in late in the cycle, and after pre_n falls the halved stages take about 0.8 ns to reset, so a cycle at that corner ends about 4.4 ns after its edge. The specification sets no cycle time.
+- Fix: the read bench runs a 5 ns period. The strobe bench keeps its 4.5 ns period and the row done_before_next_edge its 3 ns bound on done.
+
+## Margin step under 10 mV at the hot low-supply crossings
+- Seen: make crossings with 0.84/0.42 step loads gave margin_step_min of 7.29 mV at ss_1v62_125 and 9.44 mV at ff_1v62_125, and the strobe bench at sf_1v62_125 gave 10.18 mV (signoff sim, schematic). ff_1v98_m40 gave 19.84 mV at most.
+- Cause: one code adds s times delta. The cell current, and so s, falls most at 125 C and 1.62 V, while delta in ps grows less, so the differential a code adds spreads by 2.7 times over the corners, against the 3 times between 10 and 30 mV.
+- Fix: step loads of 1.15/0.575, with the wordline line's output pmos trimmed from 10 to 7 um so that code 1 stays near zero. Strobe bench (signoff sim, schematic): 10.49 to 11.83 mV a code at ss_1v62_125, 12.77 to 13.91 at ff_1v62_125, 13.43 to 14.63 at sf_1v62_125 and 25.21 to 27.14 at ff_1v98_m40. Loads of 1.26/0.63 gave 11.50 mV at ss_1v62_125, and 1.18/0.59 gave 29.87 mV at ff_1v98_m40, too close to 30.
+
+## Done after the 3 ns edge at ss_1v62_m40
+- Seen: with the larger step loads act fell 3.12 ns after the code 7 edge at ss_1v62_m40 (strobe bench, signoff sim), so done_before_next_edge gave 0.
+- Cause: seven steps of 174 ps put se_in 130 ps later, and done still waited two L = 0.3 inverters after se_in and a 0.84 um keep NAND driving the 5 um pmos of act_state.
+- Fix: the done inverters at L = 0.15 and the keep NAND's pmos at 2.5 um. act then fell 2.91 ns after the edge with 1.18/0.59 step loads, and done_before_next_edge gave 1 with the 1.15/0.575 loads kept.
