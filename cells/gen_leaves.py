@@ -14,10 +14,11 @@ DETECTOR = dict(wp=6.0, wn=0.42)                  # NOR2 on rbl, drives both lin
 STAGE_NAND = dict(wp=0.42, wn=0.84, l=0.15)     # only the rising tap is timed
 STAGE_INVERTER = dict(wp=1.26, wn=0.42, l=0.15)
 # A MOS capacitor pair, not an inverter: no output node to charge and no
-# current through it while the tap slews. Its size sets delta and so the
-# differential a code adds, whose spread over corners nearly fills the 10 to
-# 30 mV window: ss_1v62 at 125 C gives the least and ff_1v98_m40 the most.
-STEP_LOAD = dict(wp=1.15, wn=0.575)              # one unit of the strobe line's extra load
+# current through it while the tap slews. Its size sets delta, and so both the
+# differential a code adds and the access time at code 7: 1.15/0.575 gave at
+# least 10.5 mV a code at ss_1v62 and 125 C but 3.58 ns of access at
+# ss_1v62_m40 (read bench, extracted slice).
+STEP_LOAD = dict(wp=0.84, wn=0.42)              # one unit of the strobe line's extra load
 # Only the rising tap is timed: the select NAND falls, the merge NAND rises,
 # the NOR falls and the output NAND rises. The other devices only reset.
 SELECT_NAND = dict(wp=0.84, wn=1.26)
@@ -183,8 +184,8 @@ def control_core():
     # of act, past the fall of both wordlines.
     sch.section("PRECHARGE")
     chain(sch, "act_b", "act_late", PRECHARGE_INVERTERS, why="wordline fall margin", **PRECHARGE_DELAY)
-    nor(sch, ["act_late", "act_state"], "precharge", why="wide nmos, the timed fall into the pre_n driver", wp=4.5, wn=3.0)
-    inverter(sch, "precharge", "pre_n", why="17 precharges of 5 um, line resets and wire", wp=18.0, wn=9.0)
+    nor(sch, ["act_late", "act_state"], "precharge", why="wide nmos, the timed fall into the pre_n driver", wp=6.0, wn=4.0)
+    inverter(sch, "precharge", "pre_n", why="17 precharges, line resets and wire; rep_en waits for its rise", wp=24.0, wn=12.0)
 
     # rep_en waits for pre_n, so the replica precharge and the detector's
     # clear are off before the replica wordline rises.

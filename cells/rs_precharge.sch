@@ -13,7 +13,7 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pre_n}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=bl}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {2/0.15: lighter on pre_n than 2.5 um, with the pre_n driver, 0.18 pJ a read less (energy bench at tt); the reads that follow writes in the read and strobe benches check the restore} 40 40 0 0 0.2 0.2 {}
+T {2/0.15: lighter on pre_n than 2.5 um; the reads that follow writes in the read and strobe benches check the restore} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=pre_n}

@@ -173,12 +173,18 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Cause: at code 7 the strobe line reaches se_in late in the cycle, and after pre_n falls the halved stages take about 0.8 ns to reset, so a cycle at that corner ends about 4.4 ns after its edge. The specification sets no cycle time.
 - Fix: the read bench runs a 5 ns period. The strobe bench keeps its 4.5 ns period and the row done_before_next_edge its 3 ns bound on done.
 
-## Margin step under 10 mV at the hot low-supply crossings
+## Margin step under 10 mV at the hot low-supply crossings (open)
 - Seen: make crossings with 0.84/0.42 step loads gave margin_step_min of 7.29 mV at ss_1v62_125 and 9.44 mV at ff_1v62_125, and the strobe bench at sf_1v62_125 gave 10.18 mV (signoff sim, schematic). ff_1v98_m40 gave 19.84 mV at most.
 - Cause: one code adds s times delta. The cell current, and so s, falls most at 125 C and 1.62 V, while delta in ps grows less, so the differential a code adds spreads by 2.7 times over the corners, against the 3 times between 10 and 30 mV.
-- Fix: step loads of 1.15/0.575, with the wordline line's output pmos trimmed from 10 to 7 um so that code 1 stays near zero. Strobe bench (signoff sim, schematic): 10.49 to 11.83 mV a code at ss_1v62_125, 12.77 to 13.91 at ff_1v62_125, 13.43 to 14.63 at sf_1v62_125 and 25.21 to 27.14 at ff_1v98_m40. Loads of 1.26/0.63 gave 11.50 mV at ss_1v62_125, and 1.18/0.59 gave 29.87 mV at ff_1v98_m40, too close to 30.
+- Attempts: step loads of 1.15/0.575, with the wordline line's output pmos trimmed from 10 to 7 um so that code 1 stays near zero, gave 10.49 to 11.83 mV a code at ss_1v62_125, 12.77 to 13.91 at ff_1v62_125, 13.43 to 14.63 at sf_1v62_125 and 25.21 to 27.14 at ff_1v98_m40 (strobe bench, signoff sim, schematic). Loads of 1.26/0.63 gave 11.50 mV at ss_1v62_125, and 1.18/0.59 gave 29.87 mV at ff_1v98_m40. But the longer steps put the access at ss_1v62_m40 over 3.5 ns (next entry), and stage inverters of 2.5/0.84, which shorten the step, cut delta with it: 8.33 mV a code at sf_1v62_125.
+- Kept: the 0.84/0.42 loads with the 7 um trim. The crossings miss margin_step_min and stand in signoff/pending with their figures.
+
+## Access over 3.5 ns at ss_1v62_m40 with the extracted slice
+- Seen: 3.575 ns at ss_1v62_m40 in the read bench (signoff sim, extracted slice in columns 0 to 3) with 1.15/0.575 step loads. Columns 0 to 3 gave q 3.54 to 3.57 ns after clk and the schematic columns 3.33 ns.
+- Cause: seven steps of 174 ps at code 7, and the drawn slice's wiring (about 11 fF on each of out, outb and the pair nodes, 9 to 11 fF on set, reset and state_b) slows the amplifier and the output latch of its columns by about 240 ps at that corner.
+- Fix: 0.84/0.42 step loads, and the pre_n driver back at 24/12 with its NOR at 6/4, because rep_en waits for pre_n to rise. The read bench then gave 3.448 ns at ss_1v62_m40. The pre_n driver alone moved it by 18 ps.
 
 ## Done after the 3 ns edge at ss_1v62_m40
 - Seen: with the larger step loads act fell 3.12 ns after the code 7 edge at ss_1v62_m40 (strobe bench, signoff sim), so done_before_next_edge gave 0.
 - Cause: seven steps of 174 ps put se_in 130 ps later, and done still waited two L = 0.3 inverters after se_in and a 0.84 um keep NAND driving the 5 um pmos of act_state.
-- Fix: the done inverters at L = 0.15 and the keep NAND's pmos at 2.5 um. act then fell 2.91 ns after the edge with 1.18/0.59 step loads, and done_before_next_edge gave 1 with the 1.15/0.575 loads kept.
+- Fix: the done inverters at L = 0.15 and the keep NAND's pmos at 2.5 um. act then fell 2.91 ns after the edge with 1.18/0.59 step loads, and done_before_next_edge gave 1 with 1.15/0.575 loads. The fix stays with the 0.84/0.42 loads kept.
