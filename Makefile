@@ -10,7 +10,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 GENERATED := netlist/rs_array.spice netlist/rs_columns.spice netlist/rusense.spice
-READ_DECKS := build/read.sp build/read_full.sp build/energy.sp
+READ_DECKS := build/read.sp build/read_full.sp build/energy.sp build/offset_slice.sp
 
 .PHONY: all setup netlist size read mc energy crossings plots test check clean check-corner slice lvs pex slice-png
 
@@ -47,6 +47,14 @@ build/read.sp: rusense/readdeck.py | $(XSCHEM_HOME)/.xschem
 
 build/read_full.sp: rusense/readdeck.py | $(XSCHEM_HOME)/.xschem
 	$(PYTHON) -m rusense.readdeck full > $@
+
+# The drawn slice alone: the offset bench without the schematic columns 4 to 15
+# that load se in the read path.
+build/offset_slice.sp: benches/offset.sp | $(XSCHEM_HOME)/.xschem
+	sed -e '1s/.*/rusense offset: input offset of sense amplifier column 1 of the drawn slice alone, by bisection over repeated reads/' \
+	  -e '/^\* COLUMNS 4 TO 15 ON SE/,/^cq15 /d' $< > $@
+	grep -q '^xslice ' $@
+	! grep -q 'rs_sense_amp\|rs_out_latch' $@
 
 build/energy.sp: rusense/energydeck.py rusense/readdeck.py $(wildcard netlist/*.spice) | $(XSCHEM_HOME)/.xschem
 	$(PYTHON) -m rusense.energydeck > $@
