@@ -256,8 +256,8 @@ says that none does yet.
    * - T14
      - The energy budget left out the larger NMOS latch and the second line.
      - minor
-     - Budget 10 pJ. Not met: the energy bench gives 11.41 pJ and the read
-       bench 12.73 pJ at tt_1v80_25, over the 12 pJ limit, after the three
+     - Budget 10 pJ. Not met: the energy bench gives 11.43 pJ and the read
+       bench 12.68 pJ at tt_1v80_25, over the 12 pJ limit, after the three
        attempts in doc/failures.md.
      - read_energy (listed in signoff/pending) and the energy by block in
        the README.

@@ -2,7 +2,7 @@
 
 rusense is the read path of a 16-word by 16-bit SRAM in SKY130 at 1.8 V, meant for an accelerator's scratchpad. Every access reads or writes one whole 16-bit row, so there is no column multiplexer. Its main figure is clock-to-Q access time into 10 fF.
 
-Sense-enable is not a fixed inverter chain. A replica bitline starts the strobe path first, and the data wordline waits in a copy of that path's gates, so both sides track over process, supply and temperature. A 3-bit strobe code on pins picks the tap of a 7-stage delay line, so a tester can move the strobe earlier, code by code, until reads fail. The chains and the target strobe swing are sized with the Mohsen-Mead delay optimization (A. M. Mohsen and C. A. Mead, "Delay-Time Optimization for Driving and Sensing of Signals on High-Capacitance Paths of VLSI Systems", IEEE Journal of Solid-State Circuits, 1979).
+Sense-enable is not a fixed inverter chain. A replica column with its own wordline times a detector, and two delay lines start from the detector's output: the strobe line, seven steps of T into an 8:1 mux that gives se_in, and the wordline line, seven steps of T - delta into a matching mux that fires the data wordline. The replica's discharge is common to both, so a 3-bit strobe code on pins moves se by c T and the data wordline by c (T - delta), and each code adds the bitline differential gained in delta. A tester lowers the code from 7 until reads fail and reads the sense margin that was left. The chains are sized with the Mohsen-Mead delay optimization (A. M. Mohsen and C. A. Mead, "Delay-Time Optimization for Driving and Sensing of Signals on High-Capacitance Paths of VLSI Systems", IEEE Journal of Solid-State Circuits, 1979).
 
 ```
  clk addr we din code                                          
@@ -35,50 +35,45 @@ Sense-enable is not a fixed inverter chain. A replica bitline starts the strobe 
 
 ## Results
 
-Every figure here comes from ngspice on the kit's transistors with the schematic netlists (no part is drawn yet, so nothing is extracted), at the corners of signoff/rusense.toml. Runs, all of 2026-12-25:
+Every figure here is from ngspice on the kit's transistors. The read bench and the offset bench run columns 0 to 3 as the drawn and extracted slice (Magic extraction, wiring capacitance) and the rest of the path as the schematic netlists. Every other bench runs the schematic. Runs, all of 2026-12-25, on this design (CI on commit b2beaed):
 
-- **CI**: `signoff run signoff/rusense.toml` as `make check` runs it, schematic.
-- **sim**: `signoff sim signoff/rusense.toml BENCH --corner CORNER`, schematic, the same deck as CI.
+- **CI**: `signoff run signoff/rusense.toml` and `signoff run signoff/slice.toml` as `make check` runs them, from a clean clone with an empty HOME.
+- **sim**: `signoff sim signoff/rusense.toml BENCH --corner CORNER`, the same decks as CI.
 - **size**: `make size`, schematic sweeps at tt_1v80_25.
 
 | Figure | Limit | tt_1v80_25 | ss_1v62_m40 | ff_1v98_m40 | sf_1v62_125 | fs_1v98_m40 | Run |
 |---|---|---|---|---|---|---|---|
-| read errors, bits (writes and reads of rows 0 and 15) | 0 | 0 | 0 | 0 | 0 | 0 | CI, read |
-| access time, clk 50% to q 50% into 10 fF, ns | at most 3.5; 2.5 at tt (stretch) | 1.302 | 1.881 | 0.954 | 1.578 | 1.070 | CI, read |
-| bitline differential at se, default code, least, mV | at least 70 | 499.7 | 368.7 | 725.1 | 460.6 | 542.3 | CI, read |
-| read energy a cycle, precharge included, pJ | at most 12, at tt | 11.87 | 9.50 | 14.35 | 9.82 | 14.23 | CI, read |
-| strobe step, least, ps | at least 60 | 100.1 | 148.1 | 72.6 | 123.1 | 81.8 | CI, strobe |
-| strobe step, largest, ps | at most 240 | 103.5 | 159.6 | 74.6 | 125.3 | 83.7 | CI, strobe |
-| se time after clk at code 0 / 7, ps | | 868 / 1586 | 1234 / 2332 | 650 / 1164 | 1039 / 1909 | 720 / 1300 | CI, strobe |
-| bitline differential at code 0, mV | | 0.00 | 0.00 | 0.00 | 0.03 | 0.00 | CI, strobe |
-| bitline differential at code 1, mV | | 27.7 | 0.16 | 112.7 | 14.8 | 60.6 | CI, strobe |
-| bitline differential at code 2 (default), mV | | 508 | 376 | 729 | 469 | 550 | CI, strobe |
-| pre_n falls after the wordline, ps | at least 0 (own row) | 178 | 262 | 97 | 252 | 116 | CI, strobe |
-| cycles whose strobe moved when code changed after the edge | 0 (own row) | 0 | 0 | 0 | 0 | 0 | CI, strobe |
-| done before the next edge at code 7 | 1 (own row) | 1 | 1 | 1 | 1 | 1 | CI, strobe |
-| offset sigma, 30 samples, mV | at most 8 (stretch 5) | 6.82 | | | | | CI, offset |
-| latch input-referred noise, mV rms (.noise estimate) | at most 1.2 | **1.23** | **1.42** | 1.03 | **1.51** | 0.97 | CI, noise |
-| cycles from a forced state to idle | at most 1 (own row) | 0 | 0 | 0 | 0 | 0 | CI, powerup |
+| read errors, bits (writes and reads of rows 0 and 15) | 0 | 0 | 0 | 0 | 0 | 0 | CI, read, extracted slice |
+| access time at code 7, clk 50% to q 50% into 10 fF, ns | at most 3.5; 2.5 at tt (stretch) | 2.345 | 3.448 | 1.716 | 2.843 | 1.907 | CI, read, extracted slice |
+| bitline differential at se at code 7, least, mV | at least 70 | 160.5 | 203.0 | 267.2 | 118.1 | 198.6 | CI, read, extracted slice |
+| read energy a cycle, precharge included, pJ | at most 12, at tt | **12.68** | 10.20 | 14.97 | 10.18 | 15.65 | CI, read, extracted slice |
+| offset sigma, 30 samples, mV | at most 8 (stretch 5) | **5.82** | | | | | CI, offset, extracted slice |
+| latch input-referred noise, mV rms (.noise estimate) | at most 1.2 | 0.88 | 1.02 | 0.73 | 1.06 | 0.72 | CI, noise, schematic |
+| strobe step, least / largest, ps | 60 to 240 | 103.7 / 106.4 | 155.7 / 159.1 | 79.6 / 82.3 | 122.1 / 125.0 | 86.1 / 88.2 | CI, strobe, schematic |
+| differential at se in a code 0 read, mV | at most 2 (own row) | 0.001 | 0.000 | 0.001 | 0.012 | 0.000 | CI, strobe, schematic |
+| differential at the commit point at code 1, size, mV | at most 15 (own row) | 2.15 | 3.06 | 0.54 | 2.55 | 0.60 | CI, strobe, schematic |
+| differential a code adds at the commit point, codes 1 to 7, mV | 10 to 30 (own rows) | 13.0 to 13.5 | 15.4 to 15.7 | 18.0 to 19.6 | 10.1 to 10.7 | 15.4 to 16.3 | CI, strobe, schematic |
+| pre_n falls after the later wordline, ps | at least 0 (own row) | 169 | 253 | 108 | 208 | 134 | CI, strobe, schematic |
+| cycles whose strobe moved when code changed 300 ps after the edge | 0 (own row) | 0 | 0 | 0 | 0 | 0 | CI, strobe, schematic |
+| done before the next edge at code 7, 3 ns period | 1 (own row) | 1 | 1 | 1 | 1 | 1 | CI, strobe, schematic |
+| write wordline pulse at code 0, ps, and the write right | | 897, yes | 1299, yes | 680, yes | 1058, yes | 752, yes | CI, strobe, schematic |
+| cycles from a forced state to idle | at most 1 (own row) | 0 | 0 | 0 | 0 | 0 | CI, powerup, schematic |
 
-Figures in bold miss their limit and stand in signoff/pending. The specification sets read energy at typical only, where it is met with little room (11.87 of 12 pJ); the fast corners draw more, for information. The offset sigma meets 8 mV but not the 5 mV stretch target. Not built yet, and listed in signoff/pending: the real-number model and model_agreement, the March C- sequencer with its bench, reset test and flow rows, the slice layout with its extracted runs, the four planted faults, make margin, and the crossings outside CI. Code 1 does not yet read out the sense margin (pending as margin_resolution; see doc/design_review.rst, case S1).
-
-![se time and bitline differential against the strobe code at the five corners](doc/strobe_codes.png)
-
-Sense-enable time after the clock and the data-bitline differential at se, against the strobe code, at each corner (strobe bench, CI run, schematic). The plot is generated by `make plots` from the strobe logs of the last `make check`. Each code moves se by 73 to 160 ps. Code 0 gives no differential at any corner, and the step from code 1 to code 2 is worth 376 to 616 mV, which is why the sweep cannot yet read out the sense margin.
+Figures in bold miss a target and stand in signoff/pending. Read energy at tt_1v80_25 is 0.68 pJ over its limit after three recorded attempts, and the offset sigma meets 8 mV but not the 5 mV stretch target; the mean offset of the same 30 samples is 3.11 mV. The specification sets read energy at typical only, and the fast corners' figures are given for information. The slice's own sign-off, `signoff run signoff/slice.toml`, passes DRC, LVS and the planted layout fault, and gives an offset sigma of 5.87 mV over 30 samples of the drawn slice alone (CI). Codes 0 and 1 fail to read at every corner by design, and code 2 reads right at every corner. The crossings outside CI miss margin_step_min at the two hot, low-supply pairs (see Crossings). Not built yet, and listed in signoff/pending: the real-number model and model_agreement, the March C- sequencer with its bench, reset test and flow rows, make margin, and the planted faults that come with the model and the sequencer.
 
 ## Getting started
 
-The project needs the chip machine's tools on PATH: ngspice, xschem, the SKY130 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. While rows or parts are still open it ends SIGNOFF OPEN, and signoff/pending lists each of them with its reason.
+The project needs the chip machine's tools on PATH: ngspice, xschem, Magic, the SKY130 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. While rows or parts are still open it ends SIGNOFF OPEN, and signoff/pending lists each of them with its reason.
 
 Set up and run the main job, a read of all 16 words (checkerboard then inverse) at typical:
 
     make setup read
 
-Set up and run the tests (pytest, then `signoff run` on signoff/rusense.toml with every bench at every corner, then the open items):
+Set up and run the tests (pytest, then `signoff run` on signoff/rusense.toml with every bench at every corner and on signoff/slice.toml for the drawn slice, then the open items):
 
     make setup check
 
-`make read CORNER=ss_1v62_m40` reads at another corner of the configuration. `make size` prints the chain sizing, and `make mc` runs 30 fixed-seed mismatch samples of the offset bench.
+`make read CORNER=ss_1v62_m40` reads at another corner of the configuration. `make size` prints the chain sizing, `make energy` the energy of one read by block, `make mc` runs 30 fixed-seed mismatch samples of the offset bench, `make crossings` runs the corners outside CI, and `make slice lvs pex` draws, checks and extracts the slice.
 
 ## Ports
 
@@ -88,81 +83,149 @@ Set up and run the tests (pytest, then `signoff run` on signoff/rusense.toml wit
 | addr | in | 4 | word address, captured at the rising edge |
 | we | in | 1 | 1 writes din, 0 reads |
 | din | in | 16 | write data |
-| code | in | 3 | strobe-delay code, captured at the rising edge, default 3'd2 |
+| code | in | 3 | strobe code, captured at the rising edge; 3'd7 in normal use |
 | q | out | 16 | read data into 10 fF, held until the next read |
 | vdd, vss | supply | | 1.62 to 1.98 V, -40 to 125 C |
 
-Inputs are captured at the rising edge and held while a cycle is active, so they may change at any time after the edge. q changes only in a read.
+Inputs are captured at the rising edge and held while a cycle is active, so they may change at any time after the edge. q changes only in a read. A write fires the wordline at every code. At code 7 a cycle at ss_1v62_m40 ends about 4.4 ns after its edge, when the strobe line has reset, so the read bench runs a 5 ns period and the strobe bench 4.5 ns. The specification sets no cycle time.
+
+## Strobe code and sense margin
+
+Code c moves se by c steps of T and the data wordline by c steps of T - delta, so each code adds the bitline differential gained in delta. Code 0 holds the data wordline low in a read, so the amplifiers decide on offset and noise alone, and the wordline line's output is trimmed so that code 1 gives almost no differential at the amplifier's commit point (when the pair's drains have fallen 0.5 V). A tester lowers the code from 7 until reads fail. The codes between 7 and the first failing one, times the differential a code adds, give the sense margin that was left.
+
+![se time and commit-point differential against the strobe code at the five corners](doc/strobe_codes.png)
+
+se time after the clock and the data-bitline differential at the commit point against the code (strobe bench, CI run, schematic; `make plots` draws it from the strobe logs of the last `make check`). At tt_1v80_25:
+
+| Code | se after clk, ps | differential at the commit point, mV | read of both polarities |
+|---|---|---|---|
+| 0 | 1092 | 0.0 | fails |
+| 1 | 1199 | -2.2 | fails |
+| 2 | 1303 | 10.9 | right |
+| 3 | 1407 | 24.1 | right |
+| 4 | 1511 | 37.2 | right |
+| 5 | 1615 | 50.6 | right |
+| 6 | 1719 | 63.7 | right |
+| 7 | 1823 | 77.0 | right |
+
+The same bench also prints the differential at se's 50% point, which does not rise steadily over codes 1 to 4 (13.1, 17.6, 3.4 and 19.0 mV at tt_1v80_25). The rows use the commit point, where the amplifier has taken its input.
+
 
 ## Design files
 
 | Where | What |
 |---|---|
-| cells/*.sch | leaf cells as xschem schematics; the decoder, control, strobe delay and wordline delay are typed out by the cells/gen_*.py beside them |
-| netlist/ | levels above in SPICE: rs_slice and rs_timing by hand; rs_array, rs_columns and the top rusense typed out by netlist/gen_*.py |
-| benches/ | ngspice decks; read.sp and read_full.sp are typed out by `python3 -m rusense.readdeck` |
-| rusense/ | sizing (`make size`), the read bench writer and the datasheet plot (`make plots`) |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design review, design failures, and the datasheet plot that `make plots` generates |
+| cells/*.sch | leaf cells as xschem schematics. The delay line, mux, decoder and control leaves are typed out by cells/gen_leaves.py with the gate helpers of cells/gates.py; the bit cell, replica cell, precharge, amplifier, output latch, se driver, write driver and wordline driver are drawn by hand |
+| netlist/ | levels above the leaves in SPICE: rs_slice, rs_timing, rs_strobe_delay, rs_wl_delay, rs_tap_mux, rs_control and rs_decoder by hand; rs_array, rs_columns and the top rusense typed out by netlist/gen_*.py |
+| layout/rs_slice.tcl | the Magic script that draws the slice (columns 0 to 3 and the se driver) into build/layout/rs_slice.gds; layout/render.py draws doc/rs_slice.png |
+| benches/ | ngspice decks for the cell, strobe, offset, noise and power-up benches |
+| rusense/ | sizing (`make size`), the read and energy bench writers (build/read.sp, build/read_full.sp and build/energy.sp, made by `make netlist`), the offset statistics and the datasheet plot (`make plots`) |
+| signoff/ | the sign-off configurations of the read path and the slice, the locked limits and the open items |
+| tests/ | pytest for the project's own measurement code, its cases, and the planted faults |
+| doc/ | design review, design failures, and the datasheet plots |
 
 ## Sizing
 
-`make size` runs two ngspice sweeps at tt_1v80_25 on the kit's transistors and fits them (run of 2026-12-25, schematic, 73 s CPU, 0.41 GB peak):
+`make size` runs two ngspice sweeps at tt_1v80_25 on the kit's transistors and fits them (run of 2026-12-25, schematic, 45 s CPU, 0.41 GB peak):
 
 | Figure | Value |
 |---|---|
 | stage delay fit, d = tau (p + f) | tau = 15.42 ps, p = 0.61, residual 0.2% |
 | best stage ratio, f (ln f - 1) = p | 3.27 |
-| latch delay fit, t = tau_l ln(V_swing/dV) + t0 | tau_l = 12.23 ps, t0 = 101.9 ps, V_swing = 0.90 V, residual 1.0% |
-| wordline chain (16 cells and wire, 22.2 fF) | 1 stage after the NAND3, ratio 5.86 |
-| se chain (16 amplifiers and trunk, 140.7 fF) | 3 stages after the gate, ratio 3.34 |
-| column C_BL, I_cell, slew s = I_cell/C_BL | 22.0 fF, 133.4 uA, 6.06 mV/ps |
-| dV* = tau_l s | 74.2 mV (bitline 12.2 ps, latch 30.5 ps plus t0) |
+| latch delay fit, t = tau_l ln(V_swing/dV) + t0 | tau_l = 13.79 ps, t0 = 109.4 ps, V_swing = 0.90 V, residual 0.7% |
+| wordline chain (16 cells 63.7 fF and wire 10 fF) | 3 stages after the NAND3, ratio 2.69, 153 ps |
+| se chain (16 amplifiers 187.8 fF and trunk 10 fF) | 3 stages after the NAND3, ratio 3.74, 201 ps |
+| column C_BL and cell current | 28.6 fF (amplifier input 14.5 fF, wire 6.4 fF), 33.4 uA |
+| bitline slew s, swept 20 to 120 mV below vdd | 1.121 mV/ps (I_cell/C_BL gives 1.167) |
+| delta for 20 mV a code, 20 mV / s | 17.8 ps |
+| dV* = tau_l s | 15.5 mV |
 | six offset sigmas plus three noise sigmas, from the plan's 5 mV and 0.8 mV | 32.4 mV |
-| target strobe swing | 74.2 mV |
-| replica k = (vdd - V_trip) / target | 12.1 |
 
-The chains follow these counts. The replica has K = 8 cells, not 12: at tt_1v80_25 the strobe bench gave 27.7 mV at code 1 with K = 8 and 27.6 mV with K = 12 (signoff sim, schematic), because the data wordline waits in a copy of the strobe path and code 0 lands at the wordline's rise (see doc/failures.md, "Code 1 swing does not track the corners"). With the measured offset sigma (6.82 mV) and noise (1.23 mV), six and three sigmas give 44.6 mV, still below dV*, so the target swing stays at dV*.
+The wordline driver and the se driver have the counts above. The replica has K = 16 cells, so the detector fires 204 ps after the replica wordline at tt_1v80_25 (K = 8 gave 262 ps and the same differentials, doc/failures.md, "Replica size moves the detector, not the differential"). The step loads set delta, and their size is a trade between the least differential a code adds at the hot, low-supply corners and the access time at ss_1v62_m40 (doc/failures.md, "Margin step under 10 mV at the hot low-supply crossings").
+
+## Bit cell
+
+The cell bench holds one cell of each kind on ideal bitlines and raises its wordline (signoff sim of the cell bench, schematic). Write trip is the bitline level at which a cell holding 1 flips as bl falls slowly. Disturb margin is the bitline level that the strobe leaves on a floating high bitline (vdd - 0.6 V) above that trip.
+
+| Figure | tt_1v80_25 | ss_1v62_m40 | ff_1v98_m40 | sf_1v62_125 | fs_1v98_m40 |
+|---|---|---|---|---|---|
+| read current, uA | 33.4 | 26.9 | 60.8 | 21.8 | 48.8 |
+| read bump on the 0 node, mV | 97 | 88 | 128 | 82 | 126 |
+| write trip, mV | 396 | 396 | 544 | 300 | 470 |
+| disturb margin, mV | 804 | 624 | 836 | 720 | 910 |
+| cell keeps its 0 with both bitlines at vdd - 0.6 V | yes | yes | yes | yes | yes |
+
+## Read energy
+
+The read bench's figure is the supply energy of each read cycle, precharge included, averaged over the four checked reads, every one of which toggles all of q. The energy bench (`make energy`) runs one read at code 7 with each block on its own supply, and gives this split at tt_1v80_25 (signoff sim, schematic, 3.4 min CPU, 2.7 GB), beside the first cut's split from the plan:
+
+| Block | First cut, pJ | This tree, pJ |
+|---|---|---|
+| sense amplifiers | 2.61 | 3.74 |
+| control and pre_n driver | 1.45 | 1.67 |
+| output latches and q | 1.52 | 1.48 |
+| se driver and trunk | 0.81 | 1.07 |
+| wordline delay line and its mux | 0.77 | 0.91 |
+| strobe delay line and its mux | 0.50 | 0.72 |
+| decoder, wordline drivers and replica | 0.36 | 1.41 |
+| dummy row on the replica wordline | 2.09 | none, no DC path |
+| bitline restore | 1.21 | 0.36 |
+| input registers | 0.22 | 0.07 |
+| total | 11.87 (read bench) | 11.43 |
+
+The plan budgets 10 pJ. The read bench gives 12.68 pJ at tt_1v80_25, over the 12 pJ limit, and the row stands in signoff/pending. It sits about 1.2 pJ above the energy bench because the four extracted columns carry about 11 fF of wiring on each of out, outb and the pair nodes, and because one of its reads also loads the next write's data into the input registers. The amplifiers are the largest block: the input pair's drains and one of out and outb swing fully in all 16 of them in every read, and the plan's 16/0.35 pair is held for latch noise. doc/failures.md, "Read energy over its limit with the larger amplifier", records the attempts.
+
+## Slice layout
+
+![the drawn slice: four columns and the se driver](doc/rs_slice.png)
+
+layout/rs_slice.tcl draws columns 0 to 3 (precharge, amplifier, output latch) at a 3.0 um pitch and the se driver beside them, 16.9 by 76.65 um (1295.4 um2). Each column stacks, from the bitlines down: precharge, tail, the input pair in 8 fingers of 2 um a side in ABBA order with a dummy at each end, the NMOS latch in four diffusions mirrored about the middle, the amplifier's PMOS and the output latch. out and outb, the pair nodes and bl and blb run as mirrored pairs of equal length. `signoff run signoff/slice.toml` (CI) passes Magic's and KLayout's DRC and netgen's LVS on it, and simulates its extracted netlist in the offset bench. The read bench uses the same extracted netlist for columns 0 to 3. Columns 4 to 15 and the timing are not drawn.
+
+## Crossings
+
+`make crossings` runs each block's shortest benches (noise, offset, powerup, strobe and read) at three supply and temperature pairs that the specification allows but CI's corners do not hold, reached from a CI corner with `--at` (run of 2026-12-25 on this design, schematic except the read bench's extracted slice, 33 min CPU). Two of its read benches, at ss_1v62_125 and ff_1v98_125, were stopped by the kernel for lack of memory while other runs shared the machine, and were run again with the same corner and settings.
+
+| Figure | ss_1v62_125 | ff_1v98_125 | ff_1v62_125 |
+|---|---|---|---|
+| read errors, bits | 0 | 0 | 0 |
+| access time at code 7, ns | 3.36 | 1.87 | 2.49 |
+| bitline differential at se, least, mV | 89.6 | 123.0 | 104.6 |
+| latch noise, mV rms | 1.04 | 0.93 | 0.96 |
+| offset without mismatch, mV | no figure | 3.67 | 2.65 |
+| strobe step, ps | 143.3 to 145.9 | 80.9 to 83.3 | 106.9 to 109.3 |
+| differential a code adds, mV | **7.16** to 8.74 | 11.58 to 12.21 | **9.50** to 10.22 |
+| code 1 at the commit point, mV | 1.04 | 2.74 | 1.16 |
+| cycles from a forced state to idle | 0 | 0 | 0 |
+
+The hot, low-supply crossings miss the 10 mV that margin_step_min asks for one code, and at ss_1v62_125 the offset bench's search gave no figure, because a read with 12.5 mV at se was still undecided 0.7 ns after se_in. Both stand in signoff/pending. Larger step loads meet the margin there but push the access at ss_1v62_m40 over 3.5 ns (doc/failures.md).
 
 ## Long runs
 
-Runs outside CI, on the schematic, 2026-12-25, CPU time (user) and peak memory from `/usr/bin/time -v`:
-
 | Command | What it ran | Result | CPU | Peak memory |
 |---|---|---|---|---|
-| `make read` | all 16 words at tt_1v80_25: warm-up read, checkerboard written and read, then the inverse | errors 0, access 1.304 ns, least bitline differential 497.8 mV, energy 11.72 pJ a read | 92 min (5542 s) | 2.55 GB |
-| `make mc` | offset bench, 30 fixed-seed mismatch samples at tt_1v80_25, several at once | sigma 6.82 mV, samples from -15.8 to +10.2 mV | 25 min in all (1515 s, 50 s a sample), 3.8 min on the clock | 0.40 GB a sample |
-| `make size` | the two sizing sweeps and fits at tt_1v80_25 | see Sizing | 73 s | 0.41 GB |
+| `signoff sim signoff/rusense.toml offset --samples 30 -j 2`, as `make mc` | offset bench, 30 fixed-seed mismatch samples at tt_1v80_25, extracted slice | sigma 5.82 mV, mean 3.11 mV, samples from -6.85 to +20.71 mV | 20 min (1193 s), 10.7 min on the clock | 0.56 GB |
+| `make energy` (the same signoff sim) | energy bench at tt_1v80_25 | 11.43 pJ, split above | 3.4 min (206 s) | 2.7 GB |
+| `make size` | the sizing sweeps and fits | see Sizing | 45 s | 0.41 GB |
+| `make crossings` | see Crossings | see Crossings | 33 min (1995 s) | 2.9 GB a read |
 
-make read ran from a clean clone. An earlier run, with the operating point still computed, gave the same figures in 104 CPU minutes.
-
+`make read`, the main job (all 16 words at tt_1v80_25), was not run on this tree: a run was started and stopped when the step loads changed. Its last run was on the first cut.
 
 ## Budgets
 
-CPU time (user) and peak resident memory of one bench run at tt_1v80_25, from `/usr/bin/time -v` around `signoff sim` (sim runs above, with other simulations sharing the machine), against the plan:
+The whole of `.ci/run` on a clean clone with an empty HOME took 28.6 minutes on 8 cores and 146 CPU minutes (user time from `/usr/bin/time -v`, run of 2026-12-25 on commit b2beaed, `signoff run -j 6`), with two read benches of the crossings running beside it for its first part, against the plan's aim of 30 minutes. Of that, the read path's benches took 20.5 minutes on the clock, its planted fault 6.0 minutes and the slice's sign-off with its 30 offset samples 1.9 minutes. The read bench, at about 2.9 GB a corner, sets the memory: ten runs at once, several of them read benches, went past the machine's 23 GB, and the kernel stopped two of them.
 
-| Bench | Plan, CPU | Measured, CPU | Plan, memory | Measured, peak |
-|---|---|---|---|---|
-| read, rows 0 and 15 | 15 min | 15.3 min (919 s) | 3 GB | 2.52 GB |
-| strobe | 4 min | 5.5 min (328 s) | 1 GB | 1.40 GB |
-| offset, one sample | 30 s | 50 s (1515 s for 30 samples, make mc) | 0.5 GB | 0.40 GB |
-| noise | 10 s | 26 s | 0.1 GB | 0.22 GB |
-| powerup | 1 min | 2.5 min (152 s) | 0.3 GB | 1.88 GB |
-| model, march, march_reset, flow | 6 min, 5 min | not built | 3 GB, 2 GB | not built |
+Access time along the se path at code 7, 50% to 50%, from the strobe bench (CI run, schematic), against the plan's table:
 
-The strobe and powerup benches carry the whole control, decoder, wordline drivers and a full column, more than the plan counted, and powerup runs two forced states. The whole of `.ci/run` on a clean clone with an empty HOME took 25 and 28 minutes on 8 cores in two runs of 2026-12-25 (`signoff run -j 6`: 1506 and 1752 s, while one `make read` ran beside it), against the plan's aim of 30 minutes.
+| Segment | Plan, tt | Measured, tt_1v80_25 | Plan, slowest | Measured, ss_1v62_m40 | Measured between |
+|---|---|---|---|---|---|
+| clock buffer, registers, act | 150 | 277 | 230 | 397 | clk to rep_en (act itself at 175 and 252) |
+| replica NAND3 and wordline driver | 110 | 183 | 170 | 260 | rep_en to the replica wordline |
+| replica discharge and detector | 110 | 189 | 200 | 261 | replica wordline to the detector output |
+| mux and code 7 | 760 | 933 | 1150 | 1389 | detector output to se_in |
+| se gate and driver into 16 amplifiers | 220 | 240 | 320 | 339 | se_in to se |
+| amplifier resolution | 100 | 127 | 200 | 168 | se to the amplifier output |
+| output latch and Q driver | 120 | 125 | 240 | 207 | amplifier output to q |
+| total | 1570 | 2075 | 2510 | 3020 | clk to q |
 
-Access time per segment at tt_1v80_25 along the se path, 50% to 50%, from the strobe bench at code 2 (the default), CI run, schematic, against the plan's table:
+The strobe bench's schematic columns give 2.08 and 3.02 ns. The read bench gives 2.345 and 3.448 ns, because the slowest bits are those of the extracted slice: at ss_1v62_m40 its columns' q came 3.42 to 3.45 ns after clk against 3.20 ns for the schematic columns (the same read bench in a signoff sim run of this design). The clock path, the replica and the steps are over the plan. The clock path waits for pre_n's rise before rep_en, and the half-size delay stages give 104 to 106 ps steps at tt_1v80_25 where the plan took 90.
 
-| Segment | Plan, ps | Measured, ps | Measured between |
-|---|---|---|---|
-| clock buffer, registers, act | 120 | 226 | clk to rep_en (act itself at 283) |
-| replica NAND3 and wordline driver | 120 | 91 | rep_en to the replica wordline |
-| replica discharge and detector | 60 | 115 | replica wordline to the detector output |
-| mux and default code (two steps) | 330 | 416 | detector output to se_in |
-| se gate and driver into 16 amplifiers | 230 | 222 | se_in to se |
-| amplifier resolution | 100 | 103 | se to the amplifier output |
-| output latch and Q driver | 120 | 123 | amplifier output to q |
-| total | 1080 | 1296 | |
-
-The segments add up to 1.296 ns; the read bench gives 1.302 ns worst clk to q at tt_1v80_25. The output segment is taken from the read that first moved q0, which at tt_1v80_25 is the code 1 read with 27.7 mV at the amplifier; at the other corners that read has almost no input, so the bench's output segment there is not quoted. At ss_1v62_m40 the other six segments are 325, 130, 152, 621, 314 and 132 ps against the plan's slowest-corner 240, 260, 120, 660, 460 and 200. The clock path to rep_en and the two steps plus mux are over the plan; the slack against the 3.5 ns limit is still large, and the extracted slice will add to the last three segments.

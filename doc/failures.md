@@ -155,13 +155,13 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Cause: the input pair and the nodes it discharges swing fully in every read in all 16 amplifiers, both delay lines run all their stages at code 7, and the drawn slice adds about 11 fF of wiring on each of out, outb and the pair nodes of its four columns.
 - Attempt 1, the amplifier: NMOS latch 8/0.25, then 6/0.25, output precharge 1 um and a 3.5 um tail gave 13.16 pJ in the energy bench (amplifiers 4.59 pJ). A 12/0.35 pair with the 6/0.25 latch gave 11.79 pJ but 1.26 mV of latch noise; a 14/0.35 pair 12.45 pJ and 1.18 mV (noise bench at ss_1v62_m40 and sf_1v62_125). Shorter pairs saved little: 16/0.30 and 16/0.25 drew 0.09 and 0.18 pJ less than 16/0.35 and gave 1.08 and 1.15 mV at ss_1v62_m40.
 - Attempt 2, fingers as drawn: the pair in 8 fingers of 2 um at 16/0.35, the NMOS latch in 4 and the tail in 2, so the schematic carries the drawn drain areas: amplifiers 3.80 pJ, total 12.37 pJ in the energy bench.
-- Attempt 3, the delay lines and pre_n: both lines' stages at half size with MOS capacitors as step loads (strobe line 1.17 to 0.72 pJ, wordline line 1.17 to 0.94 pJ), then bitline precharge 2 um with the pre_n driver at 18/9 (control 1.74 to 1.56 pJ): 11.41 pJ in the energy bench and 12.73 pJ in the read bench at tt_1v80_25 (signoff sim). The step grew from 91 to 104 ps at tt_1v80_25.
-- Still open: the read bench stands 0.73 pJ over the limit. It sits 1.32 pJ above the energy bench because its reads toggle every q and some carry the next write's data into the input registers, and because its columns 0 to 3 are the extracted slice.
+- Attempt 3, the delay lines and pre_n: both lines' stages at half size with MOS capacitors as step loads (strobe line 1.17 to 0.72 pJ, wordline line 1.17 to 0.94 pJ), then bitline precharge 2 um with the pre_n driver at 18/9 (control 1.74 to 1.56 pJ): 11.41 pJ in the energy bench and 12.73 pJ in the read bench at tt_1v80_25 (signoff sim). The step grew from 91 to 104 ps at tt_1v80_25. The pre_n driver went back to 24/12 for access at ss_1v62_m40 (below), which left 11.43 pJ in the energy bench and 12.68 pJ in the read bench (CI run).
+- Still open: the read bench stands 0.68 pJ over the limit. It sits 1.25 pJ above the energy bench. A copy of the read deck that printed each read's energy (tt_1v80_25, before the last change) gave 12.33 to 12.68 pJ for the three reads that do not change the input registers and 13.17 pJ for the one that loads the next write's data, so most of the gap is the extracted slice's wiring in columns 0 to 3.
 
 ## Latch noise met
 - Seen: the open entry above. With the input pair at 18/0.35 and the pair-drain precharge at 2/0.15 the noise bench gives 0.79, 0.96, 0.67, 0.97 and 0.63 mV rms at tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40 (schematic).
 - Cause of the earlier miss: the input pair's channel noise was most of the power, and the figure also falls as the pair-drain precharge widens, because the bench's operating point then carries more of the pair's current.
-- Fix: the sizes above. The input pair is 82% of the noise power at tt_1v80_25 and 81% at sf_1v62_125, and the pair-drain precharge the rest.
+- Fix: the sizes above. The input pair is 82% of the noise power at tt_1v80_25 and 81% at sf_1v62_125, and the pair-drain precharge the rest. For read energy the pair then went to the plan's 16/0.35 in 8 fingers, which gives 0.88, 1.02, 0.73, 1.06 and 0.72 mV rms at the same corners (CI run, schematic).
 
 ## Extracted slice decided against its input
 - Seen: in the first two extracted offset runs (signoff sim of signoff/slice.toml, offset bench, tt_1v80_25, two samples each) every read of the search came out with out1 low, so no sample gave a figure. In a scratch run of the second deck with the largest trial input, out1 fell although bl1 stood 35 mV above blb1 when se fired. The same deck on the schematic gave -2.06 and +1.14 mV.
