@@ -141,7 +141,7 @@ The same bench also prints the differential at se's 50% point, which does not ri
 | dV* = tau_l s | 15.5 mV |
 | six offset sigmas plus three noise sigmas, from the plan's 5 mV and 0.8 mV | 32.4 mV |
 
-The wordline driver and the se driver have the counts above. The replica has K = 16 cells, so the detector fires 204 ps after the replica wordline at tt_1v80_25 (K = 8 gave 262 ps and the same differentials, doc/failures.md, "Replica size moves the detector, not the differential"). The step loads set delta, and their size is a trade between the least differential a code adds at the hot, low-supply corners and the access time at ss_1v62_m40 (doc/failures.md, "Margin step under 10 mV at the hot low-supply crossings").
+The wordline driver and the se driver have the counts above. The replica has K = 16 cells, and the detector fires 189 ps after the replica wordline at tt_1v80_25 (CI strobe run). In an earlier tree K = 8 moved the detector 58 ps later and left the differentials as they were (doc/failures.md, "Replica size moves the detector, not the differential"). The step loads set delta, and their size is a trade between the least differential a code adds at the hot, low-supply corners and the access time at ss_1v62_m40 (doc/failures.md, "Margin step under 10 mV at the hot low-supply crossings").
 
 ## Bit cell
 
