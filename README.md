@@ -115,7 +115,7 @@ The same bench also prints the differential at se's 50% point, which does not ri
 
 | Where | What |
 |---|---|
-| cells/*.sch | leaf cells as xschem schematics. The delay line, mux, decoder and control leaves are typed out by cells/gen_leaves.py with the gate helpers of cells/gates.py; the bit cell, replica cell, precharge, amplifier, output latch, se driver, write driver and wordline driver are drawn by hand |
+| cells/*.sch | leaf cells as xschem schematics. The delay line, mux, decoder and control leaves are typed out by cells/gen_leaves.py with the gate functions of cells/gates.py; the bit cell, replica cell, precharge, amplifier, output latch, se driver, write driver and wordline driver are drawn by hand |
 | netlist/ | levels above the leaves in SPICE: rs_slice, rs_timing, rs_strobe_delay, rs_wl_delay, rs_tap_mux, rs_control and rs_decoder by hand; rs_array, rs_columns and the top rusense typed out by netlist/gen_*.py |
 | layout/rs_slice.tcl | the Magic script that draws the slice (columns 0 to 3 and the se driver) into build/layout/rs_slice.gds; layout/render.py draws doc/rs_slice.png |
 | benches/ | ngspice decks for the cell, strobe, offset, noise and power-up benches |
