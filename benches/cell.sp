@@ -24,10 +24,11 @@ vblb_write blb_write vss {vdd}
 xwrite wl bl_write blb_write vdd vss rs_bitcell
 
 * KICKED READ
-* The strobe pulls the high bitline about 0.6 V down through the input pair.
+* The strobe pulls both floating bitlines down through the input pair, to
+* 0.61 to 0.87 V below vdd over the corners in the offset bench's second read.
 * Both bitlines sit there for the whole read, and the cell must keep its 0.
-vbl_kick bl_kick vss {vdd - 0.6}
-vblb_kick blb_kick vss {vdd - 0.6}
+vbl_kick bl_kick vss {vdd - 0.9}
+vblb_kick blb_kick vss {vdd - 0.9}
 xkick wl bl_kick blb_kick vdd vss rs_bitcell
 
 .ic v(xread.q)=0 v(xread.qb)={vdd}
@@ -64,7 +65,7 @@ if i_read < 0 & bump > -1 & t_flip > 0.4e-9 & kick_low > -1
   let read_current = -i_read * 1e6
   let read_bump = bump * 1e3
   let write_trip = bl_flip * 1e3
-  let kicked = (supply - 0.6) * 1e3
+  let kicked = (supply - 0.9) * 1e3
   let disturb_margin = kicked - write_trip
   let kicked_read_ok = 0
   if kick_low < half

@@ -108,7 +108,7 @@ save xslice.out1 xslice.outb1 bl1 blb1 se q1 vdd
 
 * BISECTION
 * Ten reads over about +-60 mV at the bitline leave an interval of about
-* 0.1 mV. The decision is the sign of out1 - outb1 0.7 ns after se_in, and a
+* 0.1 mV. The decision is the sign of out1 - outb1 about 0.9 ns after se_in (the end of the run), and a
 * split under 50 mV counts as a balanced read. Each read also gives the
 * differential that the amplifier saw at se's 50% point.
 let low = -2.4
@@ -156,7 +156,7 @@ end
 * RESULT
 * Only a search that saw both decisions and every se edge gives a figure. The
 * offset is the bitline differential at se midway between the last read of
-* each decision. A read still balanced after 0.7 ns lies inside that interval
+* each decision. A read still balanced at the end of the run lies inside that interval
 * and ends the search, and its own differential is the offset.
 if above > 0 & below > 0 & missed = 0
   let offset_mv = 500 * (low_dv + high_dv)

@@ -9,15 +9,16 @@ GENERATOR = "gen_leaves.py"
 # DELAY LINES (W and L in um)
 DETECTOR = dict(wp=6.0, wn=0.42)                  # NOR2 on rbl, drives both lines
 # The stages are half the first cut's size (NAND 0.84/1.68, inverter 2.5/0.84)
-# for read energy: the two lines drew 2.33 pJ a read at that size and 1.65 pJ
+# for read energy: the two lines drew 2.33 pJ a read at that size and 1.63 pJ
 # at this one (energy bench at tt).
 STAGE_NAND = dict(wp=0.42, wn=0.84, l=0.15)     # only the rising tap is timed
 STAGE_INVERTER = dict(wp=1.26, wn=0.42, l=0.15)
 # A MOS capacitor pair, not an inverter: no output node to charge and no
 # current through it while the tap slews. Its size sets delta, and so both the
 # differential a code adds and the access time at code 7: 1.15/0.575 gave at
-# least 10.5 mV a code at ss_1v62 and 125 C but 3.58 ns of access at
-# ss_1v62_m40 (read bench, extracted slice).
+# least 10.5 mV a code at ss_1v62 and 125 C but 3.56 ns of access at
+# ss_1v62_m40 (read bench, extracted slice). make size asks 17.8 ps of delta
+# for 20 mV a code; these loads give about 13 mV a code at tt.
 STEP_LOAD = dict(wp=0.84, wn=0.42)              # one unit of the strobe line's extra load
 # Only the rising tap is timed: the select NAND falls, the merge NAND rises,
 # the NOR falls and the output NAND rises. The other devices only reset.
@@ -42,7 +43,7 @@ STOP_CHAIN = [(0.84, 0.42), (1.68, 0.84), (4.0, 2.0)]   # three inverters after 
 
 # CONTROL
 REGISTER_OUTPUT = dict(wp=1.68, wn=0.84)
-DELAY = dict(wp=0.84, wn=0.42, l=0.15)
+DELAY = dict(wp=0.84, wn=0.42, l=0.15)            # done's inverters; act must clear before a 3 ns edge at ss_1v62_m40
 PRECHARGE_DELAY = dict(wp=0.84, wn=0.42, l=0.25)
 PULSE_INVERTERS = 5
 DONE_INVERTERS = 2

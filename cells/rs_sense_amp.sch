@@ -44,7 +44,7 @@ C {lab_pin.sym} 1680 -300 0 0 {name=l21 lab=se}
 C {lab_pin.sym} 1720 -330 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 1720 -270 0 0 {name=l23 lab=pair_blb}
 C {lab_pin.sym} 1720 -300 0 0 {name=l24 lab=vdd}
-T {1/0.15 on out and outb, 2/0.15 on the pair drains: the amplifier is reset within the offset bench's 800 ps of precharge (0.1 mV without mismatch), and 2 um on the pair drains keeps the noise bench under 1 mV} 760 -380 0 0 0.2 0.2 {}
+T {1/0.15 on out and outb, 2/0.15 on the pair drains: out, outb and the pair drains are back within 7 mV of vdd before the offset bench's second read at every corner (schematic, no mismatch), and 2 um on the pair drains keeps the noise bench near 1 mV} 760 -380 0 0 0.2 0.2 {}
 T {NMOS LATCH PAIR} 160 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M3 W=6 L=0.25 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l25 lab=out}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 480 300 0 0 {name=l37 lab=blb}
 C {lab_pin.sym} 520 270 0 0 {name=l38 lab=pair_blb}
 C {lab_pin.sym} 520 330 0 0 {name=l39 lab=tail}
 C {lab_pin.sym} 520 300 0 0 {name=l40 lab=vss}
-T {16/0.35 in 8 fingers of 2 um, as drawn: its channel noise is most of the latch noise power (0.88, 1.02 and 1.06 mV rms at tt, ss_1v62_m40 and sf_1v62_125, noise bench), and its channel charge most of the read energy (18 um drew 0.2 pJ a read more)} 160 220 0 0 0.2 0.2 {}
+T {16/0.35 in 8 fingers of 2 um, as drawn: its channel noise is most of the latch noise power (0.88, 1.02 and 1.06 mV rms at tt, ss_1v62_m40 and sf_1v62_125, noise bench), and 18 um drew 0.2 pJ a read more (energy bench at tt)} 160 220 0 0 0.2 0.2 {}
 T {TAIL} 160 480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M11 W=3.5 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 600 0 0 {name=l41 lab=se}

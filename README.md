@@ -141,19 +141,19 @@ The same bench also prints the differential at se's 50% point, which does not ri
 | dV* = tau_l s | 15.5 mV |
 | six offset sigmas plus three noise sigmas, from the plan's 5 mV and 0.8 mV | 32.4 mV |
 
-The wordline driver and the se driver have the counts above. The replica has K = 16 cells, and the detector fires 189 ps after the replica wordline at tt_1v80_25 (CI strobe run). In an earlier tree K = 8 moved the detector 58 ps later and left the differentials as they were (doc/failures.md, "Replica size moves the detector, not the differential"). The step loads set delta, and their size is a trade between the least differential a code adds at the hot, low-supply corners and the access time at ss_1v62_m40 (doc/failures.md, "Margin step under 10 mV at the hot low-supply crossings").
+The wordline driver and the se driver have the counts above. The replica has K = 16 cells, and the detector fires 189 ps after the replica wordline at tt_1v80_25 (CI strobe run). In an earlier tree K = 8 moved the detector 58 ps later and left the differentials as they were (doc/failures.md, "Replica size moves the detector, not the differential"). make size asks 17.8 ps of delta for 20 mV a code; the step loads give about 13 mV a code at tt_1v80_25. They set delta, and their size is a trade between the least differential a code adds at the hot, low-supply corners and the access time at ss_1v62_m40 (doc/failures.md, "Margin step under 10 mV at the hot low-supply crossings").
 
 ## Bit cell
 
-The cell bench holds one cell of each kind on ideal bitlines and raises its wordline (signoff sim of the cell bench, schematic). Write trip is the bitline level at which a cell holding 1 flips as bl falls slowly. Disturb margin is the bitline level that the strobe leaves on a floating high bitline (vdd - 0.6 V) above that trip.
+The cell bench holds one cell of each kind on ideal bitlines and raises its wordline (signoff sim of the cell bench, schematic). Write trip is the bitline level at which a cell holding 1 flips as bl falls slowly. Disturb margin is how far the level that the strobe leaves on both floating bitlines lies above that trip. The bench holds them at vdd - 0.9 V, below the 0.61 to 0.87 V under vdd that the offset bench's bitlines reach at the five corners (schematic, no mismatch).
 
 | Figure | tt_1v80_25 | ss_1v62_m40 | ff_1v98_m40 | sf_1v62_125 | fs_1v98_m40 |
 |---|---|---|---|---|---|
 | read current, uA | 33.4 | 26.9 | 60.8 | 21.8 | 48.8 |
-| read bump on the 0 node, mV | 97 | 88 | 128 | 82 | 126 |
+| read bump on the 0 node, mV | 97 | 88 | 128 | 80 | 126 |
 | write trip, mV | 396 | 396 | 544 | 300 | 470 |
-| disturb margin, mV | 804 | 624 | 836 | 720 | 910 |
-| cell keeps its 0 with both bitlines at vdd - 0.6 V | yes | yes | yes | yes | yes |
+| disturb margin, mV | 504 | 325 | 536 | 420 | 610 |
+| cell keeps its 0 with both bitlines at vdd - 0.9 V | yes | yes | yes | yes | yes |
 
 ## Read energy
 
@@ -197,7 +197,7 @@ layout/rs_slice.tcl draws columns 0 to 3 (precharge, amplifier, output latch) at
 | code 1 at the commit point, mV | 1.04 | 2.74 | 1.16 |
 | cycles from a forced state to idle | 0 | 0 | 0 |
 
-The hot, low-supply crossings miss the 10 mV that margin_step_min asks for one code, and at ss_1v62_125 the offset bench's search gave no figure, because a read with 12.5 mV at se was still undecided 0.7 ns after se_in. Both stand in signoff/pending. Larger step loads meet the margin there but push the access at ss_1v62_m40 over 3.5 ns (doc/failures.md).
+The hot, low-supply crossings miss the 10 mV that margin_step_min asks for one code, and at ss_1v62_125 the offset bench's search gave no figure, because a read with 12.5 mV at se was still undecided at the end of the run, about 0.9 ns after se_in. Both stand in signoff/pending. Larger step loads meet the margin there but push the access at ss_1v62_m40 over 3.5 ns (doc/failures.md).
 
 ## Long runs
 

@@ -188,3 +188,13 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Seen: with the larger step loads act fell 3.12 ns after the code 7 edge at ss_1v62_m40 (strobe bench, signoff sim), so done_before_next_edge gave 0.
 - Cause: seven steps of 174 ps put se_in 130 ps later, and done still waited two L = 0.3 inverters after se_in and a 0.84 um keep NAND driving the 5 um pmos of act_state.
 - Fix: the done inverters at L = 0.15 and the keep NAND's pmos at 2.5 um. act then fell 2.91 ns after the edge with 1.18/0.59 step loads, and done_before_next_edge gave 1 with 1.15/0.575 loads. The fix stays with the 0.84/0.42 loads kept.
+
+## Slice sign-off refused its offset bench
+- Seen: the first CI run with signoff/slice.toml in make check failed slice_offset_sigma with "rs_sense_amp, rs_out_latch has no layout yet", although the figure met its limit.
+- Cause: the offset bench hangs twelve schematic amplifiers and output latches on se to load it as in a read, and that configuration judges the drawn slice alone.
+- Fix: make netlist builds build/offset_slice.sp, the same deck without columns 4 to 15, and signoff/slice.toml runs it. It gave 5.87 mV over 30 samples (CI). signoff/rusense.toml keeps the loaded deck, which gave 5.82 mV.
+
+## Strobe kick deeper than the cell bench assumed
+- Seen: in the offset bench's second read (schematic, no mismatch, a copy of the deck that wrote the waveforms) both floating bitlines fell from about 60 mV above vdd to 0.61 V below vdd at ss_1v62_m40 and 0.87 V below at ff_1v98_m40 once se rose (0.77 V at tt_1v80_25). The cell bench held its kicked bitlines at vdd - 0.6 V.
+- Cause: the input pair's gate capacitance couples the fall of the tail and the pair drains onto the released bitlines.
+- Fix: the cell bench holds them at vdd - 0.9 V. Every corner still keeps its 0, and the disturb margin falls from 624 to 910 mV to 325 to 610 mV.
