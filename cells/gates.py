@@ -1,9 +1,11 @@
+import math
 from pathlib import Path
 
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
 PITCH_X = 400
 PITCH_Y = 320
 COLUMNS = 12
+MAX_FINGER = 4.0                # um
 
 
 class Schematic:
@@ -39,9 +41,12 @@ class Schematic:
         y = (index // COLUMNS) * PITCH_Y
         body = "vdd" if kind == "p" else "vss"
         model = f"{kind}fet_01v8"
+        # Wide devices are folded into fingers of at most 4 um, as they would
+        # be drawn, so their drains carry the drawn junction area.
+        fingers = max(1, math.ceil(w / MAX_FINGER - 1e-9))
         self.lines.append(
             f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 "
-            f"{{name=M{index + 1} W={w:g} L={l:g} nf=1 mult=1 model={model} spiceprefix=X}}")
+            f"{{name=M{index + 1} W={w:g} L={l:g} nf={fingers} mult=1 model={model} spiceprefix=X}}")
         top, bottom = (source, drain) if kind == "p" else (drain, source)
         self.label(x + 20, y - 30, top)
         self.label(x - 20, y, gate)

@@ -31,7 +31,7 @@ DECODE_NAND = dict(wp=0.42, wn=0.42)
 
 # WORDLINE MUX OUTPUT
 # Past the mux both sides have the same gates. se_in drives rs_se_driver, a
-# NAND3 (P 1.0, N 1.5) and inverters of 2/1, 7/3.5 and 24/12 into 16
+# NAND3 (P 1.0, N 1.5) and inverters of 2/1, 7.8/3.9 and 30.6/15.3 into 16
 # amplifiers. wlg drives the decoder's row NAND3 (P 0.84, N 2.0) and the
 # three-stage rs_wl_driver (2/1, 5.4/2.7, 14.5/7.2) into 16 cells. The
 # wordline's mux ends in an AOI21, the strobe mux's NAND2 scaled to wlg with
@@ -186,7 +186,7 @@ def control_core():
     sch.section("PRECHARGE")
     chain(sch, "act_b", "act_late", PRECHARGE_INVERTERS, why="wordline fall margin", **PRECHARGE_DELAY)
     nor(sch, ["act_late", "act_state"], "precharge", why="wide nmos, the timed fall into the pre_n driver", wp=6.0, wn=4.0)
-    inverter(sch, "precharge", "pre_n", why="17 precharges, line resets and wire; rep_en waits for its rise", wp=24.0, wn=12.0)
+    inverter(sch, "precharge", "pre_n", why="17 precharges, line resets and wire; rep_en waits for its rise", wp=15.0, wn=7.5)
 
     # rep_en waits for pre_n, so the replica precharge and the detector's
     # clear are off before the replica wordline rises.

@@ -77,12 +77,12 @@ C {lab_pin.sym} 1720 -70 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1720 -100 0 0 {name=l48 lab=vss}
 T {set and reset devices wide, feedback devices at minimum} 760 -380 0 0 0.2 0.2 {}
 T {Q DRIVER, Q = NOR(STATE_B, RESET)} 1960 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=M13 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=M13 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 -300 0 0 {name=l49 lab=reset}
 C {lab_pin.sym} 2020 -330 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 2020 -270 0 0 {name=l51 lab=series_q}
 C {lab_pin.sym} 2020 -300 0 0 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 -300 0 0 {name=M14 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -300 0 0 {name=M14 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2280 -300 0 0 {name=l53 lab=state_b}
 C {lab_pin.sym} 2320 -330 0 0 {name=l54 lab=series_q}
 C {lab_pin.sym} 2320 -270 0 0 {name=l55 lab=q}
@@ -97,4 +97,4 @@ C {lab_pin.sym} 2280 -100 0 0 {name=l61 lab=reset}
 C {lab_pin.sym} 2320 -130 0 0 {name=l62 lab=q}
 C {lab_pin.sym} 2320 -70 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 2320 -100 0 0 {name=l64 lab=vss}
-T {Reset pulls q low one gate after out falls. Series pull-up sized for 10 fF.} 1960 -380 0 0 0.2 0.2 {}
+T {Reset pulls q low one gate after out falls. Series pull-up of 3 um for 10 fF: 4 um drew 0.1 pJ a read more (energy bench at tt)} 1960 -380 0 0 0.2 0.2 {}

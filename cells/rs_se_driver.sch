@@ -53,24 +53,24 @@ C {lab_pin.sym} 1080 -100 0 0 {name=l29 lab=gate_b}
 C {lab_pin.sym} 1120 -130 0 0 {name=l30 lab=chain_1}
 C {lab_pin.sym} 1120 -70 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1120 -100 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=M9 W=7.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=M9 W=7.8 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 -300 0 0 {name=l33 lab=chain_1}
 C {lab_pin.sym} 1420 -330 0 0 {name=l34 lab=vdd}
 C {lab_pin.sym} 1420 -270 0 0 {name=l35 lab=chain_2}
 C {lab_pin.sym} 1420 -300 0 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=M10 W=3.9 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=M10 W=3.9 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 -100 0 0 {name=l37 lab=chain_1}
 C {lab_pin.sym} 1420 -130 0 0 {name=l38 lab=chain_2}
 C {lab_pin.sym} 1420 -70 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1420 -100 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=M11 W=30.6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=M11 W=30.6 L=0.15 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 -300 0 0 {name=l41 lab=chain_2}
 C {lab_pin.sym} 1720 -330 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 1720 -270 0 0 {name=l43 lab=se}
 C {lab_pin.sym} 1720 -300 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -100 0 0 {name=M12 W=15.3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -100 0 0 {name=M12 W=15.3 L=0.15 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 -100 0 0 {name=l45 lab=chain_2}
 C {lab_pin.sym} 1720 -130 0 0 {name=l46 lab=se}
 C {lab_pin.sym} 1720 -70 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1720 -100 0 0 {name=l48 lab=vss}
-T {1, 3.91 and 15.3 units of 2/1 um: three stages at ratio 3.91 into 16 amplifiers and the trunk (226 fF, 59.8 units), as make size picks} 1060 -380 0 0 0.2 0.2 {}
+T {1, 3.91 and 15.3 units of 2/1 um, more than the 11.6 units that make size picks for 16 amplifiers and the trunk (149.9 fF). While se slews the amplifiers' precharge devices and tail conduct together, and a driver of 10.96 units drew 0.5 pJ a read more (energy bench at tt)} 1060 -380 0 0 0.2 0.2 {}

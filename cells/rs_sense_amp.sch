@@ -34,29 +34,29 @@ C {lab_pin.sym} 1080 -300 0 0 {name=l13 lab=se}
 C {lab_pin.sym} 1120 -330 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 1120 -270 0 0 {name=l15 lab=out}
 C {lab_pin.sym} 1120 -300 0 0 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=M9 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 -300 0 0 {name=l17 lab=se}
 C {lab_pin.sym} 1420 -330 0 0 {name=l18 lab=vdd}
 C {lab_pin.sym} 1420 -270 0 0 {name=l19 lab=pair_bl}
 C {lab_pin.sym} 1420 -300 0 0 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=M10 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=M10 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 -300 0 0 {name=l21 lab=se}
 C {lab_pin.sym} 1720 -330 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 1720 -270 0 0 {name=l23 lab=pair_blb}
 C {lab_pin.sym} 1720 -300 0 0 {name=l24 lab=vdd}
-T {1/0.15 on out and outb, 2/0.15 on the pair drains: out, outb and the pair drains are back within 7 mV of vdd before the offset bench's second read at every corner (schematic, no mismatch), and 2 um on the pair drains keeps the noise bench near 1 mV} 760 -380 0 0 0.2 0.2 {}
+T {1/0.15 on out and outb and on the pair drains: 2 um on the pair drains drew 0.2 pJ a read more (energy bench at tt)} 760 -380 0 0 0.2 0.2 {}
 T {NMOS LATCH PAIR} 160 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M3 W=6 L=0.25 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M3 W=5 L=0.25 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l25 lab=out}
 C {lab_pin.sym} 220 -30 0 0 {name=l26 lab=outb}
 C {lab_pin.sym} 220 30 0 0 {name=l27 lab=pair_bl}
 C {lab_pin.sym} 220 0 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M4 W=6 L=0.25 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M4 W=5 L=0.25 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 0 0 0 {name=l29 lab=outb}
 C {lab_pin.sym} 520 -30 0 0 {name=l30 lab=out}
 C {lab_pin.sym} 520 30 0 0 {name=l31 lab=pair_blb}
 C {lab_pin.sym} 520 0 0 0 {name=l32 lab=vss}
-T {6/0.25 in 4 fingers, as drawn: its mismatch reaches the input at gain 0.9, so it is sized by read energy against offset (3.1 mV sigma at 12 um, 3.4 mV at 8 um, offset bench at tt), 0.4 pJ a read less than 8 um} 160 -80 0 0 0.2 0.2 {}
+T {5/0.25 in 4 fingers, as drawn: its mismatch reaches the input at gain 0.9, so it is sized by read energy against offset (3.1 mV sigma at 12 um, 3.4 mV at 8 um, offset bench at tt); 6 um drew 0.15 pJ a read more (energy bench at tt)} 160 -80 0 0 0.2 0.2 {}
 T {INPUT PAIR} 160 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M1 W=16 L=0.35 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 300 0 0 {name=l33 lab=bl}
@@ -68,11 +68,11 @@ C {lab_pin.sym} 480 300 0 0 {name=l37 lab=blb}
 C {lab_pin.sym} 520 270 0 0 {name=l38 lab=pair_blb}
 C {lab_pin.sym} 520 330 0 0 {name=l39 lab=tail}
 C {lab_pin.sym} 520 300 0 0 {name=l40 lab=vss}
-T {16/0.35 in 8 fingers of 2 um, as drawn: its channel noise is most of the latch noise power (0.88, 1.02 and 1.06 mV rms at tt, ss_1v62_m40 and sf_1v62_125, noise bench), and 18 um drew 0.2 pJ a read more (energy bench at tt)} 160 220 0 0 0.2 0.2 {}
+T {16/0.35 in 8 fingers of 2 um, as drawn: its channel noise is most of the latch noise power (0.94, 1.05 and 1.14 mV rms at tt, ss_1v62_m40 and sf_1v62_125, noise bench), and 18 um drew 0.2 pJ a read more (energy bench at tt)} 160 220 0 0 0.2 0.2 {}
 T {TAIL} 160 480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M11 W=3.5 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M11 W=3 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 600 0 0 {name=l41 lab=se}
 C {lab_pin.sym} 220 570 0 0 {name=l42 lab=tail}
 C {lab_pin.sym} 220 630 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 220 600 0 0 {name=l44 lab=vss}
-T {3.5/0.15 in 2 fingers: scaled with the input pair, sets its overdrive and the resolution time, and loads se} 160 520 0 0 0.2 0.2 {}
+T {3/0.15 in 2 fingers: sets the pair's overdrive and the resolution time, and loads se. 3.5 um drew about 0.1 pJ a read more (energy bench at tt), and 2.5 um gave 3.489 ns of access at ss_1v62_m40 against 3.463 ns (read bench, extracted slice)} 160 520 0 0 0.2 0.2 {}

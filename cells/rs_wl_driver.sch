@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 70 0 0 {name=l6 lab=sel_b}
 C {lab_pin.sym} 20 130 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l8 lab=vss}
 T {half of M1} 40 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M3 W=5.4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=M3 W=5.4 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 280 -100 0 0 {name=l10 lab=sel_b}
 C {lab_pin.sym} 320 -70 0 0 {name=l11 lab=wl_b}
@@ -33,13 +33,13 @@ C {lab_pin.sym} 320 70 0 0 {name=l14 lab=wl_b}
 C {lab_pin.sym} 320 130 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 320 100 0 0 {name=l16 lab=vss}
 T {2.7 times M2} 340 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M5 W=14.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=M5 W=14.5 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 580 -100 0 0 {name=l18 lab=wl_b}
 C {lab_pin.sym} 620 -70 0 0 {name=l19 lab=wl}
 C {lab_pin.sym} 620 -100 0 0 {name=l20 lab=vdd}
 T {2.7 times M3, into 74 fF} 640 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M6 W=7.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=M6 W=7.2 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 100 0 0 {name=l21 lab=wl_b}
 C {lab_pin.sym} 620 70 0 0 {name=l22 lab=wl}
 C {lab_pin.sym} 620 130 0 0 {name=l23 lab=vss}

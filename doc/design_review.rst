@@ -208,7 +208,7 @@ says that none does yet.
        latch, and 0.1 fF between out and outb is 2.3 mV of systematic offset.
      - serious
      - PMOS latch small, out and outb drawn as mirror images, and the
-       offset bench prints its mean. The NMOS latch is 6/0.25, not the
+       offset bench prints its mean. The NMOS latch is 5/0.25, not the
        planned 12/0.25: it is sized by read energy against offset (3.1 mV
        sigma at 12 um, 3.4 mV at 8 um, offset bench at tt_1v80_25,
        schematic).
@@ -256,11 +256,10 @@ says that none does yet.
    * - T14
      - The energy budget left out the larger NMOS latch and the second line.
      - minor
-     - Budget 10 pJ. Not met: the energy bench gives 11.43 pJ and the read
-       bench 12.68 pJ at tt_1v80_25, over the 12 pJ limit, after the three
-       attempts in doc/failures.md.
-     - read_energy (listed in signoff/pending) and the energy by block in
-       the README.
+     - Budget 10 pJ, not met: the energy bench gives 10.56 pJ and the
+       read bench 11.80 pJ at tt_1v80_25, inside the 12 pJ limit, after
+       the four attempts in doc/failures.md.
+     - read_energy, and the energy by block in the README.
    * - T15
      - A slower cell makes writes slow, and a code-dependent wordline pulse
        is shortest at code 0.

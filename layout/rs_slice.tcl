@@ -264,9 +264,9 @@ proc column {} {
 
   # precharge
   set well_top [expr {$y + 0.5}]
-  set y [row p $y 1.0 0.15 {blb/R pre_n:rail:up vdd/I2,I3 pre_n:rail:up bl/L pre_n:rail:up vdd/I2,I3 pre_n:rail:up blb/R}]
+  set y [row p $y 0.625 0.15 {blb/R pre_n:rail:up vdd/I2,I3 pre_n:rail:up bl/L pre_n:rail:up vdd/I2,I3 pre_n:rail:up blb/R}]
   set y [expr {$y - 1.0}]
-  set y [row p $y 1.0 0.15 {bl/L pre_n:rail:up blb/R}]
+  set y [row p $y 0.625 0.15 {bl/L pre_n:rail:up blb/R}]
   foreach r $rails {
     lassign $r net y0 y1
     foreach name {I1 I4} { railvia $name $net [expr {($y0 + $y1) / 2.0}] }
@@ -277,7 +277,7 @@ proc column {} {
   set y [expr {$y - 0.95}]
 
   # tail
-  set y [row n $y 1.75 0.15 {vss/I1,I4 se:rail:up T/I2,I3 se:rail:up vss/I1,I4}]
+  set y [row n $y 1.5 0.15 {vss/I1,I4 se:rail:up T/I2,I3 se:rail:up vss/I1,I4}]
   set y [expr {$y - 0.3}]
 
   # input pair, 8 fingers of 2 um a side, ABBA with a dummy at each end
@@ -292,20 +292,20 @@ proc column {} {
   # pair nodes carry two. The gate contacts sit in the outer gaps, so out and
   # outb run on I2 and I3 with mirrored neighbours, and no column's output
   # runs beside another's.
-  set y [row n $y 1.5 0.25 {pA/I1 pA:tie pA/I1 out:spine:L:I2:dn outb/I3 out:spine:L:I2:dn pA/I1}]
+  set y [row n $y 1.25 0.25 {pA/I1 pA:tie pA/I1 out:spine:L:I2:dn outb/I3 out:spine:L:I2:dn pA/I1}]
   set y [expr {$y - 1.1}]
-  set y [row n $y 1.5 0.25 {pB/I4 outb:spine:R:I3:up out/I2 outb:spine:R:I3:up pB/I4 pB:tie:L pB/I4}]
+  set y [row n $y 1.25 0.25 {pB/I4 outb:spine:R:I3:up out/I2 outb:spine:R:I3:up pB/I4 pB:tie:L pB/I4}]
   set y [expr {$y - 0.55}]
-  set y [row n $y 1.5 0.25 {pB/I4 pB:tie:L pB/I4 outb:spine:R:I3:dn out/I2 outb:spine:R:I3:dn pB/I4}]
+  set y [row n $y 1.25 0.25 {pB/I4 pB:tie:L pB/I4 outb:spine:R:I3:dn out/I2 outb:spine:R:I3:dn pB/I4}]
   set y [expr {$y - 1.1}]
-  set y [row n $y 1.5 0.25 {pA/I1 out:spine:L:I2:up outb/I3 out:spine:L:I2:up pA/I1 pA:tie pA/I1}]
+  set y [row n $y 1.25 0.25 {pA/I1 out:spine:L:I2:up outb/I3 out:spine:L:I2:up pA/I1 pA:tie pA/I1}]
   set y [tap p [expr {$y - 0.35}] {L R}]
   band vss
   set y [expr {$y - 1.0}]
 
   # amplifier PMOS and output latch inverters
   set well_top [expr {$y + 0.75}]
-  set y [row p $y 1.0 0.15 {vdd/L,R se:rail:up pA/I1 se:rail:up vdd/L,R se:rail:up pB/I4 se:rail:up vdd/L,R}]
+  set y [row p $y 0.5 0.15 {vdd/L,R se:rail:up pA/I1 se:rail:up vdd/L,R se:rail:up pB/I4 se:rail:up vdd/L,R}]
   set y [expr {$y - 1.0}]
   set y [row p $y 0.5 0.15 {vdd/L,R se:rail:up outb/I3 se:rail:up vdd/L,R se:rail:up out/I2 se:rail:up vdd/L,R}]
   set y [expr {$y - 0.3}]
@@ -340,7 +340,7 @@ proc column {} {
     reset:line:R:I4 state/I3} 0.7]
   set y [expr {$y - 0.3}]
   set q {vdd/R reset:line:R:I4 sq/I3 state_b:line:L:I2 q/L state_b:line:L:I2 sq/I3 reset:line:R:I4}
-  set y [row p $y 1.0 0.15 [list {*}[times 2 $q] vdd/R] 0.7]
+  set y [row p $y 0.75 0.15 [list {*}[times 2 $q] vdd/R] 0.7]
   set y [tap n [expr {$y - 0.35}]]
   set bottom [expr {$y - 0.5}]
   rect nwell 0 [expr {$y - 0.2}] $pitch $well_top

@@ -150,13 +150,15 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Cause: the last read of the bisection fell within 0.1 mV of the offset, and out1 and outb1 were still within 50 mV of each other 0.7 ns after se_in.
 - Fix: a balanced read lies inside the last interval, so it ends the search and its own differential at se is the offset.
 
-## Read energy over its limit with the larger amplifier (open)
+## Read energy over its limit with the larger amplifier
 - Seen: 14.21 pJ for one read at tt_1v80_25 in the energy bench (schematic) with an 18/0.35 input pair and a 12/0.25 NMOS latch, against 12 pJ. The amplifiers drew 4.56 pJ, against 2.69 pJ with the first cut's pair and latch in the same bench. After the timing rework the read bench gave 14.90 pJ at tt_1v80_25 (signoff sim, extracted slice in columns 0 to 3, schematic elsewhere), and the energy bench 13.69 pJ.
 - Cause: the input pair and the nodes it discharges swing fully in every read in all 16 amplifiers, both delay lines run all their stages at code 7, and the drawn slice adds about 11 fF of wiring on each of out, outb and the pair nodes of its four columns.
 - Attempt 1, the amplifier: NMOS latch 8/0.25, then 6/0.25, output precharge 1 um and a 3.5 um tail gave 13.16 pJ in the energy bench (amplifiers 4.59 pJ). A 12/0.35 pair with the 6/0.25 latch gave 11.79 pJ but 1.26 mV of latch noise; a 14/0.35 pair 12.45 pJ and 1.18 mV (noise bench at ss_1v62_m40 and sf_1v62_125). Shorter pairs saved little: 16/0.30 and 16/0.25 drew 0.09 and 0.18 pJ less than 16/0.35 and gave 1.08 and 1.15 mV at ss_1v62_m40.
 - Attempt 2, fingers as drawn: the pair in 8 fingers of 2 um at 16/0.35, the NMOS latch in 4 and the tail in 2, so the schematic carries the drawn drain areas: amplifiers 3.80 pJ, total 12.37 pJ in the energy bench.
 - Attempt 3, the delay lines and pre_n: both lines' stages at half size with MOS capacitors as step loads (strobe line 1.17 to 0.72 pJ, wordline line 1.17 to 0.94 pJ), then bitline precharge 2 um with the pre_n driver at 18/9 (control 1.74 to 1.56 pJ): 11.41 pJ in the energy bench and 12.73 pJ in the read bench at tt_1v80_25 (signoff sim). The step grew from 91 to 104 ps at tt_1v80_25. The pre_n driver went back to 24/12 for access at ss_1v62_m40 (below), which left 11.43 pJ in the energy bench and 12.68 pJ in the read bench (CI run).
-- Still open: the read bench stands 0.68 pJ over the limit. It sits 1.25 pJ above the energy bench. A copy of the read deck that printed each read's energy (tt_1v80_25, before the last change) gave 12.33 to 12.68 pJ for the three reads that do not change the input registers and 13.17 pJ for the one that loads the next write's data, so most of the gap is the extracted slice's wiring in columns 0 to 3.
+- Attempt 4, crossover and the drawn drain areas: the energy bench with a supply for each block, and a copy of it that wrote the waveforms of one amplifier, showed where the charge went. Each change was then run alone in the energy bench at tt_1v80_25 (schematic) against 11.43 pJ: the pair-drain precharge at 1 um (less 0.22 pJ), the tail at 2.5 um (less 0.21 pJ), bitline precharge at 1.5/1.5/0.75 with the pre_n driver at 18/9 (less 0.21 pJ), and the wide devices of the control, wordline driver and se driver in fingers of at most 4 um as they would be drawn (less 0.12 pJ). Together, with the Q driver's series pmos at 3 um, they gave 10.69 pJ. The read bench then gave 11.91 pJ at tt_1v80_25 but 3.495 ns of access at ss_1v62_m40 (signoff sim, extracted slice).
+- A finding on the way: the se driver that make size picks for the lighter load (10.96 units in place of 15.3) drew 0.5 pJ a read more, all of it in the amplifiers. While se slews, the precharge devices and the tail of each amplifier conduct together, so a slower edge costs crossover current in all 16. A larger driver (20 units) saved only 0.04 pJ in the amplifiers and cost 0.10 pJ in itself, so the driver stays at 15.3 units.
+- Fix: the tail at 3 um, the NMOS latch at 5/0.25 and bitline precharge at 1.25/1.25/0.625 with the pre_n driver at 15/7.5: 10.56 pJ in the energy bench, and at ss_1v62_m40 3.463 ns of access (signoff sim). Of the three candidates run side by side, the tail at 2.5 um with the 5 um latch gave 10.48 pJ and 3.489 ns, and the tail at 3 um with the 6 um latch 10.71 pJ and 3.469 ns. The noise bench gives 1.14 mV rms at sf_1v62_125 with these sizes, against 1.06 mV before. The read bench gives 11.80 pJ at tt_1v80_25 (signoff sim, extracted slice), inside the limit.
 
 ## Latch noise met
 - Seen: the open entry above. With the input pair at 18/0.35 and the pair-drain precharge at 2/0.15 the noise bench gives 0.79, 0.96, 0.67, 0.97 and 0.63 mV rms at tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40 (schematic).
