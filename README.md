@@ -99,16 +99,16 @@ se time after the clock and the data-bitline differential at the commit point ag
 
 | Code | se after clk, ps | differential at the commit point, mV | read of both polarities |
 |---|---|---|---|
-| 0 | 1092 | 0.0 | fails |
-| 1 | 1199 | -2.2 | fails |
-| 2 | 1303 | 10.9 | right |
-| 3 | 1407 | 24.1 | right |
-| 4 | 1511 | 37.2 | right |
-| 5 | 1615 | 50.6 | right |
-| 6 | 1719 | 63.7 | right |
-| 7 | 1823 | 77.0 | right |
+| 0 | 1070 | 0.0 | fails |
+| 1 | 1176 | -5.3 | fails |
+| 2 | 1281 | 7.0 | right |
+| 3 | 1385 | 20.2 | right |
+| 4 | 1489 | 33.7 | right |
+| 5 | 1593 | 46.9 | right |
+| 6 | 1697 | 60.7 | right |
+| 7 | 1801 | 73.7 | right |
 
-The same bench also prints the differential at se's 50% point, which does not rise steadily over codes 1 to 4 (13.1, 17.6, 3.4 and 19.0 mV at tt_1v80_25). The rows use the commit point, where the amplifier has taken its input.
+The same bench also prints the differential at se's 50% point, which does not rise steadily over codes 1 to 4 (8.8, 19.8, 9.2 and 13.0 mV at tt_1v80_25). The rows use the commit point, where the amplifier has taken its input.
 
 
 ## Design files
@@ -126,22 +126,22 @@ The same bench also prints the differential at se's 50% point, which does not ri
 
 ## Sizing
 
-`make size` runs two ngspice sweeps at tt_1v80_25 on the kit's transistors and fits them (run of 2026-12-25, schematic, 45 s CPU, 0.41 GB peak):
+`make size` runs two ngspice sweeps at tt_1v80_25 on the kit's transistors and fits them (run of 2026-12-26, schematic, 48 s CPU, 0.41 GB peak):
 
 | Figure | Value |
 |---|---|
 | stage delay fit, d = tau (p + f) | tau = 15.42 ps, p = 0.61, residual 0.2% |
 | best stage ratio, f (ln f - 1) = p | 3.27 |
-| latch delay fit, t = tau_l ln(V_swing/dV) + t0 | tau_l = 13.79 ps, t0 = 109.4 ps, V_swing = 0.90 V, residual 0.7% |
+| latch delay fit, t = tau_l ln(V_swing/dV) + t0 | tau_l = 16.28 ps, t0 = 106.6 ps, V_swing = 0.90 V, residual 0.7% |
 | wordline chain (16 cells 63.7 fF and wire 10 fF) | 3 stages after the NAND3, ratio 2.69, 153 ps |
-| se chain (16 amplifiers 187.8 fF and trunk 10 fF) | 3 stages after the NAND3, ratio 3.74, 201 ps |
-| column C_BL and cell current | 28.6 fF (amplifier input 14.5 fF, wire 6.4 fF), 33.4 uA |
-| bitline slew s, swept 20 to 120 mV below vdd | 1.121 mV/ps (I_cell/C_BL gives 1.167) |
-| delta for 20 mV a code, 20 mV / s | 17.8 ps |
-| dV* = tau_l s | 15.5 mV |
+| se chain (16 amplifiers 139.9 fF and trunk 10 fF) | 3 stages after the NAND3, ratio 3.41, 186 ps |
+| column C_BL and cell current | 27.9 fF (amplifier input 14.5 fF, wire 6.4 fF), 33.4 uA |
+| bitline slew s, swept 20 to 120 mV below vdd | 1.155 mV/ps (I_cell/C_BL gives 1.197) |
+| delta for 20 mV a code, 20 mV / s | 17.3 ps |
+| dV* = tau_l s | 18.8 mV |
 | six offset sigmas plus three noise sigmas, from the plan's 5 mV and 0.8 mV | 32.4 mV |
 
-The wordline driver and the se driver have the counts above. The replica has K = 16 cells, and the detector fires 189 ps after the replica wordline at tt_1v80_25 (CI strobe run). In an earlier tree K = 8 moved the detector 58 ps later and left the differentials as they were (doc/failures.md, "Replica size moves the detector, not the differential"). make size asks 17.8 ps of delta for 20 mV a code; the step loads give about 13 mV a code at tt_1v80_25. They set delta, and their size is a trade between the least differential a code adds at the hot, low-supply corners and the access time at ss_1v62_m40 (doc/failures.md, "Margin step under 10 mV at the hot low-supply crossings").
+The wordline driver has the counts above. The se driver keeps three stages but is larger than make size asks (15.3 units in its last stage against 11.6): while se slews, each amplifier's precharge devices and tail conduct together, and a driver of 10.96 units drew 0.5 pJ a read more in the amplifiers (energy bench at tt_1v80_25, doc/failures.md). The replica has K = 16 cells, and the detector fires 185 ps after the replica wordline at tt_1v80_25 (CI strobe run). In an earlier tree K = 8 moved the detector 58 ps later and left the differentials as they were (doc/failures.md, "Replica size moves the detector, not the differential"). make size asks 17.3 ps of delta for 20 mV a code; the step loads give about 13 mV a code at tt_1v80_25. They set delta, and their size is a trade between the least differential a code adds at the hot, low-supply corners and the access time at ss_1v62_m40 (doc/failures.md, "Margin step under 10 mV at the hot low-supply crossings").
 
 ## Bit cell
 
@@ -157,23 +157,23 @@ The cell bench holds one cell of each kind on ideal bitlines and raises its word
 
 ## Read energy
 
-The read bench's figure is the supply energy of each read cycle, precharge included, averaged over the four checked reads, every one of which toggles all of q. The energy bench (`make energy`) runs one read at code 7 with each block on its own supply, and gives this split at tt_1v80_25 (signoff sim, schematic, 3.4 min CPU, 2.7 GB), beside the first cut's split from the plan:
+The read bench's figure is the supply energy of each read cycle, precharge included, averaged over the four checked reads, every one of which toggles all of q. The energy bench (`make energy`) runs one read at code 7 with each block on its own supply, and gives this split at tt_1v80_25 (`make energy`, run of 2026-12-26, schematic, 4.9 min CPU, 2.7 GB), beside the first cut's split from the plan:
 
 | Block | First cut, pJ | This tree, pJ |
 |---|---|---|
-| sense amplifiers | 2.61 | 3.74 |
-| control and pre_n driver | 1.45 | 1.67 |
-| output latches and q | 1.52 | 1.48 |
-| se driver and trunk | 0.81 | 1.07 |
-| wordline delay line and its mux | 0.77 | 0.91 |
-| strobe delay line and its mux | 0.50 | 0.72 |
-| decoder, wordline drivers and replica | 0.36 | 1.41 |
+| sense amplifiers | 2.61 | 3.44 |
+| control and pre_n driver | 1.45 | 1.44 |
+| output latches and q | 1.52 | 1.37 |
+| se driver and trunk | 0.81 | 0.89 |
+| wordline delay line and its mux | 0.77 | 0.90 |
+| strobe delay line and its mux | 0.50 | 0.71 |
+| decoder, wordline drivers and replica | 0.36 | 1.38 |
 | dummy row on the replica wordline | 2.09 | none, no DC path |
 | bitline restore | 1.21 | 0.36 |
 | input registers | 0.22 | 0.07 |
-| total | 11.87 (read bench) | 11.43 |
+| total | 11.87 (read bench) | 10.56 |
 
-The plan budgets 10 pJ. The read bench gives 12.68 pJ at tt_1v80_25, over the 12 pJ limit, and the row stands in signoff/pending. It sits about 1.2 pJ above the energy bench because the four extracted columns carry about 11 fF of wiring on each of out, outb and the pair nodes, and because one of its reads also loads the next write's data into the input registers. The amplifiers are the largest block: the input pair's drains and one of out and outb swing fully in all 16 of them in every read, and the plan's 16/0.35 pair is held for latch noise. doc/failures.md, "Read energy over its limit with the larger amplifier", records the attempts.
+The plan budgets 10 pJ. The read bench gives 11.80 pJ at tt_1v80_25 (CI), inside the 12 pJ limit with little room. It sits about 1.2 pJ above the energy bench because the four extracted columns carry 9 to 11 fF of wiring on each of out, outb, the pair nodes, the tail, set, reset and state_b, and because one of its reads also loads the next write's data into the input registers. The amplifiers are the largest block: the input pair's drains and one of out and outb swing fully in all 16 of them in every read, and the plan's 16/0.35 pair is held for latch noise. Their precharge devices and tail also conduct together while se slews, so the se driver is kept larger than make size asks. doc/failures.md, "Read energy over its limit with the larger amplifier", records the four attempts that brought the read bench from 14.90 pJ to this figure.
 
 ## Slice layout
 
@@ -183,18 +183,18 @@ layout/rs_slice.tcl draws columns 0 to 3 (precharge, amplifier, output latch) at
 
 ## Crossings
 
-`make crossings` runs each block's shortest benches (noise, offset, powerup, strobe and read) at three supply and temperature pairs that the specification allows but CI's corners do not hold, reached from a CI corner with `--at` (run of 2026-12-25 on this design, schematic except the read bench's extracted slice, 33 min CPU). Two of its read benches, at ss_1v62_125 and ff_1v98_125, were stopped by the kernel for lack of memory while other runs shared the machine, and were run again with the same corner and settings.
+`make crossings` runs each block's shortest benches (noise, offset, powerup, strobe and read) at three supply and temperature pairs that the specification allows but CI's corners do not hold, reached from a CI corner with `--at` (run of 2026-12-26 on this design, schematic except the read bench's extracted slice, 81 min CPU, 18 min on the clock).
 
 | Figure | ss_1v62_125 | ff_1v98_125 | ff_1v62_125 |
 |---|---|---|---|
 | read errors, bits | 0 | 0 | 0 |
-| access time at code 7, ns | 3.36 | 1.87 | 2.49 |
-| bitline differential at se, least, mV | 89.6 | 123.0 | 104.6 |
-| latch noise, mV rms | 1.04 | 0.93 | 0.96 |
-| offset without mismatch, mV | no figure | 3.67 | 2.65 |
-| strobe step, ps | 143.3 to 145.9 | 80.9 to 83.3 | 106.9 to 109.3 |
-| differential a code adds, mV | **7.16** to 8.74 | 11.58 to 12.21 | **9.50** to 10.22 |
-| code 1 at the commit point, mV | 1.04 | 2.74 | 1.16 |
+| access time at code 7, ns | 3.41 | 1.89 | 2.50 |
+| bitline differential at se, least, mV | 85.7 | 125.3 | 105.0 |
+| latch noise, mV rms | 1.12 | 1.02 | 1.05 |
+| offset without mismatch, mV | no figure | 1.75 | 0.40 |
+| strobe step, ps | 143.3 to 146.8 | 81.1 to 83.8 | 107.0 to 109.8 |
+| differential a code adds, mV | **6.92** to 8.81 | 11.62 to 12.30 | **9.48** to 10.28 |
+| code 1 at the commit point, mV | 2.94 | 2.74 | 1.29 |
 | cycles from a forced state to idle | 0 | 0 | 0 |
 
 The hot, low-supply crossings miss the 10 mV that margin_step_min asks for one code, and at ss_1v62_125 the offset bench's search gave no figure, because a read with 12.5 mV at se was still undecided at the end of the run, about 0.9 ns after se_in. Both stand in signoff/pending. Larger step loads meet the margin there but push the access at ss_1v62_m40 over 3.5 ns (doc/failures.md).
@@ -204,8 +204,8 @@ The hot, low-supply crossings miss the 10 mV that margin_step_min asks for one c
 | Command | What it ran | Result | CPU | Peak memory |
 |---|---|---|---|---|
 | `signoff sim signoff/rusense.toml offset --samples 30 -j 2`, as `make mc` | offset bench, 30 fixed-seed mismatch samples at tt_1v80_25, extracted slice | sigma 5.82 mV, mean 3.11 mV, samples from -6.85 to +20.71 mV | 20 min (1193 s), 10.7 min on the clock | 0.56 GB |
-| `make energy` (the same signoff sim) | energy bench at tt_1v80_25 | 11.43 pJ, split above | 3.4 min (206 s) | 2.7 GB |
-| `make size` | the sizing sweeps and fits | see Sizing | 45 s | 0.41 GB |
+| `make energy` (the same signoff sim) | energy bench at tt_1v80_25 | 10.56 pJ, split above | 4.9 min (292 s) | 2.7 GB |
+| `make size` | the sizing sweeps and fits | see Sizing | 48 s | 0.41 GB |
 | `make crossings` | see Crossings | see Crossings | 33 min (1995 s) | 2.9 GB a read |
 
 `make read`, the main job (all 16 words at tt_1v80_25), was not run on this tree: a run was started and stopped when the step loads changed. Its last run was on the first cut.
@@ -218,14 +218,14 @@ Access time along the se path at code 7, 50% to 50%, from the strobe bench (CI r
 
 | Segment | Plan, tt | Measured, tt_1v80_25 | Plan, slowest | Measured, ss_1v62_m40 | Measured between |
 |---|---|---|---|---|---|
-| clock buffer, registers, act | 150 | 277 | 230 | 397 | clk to rep_en (act itself at 175 and 252) |
-| replica NAND3 and wordline driver | 110 | 183 | 170 | 260 | rep_en to the replica wordline |
-| replica discharge and detector | 110 | 189 | 200 | 261 | replica wordline to the detector output |
-| mux and code 7 | 760 | 933 | 1150 | 1389 | detector output to se_in |
-| se gate and driver into 16 amplifiers | 220 | 240 | 320 | 339 | se_in to se |
-| amplifier resolution | 100 | 127 | 200 | 168 | se to the amplifier output |
-| output latch and Q driver | 120 | 125 | 240 | 207 | amplifier output to q |
-| total | 1570 | 2075 | 2510 | 3020 | clk to q |
+| clock buffer, registers, act | 150 | 271 | 230 | 390 | clk to rep_en (act itself at 173 and 249) |
+| replica NAND3 and wordline driver | 110 | 182 | 170 | 258 | rep_en to the replica wordline |
+| replica discharge and detector | 110 | 185 | 200 | 254 | replica wordline to the detector output |
+| mux and code 7 | 760 | 932 | 1150 | 1385 | detector output to se_in |
+| se gate and driver into 16 amplifiers | 220 | 231 | 320 | 324 | se_in to se |
+| amplifier resolution | 100 | 129 | 200 | 167 | se to the amplifier output |
+| output latch and Q driver | 120 | 137 | 240 | 227 | amplifier output to q |
+| total | 1570 | 2067 | 2510 | 3006 | clk to q |
 
-The strobe bench's schematic columns give 2.08 and 3.02 ns. The read bench gives 2.345 and 3.448 ns, because the slowest bits are those of the extracted slice: at ss_1v62_m40 its columns' q came 3.42 to 3.45 ns after clk against 3.20 ns for the schematic columns (the same read bench in a signoff sim run of this design). The clock path, the replica and the steps are over the plan. The clock path waits for pre_n's rise before rep_en, and the half-size delay stages give 104 to 106 ps steps at tt_1v80_25 where the plan took 90.
+The strobe bench's schematic columns give 2.07 and 3.01 ns. The read bench gives 2.348 and 3.463 ns, because the slowest bits are those of the extracted slice: at ss_1v62_m40 its columns' q came 3.37 to 3.46 ns after clk against 3.14 to 3.19 ns for the schematic columns (the meas lines of the same read bench in a signoff sim run of this design). The drawn slice's wiring, 9 to 11 fF on each of out, outb, the pair nodes, set, reset and state_b, costs about 0.25 ns there. The clock path, the replica and the steps are over the plan. The clock path waits for pre_n's rise before rep_en, and the half-size delay stages give 104 to 106 ps steps at tt_1v80_25 where the plan took 90.
 
