@@ -154,11 +154,12 @@ repeat 10
 end
 
 * RESULT
-* Only a search that saw both decisions and every se edge gives a figure. The
-* offset is the bitline differential at se midway between the last read of
-* each decision. A read still balanced at the end of the run lies inside that interval
-* and ends the search, and its own differential is the offset.
-if above > 0 & below > 0 & missed = 0
+* A search gives a figure once it has seen both decisions, or a balanced read,
+* and every se edge. The offset is the bitline differential at se midway
+* between the last read of each decision. A read still balanced at the end of
+* the run sits at the offset, even as the first read of the search (at the
+* slowest corners), so it ends the search and its own differential is the offset.
+if ((above > 0 & below > 0) | balanced > 0) & missed = 0
   let offset_mv = 500 * (low_dv + high_dv)
   if balanced > 0
     let offset_mv = 1000 * balanced_dv

@@ -150,6 +150,11 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Cause: the last read of the bisection fell within 0.1 mV of the offset, and out1 and outb1 were still within 50 mV of each other 0.7 ns after se_in.
 - Fix: a balanced read lies inside the last interval, so it ends the search and its own differential at se is the offset.
 
+## Offset search undecided at its first read at ss_1v62_125
+- Seen: make crossings gave no offset figure at ss_1v62_125 (offset bench, no mismatch), before and after the read energy fix. In the later run the search's first read, with 4.7 mV at se, still had out1 and outb1 within 50 mV of each other at the end of the run, and the search stopped there.
+- Cause: at that corner the amplifier's own offset lies near the bitline differential of the search's first read, so that read was balanced and ended the search, but a figure was only given once both decisions had been seen.
+- Fix: a balanced read gives the figure even as the first read of the search. The offset bench then gave 5.84 mV at ss_1v62_125 (signoff sim, extracted slice, run of 2026-12-26).
+
 ## Read energy over its limit with the larger amplifier
 - Seen: 14.21 pJ for one read at tt_1v80_25 in the energy bench (schematic) with an 18/0.35 input pair and a 12/0.25 NMOS latch, against 12 pJ. The amplifiers drew 4.56 pJ, against 2.69 pJ with the first cut's pair and latch in the same bench. After the timing rework the read bench gave 14.90 pJ at tt_1v80_25 (signoff sim, extracted slice in columns 0 to 3, schematic elsewhere), and the energy bench 13.69 pJ.
 - Cause: the input pair and the nodes it discharges swing fully in every read in all 16 amplifiers, both delay lines run all their stages at code 7, and the drawn slice adds about 11 fF of wiring on each of out, outb and the pair nodes of its four columns.
@@ -179,7 +184,7 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Seen: make crossings with 0.84/0.42 step loads gave margin_step_min of 7.29 mV at ss_1v62_125 and 9.44 mV at ff_1v62_125, and the strobe bench at sf_1v62_125 gave 10.18 mV (signoff sim, schematic). ff_1v98_m40 gave 19.84 mV at most.
 - Cause: one code adds s times delta. The cell current, and so s, falls most at 125 C and 1.62 V, while delta in ps grows less, so the differential a code adds spreads by 2.7 times over the corners, against the 3 times between 10 and 30 mV.
 - Attempts: step loads of 1.15/0.575, with the wordline line's output pmos trimmed from 10 to 7 um so that code 1 stays near zero, gave 10.49 to 11.83 mV a code at ss_1v62_125, 12.77 to 13.91 at ff_1v62_125, 13.43 to 14.63 at sf_1v62_125 and 25.21 to 27.14 at ff_1v98_m40 (strobe bench, signoff sim, schematic). Loads of 1.26/0.63 gave 11.50 mV at ss_1v62_125, and 1.18/0.59 gave 29.87 mV at ff_1v98_m40. But the longer steps put the access at ss_1v62_m40 over 3.5 ns (next entry), and stage inverters of 2.5/0.84, which shorten the step, cut delta with it: 8.33 mV a code at sf_1v62_125.
-- Kept: the 0.84/0.42 loads with the 7 um trim. The crossings miss margin_step_min and stand in signoff/pending with their figures. With the amplifier and precharge sizes of the read energy fix (next but one entry) make crossings gave 6.92 mV at ss_1v62_125 and 9.48 mV at ff_1v62_125.
+- Kept: the 0.84/0.42 loads with the 7 um trim. The crossings miss margin_step_min and stand in signoff/pending with their figures. With the amplifier and precharge sizes of the read energy fix ("Read energy over its limit with the larger amplifier") make crossings gave 6.92 mV at ss_1v62_125 and 9.48 mV at ff_1v62_125.
 
 ## Access over 3.5 ns at ss_1v62_m40 with the extracted slice
 - Seen: 3.575 ns at ss_1v62_m40 in the read bench (signoff sim, extracted slice in columns 0 to 3) with 1.15/0.575 step loads. Columns 0 to 3 gave q 3.54 to 3.57 ns after clk and the schematic columns 3.33 ns.
