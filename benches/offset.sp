@@ -17,22 +17,24 @@ vvss vss 0 0
 
 * CONTROLS
 * Two reads. The first one has a large input and leaves every output latch in
-* a known state. The second one carries the trial input, after 800 ps of
-* precharge in which the amplifier resets and the bitlines settle. pre_n
-* releases the bitlines 100 ps before the step and 200 ps before se_in.
-vpre pre_src 0 pwl(0 0 0.15n 0 0.19n {vdd} 0.85n {vdd} 0.89n 0 1.65n 0 1.69n {vdd})
+* a known state. The second one carries the trial input after 3 ns with se low,
+* in which the amplifier resets and the bitlines settle. A read cycle at the
+* 5 ns period leaves more: act, and so se, falls within 3 ns of the edge, and
+* se rises again at least 1 ns after the next edge. pre_n releases the
+* bitlines 100 ps before the step and 200 ps before se_in.
+vpre pre_src 0 pwl(0 0 0.15n 0 0.19n {vdd} 0.85n {vdd} 0.89n 0 3.65n 0 3.69n {vdd})
 xpre pre_src pre_n vdd vss tb_buf
 ven en_src 0 {vdd}
 xren en_src ren vdd vss tb_buf
 xact en_src act vdd vss tb_buf
-vse se_src 0 pwl(0 0 0.35n 0 0.39n {vdd} 0.8n {vdd} 0.84n 0 1.85n 0 1.89n {vdd})
+vse se_src 0 pwl(0 0 0.35n 0 0.39n {vdd} 0.8n {vdd} 0.84n 0 3.85n 0 3.89n {vdd})
 xse se_src se_in vdd vss tb_buf
 
 * CHARGE STEPS
 * The steps fall after release and return while precharge holds the lines.
-vkick_blb kick_blb_src 0 pwl(0 0 0.25n 0 0.3n -1.6 0.95n -1.6 1.1n 0 1.75n 0 1.8n {-kick_blb})
-vkick_bl kick_bl_src 0 pwl(0 0 1.75n 0 1.8n {-kick_bl})
-vkick_other kick_other_src 0 pwl(0 0 0.25n 0 0.3n -1.6 0.95n -1.6 1.1n 0 1.75n 0 1.8n -1.6)
+vkick_blb kick_blb_src 0 pwl(0 0 0.25n 0 0.3n -1.6 0.95n -1.6 1.1n 0 3.75n 0 3.8n {-kick_blb})
+vkick_bl kick_bl_src 0 pwl(0 0 3.75n 0 3.8n {-kick_bl})
+vkick_other kick_other_src 0 pwl(0 0 0.25n 0 0.3n -1.6 0.95n -1.6 1.1n 0 3.75n 0 3.8n -1.6)
 ckick_blb1 blb1 kick_blb_src 2f
 ckick_bl1 bl1 kick_bl_src 2f
 ckick_blb0 blb0 kick_other_src 2f
@@ -124,7 +126,7 @@ repeat 10
   let middle = (low + high) / 2
   alterparam kick = $&middle
   reset
-  tran 5p 2.8n
+  tran 5p 4.8n
   let half = v(vdd)[0] / 2
   let input = v(bl1) - v(blb1)
   let dv_se = 1

@@ -155,6 +155,11 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Cause: at that corner the amplifier's own offset lies near the bitline differential of the search's first read, so that read was balanced and ended the search, but a figure was only given once both decisions had been seen.
 - Fix: a balanced read gives the figure even as the first read of the search. The offset bench then gave 5.84 mV at ss_1v62_125 (signoff sim, extracted slice, run of 2026-12-26).
 
+## Offset over its limit after the read energy fix
+- Seen: the first CI run of the read energy fix gave an offset sigma of 9.35 mV over 30 samples at tt_1v80_25 (mean -5.20 mV, samples from -22.6 to +22.2 mV) against 8 mV, and 8.26 mV for the drawn slice alone. 28 of the 30 searches ended on a balanced read, with out1 and outb1 both near 0.8 V at the end of the run.
+- Cause: the pair-drain precharge at 1 um, which saved 0.22 pJ a read, no longer resets the amplifier in the 1 ns with se low that the offset bench left between its two reads, so the trial read started from the first read's decision. Run alone on sample 23 of that run (extracted netlist, ngspice outside sign-off with its start-up file), the offset was -22.6 mV as run, -11.3 mV with the pair-drain precharge back at 2 um, and -8.1 mV with 1 um and 3 ns with se low. A wider PMOS latch (2.5 and 3 um) left it near -23 mV.
+- Fix: the offset bench leaves 3 ns with se low before its trial read. A read cycle at the 5 ns period leaves the amplifier more than that, because act, and with it se, falls within 3 ns of the edge (done_before_next_edge) and se rises at least 1 ns after the next edge. The offset bench then gave a sigma of 5.09 mV and a mean of 1.44 mV over the same 30 samples, from -8.12 to +16.52 mV (signoff sim, extracted slice, 32 min CPU). The pair-drain precharge back at 2 um with the 1 ns gap gave 6.60 mV and a mean of -0.26 mV over the 30 samples (signoff sim, extracted slice), and would have put the read energy at about 12.0 pJ.
+
 ## Read energy over its limit with the larger amplifier
 - Seen: 14.21 pJ for one read at tt_1v80_25 in the energy bench (schematic) with an 18/0.35 input pair and a 12/0.25 NMOS latch, against 12 pJ. The amplifiers drew 4.56 pJ, against 2.69 pJ with the first cut's pair and latch in the same bench. After the timing rework the read bench gave 14.90 pJ at tt_1v80_25 (signoff sim, extracted slice in columns 0 to 3, schematic elsewhere), and the energy bench 13.69 pJ.
 - Cause: the input pair and the nodes it discharges swing fully in every read in all 16 amplifiers, both delay lines run all their stages at code 7, and the drawn slice adds about 11 fF of wiring on each of out, outb and the pair nodes of its four columns.
