@@ -1,0 +1,149 @@
+// Real-number model of the rusense read path: strobe and wordline timing by code, bitline slew, latch delay, offset and noise.
+`timescale 1ps / 1fs
+
+module rs_model (
+  input  logic        clk,
+  input  logic [3:0]  addr,
+  input  logic        we,
+  input  logic [15:0] din,
+  input  logic [2:0]  code,
+  output logic [15:0] q
+);
+
+  localparam int WORDS = 16;
+  localparam int BITS = 16;
+
+  // PARAMETERS
+  // Typical figures of the schematic; the model bench overrides each one with
+  // +name=value from block runs at its own corner.
+  real t_se0_ps = 1070.0;      // clk to se at code 0
+  real step_ps = 104.6;        // strobe line step T
+  real delta_ps = 11.4;        // wordline line step is T - delta
+  real t_wl0_ps = 1111.0;      // clk to data wordline, extrapolated to code 0
+  real slew_mv_ps = 1.155;     // bitline slew s
+  real window_ps = 25.0;       // integration window t_w after se
+  real tau_l_ps = 16.28;       // latch time constant
+  real t0_ps = 106.6;          // latch fixed delay
+  real swing_mv = 900.0;       // latch output swing
+  real t_out_ps = 137.0;       // amplifier output to q into 10 fF
+  real offset_mean_mv = 3.11;  // systematic offset
+  real offset_sigma_mv = 5.82; // random offset of one column
+  real noise_mv = 0.94;        // input-referred rms noise
+  real cycle_ps = 3000.0;      // least time from one clk edge to the next
+  int seed = 1;
+
+  // STATE
+  logic [BITS-1:0] memory [WORDS];
+  logic [BITS-1:0] stuck_mask [WORDS];
+  logic [BITS-1:0] stuck_value [WORDS];
+  real offset_mv [BITS];
+  int noise_seed;
+  real last_edge_ps;
+  real access_ps;              // slowest bit of the last read, clk to q
+  int reads;
+  int early_edges;             // edges that came within cycle_ps of the one before
+
+  // DIE
+  // Each column's offset is one draw of a normal distribution; a die is a seed.
+  int die_state;
+
+  task automatic new_die(input int die_seed);
+    die_state = die_seed;
+    for (int bit_index = 0; bit_index < BITS; bit_index++)
+      offset_mv[bit_index] = offset_mean_mv + offset_sigma_mv * $dist_normal(die_state, 0, 1000000) / 1.0e6;
+    noise_seed = die_seed + 7919;
+    for (int word = 0; word < WORDS; word++) begin
+      stuck_mask[word] = '0;
+      stuck_value[word] = '0;
+    end
+  endtask
+
+  task automatic stick(input int word, input int bit_index, input logic value);
+    stuck_mask[word][bit_index] = 1'b1;
+    stuck_value[word][bit_index] = value;
+  endtask
+
+  // TIMING BY CODE
+  function automatic real se_time_ps(input int strobe_code);
+    return t_se0_ps + strobe_code * step_ps;
+  endfunction
+
+  // Code 0 holds the data wordline low in a read.
+  function automatic real commit_dv_mv(input int strobe_code);
+    real developing_ps;
+    if (strobe_code == 0)
+      return 0.0;
+    developing_ps = se_time_ps(strobe_code) + window_ps - (t_wl0_ps + strobe_code * (step_ps - delta_ps));
+    return developing_ps > 0.0 ? slew_mv_ps * developing_ps : 0.0;
+  endfunction
+
+  function automatic real latch_ps(input real input_mv);
+    real size_mv;
+    size_mv = input_mv < 0.0 ? -input_mv : input_mv;
+    if (size_mv < 1.0e-3)
+      size_mv = 1.0e-3;
+    return t0_ps + tau_l_ps * $ln(swing_mv / size_mv);
+  endfunction
+
+  initial begin
+    void'($value$plusargs("t_se0_ps=%f", t_se0_ps));
+    void'($value$plusargs("step_ps=%f", step_ps));
+    void'($value$plusargs("delta_ps=%f", delta_ps));
+    void'($value$plusargs("t_wl0_ps=%f", t_wl0_ps));
+    void'($value$plusargs("slew_mv_ps=%f", slew_mv_ps));
+    void'($value$plusargs("window_ps=%f", window_ps));
+    void'($value$plusargs("tau_l_ps=%f", tau_l_ps));
+    void'($value$plusargs("t0_ps=%f", t0_ps));
+    void'($value$plusargs("swing_mv=%f", swing_mv));
+    void'($value$plusargs("t_out_ps=%f", t_out_ps));
+    void'($value$plusargs("offset_mean_mv=%f", offset_mean_mv));
+    void'($value$plusargs("offset_sigma_mv=%f", offset_sigma_mv));
+    void'($value$plusargs("noise_mv=%f", noise_mv));
+    void'($value$plusargs("cycle_ps=%f", cycle_ps));
+    void'($value$plusargs("seed=%d", seed));
+    for (int word = 0; word < WORDS; word++)
+      memory[word] = 'x;
+    q = 'x;
+    last_edge_ps = -1.0e9;
+    access_ps = 0.0;
+    reads = 0;
+    early_edges = 0;
+    new_die(seed);
+  end
+
+  // CYCLE
+  logic [3:0] word;
+  int strobe_code;
+  logic [BITS-1:0] stored;
+  real dv_mv, input_mv, delay_ps;
+
+  always @(posedge clk) begin
+    word = addr;
+    strobe_code = code;
+
+    if ($realtime - last_edge_ps < cycle_ps)
+      early_edges++;
+    last_edge_ps = $realtime;
+
+    if (we === 1'b1) begin
+      memory[word] = (din & ~stuck_mask[word]) | (stuck_value[word] & stuck_mask[word]);
+    end else begin
+      stored = (memory[word] & ~stuck_mask[word]) | (stuck_value[word] & stuck_mask[word]);
+      dv_mv = commit_dv_mv(strobe_code);
+      access_ps = 0.0;
+      reads++;
+      for (int bit_index = 0; bit_index < BITS; bit_index++) begin
+        if (stored[bit_index] === 1'bx) begin
+          q[bit_index] <= #(se_time_ps(strobe_code) + latch_ps(0.0) + t_out_ps) 1'bx;
+          continue;
+        end
+        input_mv = (stored[bit_index] ? dv_mv : -dv_mv) - offset_mv[bit_index] + noise_mv * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+        delay_ps = se_time_ps(strobe_code) + latch_ps(input_mv) + t_out_ps;
+        if (delay_ps > access_ps)
+          access_ps = delay_ps;
+        q[bit_index] <= #(delay_ps) input_mv > 0.0;
+      end
+    end
+  end
+
+endmodule
