@@ -97,10 +97,13 @@ crossings: netlist
 	  echo "== $$crossing"; grep -E '^row |^[a-z_]+ [a-z0-9_]+ .*[:=]' build/crossings/$$crossing.log; done; \
 	exit $$status
 
-# DATASHEET PLOT
-# doc/strobe_codes.png is generated from the strobe logs of the last make check.
+# DATASHEET PLOTS
+# The strobe and offset plots come from the last make check, the energy plot
+# from the last make energy, and the layout picture from make slice.
 plots:
-	$(PYTHON) -m rusense.plots build/signoff/rusense doc/strobe_codes.png
+	$(PYTHON) -m rusense.plots strobe build/signoff/rusense doc/strobe_codes.png
+	$(PYTHON) -m rusense.plots offset build/signoff/rusense doc/offset_histogram.png
+	$(PYTHON) -m rusense.plots energy build/signoff/rusense.sim.energy/spec/energy/tt_1v80_25/run.log doc/energy_blocks.png
 
 # SLICE LAYOUT
 # make slice lvs checks the drawn slice, make slice pex extracts it.
