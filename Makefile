@@ -12,7 +12,7 @@ CELL_NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 GENERATED := netlist/rs_array.spice netlist/rs_columns.spice netlist/rusense.spice
 READ_DECKS := build/read.sp build/read_full.sp build/energy.sp build/offset_slice.sp
 
-.PHONY: all setup netlist size read mc energy crossings plots test check clean check-corner slice lvs pex slice-png
+.PHONY: all setup netlist size read mc energy crossings plots test check clean check-corner slice lvs pex slice-png march march-reset flow
 
 all: netlist
 
@@ -120,6 +120,27 @@ pex: slice netlist
 
 slice-png: slice
 	$(PYTHON_EXE) layout/render.py build/layout/rs_slice.gds doc/rs_slice.png
+
+# TEST-MODE SEQUENCER
+# The March C- bench runs around the model with the offset and noise of the
+# CI offset and noise runs at tt_1v80_25, and holds the macro to a 5 ns cycle.
+MARCH_SOURCES := rtl/rs_march.sv model/rs_model.sv
+MARCH_ARGS := +cycle_ps=5000 +offset_mean_mv=3.11 +offset_sigma_mv=5.82 +noise_mv=0.94
+
+build/march/%.vvp: tb/%.sv $(MARCH_SOURCES)
+	mkdir -p build/march
+	iverilog -g2012 -Wall -o $@ -s $* $^
+
+march: build/march/tb_march.vvp
+	vvp -n $< $(MARCH_ARGS) > build/march/march.log; status=$$?; cat build/march/march.log; \
+	  test $$status -eq 0 && grep -q '^failures = [0-9]' build/march/march.log
+
+march-reset: build/march/tb_march_reset.vvp
+	vvp -n $< > build/march/march_reset.log; status=$$?; cat build/march/march_reset.log; \
+	  test $$status -eq 0 && grep -q '^unknown_outputs = [0-9]' build/march/march_reset.log
+
+flow:
+	/usr/bin/time -v flow/run.sh
 
 # SET-UP
 APT_PACKAGES := time
