@@ -26,6 +26,15 @@ done
 test -f "$reports/5_route_drc.rpt" || { echo "the flow left no routing DRC report" >&2; exit 1; }
 drc=$(grep -c '^violation type' "$reports/5_route_drc.rpt" || true)
 
+# The flow's own counts after routing and at the end: antennas, slew,
+# capacitance, fanout, and setup and hold at its own corners.
+metrics=$work/logs/sky130hd/rs_march/base
+reported=$(awk -F'[":,]+' '
+  /"(detailedroute__antenna__violating__(nets|pins)|finish__timing__drv__(max_slew|max_cap|max_fanout|setup_violation_count|hold_violation_count))"/ {
+    count[$2] = $3 }
+  END { for (key in count) { sum += count[key]; keys++ } if (keys != 7) exit 1; print sum }' \
+  "$metrics/5_2_route.json" "$metrics/6_report.json") || { echo "the flow's metrics are incomplete" >&2; exit 1; }
+
 # SIGN-OFF TIMING
 # The routed design is timed with its extracted parasitics, one corner at a
 # time, with 5% added to late delays and taken from early ones.
@@ -43,29 +52,29 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
-puts "checks begin"
 report_check_types -max_slew -max_capacitance -max_fanout -violators
+puts "setup checks begin"
 check_setup -verbose
-puts "checks end"
-puts "antenna violations [check_antennas]"
+puts "setup checks end"
 EOF
   ) > "$work/sta_$corner.log" 2>&1 || { cat "$work/sta_$corner.log" >&2; exit 1; }
 done
 
 # FIGURES
-# Every line that the limit and setup checks print counts as a violation.
+# Each pin over a limit counts, and so does every line that check_setup prints
+# (an unclocked register, an unconstrained endpoint, a loop).
 figure() {
   local found
   found=$(awk -v pattern="^$2" '$0 ~ pattern { print $NF }' "$work/sta_$1.log")
   [[ $found =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || { echo "no '$2' in $work/sta_$1.log" >&2; exit 1; }
   echo "$found"
 }
-violations=$drc
+violations=$((drc + reported))
 for corner in slow fast; do
-  checks=$(awk '/^checks end/ { inside = 0 } inside && NF { count++ } /^checks begin/ { inside = 1 } END { print count + 0 }' \
-    "$work/sta_$corner.log")
-  antenna=$(figure $corner "antenna violations")
-  violations=$((violations + checks + antenna))
+  grep -q '^setup checks end' "$work/sta_$corner.log" || { echo "the $corner checks did not finish" >&2; exit 1; }
+  checks=$(awk '/VIOLATED/ { count++ } /^setup checks end/ { inside = 0 } inside && NF { count++ }
+    /^setup checks begin/ { inside = 1 } END { print count + 0 }' "$work/sta_$corner.log")
+  violations=$((violations + checks))
 done
 setup_slow=$(figure slow "worst slack max")
 hold_slow=$(figure slow "worst slack min")
