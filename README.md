@@ -59,7 +59,7 @@ Every figure here is from ngspice on the kit's transistors. The read bench and t
 | write wordline pulse at code 0, ps, and the write right | | 897, yes | 1299, yes | 680, yes | 1058, yes | 752, yes | CI, strobe, schematic |
 | cycles from a forced state to idle | at most 1 (own row) | 0 | 0 | 0 | 0 | 0 | CI, powerup, schematic |
 
-Figures in bold miss a target and stand in signoff/pending. Read energy at tt_1v80_25 is 0.68 pJ over its limit after three recorded attempts, and the offset sigma meets 8 mV but not the 5 mV stretch target; the mean offset of the same 30 samples is 3.11 mV. The specification sets read energy at typical only, and the fast corners' figures are given for information. The slice's own sign-off, `signoff run signoff/slice.toml`, passes DRC, LVS and the planted layout fault, and gives an offset sigma of 5.87 mV over 30 samples of the drawn slice alone (CI). Codes 0 and 1 fail to read at every corner by design, and code 2 reads right at every corner. The crossings outside CI miss margin_step_min at the two hot, low-supply pairs (see Crossings). Not built yet, and listed in signoff/pending: the real-number model and model_agreement, the March C- sequencer with its bench, reset test and flow rows, make margin, and the planted faults that come with the model and the sequencer.
+Figures in bold miss a target and stand in signoff/pending. Read energy at tt_1v80_25 is 0.68 pJ over its limit after three recorded attempts, and the offset sigma meets 8 mV but not the 5 mV stretch target; the mean offset of the same 30 samples is 3.11 mV. The specification sets read energy at typical only, and the fast corners' figures are given for information. The slice's own sign-off, `signoff run signoff/slice.toml`, passes DRC, LVS and the planted layout fault, and gives an offset sigma of 5.87 mV over 30 samples of the drawn slice alone (CI). Codes 0 and 1 fail to read at every corner by design, and code 2 reads right at every corner. The crossings outside CI miss margin_step_min at the two hot, low-supply pairs (see Crossings). Not built yet, and listed in signoff/pending: the real-number model and model_agreement, make margin, and the planted fault that comes with the model. The test-mode sequencer's rows are given in its own section.
 
 ## Getting started
 
@@ -73,7 +73,7 @@ Set up and run the tests (pytest, then `signoff run` on signoff/rusense.toml wit
 
     make setup check
 
-`make read CORNER=ss_1v62_m40` reads at another corner of the configuration. `make size` prints the chain sizing, `make energy` the energy of one read by block, `make mc` runs 30 fixed-seed mismatch samples of the offset bench, `make crossings` runs the corners outside CI, and `make slice lvs pex` draws, checks and extracts the slice.
+`make read CORNER=ss_1v62_m40` reads at another corner of the configuration. `make size` prints the chain sizing, `make energy` the energy of one read by block, `make mc` runs 30 fixed-seed mismatch samples of the offset bench, `make crossings` runs the corners outside CI, and `make slice lvs pex` draws, checks and extracts the slice. `make march` and `make march-reset` run the sequencer's bench and reset test in Icarus, and `make flow` takes the sequencer through the stock OpenROAD flow.
 
 ## Ports
 
@@ -111,6 +111,71 @@ se time after the clock and the data-bitline differential at the commit point ag
 The same bench also prints the differential at se's 50% point, which does not rise steadily over codes 1 to 4 (8.8, 19.8, 9.2 and 13.0 mV at tt_1v80_25). The rows use the commit point, where the amplifier has taken its input.
 
 
+## Test-mode sequencer
+
+rtl/rs_march.sv runs March C- over the 16 words at the default code 7, then at each lower code down to 0, and reports the first code at which a read failed. At each code it runs up(w0), up(r0,w1), up(r1,w0), down(r0,w1), down(r1,w0) and up(r0) twice, first with 16'h0000 as the 0 word and then with 16'hFFFF, so every column reads each polarity 80 times a code. The sweep does not stop at the first failure. Every code is run and has its own failure bit, so a tester also sees whether the codes below the first failing one fail too.
+
+The sequencer runs on its own 100 MHz clock and gives the macro one cycle every two system clocks. At the first edge addr, we, din and code are set with mem_clk low, and at the second mem_clk rises. At the next edge, 10 ns after the macro's edge against the datasheet's 3.5 ns, q is taken into a register, and it is compared one clock later. The macro therefore sees a 20 ns cycle with its clock high for 10 ns, and its inputs change 10 ns after its edge. A code takes 320 macro cycles, and the whole sweep 2560, or 51.2 us.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | system clock, 100 MHz |
+| rst | in | 1 | synchronous reset, active high |
+| start | in | 1 | starts a sweep when busy is low; clears the results |
+| mem_clk, mem_addr, mem_we, mem_din, mem_code | out | 1, 4, 1, 16, 3 | the macro's clk, addr, we, din and code, each from a register |
+| mem_q | in | 16 | the macro's q |
+| busy | out | 1 | a sweep is running |
+| done | out | 1 | the last sweep has finished, held until the next start |
+| fail_found | out | 1 | a read failed at some code |
+| fail_code | out | 3 | the first failing code (the highest with a failed read), valid with fail_found |
+| pass_all | out | 1 | no code failed, set with done |
+| code_failed | out | 8 | bit c is set when a read at code c failed |
+
+| Register | Width | Function |
+|---|---|---|
+| code | 3 | code of the operation being issued, 7 down to 0 |
+| background | 1 | 0 while w0 writes 16'h0000, 1 while it writes 16'hFFFF |
+| element, operation | 3, 1 | March element 0 to 5, and its first or second operation |
+| word | 4 | word counter; the address is its complement in the down elements |
+| phase | 1 | 0 sets the macro's inputs, 1 raises mem_clk |
+| q_sample | 16 | q taken 10 ns after the macro's edge |
+| check_code, check_expect | 3, 1 | code and expected bit of the sampled read |
+
+rst clears every register. The compare is written so that a q that is unknown in simulation reaches code_failed and fail_found, and a read of an unwritten word is not missed.
+
+### Verification
+
+`make march` runs tb/tb_march.sv in Icarus around model/rs_model.sv. The model's column offsets are drawn with sigma 5.82 mV and mean 3.11 mV (the CI offset run) and its noise is 0.94 mV rms, the model's typical figure (the CI noise run gives 0.88 mV, see Results). The model counts an edge closer than 5 ns to the one before as an error. The bench runs 24 dies (seeds 1 to 24), two dies with a stuck cell (seed 25 with word 5 bit 9 stuck at 0, seed 26 with word 12 bit 3 stuck at 1), and on every die it also asks that code 0 fails. Each die fails a check when:
+
+- the macro's pins, cycle by cycle, differ from the bench's own list of March C- operations, or the sweep does not end within 8000 clocks,
+- mem_clk is high for less than 1 ns, two macro edges are closer than 5 ns, or q is taken less than 3.5 ns after the macro's edge or in the step where it changes,
+- the model did not see 1280 reads, or fail_found, pass_all and fail_code disagree with code_failed,
+- code 0 passed, a stuck die's first failing code is not 7, or a code disagrees with the prediction.
+
+The prediction takes the model's commit-point differential at each code, the die's 16 offsets and the noise, and gives the chance that at least one of the code's 2560 reads fails (a stored 1 fails when the noise draw is below offset - dv, a stored 0 when it is above offset + dv). A code whose chance is at least 0.999 must fail and one whose chance is at most 0.001 must pass. A code in between lies within a few noise sigmas of its boundary, where the outcome depends on the noise draws and not on the sequencer, so it may do either. Such dies are counted and printed.
+
+| Run | Result | CPU |
+|---|---|---|
+| `signoff sim signoff/rusense.toml march --corner tt_1v80_25` (model) | failures = 0 | 4 s |
+| `signoff sim signoff/rusense.toml march_reset --corner tt_1v80_25` | unknown_outputs = 0 | under 1 s |
+| `signoff sim signoff/rusense.toml flow --corner tt_1v80_25` | see below | 77 s, 0.66 GB peak |
+
+Every one of the 24 dies flags code 2, where the model gives 7.85 mV at the commit point against largest column offsets of 8.1 to 17.7 mV, and passes code 3 (21.0 mV). Three dies (seeds 3, 4 and 14) have a 0.5 to 1.5% chance of failing at code 3 and are counted near the boundary. Both stuck dies flag code 7 and fail at every code.
+
+The reset test (tb/tb_march_reset.sv, `make march-reset`) starts with every register and q unknown, resets for two clocks and watches the 40 output bits for 40 clocks, then starts a sweep, resets it 700 clocks in and watches them again. Any bit seen unknown counts once.
+
+flow/run.sh takes the sequencer through the kit's stock OpenROAD-flow-scripts flow on sky130hd (flow/config.mk, flow/constraint.sdc, 2 threads, into build/flow) with CORNERS = slow fast on sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95. It then times the routed design at each corner alone with the flow's OpenRCX parasitics, 5% added to late delays and 5% taken from early ones. The violations are the routing DRC report's entries, the flow's own antenna, slew, capacitance, fanout, setup and hold counts, each pin over a limit at either corner, and every line of check_setup. The input delay of mem_q is 5 ns (q 3.5 ns after mem_clk, which leaves its register about 1 ns after clk), and the other ports have 2 ns. Synthesis gives 323 cells (2619 um2), placed at 50% utilization.
+
+| Figure | Limit | Value |
+|---|---|---|
+| violations | 0 | 0 |
+| setup slack at slow, ns | at least 0 | 3.261 |
+| hold slack at slow, ns | at least 0 | 0.757 |
+| setup slack at fast, ns | at least 0 | 4.398 |
+| hold slack at fast, ns | at least 0 | 0.169 |
+
+The planted fault tests/faults/march_reports_next_code.patch reports the code one step further down the sweep than the first failing one. The bench then fails 28 checks (one on every offset die, two on each stuck die), and the sign-off's fault check on it alone reports it caught by march_bench.
+
 ## Design files
 
 | Where | What |
@@ -118,6 +183,9 @@ The same bench also prints the differential at se's 50% point, which does not ri
 | cells/*.sch | leaf cells as xschem schematics. The delay line, mux, decoder and control leaves are typed out by cells/gen_leaves.py with the gate functions of cells/gates.py; the bit cell, replica cell, precharge, amplifier, output latch, se driver, write driver and wordline driver are drawn by hand |
 | netlist/ | levels above the leaves in SPICE: rs_slice, rs_timing, rs_strobe_delay, rs_wl_delay, rs_tap_mux, rs_control and rs_decoder by hand; rs_array, rs_columns and the top rusense typed out by netlist/gen_*.py |
 | layout/rs_slice.tcl | the Magic script that draws the slice (columns 0 to 3 and the se driver) into build/layout/rs_slice.gds; layout/render.py draws doc/rs_slice.png |
+| rtl/rs_march.sv | the March C- test-mode sequencer |
+| tb/ | the sequencer's bench around the model and its reset test, in Icarus |
+| flow/ | the sequencer's flow script, its flow configuration and its constraints |
 | benches/ | ngspice decks for the cell, strobe, offset, noise and power-up benches |
 | rusense/ | sizing (`make size`), the read and energy bench writers (build/read.sp, build/read_full.sp and build/energy.sp, made by `make netlist`), the offset statistics and the datasheet plot (`make plots`) |
 | signoff/ | the sign-off configurations of the read path and the slice, the locked limits and the open items |

@@ -205,3 +205,8 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Seen: in the offset bench's second read (schematic, no mismatch, a copy of the deck that wrote the waveforms) both floating bitlines fell from about 60 mV above vdd to 0.61 V below vdd at ss_1v62_m40 and 0.87 V below at ff_1v98_m40 once se rose (0.77 V at tt_1v80_25). The cell bench held its kicked bitlines at vdd - 0.6 V.
 - Cause: the input pair's gate capacitance couples the fall of the tail and the pair drains onto the released bitlines.
 - Fix: the cell bench holds them at vdd - 0.9 V. Every corner still keeps its 0, and the disturb margin falls from 624 to 910 mV to 325 to 610 mV.
+
+## March bench read the last sweep's flags
+- Seen: the first `make march` run of the sequencer's bench (model, 2026-12-26) failed two checks on every second die, each with no reads counted.
+- Cause: the bench began waiting for done in the clock where the sequencer took start, so it still saw done from the die before and judged the flags at once.
+- Fix: the bench waits one clock after start before it waits for done. Every die then saw 1280 reads and the run gave failures = 0.
