@@ -122,8 +122,9 @@ slice-png: slice
 	$(PYTHON_EXE) layout/render.py build/layout/rs_slice.gds doc/rs_slice.png
 
 # TEST-MODE SEQUENCER
-# The March C- bench runs around the model with the offset and noise of the
-# CI offset and noise runs at tt_1v80_25, and holds the macro to a 5 ns cycle.
+# The March C- bench runs around the model with the offset of the CI offset
+# run at tt_1v80_25 and the model's typical noise, and holds the macro to a
+# 5 ns cycle.
 MARCH_SOURCES := rtl/rs_march.sv model/rs_model.sv
 MARCH_ARGS := +cycle_ps=5000 +offset_mean_mv=3.11 +offset_sigma_mv=5.82 +noise_mv=0.94
 

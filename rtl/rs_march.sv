@@ -1,4 +1,4 @@
-// March C- test-mode sequencer that sweeps the strobe code down from 7 and reports the first failing code.
+// The March C- test-mode sequencer sweeps the strobe code down from 7 and reports the first failing code.
 `timescale 1ns / 1ps
 
 module rs_march (
