@@ -158,20 +158,20 @@ The prediction takes the model's commit-point differential at each code, the die
 |---|---|---|
 | `signoff sim signoff/rusense.toml march --corner tt_1v80_25` (model) | failures = 0 | 4 s |
 | `signoff sim signoff/rusense.toml march_reset --corner tt_1v80_25` | unknown_outputs = 0 | under 1 s |
-| `signoff sim signoff/rusense.toml flow --corner tt_1v80_25` | see below | 77 s, 0.66 GB peak |
+| `make flow`, the flow bench's command | see below | 81 s, 0.67 GB peak |
 
 Every one of the 24 dies flags code 2, where the model gives 7.85 mV at the commit point against largest column offsets of 8.1 to 17.7 mV, and passes code 3 (21.0 mV). Three dies (seeds 3, 4 and 14) have a 0.5 to 1.5% chance of failing at code 3 and are counted near the boundary. Both stuck dies flag code 7 and fail at every code.
 
 The reset test (tb/tb_march_reset.sv, `make march-reset`) starts with every register and q unknown, resets for two clocks and watches the 40 output bits for 40 clocks, then starts a sweep, resets it 700 clocks in and watches them again. Any bit seen unknown counts once.
 
-flow/run.sh takes the sequencer through the kit's stock OpenROAD-flow-scripts flow on sky130hd (flow/config.mk, flow/constraint.sdc, 2 threads, into build/flow) with CORNERS = slow fast on sky130_fd_sc_hd__ss_100C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95. It then times the routed design at each corner alone with the flow's OpenRCX parasitics, 5% added to late delays and 5% taken from early ones. The violations are the routing DRC report's entries, the flow's own antenna, slew, capacitance, fanout, setup and hold counts, each pin over a limit at either corner, and every line of check_setup. The input delay of mem_q is 5 ns (q 3.5 ns after mem_clk, which leaves its register about 1 ns after clk), and the other ports have 2 ns. Synthesis gives 323 cells (2619 um2), placed at 50% utilization.
+flow/run.sh takes the sequencer through the kit's stock OpenROAD-flow-scripts flow on sky130hd (flow/config.mk, flow/constraint.sdc, 2 threads, into build/flow) with CORNERS = slow fast on sky130_fd_sc_hd__ss_n40C_1v60 and sky130_fd_sc_hd__ff_n40C_1v95, the kit's slowest and fastest cells within the supply range. It then times the routed design at each corner alone with the flow's OpenRCX parasitics, 5% added to late delays and 5% taken from early ones. The violations are the routing DRC report's entries, the flow's own antenna, slew, capacitance, fanout, setup and hold counts, each pin over a limit at either corner, and every line of check_setup. The input delay of mem_q is 5 ns (q 3.5 ns after mem_clk, which leaves its register about 1 ns after clk), and the other ports have 2 ns. Synthesis gives 323 cells (2619 um2), placed at 50% utilization.
 
 | Figure | Limit | Value |
 |---|---|---|
 | violations | 0 | 0 |
-| setup slack at slow, ns | at least 0 | 3.261 |
-| hold slack at slow, ns | at least 0 | 0.757 |
-| setup slack at fast, ns | at least 0 | 4.398 |
+| setup slack at slow, ns | at least 0 | 2.062 |
+| hold slack at slow, ns | at least 0 | 0.760 |
+| setup slack at fast, ns | at least 0 | 4.025 |
 | hold slack at fast, ns | at least 0 | 0.169 |
 
 The planted fault tests/faults/march_reports_next_code.patch reports the code one step further down the sweep than the first failing one. The bench then fails 28 checks (one on every offset die, two on each stuck die), and the sign-off's fault check on it alone reports it caught by march_bench.
