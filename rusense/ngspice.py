@@ -26,7 +26,7 @@ class NgspiceError(RuntimeError):
     pass
 
 
-def run(deck, folder, name, ngspice=NGSPICE):
+def run(deck, folder, name, ngspice=NGSPICE, timeout=TIMEOUT_S, figures=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(STARTUP)
@@ -40,24 +40,29 @@ def run(deck, folder, name, ngspice=NGSPICE):
             cwd=folder,
             capture_output=True,
             text=True,
-            timeout=TIMEOUT_S,
+            timeout=timeout,
         )
     except FileNotFoundError as error:
         raise NgspiceError(f"cannot start {ngspice}: {error}") from error
     except subprocess.TimeoutExpired as error:
-        raise NgspiceError(f"{deck_path} ran past {TIMEOUT_S} s") from error
+        raise NgspiceError(f"{deck_path} ran past {timeout} s") from error
 
     log = result.stdout + result.stderr
     log_path.write_text(log)
     if result.returncode != 0:
         raise NgspiceError(f"ngspice exited with {result.returncode} on {deck_path}, see {log_path}")
-    check_log(log, log_path)
+    check_log(log, log_path, figures)
     return log
 
 
-def check_log(log, source="ngspice output"):
+def check_log(log, source="ngspice output", figures=()):
+    """figures names printed figures whose own name holds a marker (the read
+    bench's errors); their "name = number" lines are let through."""
     for line in log.splitlines():
         lowered = line.lower()
+        match = VALUE_LINE.match(line)
+        if match and match.group(1) in figures:
+            continue
         # A .meas that names "error" in its own label would trip this, so none may.
         for marker in FAILURE_MARKERS:
             if marker in lowered and not lowered.startswith("warning"):
