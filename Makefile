@@ -12,7 +12,7 @@ CELL_NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 GENERATED := netlist/rs_array.spice netlist/rs_columns.spice netlist/rusense.spice
 READ_DECKS := build/read.sp build/read_full.sp build/energy.sp build/offset_slice.sp
 
-.PHONY: all setup netlist size read mc energy crossings plots test check clean check-corner slice lvs pex slice-png
+.PHONY: all setup netlist size read mc energy crossings plots test check clean check-corner slice lvs pex slice-png model compare
 
 all: netlist
 
@@ -97,6 +97,19 @@ crossings: netlist
 	  echo "== $$crossing"; grep -E '^row |^[a-z_]+ [a-z0-9_]+ .*[:=]' build/crossings/$$crossing.log; done; \
 	exit $$status
 
+# MODEL
+# make model compiles the real-number model with its read testbench. make
+# compare runs the model bench at CORNER as CI does: block runs for the
+# parameters, one transistor read with the drawn slice, and the model.
+model: build/model/tb_read.vvp
+
+build/model/tb_read.vvp: model/rs_model.sv model/tb_read.sv
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+compare: check-corner netlist slice
+	/usr/bin/time -v signoff sim signoff/rusense.toml model --corner $(CORNER) --out build/model_$(CORNER)
+
 # DATASHEET PLOT
 # doc/strobe_codes.png is generated from the strobe logs of the last make check.
 plots:
@@ -127,7 +140,7 @@ PIP_PACKAGES := numpy scipy pytest matplotlib
 setup:
 	apt-get update -qq && apt-get install -y -qq $(APT_PACKAGES)
 	$(PYTHON) -m pip install --no-cache-dir -q $(PIP_PACKAGES)
-	for tool in ngspice xschem magic signoff; do command -v $$tool >/dev/null || \
+	for tool in ngspice xschem magic iverilog vvp signoff; do command -v $$tool >/dev/null || \
 	  { echo "$$tool is not installed; it comes with the chip machine image" >&2; exit 1; }; done
 
 # TESTS
