@@ -88,8 +88,9 @@ save se q0 q1 q2 q3 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 xslice.xsa0.pair_bl xsli
 * SWEEP
 * Each run gives every column the same size of difference, with the signs
 * of the first half of the runs swapped in the second half, so each column
-* decides both ways.
-compose sizes values 0.004 0.0087 0.019 0.042 0.0916 0.2
+* decides both ways. The sizes start at 10 mV because at ss_1v62_m40 a 4 mV
+* input left out and outb both near mid-supply to the end of the se pulse.
+compose sizes values 0.01 0.02 0.04 0.08 0.16 0.3
 let count = length(sizes)
 let run = 0
 while run lt 2*count
@@ -103,7 +104,7 @@ while run lt 2*count
   alterparam dv2 = $&even
   alterparam dv3 = $&odd
   reset
-  tran 5p 4.6n
+  tran 5p 5.6n
 
   * SECOND STROBE
   * The commit point is when the input pair's drains have fallen 0.5 V.
