@@ -59,14 +59,9 @@ def mosfet(name, drain, gate, source, body, kind, width):
     )
 
 
-def header(title, cells=(), setup=None):
-    """Title, kit and cells. setup replaces the typical kit lines and the cells,
-    for a run at another corner whose lines bring both."""
-    if setup is None:
-        lines = [f"* {title}", f".lib {KIT_LIB} tt", f".temp {TEMP}", f".param vdd={VDD}"]
-        lines += [f".include {BUILD / cell}.spice" for cell in cells]
-    else:
-        lines = [f"* {title}", *setup]
+def header(title, cells=()):
+    lines = [f"* {title}", f".lib {KIT_LIB} tt", f".temp {TEMP}", f".param vdd={VDD}"]
+    lines += [f".include {BUILD / cell}.spice" for cell in cells]
     lines += [
         ".subckt unit in out vdd vss",
         mosfet("xp", "out", "in", "vdd", "vdd", "pfet", UNIT_PMOS_W),
@@ -238,10 +233,10 @@ def loads(folder):
 
 
 # BITLINE SWEEP
-def bitline_deck(setup=None):
+def bitline_deck():
     """One column as the array has it: 16 cells, the wire, precharge and write
     driver off, and the amplifier's input pair with se low. Row 0 reads a 0."""
-    lines = header("rusense size: bitline slew of one read", CELLS, setup)
+    lines = header("rusense size: bitline slew of one read", CELLS)
     lines += [
         "vsrc src 0 pulse(0 {vdd} 100p 40p 40p 2n 4n)",
         "xwl_in src wl_b vdd vss unit",
@@ -261,12 +256,9 @@ def bitline_deck(setup=None):
         "xwrite vss vss bl blb vdd vss rs_write_driver",
         "xsense vss bl blb sense_out sense_outb vdd vss rs_sense_amp",
     ]
-    # The levels follow the run's own supply, so the deck serves other corners.
     measures = [
-        f"let from_level = v(vdd)[0] - {SLEW_FROM_MV / 1000}",
-        f"let to_level = v(vdd)[0] - {SLEW_TO_MV / 1000}",
-        "meas tran slew_from when v(bl)=$&from_level fall=1",
-        "meas tran slew_to when v(bl)=$&to_level fall=1",
+        f"meas tran slew_from when v(bl)={VDD - SLEW_FROM_MV / 1000} fall=1",
+        f"meas tran slew_to when v(bl)={VDD - SLEW_TO_MV / 1000} fall=1",
     ]
     return "\n".join(lines + control(f"tran {TIME_STEP} 1.5n", measures))
 

@@ -140,14 +140,3 @@ def test_plan_takes_the_swept_slew_over_the_estimate():
     assert result["slew_estimate"] == pytest.approx(1e9)
     assert result["slew"] == pytest.approx(0.8e9)
     assert result["delta"] == pytest.approx(25e-12)
-
-
-def test_bitline_deck_takes_a_corner_setup_and_its_own_supply():
-    typical = size.bitline_deck()
-    assert f".lib {size.KIT_LIB} tt" in typical
-    corner = size.bitline_deck([".include /run/header.spice", ".include /run/cells.spice"])
-    assert ".lib " not in corner
-    assert ".include /run/header.spice" in corner and ".include /run/cells.spice" in corner
-    assert not any(line.startswith(".include") and "build" in line for line in corner.splitlines())
-    assert "let from_level = v(vdd)[0] - 0.02" in corner
-    assert "let to_level = v(vdd)[0] - 0.12" in corner
