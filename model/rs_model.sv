@@ -22,7 +22,6 @@ module rs_model (
   real t_wl0_ps = 1111.0;      // clk to data wordline, extrapolated to code 0
   real slew_mv_ps = 1.155;     // bitline slew s
   real window_ps = 25.0;       // integration window t_w after se
-  real wl_end_ps = 1.0e6;      // se to the data wordline's fall; the defaults fold it into t_wl0_ps and window_ps
   real tau_l_ps = 16.28;       // latch time constant
   real t0_ps = 106.6;          // latch fixed delay
   real swing_mv = 900.0;       // latch output swing
@@ -69,15 +68,12 @@ module rs_model (
     return t_se0_ps + strobe_code * step_ps;
   endfunction
 
-  // Code 0 holds the data wordline low in a read. se_in also ends the data
-  // wordline, so the bitline develops until the commit point or until the
-  // wordline falls, whichever comes first.
+  // Code 0 holds the data wordline low in a read.
   function automatic real commit_dv_mv(input int strobe_code);
-    real developing_ps, stop_ps;
+    real developing_ps;
     if (strobe_code == 0)
       return 0.0;
-    stop_ps = wl_end_ps < window_ps ? wl_end_ps : window_ps;
-    developing_ps = se_time_ps(strobe_code) + stop_ps - (t_wl0_ps + strobe_code * (step_ps - delta_ps));
+    developing_ps = se_time_ps(strobe_code) + window_ps - (t_wl0_ps + strobe_code * (step_ps - delta_ps));
     return developing_ps > 0.0 ? slew_mv_ps * developing_ps : 0.0;
   endfunction
 
@@ -96,7 +92,6 @@ module rs_model (
     void'($value$plusargs("t_wl0_ps=%f", t_wl0_ps));
     void'($value$plusargs("slew_mv_ps=%f", slew_mv_ps));
     void'($value$plusargs("window_ps=%f", window_ps));
-    void'($value$plusargs("wl_end_ps=%f", wl_end_ps));
     void'($value$plusargs("tau_l_ps=%f", tau_l_ps));
     void'($value$plusargs("t0_ps=%f", t0_ps));
     void'($value$plusargs("swing_mv=%f", swing_mv));

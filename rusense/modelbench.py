@@ -16,7 +16,7 @@ MODEL = ROOT / "model"
 
 READ_ROWS = [0]
 CODE = readdeck.DEFAULT_CODE
-TIMING_CODES = (3, 7)
+TIMING_CODES = (1, 7)
 VVP_TIMEOUT_S = 120
 # The whole-path read takes up to about 20 minutes; the bench's own limit is 60.
 READ_TIMEOUT_S = 50 * 60
@@ -26,7 +26,7 @@ READ_TIMEOUT_S = 50 * 60
 QUIET = {"offset_mean_mv": 0.0, "offset_sigma_mv": 0.0, "noise_mv": 0.0}
 
 PARAMETERS = (
-    "t_se0_ps", "step_ps", "delta_ps", "t_wl0_ps", "slew_mv_ps", "window_ps", "wl_end_ps",
+    "t_se0_ps", "step_ps", "delta_ps", "t_wl0_ps", "slew_mv_ps", "window_ps",
     "tau_l_ps", "t0_ps", "swing_mv", "t_out_ps",
     "offset_mean_mv", "offset_sigma_mv", "noise_mv", "cycle_ps",
 )
@@ -104,13 +104,12 @@ def read_deck(header, netlist, rows=READ_ROWS):
 
 
 # BLOCK RUNS
-def timing_parameters(values, low=3, high=CODE):
+def timing_parameters(values, low=1, high=CODE):
     """t_se0, T, delta and t_wl0 from se and the data wordline at two codes.
 
-    se_in ends the data wordline, which at the lowest codes can stop before it
-    is fully up, so both lines are taken at codes low and high and extrapolated
-    to code 0. Code high is the read's code, where both come out exactly, and
-    where the wordline's fall is taken against se.
+    Code 0 holds the data wordline low in a read, so both lines are taken at
+    codes low and high and extrapolated to code 0. Code high is the read's
+    code, where both come out exactly.
     """
     se_low, se_high = values[f"se_code{low}_ps"], values[f"se_code{high}_ps"]
     wl_low, wl_high = values[f"wl_code{low}_ps"], values[f"wl_code{high}_ps"]
@@ -124,7 +123,6 @@ def timing_parameters(values, low=3, high=CODE):
     if values["window_ps"] <= 0:
         raise ModelBenchError(f"timing run: integration window {values['window_ps']:.1f} ps is not positive")
     return {
-        "wl_end_ps": values[f"wl_end_code{high}_ps"],
         "t_se0_ps": se_low - low * step,
         "step_ps": step,
         "delta_ps": step - wl_step,
@@ -138,7 +136,7 @@ def timing_run(setup):
     commit point in the code 7 read, which the model's commit_dv_mv is held to."""
     template = (BENCHES / "model_timing.sp").read_text()
     log = setup.run(setup.deck(template), "timing")
-    names = [f"{line}_code{code}_ps" for line in ("se", "wl", "wl_end") for code in TIMING_CODES] + ["window_ps"]
+    names = [f"{line}_code{code}_ps" for line in ("se", "wl") for code in TIMING_CODES] + ["window_ps"]
     differentials = [f"dv_se_code{CODE}_mv", f"dv_commit_code{CODE}_mv"]
     values = ngspice.parse_values(log, names + differentials, "timing run")
     return timing_parameters(values, *TIMING_CODES), {name: values[name] for name in differentials}
@@ -226,8 +224,9 @@ def latch_run(setup):
 
 
 def bitline_run(setup):
-    lines = [f".include {setup.header}", f".include {setup.netlist}"]
-    log = setup.run(size.bitline_deck(lines), "bitline")
+    """Bitline slew s in mV/ps, between the levels that make size uses."""
+    template = (BENCHES / "model_bitline.sp").read_text()
+    log = setup.run(setup.deck(template), "bitline")
     values = ngspice.parse_values(log, ["slew_from", "slew_to"], "bitline run")
     return size.bitline_slew(values["slew_from"], values["slew_to"]) * 1e-9
 

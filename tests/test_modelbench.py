@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from rusense import modelbench, ngspice, readdeck
+from rusense import modelbench, ngspice, readdeck, size
 
 CASES = Path(__file__).parent / "cases" / "modelbench"
 
@@ -11,23 +11,22 @@ CASES = Path(__file__).parent / "cases" / "modelbench"
 # TIMING RUN
 def timing_values():
     log = (CASES / "timing_ok.log").read_text()
-    names = [f"{line}_code{code}_ps" for line in ("se", "wl", "wl_end") for code in (3, 7)] + ["window_ps"]
+    names = [f"{line}_code{code}_ps" for line in ("se", "wl") for code in (1, 7)] + ["window_ps"]
     return ngspice.parse_values(log, names, "timing case")
 
 
-def test_timing_parameters_from_codes_3_and_7():
-    parameters = modelbench.timing_parameters(timing_values(), 3, 7)
+def test_timing_parameters_from_codes_1_and_7():
+    parameters = modelbench.timing_parameters(timing_values(), 1, 7)
     assert parameters["step_ps"] == pytest.approx(100.0)
     assert parameters["t_se0_ps"] == pytest.approx(1100.0)
     assert parameters["delta_ps"] == pytest.approx(20.0)
     assert parameters["t_wl0_ps"] == pytest.approx(1060.0)
     assert parameters["window_ps"] == pytest.approx(50.0)
-    assert parameters["wl_end_ps"] == pytest.approx(-130.0)
 
 
 def test_timing_parameters_give_the_measured_code_7_edges():
     values = timing_values()
-    parameters = modelbench.timing_parameters(values, 3, 7)
+    parameters = modelbench.timing_parameters(values, 1, 7)
     assert parameters["t_se0_ps"] + 7 * parameters["step_ps"] == pytest.approx(values["se_code7_ps"])
     wl_step = parameters["step_ps"] - parameters["delta_ps"]
     assert parameters["t_wl0_ps"] + 7 * wl_step == pytest.approx(values["wl_code7_ps"])
@@ -35,16 +34,16 @@ def test_timing_parameters_give_the_measured_code_7_edges():
 
 def test_timing_parameters_refuse_swapped_codes():
     values = timing_values()
-    swapped = dict(values, se_code3_ps=values["se_code7_ps"], se_code7_ps=values["se_code3_ps"])
+    swapped = dict(values, se_code1_ps=values["se_code7_ps"], se_code7_ps=values["se_code1_ps"])
     with pytest.raises(modelbench.ModelBenchError):
-        modelbench.timing_parameters(swapped, 3, 7)
-    swapped = dict(values, wl_code3_ps=values["wl_code7_ps"], wl_code7_ps=values["wl_code3_ps"])
+        modelbench.timing_parameters(swapped, 1, 7)
+    swapped = dict(values, wl_code1_ps=values["wl_code7_ps"], wl_code7_ps=values["wl_code1_ps"])
     with pytest.raises(modelbench.ModelBenchError):
-        modelbench.timing_parameters(swapped, 3, 7)
+        modelbench.timing_parameters(swapped, 1, 7)
 
 
 def test_timing_log_with_a_missing_edge_fails():
-    names = [f"{line}_code{code}_ps" for line in ("se", "wl") for code in (3, 7)] + ["window_ps"]
+    names = [f"{line}_code{code}_ps" for line in ("se", "wl") for code in (1, 7)] + ["window_ps"]
     with pytest.raises(ngspice.NgspiceError):
         ngspice.parse_values((CASES / "timing_missing.log").read_text(), names, "timing case")
 
@@ -129,8 +128,14 @@ def test_flat_slice_is_told_from_the_schematic_one():
     assert not modelbench.flat_slice(schematic)
 
 
+def test_bitline_levels_are_those_of_make_size():
+    text = (modelbench.BENCHES / "model_bitline.sp").read_text()
+    assert f"let from_level = v(vdd)[0] - {size.SLEW_FROM_MV / 1000:g}" in text
+    assert f"let to_level = v(vdd)[0] - {size.SLEW_TO_MV / 1000:g}" in text
+
+
 def test_templates_carry_the_run_includes():
-    for name in ("model_timing.sp", "model_latch.sp"):
+    for name in ("model_timing.sp", "model_latch.sp", "model_bitline.sp"):
         text = (modelbench.BENCHES / name).read_text()
         assert ".include $SIGNOFF_HEADER" in text
         assert ".include $SIGNOFF_NETLIST" in text
@@ -186,8 +191,8 @@ def test_stimulus_follows_the_read_pattern(tmp_path):
 
 def test_model_access_is_se_plus_latch_plus_output(tmp_path):
     parameters = dict(modelbench.QUIET, t_se0_ps=1100.0, step_ps=100.0, delta_ps=20.0, t_wl0_ps=1060.0,
-                      slew_mv_ps=1.0, window_ps=50.0, wl_end_ps=80.0, tau_l_ps=20.0, t0_ps=150.0,
-                      swing_mv=900.0, t_out_ps=200.0, cycle_ps=5000.0)
+                      slew_mv_ps=1.0, window_ps=50.0, tau_l_ps=20.0, t0_ps=150.0, swing_mv=900.0,
+                      t_out_ps=200.0, cycle_ps=5000.0)
     dv_mv = 1.0 * (1100 + 700 + 50 - (1060 + 7 * 80))
     expected = 1100 + 700 + 150 + 20 * math.log(900 / dv_mv) + 200
     access_ps, dv = modelbench.model_read(parameters, tmp_path)
@@ -196,12 +201,6 @@ def test_model_access_is_se_plus_latch_plus_output(tmp_path):
 
     slower = dict(parameters, t_out_ps=400.0)
     assert modelbench.model_read(slower, tmp_path / "slower")[0] == pytest.approx(expected + 200, abs=0.01)
-
-    # A wordline that falls 100 ps before se ends the bitline's development there.
-    cut = dict(parameters, wl_end_ps=-100.0)
-    cut_dv_mv = 1.0 * (1100 + 700 - 100 - (1060 + 7 * 80))
-    cut_expected = 1100 + 700 + 150 + 20 * math.log(900 / cut_dv_mv) + 200
-    assert modelbench.model_read(cut, tmp_path / "cut") == pytest.approx((cut_expected, cut_dv_mv), abs=0.01)
 
 
 # ERROR
