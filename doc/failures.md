@@ -205,3 +205,18 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Seen: in the offset bench's second read (schematic, no mismatch, a copy of the deck that wrote the waveforms) both floating bitlines fell from about 60 mV above vdd to 0.61 V below vdd at ss_1v62_m40 and 0.87 V below at ff_1v98_m40 once se rose (0.77 V at tt_1v80_25). The cell bench held its kicked bitlines at vdd - 0.6 V.
 - Cause: the input pair's gate capacitance couples the fall of the tail and the pair drains onto the released bitlines.
 - Fix: the cell bench holds them at vdd - 0.9 V. Every corner still keeps its 0, and the disturb margin falls from 624 to 910 mV to 325 to 610 mV.
+
+## Model's commit differential above the transistors' (not fixed)
+- Seen: the model bench at tt_1v80_25 (signoff sim, extracted slice) gave the model a commit-point differential of 362.8 mV at code 7, from s (t_se + t_w - t_wl) with its block-run parameters, while its own timing run measured 175.6 mV at se and 135.6 mV at the commit point on column 0.
+- Cause: the wordline's rising edge first kicks both bitlines up, so the differential only starts to grow about 85 ps after the wordline's 50% point and then grows at about 0.8 mV/ps. The strobe then takes about 40 mV off before the commit point.
+- Fix: none in the model's equations. Through the logarithm the difference is tau_l ln(362.8/135.6), about 25 ps of amplifier delay at tt, and the model's access time is within 0.51% of the transistors'. The bench prints both differentials, so the gap stays in view.
+
+## Bitline slew from the schematic column
+- Seen: the first model bench took s from make size's bitline sweep, 1.155 mV/ps at tt_1v80_25 (schematic amplifier as the load). Column 0 of the drawn slice gives 0.957 mV/ps (model bench's bitline run).
+- Cause: the slice's bitlines run the height of the slice and carry its wiring capacitance.
+- Fix: the bitline run hangs column 0 of the slice, with its 16 cells, wire and write driver.
+
+## Amplifier undecided at 4 mV at ss_1v62_m40
+- Seen: in the model bench's latch run at ss_1v62_m40 (extracted slice), a 4 mV input left out and outb both between 0.6 and 0.8 V at the end of a 1 ns se pulse, and at 7 mV the output latch took 590 to 670 ps after the amplifier's output crossed half the supply, against about 420 ps at 146 mV.
+- Cause: at the slow, cold corner the NMOS latch resolves slowly once its inputs are within a few mV, and the output latch waits for out and outb to part.
+- Fix: the latch run sweeps 10 to 300 mV. The amplifier is unchanged. A strobe code that leaves a few mV at the commit point is a failing code for the tester anyway.
