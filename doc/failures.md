@@ -208,7 +208,7 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 
 ## Model's commit differential above the transistors' (not fixed)
 - Seen: the model bench at tt_1v80_25 (signoff sim, extracted slice) gave the model a commit-point differential of 362.8 mV at code 7, from s (t_se + t_w - t_wl) with its block-run parameters, while its own timing run measured 175.6 mV at se and 135.6 mV at the commit point on column 0.
-- Cause: the wordline's rising edge first kicks both bitlines up, so the differential only starts to grow about 85 ps after the wordline's 50% point and then grows at about 0.8 mV/ps. The strobe then takes about 40 mV off before the commit point.
+- Cause: the wordline's rising edge first kicks both bitlines up, so the differential only starts to grow about 85 ps after the wordline's 50% point and then grows at about 0.8 mV/ps (waveforms of a copy of the timing run's deck at tt_1v80_25). The strobe then takes about 40 mV off before the commit point.
 - Fix: none in the model's equations. Through the logarithm the difference is tau_l ln(362.8/135.6), about 25 ps of amplifier delay at tt, and the model's access time is within 0.51% of the transistors'. The bench prints both differentials, so the gap stays in view.
 
 ## Bitline slew from the schematic column
@@ -217,6 +217,6 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Fix: the bitline run hangs column 0 of the slice, with its 16 cells, wire and write driver.
 
 ## Amplifier undecided at 4 mV at ss_1v62_m40
-- Seen: in the model bench's latch run at ss_1v62_m40 (extracted slice), a 4 mV input left out and outb both between 0.6 and 0.8 V at the end of a 1 ns se pulse, and at 7 mV the output latch took 590 to 670 ps after the amplifier's output crossed half the supply, against about 420 ps at 146 mV.
+- Seen: in the model bench's latch run at ss_1v62_m40 (extracted slice; waveforms from a copy of its deck), a 4 mV input left out and outb both between 0.6 and 0.8 V at the end of a 1 ns se pulse, and at 7 mV the output latch took 590 to 670 ps after the amplifier's output crossed half the supply, against about 420 ps at 146 mV.
 - Cause: at the slow, cold corner the NMOS latch resolves slowly once its inputs are within a few mV, and the output latch waits for out and outb to part.
 - Fix: the latch run sweeps 10 to 300 mV. The amplifier is unchanged. A strobe code that leaves a few mV at the commit point is a failing code for the tester anyway.
