@@ -133,7 +133,7 @@ def timing_parameters(values, low=1, high=CODE):
 
 def timing_run(setup):
     """The timing parameters, and the differentials of column 0 at se and at the
-    commit point in the code 7 read, which the model's commit_dv_mv is held to."""
+    commit point in the code 7 read, printed beside the model's commit_dv_mv."""
     template = (BENCHES / "model_timing.sp").read_text()
     log = setup.run(setup.deck(template), "timing")
     names = [f"{line}_code{code}_ps" for line in ("se", "wl") for code in TIMING_CODES] + ["window_ps"]
