@@ -214,11 +214,13 @@ The model bench (CI's model bench at every corner, or `make model compare CORNER
 
 The transistor read is the read bench's deck for row 0 alone (extracted slice), and model/tb_read.sv replays its cycles on the model. The model runs without offset and noise, because the read has no mismatch and a transient run has no noise. V_swing is vdd/2.
 
-Runs of `make model compare` on this design (signoff sim of the model bench, 2026-12-26):
+Runs of `make model compare` on this design (signoff sim of the model bench, 2026-12-26). The access times are at code 7, clk 50% to q 50% of the slowest bit, from the model with the run's parameters and from the one-row transistor read with the extracted slice. T and delta come from se and the data wordline at codes 1 and 7 in the timing run, and every run peaked at 2.9 GB, in the transistor read.
 
 | Corner | T, ps | delta, ps | s, mV/ps | tau_l, ps | t0, ps | t_out, ps | model, ns | transistors, ns | error | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-MODEL_ROWS
+| tt_1v80_25 | 104.0 | 31.1 | 0.957 | 25.4 | 147.4 | 245.0 | 2.332 | 2.344 | 0.51% | 12.9 min |
+| ss_1v62_m40 | 156.1 | 47.5 | 0.771 | 40.8 | 179.0 | 430.7 | 3.435 | 3.458 | 0.64% | 11.3 min |
+| ff_1v98_m40 | 79.8 | 25.3 | 1.701 | 15.7 | 95.4 | 178.9 | 1.714 | 1.721 | 0.39% | 12.2 min |
 
 The model's differential at the commit point is larger than the transistors' (362.8 mV against 135.6 mV on column 0 in the timing run at tt_1v80_25), because the wordline's edge kicks the bitlines up before they start to part and the strobe takes some of the differential back. Through the logarithm this costs about 25 ps of amplifier delay at tt (doc/failures.md). The bench prints both figures.
 
