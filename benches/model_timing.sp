@@ -212,8 +212,12 @@ let committed = v(vdd)[0] - 0.5
 let drains = (v(xslice.xsa0.pair_bl) + v(xslice.xsa0.pair_blb))/2
 
 * CYCLES
-* A measure that fails keeps its old value, so each starts at -1.
+* A measure that fails keeps its old value, so each starts at -1. In each
+* read the commit point of column 0 is when its input pair's drains have
+* fallen 0.5 V, and the differential there and at se are printed beside the
+* edges. The integration window is taken in the code 7 read.
 compose codes values 1 7
+let difference = v(bl0) - v(blb0)
 let missing = 0
 let k = 0
 while k lt 2
@@ -222,43 +226,37 @@ while k lt 2
   let t_clk = -1
   let t_se = -1
   let t_wl = -1
+  let t_commit = -1
   meas tran t_clk when v(clk)=$&half rise=1 td=$&start
   meas tran t_se when v(se)=$&half rise=1 td=$&start
   meas tran t_wl when v(wl0)=$&half rise=1 td=$&start
-  if (t_clk gt 0) and (t_se gt t_clk) and (t_wl gt t_clk)
+  if t_se gt 0
+    meas tran t_commit when drains=$&committed fall=1 td=$&t_se
+  end
+  if (t_clk gt 0) and (t_se gt t_clk) and (t_wl gt t_clk) and (t_commit gt t_se)
     let se_ps = (t_se - t_clk)*1e12
     let wl_ps = (t_wl - t_clk)*1e12
+    let dv_se = 0
+    let dv_commit = 0
+    meas tran dv_se find difference at=$&t_se
+    meas tran dv_commit find difference at=$&t_commit
+    let dv_se_mv = dv_se*1e3
+    let dv_commit_mv = dv_commit*1e3
     echo "se_code{$&code}_ps = $&se_ps"
     echo "wl_code{$&code}_ps = $&wl_ps"
+    echo "dv_se_code{$&code}_mv = $&dv_se_mv"
+    echo "dv_commit_code{$&code}_mv = $&dv_commit_mv"
+    if code eq 7
+      let window = (t_commit - t_se)*1e12
+      echo "window_ps = $&window"
+    end
   else
     let missing = missing + 1
   end
   let k = k + 1
 end
-
-* INTEGRATION WINDOW
-* se 50% to the commit point of column 0 in the code 7 read, when the input
-* pair's drains have fallen 0.5 V. The differential there and at se are
-* printed beside it.
-let t_commit = -1
-meas tran t_commit when drains=$&committed fall=1 td=$&t_se
-if (t_se gt 0) and (t_commit gt t_se)
-  let window = (t_commit - t_se)*1e12
-  echo "window_ps = $&window"
-  let difference = v(bl0) - v(blb0)
-  let dv_se = 0
-  let dv_commit = 0
-  meas tran dv_se find difference at=$&t_se
-  meas tran dv_commit find difference at=$&t_commit
-  let dv_se_mv = dv_se*1e3
-  let dv_commit_mv = dv_commit*1e3
-  echo "dv_se_code7_mv = $&dv_se_mv"
-  echo "dv_commit_code7_mv = $&dv_commit_mv"
-else
-  let missing = missing + 1
-end
 if missing gt 0
-  echo "model timing: $&missing edges missing"
+  echo "model timing: $&missing cycles lack an edge"
 end
 .endc
 .end

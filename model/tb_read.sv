@@ -111,6 +111,7 @@ module tb_read;
 
     $display("access_ps = %.3f", access_ps);
     $display("commit_dv_mv = %.3f", dut.commit_dv_mv(strobe_code));
+    $display("commit_dv_code1_mv = %.3f", dut.commit_dv_mv(1));
     $display("errors = %0d", errors);
     $display("reads = %0d", dut.reads);
     $display("early_edges = %0d", dut.early_edges);

@@ -133,11 +133,11 @@ def timing_parameters(values, low=1, high=CODE):
 
 def timing_run(setup):
     """The timing parameters, and the differentials of column 0 at se and at the
-    commit point in the code 7 read, printed beside the model's commit_dv_mv."""
+    commit point in both reads, printed beside the model's commit_dv_mv."""
     template = (BENCHES / "model_timing.sp").read_text()
     log = setup.run(setup.deck(template), "timing")
     names = [f"{line}_code{code}_ps" for line in ("se", "wl") for code in TIMING_CODES] + ["window_ps"]
-    differentials = [f"dv_se_code{CODE}_mv", f"dv_commit_code{CODE}_mv"]
+    differentials = [f"dv_{point}_code{code}_mv" for point in ("se", "commit") for code in TIMING_CODES]
     values = ngspice.parse_values(log, names + differentials, "timing run")
     return timing_parameters(values, *TIMING_CODES), {name: values[name] for name in differentials}
 
@@ -276,9 +276,11 @@ def model_read(parameters, folder):
 
 
 def model_figures(output):
-    """Access time of the slowest bit, ps, and the commit-point differential at the read's code, mV."""
+    """Access time of the slowest bit, ps, and the commit-point differentials, mV,
+    at the read's code and at code 1."""
+    names = ["access_ps", "commit_dv_mv", "commit_dv_code1_mv", "errors", "early_edges"]
     try:
-        values = ngspice.parse_values(output, ["access_ps", "commit_dv_mv", "errors", "early_edges"], "model")
+        values = ngspice.parse_values(output, names, "model")
     except ngspice.NgspiceError as error:
         raise ModelBenchError(str(error)) from error
     if values["errors"] != 0:
@@ -287,7 +289,7 @@ def model_figures(output):
         raise ModelBenchError(f"model: {values['early_edges']:g} clock edges came within cycle_ps")
     if values["access_ps"] <= 0:
         raise ModelBenchError("model: no read set an access time")
-    return values["access_ps"], values["commit_dv_mv"]
+    return values["access_ps"], {CODE: values["commit_dv_mv"], 1: values["commit_dv_code1_mv"]}
 
 
 def error_pct(model_ns, transistor_ns):
@@ -326,9 +328,10 @@ def main(argv=None, env=None):
     for name in PARAMETERS:
         print(f"{name} = {parameters[name]:.6g}")
     print(f"latch_fit_residual_pct = {100 * latch['latch_residual']:.3g}")
-    print(f"dv_commit_model_mv = {model_dv_mv:.4g}")
-    print(f"dv_se_block_mv = {differentials[f'dv_se_code{CODE}_mv']:.4g}")
-    print(f"dv_commit_block_mv = {differentials[f'dv_commit_code{CODE}_mv']:.4g}")
+    for code in sorted(model_dv_mv):
+        print(f"dv_commit_code{code}_model_mv = {model_dv_mv[code]:.4g}")
+        print(f"dv_commit_code{code}_block_mv = {differentials[f'dv_commit_code{code}_mv']:.4g}")
+    print(f"dv_se_code{CODE}_block_mv = {differentials[f'dv_se_code{CODE}_mv']:.4g}")
     print(f"access_model_ns = {model_ns:.6g}")
     print(f"access_transistor_ns = {transistor_ns:.6g}")
     print(f"access_error_pct = {error:.4g}")

@@ -166,7 +166,7 @@ def test_main_fails_outside_signoff(capsys):
 
 # MODEL
 def test_model_figures_read_the_access_time():
-    assert modelbench.model_figures((CASES / "model_ok.log").read_text()) == pytest.approx((2177.286, 170.0))
+    assert modelbench.model_figures((CASES / "model_ok.log").read_text()) == (pytest.approx(2177.286), {7: pytest.approx(170.0), 1: pytest.approx(60.0)})
 
 
 @pytest.mark.parametrize("case", ["model_errors.log", "model_garbled.log"])
@@ -197,7 +197,8 @@ def test_model_access_is_se_plus_latch_plus_output(tmp_path):
     expected = 1100 + 700 + 150 + 20 * math.log(900 / dv_mv) + 200
     access_ps, dv = modelbench.model_read(parameters, tmp_path)
     assert access_ps == pytest.approx(expected, abs=0.01)
-    assert dv == pytest.approx(dv_mv, abs=0.01)
+    assert dv[7] == pytest.approx(dv_mv, abs=0.01)
+    assert dv[1] == pytest.approx(1.0 * (1100 + 100 + 50 - (1060 + 80)), abs=0.01)
 
     slower = dict(parameters, t_out_ps=400.0)
     assert modelbench.model_read(slower, tmp_path / "slower")[0] == pytest.approx(expected + 200, abs=0.01)
