@@ -218,11 +218,13 @@ Runs of `make model compare` on this design (signoff sim of the model bench, 202
 
 | Corner | T, ps | delta, ps | s, mV/ps | tau_l, ps | t0, ps | t_out, ps | model, ns | transistors, ns | error | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_25 | 104.0 | 31.1 | 0.957 | 25.4 | 147.4 | 245.0 | 2.332 | 2.344 | 0.51% | 12.9 min |
+| tt_1v80_25 | 104.0 | 31.1 | 0.957 | 25.4 | 147.4 | 245.0 | 2.332 | 2.344 | 0.51% | 12.5 min |
 | ss_1v62_m40 | 156.1 | 47.5 | 0.771 | 40.8 | 179.0 | 430.7 | 3.435 | 3.458 | 0.64% | 11.3 min |
 | ff_1v98_m40 | 79.8 | 25.3 | 1.701 | 15.7 | 95.4 | 178.9 | 1.714 | 1.721 | 0.39% | 12.2 min |
+| sf_1v62_125 | 122.4 | 36.0 | 0.632 | 31.2 | 183.5 | 296.1 | 2.823 | 2.838 | 0.55% | 12.3 min |
+| fs_1v98_m40 | 86.5 | 26.0 | 1.377 | 21.7 | 121.5 | 193.6 | 1.900 | 1.909 | 0.45% | 13.0 min |
 
-The model's differential at the commit point is larger than the transistors' (362.8 mV against 135.6 mV on column 0 in the timing run at tt_1v80_25), because the wordline's edge kicks the bitlines up before they start to part and the strobe takes some of the differential back. Through the logarithm this costs about 25 ps of amplifier delay at tt (doc/failures.md). The bench prints both figures.
+Access agrees within 0.7% at every corner, but the model's differential at the commit point runs 2 to 3 times the transistors'. Column 0 of the timing run holds 53.2 mV at code 1 and 135.6 mV at code 7 at tt_1v80_25 (62.2 and 162.2 mV at fs_1v98_m40), where the model gives 184.1 and 362.8 mV (212.2 and 427.1 mV). The wordline's edge kicks the bitlines up before they start to part, and the strobe takes part of the differential back, and the model's straight line from the wordline's 50% point holds neither. At code 7 this costs only about 25 ps of amplifier delay through the logarithm, but the model's step a code (s delta, 29.8 mV at tt) is about twice the read path's (13.7 mV), so a bench around the model sees more margin than the transistors leave. Note also that code 1 leaves 53.2 mV at the commit point in the read path, where the strobe bench (row 9, schematic columns) gives 2.15 mV. Both stand in signoff/pending. The bench prints these figures at every corner; the runs at ss_1v62_m40, ff_1v98_m40 and sf_1v62_125 came before it printed code 1 (doc/failures.md).
 
 The planted fault tests/faults/input_pair_minimum.patch draws the amplifier's input pair at 0.42/0.15 in one finger. On a patched copy the noise bench gives 3.47, 5.23, 3.46, 4.07 and 2.84 mV rms at tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40 against 1.2 mV (signoff sim, schematic), so latch_noise fails at every corner. The patch changes the schematic and not the drawn slice, so its effect on the model was taken from the model bench's latch run alone on the schematic netlists that `signoff sim --schematic` gives, at tt_1v80_25, with and without the patch: tau_l moves from 19.9 to 13.8 ps, t0 from 93.9 to 131.4 ps and t_out from 141.7 to 172.0 ps.
 

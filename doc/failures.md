@@ -209,7 +209,7 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 ## Model's commit differential above the transistors' (not fixed)
 - Seen: the model bench at tt_1v80_25 (signoff sim, extracted slice) gave the model a commit-point differential of 362.8 mV at code 7, from s (t_se + t_w - t_wl) with its block-run parameters, while its own timing run measured 175.6 mV at se and 135.6 mV at the commit point on column 0.
 - Cause: the wordline's rising edge first kicks both bitlines up, so the differential only starts to grow about 85 ps after the wordline's 50% point and then grows at about 0.8 mV/ps (waveforms of a copy of the timing run's deck at tt_1v80_25). The strobe then takes about 40 mV off before the commit point.
-- Fix: none in the model's equations. Through the logarithm the difference is tau_l ln(362.8/135.6), about 25 ps of amplifier delay at tt, and the model's access time is within 0.51% of the transistors'. The bench prints both differentials, so the gap stays in view.
+- Fix: none in the model's equations. Through the logarithm the difference is tau_l ln(362.8/135.6), about 25 ps of amplifier delay at tt, and the model's access time is within 0.51% of the transistors'. The gap is larger for the margin: at code 1 the model gives 184.1 mV against 53.2 mV, so its step a code (29.8 mV) is about twice the read path's (13.7 mV). The bench prints both differentials at codes 1 and 7, and signoff/pending holds the gap.
 
 ## Bitline slew from the schematic column
 - Seen: the first model bench took s from make size's bitline sweep, 1.155 mV/ps at tt_1v80_25 (schematic amplifier as the load). Column 0 of the drawn slice gives 0.957 mV/ps (model bench's bitline run).
