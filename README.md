@@ -73,7 +73,7 @@ Set up and run the tests (pytest, then `signoff run` on signoff/rusense.toml wit
 
     make setup check
 
-`make read CORNER=ss_1v62_m40` reads at another corner of the configuration. `make size` prints the chain sizing, `make energy` the energy of one read by block, `make mc` runs 30 fixed-seed mismatch samples of the offset bench, `make crossings` runs the corners outside CI, and `make slice lvs pex` draws, checks and extracts the slice. `make march` and `make march-reset` run the sequencer's bench and reset test in Icarus, and `make flow` takes the sequencer through the stock OpenROAD flow.
+`make read CORNER=ss_1v62_m40` reads at another corner of the configuration. `make model compare CORNER=ss_1v62_m40` runs the model against the transistors. `make size` prints the chain sizing, `make energy` the energy of one read by block, `make mc` runs 30 fixed-seed mismatch samples of the offset bench, `make crossings` runs the corners outside CI, and `make slice lvs pex` draws, checks and extracts the slice. `make march` and `make march-reset` run the sequencer's bench and reset test in Icarus, and `make flow` takes the sequencer through the stock OpenROAD flow.
 
 ## Ports
 
@@ -187,7 +187,8 @@ The planted fault tests/faults/march_reports_next_code.patch reports the code on
 | tb/ | the sequencer's bench around the model and its reset test, in Icarus |
 | flow/ | the sequencer's flow script, its flow configuration and its constraints |
 | benches/ | ngspice decks for the cell, strobe, offset, noise and power-up benches |
-| rusense/ | sizing (`make size`), the read and energy bench writers (build/read.sp, build/read_full.sp and build/energy.sp, made by `make netlist`), the offset statistics and the datasheet plot (`make plots`) |
+| model/ | the real-number model and its read testbench |
+| rusense/ | sizing (`make size`), the model bench, the read and energy bench writers (build/read.sp, build/read_full.sp and build/energy.sp, made by `make netlist`), the offset statistics and the datasheet plot (`make plots`) |
 | signoff/ | the sign-off configurations of the read path and the slice, the locked limits and the open items |
 | tests/ | pytest for the project's own measurement code, its cases, and the planted faults |
 | doc/ | design review, design failures, and the datasheet plots |
@@ -266,6 +267,34 @@ layout/rs_slice.tcl draws columns 0 to 3 (precharge, amplifier, output latch) at
 | cycles from a forced state to idle | 0 | 0 | 0 |
 
 The hot, low-supply crossings miss the 10 mV that margin_step_min asks for one code, and at ss_1v62_125 the offset bench's search gave no figure, because a read with 12.5 mV at se was still undecided at the end of the run, about 0.9 ns after se_in. Both stand in signoff/pending. Larger step loads meet the margin there but push the access at ss_1v62_m40 over 3.5 ns (doc/failures.md).
+
+## Model
+
+model/rs_model.sv is the read path as real-number SystemVerilog, for benches that need many reads (Icarus, `iverilog -g2012`). In a read at code c, se comes t_se0 + c T after clk and the data wordline t_wl0 + c (T - delta) after clk, and the amplifier takes the commit-point differential dV = s (t_se + t_w - t_wl), which is 0 at code 0. Each bit decides on +dV or -dV less its column's offset and a noise draw, and q follows se after t0 + tau_l ln(V_swing/|input|) + t_out. Every parameter can be set with +name=value.
+
+The model bench (CI's model bench at every corner, or `make model compare CORNER=...`) takes the parameters from block runs at the corner and then holds the model to one transistor read:
+
+| Block run | Deck | Parameters |
+|---|---|---|
+| reads of row 0 at codes 1 and 7 through the control, timing, decoder, drawn slice and the other 12 columns, with a light array | benches/model_timing.sp | t_se0, T, delta and t_wl0 from se and the wordline at 50%, t_w from se to where the input pair's drains have fallen 0.5 V |
+| column 0 of the drawn slice with its 16 cells, se low | benches/model_bitline.sp | s, between 20 and 120 mV below vdd |
+| the drawn slice strobed twice, 10 to 300 mV of both signs on its four columns | benches/model_latch.sp | tau_l and t0, fitted to se to the amplifier's output against the differential at the commit point (slowest column), and t_out from the amplifier's output to q into 10 fF at the largest input |
+
+The transistor read is the read bench's deck for row 0 alone (extracted slice), and model/tb_read.sv replays its cycles on the model. The model runs without offset and noise, because the read has no mismatch and a transient run has no noise. V_swing is vdd/2.
+
+Runs of `make model compare` on this design (signoff sim of the model bench, 2026-12-26). The access times are at code 7, clk 50% to q 50% of the slowest bit, from the model with the run's parameters and from the one-row transistor read with the extracted slice. T and delta come from se and the data wordline at codes 1 and 7 in the timing run, and every run peaked at 2.9 GB, in the transistor read.
+
+| Corner | T, ps | delta, ps | s, mV/ps | tau_l, ps | t0, ps | t_out, ps | model, ns | transistors, ns | error | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1v80_25 | 104.0 | 31.1 | 0.957 | 25.4 | 147.4 | 245.0 | 2.332 | 2.344 | 0.51% | 12.5 min |
+| ss_1v62_m40 | 156.1 | 47.5 | 0.771 | 40.8 | 179.0 | 430.7 | 3.435 | 3.458 | 0.64% | 11.3 min |
+| ff_1v98_m40 | 79.8 | 25.3 | 1.701 | 15.7 | 95.4 | 178.9 | 1.714 | 1.721 | 0.39% | 12.2 min |
+| sf_1v62_125 | 122.4 | 36.0 | 0.632 | 31.2 | 183.5 | 296.1 | 2.823 | 2.838 | 0.55% | 12.3 min |
+| fs_1v98_m40 | 86.5 | 26.0 | 1.377 | 21.7 | 121.5 | 193.6 | 1.900 | 1.909 | 0.45% | 13.0 min |
+
+Access agrees within 0.7% at every corner, but the model's differential at the commit point runs 2 to 3 times the transistors'. Column 0 of the timing run holds 53.2 mV at code 1 and 135.6 mV at code 7 at tt_1v80_25 (62.2 and 162.2 mV at fs_1v98_m40), where the model gives 184.1 and 362.8 mV (212.2 and 427.1 mV). The wordline's edge kicks the bitlines up before they start to part, and the strobe takes part of the differential back, and the model's straight line from the wordline's 50% point holds neither. At code 7 this costs only about 25 ps of amplifier delay through the logarithm, but the model's step a code (s delta, 29.8 mV at tt) is about twice the read path's (13.7 mV), so a bench around the model sees more margin than the transistors leave. Note also that code 1 leaves 53.2 mV at the commit point in the read path, where the strobe bench (row 9, schematic columns) gives 2.15 mV. Both stand in signoff/pending. The bench prints these figures at every corner; the runs at ss_1v62_m40, ff_1v98_m40 and sf_1v62_125 came before it printed code 1 (doc/failures.md).
+
+The planted fault tests/faults/input_pair_minimum.patch draws the amplifier's input pair at 0.42/0.15 in one finger. On a patched copy the noise bench gives 3.47, 5.23, 3.46, 4.07 and 2.84 mV rms at tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40 against 1.2 mV (signoff sim, schematic), so latch_noise fails at every corner. The patch changes the schematic and not the drawn slice, so its effect on the model was taken from the model bench's latch run alone on the schematic netlists that `signoff sim --schematic` gives, at tt_1v80_25, with and without the patch: tau_l moves from 19.9 to 13.8 ps, t0 from 93.9 to 131.4 ps and t_out from 141.7 to 172.0 ps.
 
 ## Long runs
 
