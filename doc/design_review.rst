@@ -120,12 +120,15 @@ says that none does yet.
      - A layout slip had no short bench to show it.
      - minor
      - The layout fault aims at LVS of the slice.
-     - not built yet (fault pending).
+     - tests/faults/latch_drain_open.patch, an outb drain strip of the NMOS
+       latch left without its via in layout/rs_slice.tcl, caught by LVS in
+       signoff/slice.toml (CI).
    * - R17
      - An analog slice configuration could not include the models limits.
      - minor
      - A locked limits file of kind analog for the slice.
-     - not built yet (slice layout pending).
+     - signoff/slice.toml includes it, with DRC, LVS and the row
+       slice_offset_sigma on the extracted slice alone (CI).
    * - S1
      - Code 1 lands at six offset sigmas plus three noise sigmas and one step
        is worth 200 to 400 mV, so a die with 2 mV of offset and one with 25 mV
@@ -218,7 +221,9 @@ says that none does yet.
      - The strobe kicked the floating high bitline down by 0.6 V, which the
        offset bench hid by holding its bitlines through 5 kOhm.
      - serious
-     - The offset bench precharges and releases its bitlines.
+     - The offset bench precharges and releases its bitlines, and leaves
+       the amplifier 3 ns with se low before its trial read, as a 5 ns
+       cycle does.
      - offset bench, and the cell's write trip against the kicked bitline at
        fs_1v98_m40.
    * - T9

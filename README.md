@@ -35,7 +35,7 @@ Sense-enable is not a fixed inverter chain. A replica column with its own wordli
 
 ## Results
 
-Every figure here is from ngspice on the kit's transistors. The read bench and the offset bench run columns 0 to 3 as the drawn and extracted slice (Magic extraction, wiring capacitance) and the rest of the path as the schematic netlists. Every other bench runs the schematic. Runs, all of 2026-12-25, on this design (CI on commit b2beaed):
+Every figure here is from ngspice on the kit's transistors. The read bench and the offset bench run columns 0 to 3 as the drawn and extracted slice (Magic extraction, wiring capacitance) and the rest of the path as the schematic netlists. Every other bench runs the schematic. Runs, all of 2026-12-26, on this design (CI on commit e4e5592):
 
 - **CI**: `signoff run signoff/rusense.toml` and `signoff run signoff/slice.toml` as `make check` runs them, from a clean clone with an empty HOME.
 - **sim**: `signoff sim signoff/rusense.toml BENCH --corner CORNER`, the same decks as CI.
@@ -44,22 +44,22 @@ Every figure here is from ngspice on the kit's transistors. The read bench and t
 | Figure | Limit | tt_1v80_25 | ss_1v62_m40 | ff_1v98_m40 | sf_1v62_125 | fs_1v98_m40 | Run |
 |---|---|---|---|---|---|---|---|
 | read errors, bits (writes and reads of rows 0 and 15) | 0 | 0 | 0 | 0 | 0 | 0 | CI, read, extracted slice |
-| access time at code 7, clk 50% to q 50% into 10 fF, ns | at most 3.5; 2.5 at tt (stretch) | 2.345 | 3.448 | 1.716 | 2.843 | 1.907 | CI, read, extracted slice |
-| bitline differential at se at code 7, least, mV | at least 70 | 160.5 | 203.0 | 267.2 | 118.1 | 198.6 | CI, read, extracted slice |
-| read energy a cycle, precharge included, pJ | at most 12, at tt | **12.68** | 10.20 | 14.97 | 10.18 | 15.65 | CI, read, extracted slice |
-| offset sigma, 30 samples, mV | at most 8 (stretch 5) | **5.82** | | | | | CI, offset, extracted slice |
-| latch input-referred noise, mV rms (.noise estimate) | at most 1.2 | 0.88 | 1.02 | 0.73 | 1.06 | 0.72 | CI, noise, schematic |
-| strobe step, least / largest, ps | 60 to 240 | 103.7 / 106.4 | 155.7 / 159.1 | 79.6 / 82.3 | 122.1 / 125.0 | 86.1 / 88.2 | CI, strobe, schematic |
-| differential at se in a code 0 read, mV | at most 2 (own row) | 0.001 | 0.000 | 0.001 | 0.012 | 0.000 | CI, strobe, schematic |
-| differential at the commit point at code 1, size, mV | at most 15 (own row) | 2.15 | 3.06 | 0.54 | 2.55 | 0.60 | CI, strobe, schematic |
-| differential a code adds at the commit point, codes 1 to 7, mV | 10 to 30 (own rows) | 13.0 to 13.5 | 15.4 to 15.7 | 18.0 to 19.6 | 10.1 to 10.7 | 15.4 to 16.3 | CI, strobe, schematic |
-| pre_n falls after the later wordline, ps | at least 0 (own row) | 169 | 253 | 108 | 208 | 134 | CI, strobe, schematic |
+| access time at code 7, clk 50% to q 50% into 10 fF, ns | at most 3.5; 2.5 at tt (stretch) | 2.348 | 3.463 | 1.723 | 2.843 | 1.912 | CI, read, extracted slice |
+| bitline differential at se at code 7, least, mV | at least 70 | 155.2 | 196.7 | 261.6 | 115.3 | 191.4 | CI, read, extracted slice |
+| read energy a cycle, precharge included, pJ | at most 12, at tt | 11.80 | 9.50 | 13.95 | 9.45 | 14.59 | CI, read, extracted slice |
+| offset sigma, 30 samples, mV | at most 8 (stretch 5) | **5.09** | | | | | CI, offset, extracted slice |
+| latch input-referred noise, mV rms (.noise estimate) | at most 1.2 | 0.94 | 1.05 | 0.79 | 1.14 | 0.76 | CI, noise, schematic |
+| strobe step, least / largest, ps | 60 to 240 | 103.7 / 106.4 | 155.7 / 159.6 | 79.8 / 82.9 | 122.1 / 125.8 | 86.4 / 88.2 | CI, strobe, schematic |
+| differential at se in a code 0 read, mV | at most 2 (own row) | 0.001 | 0.000 | 0.001 | 0.010 | 0.000 | CI, strobe, schematic |
+| differential at the commit point at code 1, size, mV | at most 15 (own row) | 5.27 | 6.89 | 1.08 | 4.55 | 3.49 | CI, strobe, schematic |
+| differential a code adds at the commit point, codes 1 to 7, mV | 10 to 30 (own rows) | 12.2 to 13.7 | 13.9 to 16.2 | 18.1 to 20.6 | 10.2 to 10.6 | 14.6 to 16.6 | CI, strobe, schematic |
+| pre_n falls after the later wordline, ps | at least 0 (own row) | 136 | 198 | 85 | 168 | 109 | CI, strobe, schematic |
 | cycles whose strobe moved when code changed 300 ps after the edge | 0 (own row) | 0 | 0 | 0 | 0 | 0 | CI, strobe, schematic |
 | done before the next edge at code 7, 3 ns period | 1 (own row) | 1 | 1 | 1 | 1 | 1 | CI, strobe, schematic |
-| write wordline pulse at code 0, ps, and the write right | | 897, yes | 1299, yes | 680, yes | 1058, yes | 752, yes | CI, strobe, schematic |
+| write wordline pulse at code 0, ps, and the write right | | 895, yes | 1293, yes | 684, yes | 1056, yes | 750, yes | CI, strobe, schematic |
 | cycles from a forced state to idle | at most 1 (own row) | 0 | 0 | 0 | 0 | 0 | CI, powerup, schematic |
 
-Figures in bold miss a target and stand in signoff/pending. Read energy at tt_1v80_25 is 0.68 pJ over its limit after three recorded attempts, and the offset sigma meets 8 mV but not the 5 mV stretch target; the mean offset of the same 30 samples is 3.11 mV. The specification sets read energy at typical only, and the fast corners' figures are given for information. The slice's own sign-off, `signoff run signoff/slice.toml`, passes DRC, LVS and the planted layout fault, and gives an offset sigma of 5.87 mV over 30 samples of the drawn slice alone (CI). Codes 0 and 1 fail to read at every corner by design, and code 2 reads right at every corner. The crossings outside CI miss margin_step_min at the two hot, low-supply pairs (see Crossings). Not built yet, and listed in signoff/pending: the real-number model and model_agreement, the March C- sequencer with its bench, reset test and flow rows, make margin, and the planted faults that come with the model and the sequencer.
+Figures in bold miss a target and stand in signoff/pending. The offset sigma meets 8 mV but not the 5 mV stretch target, and the mean offset of the same 30 samples is 1.44 mV. The specification sets read energy at typical only, and the fast corners' figures are given for information. The slice's own sign-off, `signoff run signoff/slice.toml`, passes DRC, LVS and the planted layout fault, and gives an offset sigma of 5.15 mV (mean 1.53 mV) over 30 samples of the drawn slice alone (CI). In the strobe bench codes 0 and 1 fail to read at every corner by design, and code 2 reads right at every corner. The crossings outside CI miss margin_step_min at the two hot, low-supply pairs (see Crossings). Not built yet, and listed in signoff/pending: the real-number model and model_agreement, the March C- sequencer with its bench, reset test and flow rows, make margin, and the planted faults that come with the model and the sequencer.
 
 ## Getting started
 
@@ -87,7 +87,7 @@ Set up and run the tests (pytest, then `signoff run` on signoff/rusense.toml wit
 | q | out | 16 | read data into 10 fF, held until the next read |
 | vdd, vss | supply | | 1.62 to 1.98 V, -40 to 125 C |
 
-Inputs are captured at the rising edge and held while a cycle is active, so they may change at any time after the edge. q changes only in a read. A write fires the wordline at every code. At code 7 a cycle at ss_1v62_m40 ends about 4.4 ns after its edge, when the strobe line has reset, so the read bench runs a 5 ns period and the strobe bench 4.5 ns. The specification sets no cycle time.
+Inputs are captured at the rising edge and held while a cycle is active, so they may change at any time after the edge. q changes only in a read. A write fires the wordline at every code. At code 7 a cycle at ss_1v62_m40 ends about 4.4 ns after its edge, when the strobe line has reset, so the read bench runs a 5 ns period and the strobe bench 4.5 ns. That period also leaves the sense amplifiers more than the 3 ns with se low that they need to reset between reads, which the offset bench gives them (doc/failures.md, "Offset over its limit after the read energy fix"). The specification sets no cycle time.
 
 ## Strobe code and sense margin
 
@@ -183,36 +183,36 @@ layout/rs_slice.tcl draws columns 0 to 3 (precharge, amplifier, output latch) at
 
 ## Crossings
 
-`make crossings` runs each block's shortest benches (noise, offset, powerup, strobe and read) at three supply and temperature pairs that the specification allows but CI's corners do not hold, reached from a CI corner with `--at` (run of 2026-12-26 on this design, schematic except the read bench's extracted slice, 81 min CPU, 18 min on the clock).
+`make crossings` runs each block's shortest benches (noise, offset, powerup, strobe and read) at three supply and temperature pairs that the specification allows but CI's corners do not hold, reached from a CI corner with `--at`. The noise, powerup and strobe figures are from a run of 2026-12-26 on the amplifier of this design (schematic, 81 min CPU with the other two, 18 min on the clock). The read and offset figures are from `make crossings CROSSING_BENCHES="offset read"` on commit e4e5592, the same day (the read bench with the extracted slice, the offset bench on the extracted slice without mismatch, 47 min CPU, 16 min on the clock).
 
 | Figure | ss_1v62_125 | ff_1v98_125 | ff_1v62_125 |
 |---|---|---|---|
 | read errors, bits | 0 | 0 | 0 |
-| access time at code 7, ns | 3.41 | 1.89 | 2.50 |
-| bitline differential at se, least, mV | 85.7 | 125.3 | 105.0 |
+| access time at code 7, ns | 3.37 | 1.87 | 2.48 |
+| bitline differential at se, least, mV | 85.9 | 124.9 | 105.2 |
 | latch noise, mV rms | 1.12 | 1.02 | 1.05 |
-| offset without mismatch, mV | no figure | 1.75 | 0.40 |
+| offset without mismatch, mV | -0.28 | 2.44 | 2.05 |
 | strobe step, ps | 143.3 to 146.8 | 81.1 to 83.8 | 107.0 to 109.8 |
 | differential a code adds, mV | **6.92** to 8.81 | 11.62 to 12.30 | **9.48** to 10.28 |
 | code 1 at the commit point, mV | 2.94 | 2.74 | 1.29 |
 | cycles from a forced state to idle | 0 | 0 | 0 |
 
-The hot, low-supply crossings miss the 10 mV that margin_step_min asks for one code, and at ss_1v62_125 the offset bench's search gave no figure, because a read with 12.5 mV at se was still undecided at the end of the run, about 0.9 ns after se_in. Both stand in signoff/pending. Larger step loads meet the margin there but push the access at ss_1v62_m40 over 3.5 ns (doc/failures.md).
+The hot, low-supply crossings miss the 10 mV that margin_step_min asks for one code, and stand in signoff/pending. Larger step loads meet the margin there but push the access at ss_1v62_m40 over 3.5 ns (doc/failures.md). At ss_1v62_125 the offset search's first read, with -0.28 mV at se, was still undecided 0.9 ns after se_in, and that read gives the figure. The read bench at ff_1v98_125 draws 15.96 pJ a cycle, which the read energy limit at typical does not cover.
 
 ## Long runs
 
 | Command | What it ran | Result | CPU | Peak memory |
 |---|---|---|---|---|
-| `signoff sim signoff/rusense.toml offset --samples 30 -j 2`, as `make mc` | offset bench, 30 fixed-seed mismatch samples at tt_1v80_25, extracted slice | sigma 5.82 mV, mean 3.11 mV, samples from -6.85 to +20.71 mV | 20 min (1193 s), 10.7 min on the clock | 0.56 GB |
+| `signoff sim signoff/rusense.toml offset --samples 30 -j 3`, as `make mc` | offset bench, 30 fixed-seed mismatch samples at tt_1v80_25, extracted slice | sigma 5.09 mV, mean 1.44 mV, samples from -8.12 to +16.52 mV | 32 min (1895 s), 11.4 min on the clock | 0.56 GB |
 | `make energy` (the same signoff sim) | energy bench at tt_1v80_25 | 10.56 pJ, split above | 4.9 min (292 s) | 2.7 GB |
 | `make size` | the sizing sweeps and fits | see Sizing | 48 s | 0.41 GB |
-| `make crossings` | see Crossings | see Crossings | 33 min (1995 s) | 2.9 GB a read |
+| `make crossings`, then `make crossings CROSSING_BENCHES="offset read"` | see Crossings | see Crossings | 81 min, then 47 min (2821 s) | 2.9 GB a read |
 
 `make read`, the main job (all 16 words at tt_1v80_25), was not run on this tree: a run was started and stopped when the step loads changed. Its last run was on the first cut.
 
 ## Budgets
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 28.6 minutes on 8 cores and 146 CPU minutes (user time from `/usr/bin/time -v`, run of 2026-12-25 on commit b2beaed, `signoff run -j 6`), with two read benches of the crossings running beside it for its first part, against the plan's aim of 30 minutes. Of that, the read path's benches took 20.5 minutes on the clock, its planted fault 6.0 minutes and the slice's sign-off with its 30 offset samples 1.9 minutes. The read bench, at about 2.9 GB a corner, sets the memory: ten runs at once, several of them read benches, went past the machine's 23 GB, and the kernel stopped two of them.
+The whole of `.ci/run` on a clean clone with an empty HOME took 53 minutes on the clock and 183 CPU minutes (user time from `/usr/bin/time -v`, run of 2026-12-26 on commit e4e5592). It ran with `signoff run -j 4` (JOBS=4 in its environment) beside up to four other read benches, so it is no measure of CI on an idle machine, where it runs at -j 6. The read path's configuration took 38 minutes of spec and 11 minutes of its planted fault, and the slice's sign-off with its 30 offset samples 4 minutes. The read bench, at about 2.9 GB a corner, sets the memory: ten runs at once, several of them read benches, went past the machine's 23 GB in an earlier run, and the kernel stopped two of them.
 
 Access time along the se path at code 7, 50% to 50%, from the strobe bench (CI run, schematic), against the plan's table:
 

@@ -154,6 +154,7 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Seen: make crossings gave no offset figure at ss_1v62_125 (offset bench, no mismatch), before and after the read energy fix. In the later run the search's first read, with 4.7 mV at se, still had out1 and outb1 within 50 mV of each other at the end of the run, and the search stopped there.
 - Cause: at that corner the amplifier's own offset lies near the bitline differential of the search's first read, so that read was balanced and ended the search, but a figure was only given once both decisions had been seen.
 - Fix: a balanced read gives the figure even as the first read of the search. The offset bench then gave 5.84 mV at ss_1v62_125 (signoff sim, extracted slice, run of 2026-12-26).
+- Later: with the 3 ns gap of the fix in "Offset over its limit after the read energy fix", make crossings gave -0.28 mV at ss_1v62_125, again from a first read still balanced at the end of the run.
 
 ## Offset over its limit after the read energy fix
 - Seen: the first CI run of the read energy fix gave an offset sigma of 9.35 mV over 30 samples at tt_1v80_25 (mean -5.20 mV, samples from -22.6 to +22.2 mV) against 8 mV, and 8.26 mV for the drawn slice alone. 28 of the 30 searches ended on a balanced read, with out1 and outb1 both near 0.8 V at the end of the run.
