@@ -142,7 +142,7 @@ slice-png: slice
 # run at tt_1v80_25 and the model's typical noise, and holds the macro to a
 # 5 ns cycle.
 MARCH_SOURCES := rtl/rs_march.sv model/rs_model.sv
-MARCH_ARGS := +cycle_ps=5000 +offset_mean_mv=3.11 +offset_sigma_mv=5.82 +noise_mv=0.94
+MARCH_ARGS := +cycle_ps=5000 +offset_mean_mv=1.44 +offset_sigma_mv=5.09 +noise_mv=0.94
 
 build/march/%.vvp: tb/%.sv $(MARCH_SOURCES)
 	mkdir -p build/march

@@ -145,7 +145,7 @@ rst clears every register. The compare is written so that a q that is unknown in
 
 ### Verification
 
-`make march` runs tb/tb_march.sv in Icarus around model/rs_model.sv. The model's column offsets are drawn with sigma 5.82 mV and mean 3.11 mV (the CI offset run) and its noise is 0.94 mV rms, the model's typical figure (the CI noise run gives 0.88 mV, see Results). The model counts an edge closer than 5 ns to the one before as an error. The bench runs 24 dies (seeds 1 to 24), two dies with a stuck cell (seed 25 with word 5 bit 9 stuck at 0, seed 26 with word 12 bit 3 stuck at 1), and on every die it also asks that code 0 fails. Each die fails a check when:
+`make march` runs tb/tb_march.sv in Icarus around model/rs_model.sv. The model's column offsets are drawn with sigma 5.09 mV and mean 1.44 mV and its noise is 0.94 mV rms, the CI offset and noise runs at tt_1v80_25 (see Results). The bench keeps the model's typical timing, whose margin a code is the strobe bench's (see Model). The model counts an edge closer than 5 ns to the one before as an error. The bench runs 24 dies (seeds 1 to 24), two dies with a stuck cell (seed 25 with word 5 bit 9 stuck at 0, seed 26 with word 12 bit 3 stuck at 1), and on every die it also asks that code 0 fails. Each die fails a check when:
 
 - the macro's pins, cycle by cycle, differ from the bench's own list of March C- operations, or the sweep does not end within 8000 clocks,
 - mem_clk is high for less than 1 ns, two macro edges are closer than 5 ns, or q is taken less than 3.5 ns after the macro's edge or in the step where it changes,
@@ -160,7 +160,7 @@ The prediction takes the model's commit-point differential at each code, the die
 | `signoff sim signoff/rusense.toml march_reset --corner tt_1v80_25` | unknown_outputs = 0 | under 1 s |
 | `make flow`, the flow bench's command | see below | 81 s, 0.67 GB peak |
 
-Every one of the 24 dies flags code 2, where the model gives 7.85 mV at the commit point against largest column offsets of 8.1 to 17.7 mV, and passes code 3 (21.0 mV). Three dies (seeds 3, 4 and 14) have a 0.5 to 1.5% chance of failing at code 3 and are counted near the boundary. Both stuck dies flag code 7 and fail at every code.
+Every one of the 24 dies flags code 2, where the model gives 7.85 mV at the commit point against largest column offsets of 5.8 to 14.2 mV, and passes code 3 (21.0 mV). Two dies (seeds 6 and 17, largest offsets 5.85 and 5.83 mV) lie within a few noise sigmas of failing code 2 only, are counted near the boundary, and failed code 2 in this run. Both stuck dies flag code 7 and fail at every code (`make march`, run of 2026-12-26, 4 s).
 
 The reset test (tb/tb_march_reset.sv, `make march-reset`) starts with every register and q unknown, resets for two clocks and watches the 40 output bits for 40 clocks, then starts a sweep, resets it 700 clocks in and watches them again. Any bit seen unknown counts once.
 
