@@ -10,9 +10,10 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 GENERATED := netlist/rs_array.spice netlist/rs_columns.spice netlist/rusense.spice
-READ_DECKS := build/read.sp build/read_full.sp build/energy.sp build/offset_slice.sp
+READ_RUNS := read_rows0 read_rows4 read_rows8 read_rows12
+READ_DECKS := build/read.sp $(addprefix build/,$(addsuffix .sp,$(READ_RUNS))) build/energy.sp build/offset_slice.sp
 
-.PHONY: all setup netlist size read mc energy crossings plots test check clean check-corner slice lvs pex slice-png
+.PHONY: all setup netlist size read margin mc energy crossings plots test check clean check-corner slice lvs pex slice-png
 
 all: netlist
 
@@ -45,8 +46,8 @@ netlist/rusense.spice: netlist/gen_top.py
 build/read.sp: rusense/readdeck.py | $(XSCHEM_HOME)/.xschem
 	$(PYTHON) -m rusense.readdeck short > $@
 
-build/read_full.sp: rusense/readdeck.py | $(XSCHEM_HOME)/.xschem
-	$(PYTHON) -m rusense.readdeck full > $@
+build/read_rows%.sp: rusense/readdeck.py | $(XSCHEM_HOME)/.xschem
+	$(PYTHON) -m rusense.readdeck rows --first $* > $@
 
 # The drawn slice alone: the offset bench without the schematic columns 4 to 15
 # that load se in the read path.
@@ -68,8 +69,36 @@ check-corner:
 	@echo " $(CORNERS) " | grep -q " $(CORNER) " || \
 	  { echo "unknown corner '$(CORNER)'; known corners: $(CORNERS)" >&2; exit 2; }
 
-read: check-corner netlist
-	/usr/bin/time -v signoff sim signoff/rusense.toml read_full --corner $(CORNER)
+# The four runs go side by side, one ngspice each, and the summary follows
+# even when a run fails.
+read: check-corner netlist slice
+	status=0; \
+	/usr/bin/time -v signoff sim -j $(JOBS) --out build/read/$(CORNER) signoff/rusense.toml $(READ_RUNS) \
+	  --corner $(CORNER) || status=1; \
+	$(PYTHON) -m rusense.readruns build/read/$(CORNER) $(CORNER) $(READ_RUNS) || status=1; \
+	exit $$status
+
+# MARGIN
+# Rows 0 and 15 read at every code of CODE, highest first, one run per corner
+# and sample. Mismatch only when SAMPLES is on the command line, because mc
+# keeps its own default. Two margin runs with different CODE must not overlap,
+# because they share build/margin.sp; it is replaced whole so that equal decks can.
+CODE ?= 0..7
+SEED ?=
+MARGIN_SAMPLES := $(if $(filter command line,$(origin SAMPLES)),$(SAMPLES),0)
+MARGIN_DRAWS := $(if $(filter-out 0,$(MARGIN_SAMPLES)),--samples $(MARGIN_SAMPLES))$(if $(SEED), --seed $(SEED))
+MARGIN_OUT := build/margin/$(CORNER)$(if $(filter-out 0,$(MARGIN_SAMPLES)),_samples$(MARGIN_SAMPLES))$(if $(SEED),_seed$(SEED))
+margin: check-corner netlist slice
+	$(PYTHON) -m rusense.readdeck margin --codes '$(CODE)' > build/margin.sp.$$$$ && \
+	  { cmp -s build/margin.sp.$$$$ build/margin.sp && rm build/margin.sp.$$$$ || mv build/margin.sp.$$$$ build/margin.sp; }
+	status=0; \
+	/usr/bin/time -v signoff sim -j $(JOBS) --out $(MARGIN_OUT) signoff/rusense.toml margin \
+	  --corner $(CORNER) $(MARGIN_DRAWS) || status=1; \
+	$(if $(MARGIN_DRAWS),signoff sim -j $(JOBS) --out $(MARGIN_OUT)/offset signoff/rusense.toml offset \
+	  --corner $(CORNER) $(MARGIN_DRAWS) || status=1;) \
+	$(PYTHON) -m rusense.margin $(MARGIN_OUT) --codes '$(CODE)' $(if $(MARGIN_DRAWS),--offsets $(MARGIN_OUT)/offset) \
+	  || status=1; \
+	exit $$status
 
 SAMPLES ?= 30
 mc: netlist

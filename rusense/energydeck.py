@@ -49,8 +49,9 @@ OWN_BLOCK = {
     "rs_register": "registers",
 }
 
-# A warm-up read, the measured read, and a read after it whose address the
-# registers take during the measured cycle, as in a stream of reads.
+# A warm-up read of row 0, the measured read of row 15, which turns every q
+# over, and a read of row 0 whose address the registers take during the
+# measured cycle, as in a stream of reads.
 CYCLE_ROWS = (0, 15, 0)
 MEASURED = 1
 
@@ -154,7 +155,7 @@ def deck(levels=None):
         raise EnergyDeckError(f"no {TOP} level in {LEVELS}")
     split, blocks = split_path(levels)
     contents = readdeck.preset()
-    words = [contents[row] for row in CYCLE_ROWS]
+    cycles = [readdeck.Cycle(False, row, contents[row]) for row in CYCLE_ROWS]
     bits = readdeck.BITS
     stop_ns = readdeck.edge_time(MEASURED + 1) + 0.05
     lines = [
@@ -175,27 +176,12 @@ def deck(levels=None):
         f"{' '.join(f'q{bit}' for bit in range(bits))} 0 {' '.join(supplies(blocks))} {split_name(TOP, None)}",
         *[f"cq{bit} q{bit} 0 {readdeck.Q_LOAD_FF:g}f" for bit in range(bits)],
         "",
-        "* CLOCK AND INPUTS",
-        "* A warm-up read of row 0, the measured read of row 15, which turns every",
-        "* q over, and a read of row 0 whose address changes in the measured cycle.",
+        *readdeck.sources(),
+        "",
+        "* CONTROL IDLE AND ARRAY PRESET",
+        ".ic v(xtop.xctl.act_state)=0 v(xtop.xctl.keep)={vdd}",
+        *readdeck.preset_lines(range(readdeck.WORDS), contents),
     ]
-    clock = [(0.0, "0")]
-    for index in range(len(CYCLE_ROWS)):
-        rise = readdeck.edge_time(index)
-        clock += [(rise, "0"), (rise + 0.05, "{vdd}"), (rise + readdeck.HIGH_NS, "{vdd}"),
-                  (rise + readdeck.HIGH_NS + 0.05, "0")]
-    lines += [f"vclk clk_src 0 pwl({readdeck.pwl(clock)})", "xdclk clk_src clk vdrv 0 tb_buf"]
-    waves = {f"addr{bit}": [(row >> bit) & 1 for row in CYCLE_ROWS] for bit in range(4)}
-    waves["we"] = [0] * len(CYCLE_ROWS)
-    waves.update({f"din{bit}": [0] * len(CYCLE_ROWS) for bit in range(bits)})
-    waves.update({f"code{bit}": [(readdeck.DEFAULT_CODE >> bit) & 1] * len(CYCLE_ROWS) for bit in range(3)})
-    for name, values in waves.items():
-        lines += [f"v{name} {name}_src 0 pwl({readdeck.input_wave(values)})", f"xd{name} {name}_src {name} vdrv 0 tb_buf"]
-    lines += ["", "* CONTROL IDLE AND ARRAY PRESET", ".ic v(xtop.xctl.act_state)=0 v(xtop.xctl.keep)={vdd}"]
-    for row in range(readdeck.WORDS):
-        for column, value in enumerate(readdeck.bits(contents[row])):
-            cell = f"xtop.xarray.xr{row}c{column}"
-            lines.append(f".ic v({cell}.q)={{vdd*{value}}} v({cell}.qb)={{vdd*{1 - value}}}")
     lines += [
         "",
         "* The operating point is skipped as in the read bench, and the run settles",
@@ -205,19 +191,23 @@ def deck(levels=None):
         + " " + " ".join(f"v(q{bit})" for bit in range(bits)),
         "vprobe vdd_probe 0 {vdd}",
         "",
-        *control(words[MEASURED], blocks),
+        *control(cycles, blocks),
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def control(word, blocks):
+def control(cycles, blocks):
+    word = cycles[MEASURED].word
     start = readdeck.edge_time(MEASURED)
     stop = readdeck.edge_time(MEASURED + 1)
     sample = stop - readdeck.SAMPLE_BEFORE_NS
     lines = [
         ".control",
         "set num_threads=1",
+        "",
+        *readdeck.stimulus(cycles),
+        "",
         "run",
         "let supply = v(vdd_probe)[0]",
         "let missing = 0",

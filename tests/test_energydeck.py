@@ -44,3 +44,16 @@ def test_deck_prints_one_figure_per_used_block():
 def test_bad_levels_fail(folder):
     with pytest.raises(energydeck.EnergyDeckError):
         energydeck.split_path(energydeck.read_levels(CASES / folder))
+
+
+def test_deck_sets_its_reads_from_the_pattern():
+    levels = energydeck.read_levels(CASES / "good")
+    text = energydeck.deck(levels)
+    lines = [line.strip() for line in text.splitlines()]
+    assert "compose row values 0 15 0" in lines
+    assert "compose write values 0 0 0" in lines
+    assert "compose code values 7 7 7" in lines
+    assert lines.index("alter @v{$pin}[pwl] = wave") < lines.index("run")
+    # every row is preset, one line a row
+    assert sum(line.startswith(".ic v(xtop.xarray.") for line in lines) == 16
+    assert "vaddr0 addr0_src 0 pwl(0 0)" in lines

@@ -1,3 +1,4 @@
+import re
 import subprocess
 
 import pytest
@@ -11,14 +12,21 @@ SWING_V = [0.2, 0.15, 0.3, 0.25]
 CYCLE_CHARGE_PC = [4.0, 5.0, 6.0, 3.0]
 
 
-def read_cycles():
-    cycles = readdeck.pattern([0, 15])
+def read_cycles(codes=(7,)):
+    cycles = readdeck.pattern([0, 15], codes)
     return cycles, readdeck.read_words(cycles, readdeck.preset())
 
 
-def synthetic_deck(flip_bit=None, drop_se=False, access_ns=ACCESS_NS, swing_v=SWING_V):
-    """Waveforms with a known answer, in the node names that the read deck measures."""
-    cycles, held = read_cycles()
+def synthetic_deck(flip_bit=None, drop_se=False, access_ns=ACCESS_NS, swing_v=SWING_V, codes=(7,), flip_read=1):
+    """Waveforms with a known answer, in the node names that the read deck measures.
+
+    With several codes the figures of each list repeat for every code in turn.
+    """
+    cycles, held = read_cycles(codes)
+    reads = sum(1 for cycle in cycles if cycle.checked and not cycle.write)
+    access_ns = [access_ns[index % len(access_ns)] for index in range(reads)]
+    swing_v = [swing_v[index % len(swing_v)] for index in range(reads)]
+    charge_pc = [CYCLE_CHARGE_PC[index % len(CYCLE_CHARGE_PC)] for index in range(reads)]
     end = readdeck.edge_time(len(cycles))
     clock = [(0.0, 0.0)]
     for index in range(len(cycles)):
@@ -37,7 +45,7 @@ def synthetic_deck(flip_bit=None, drop_se=False, access_ns=ACCESS_NS, swing_v=SW
         rise = readdeck.edge_time(index)
         clock_half = rise + 0.01
         word = cycle.word
-        if flip_bit is not None and read_index == 1:
+        if flip_bit is not None and read_index == flip_read:
             word ^= 1 << flip_bit
         for bit in range(16):
             level = VDD * ((word >> bit) & 1)
@@ -52,7 +60,7 @@ def synthetic_deck(flip_bit=None, drop_se=False, access_ns=ACCESS_NS, swing_v=SW
         if not drop_se:
             se_points += [(rise + 0.59, 0.0), (rise + 0.61, VDD), (rise + 1.5, VDD), (rise + 1.52, 0.0)]
         # one pulse of supply charge a read cycle, 1 ns wide
-        amps = CYCLE_CHARGE_PC[read_index] * 1e-12 / 1e-9
+        amps = charge_pc[read_index] * 1e-12 / 1e-9
         current += [(rise + 1.0, 0.0), (rise + 1.01, amps), (rise + 1.99, amps), (rise + 2.0, 0.0)]
         read_index += 1
 
@@ -76,7 +84,8 @@ def synthetic_deck(flip_bit=None, drop_se=False, access_ns=ACCESS_NS, swing_v=SW
         lines.append(f"vblb{bit} blb{bit} vss pwl(" + pwl(blb_points[bit]) + ")")
     lines.append(".ends fake")
     lines.append(f".tran 5p {end:.3f}n")
-    lines += [".control", "run"] + readdeck.measures(cycles, held) + [".endc", ".end"]
+    by_code = len(codes) > 1
+    lines += [".control", *readdeck.vectors(cycles), "run", *readdeck.measures(by_code), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -86,11 +95,9 @@ def figures(tmp_path, **options):
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120)
     found = {}
     for line in result.stdout.splitlines():
-        parts = line.split(" = ")
-        if len(parts) == 2 and parts[0].strip() in (
-            "errors", "access_ns", "bl_diff_mv", "energy_pj", "read_missing_measures", "read_unsampled_bits"
-        ):
-            found[parts[0].strip()] = float(parts[1])
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
     return found
 
 
@@ -117,3 +124,28 @@ def test_missing_strobe_prints_no_timing(tmp_path):
     found = figures(tmp_path, drop_se=True)
     assert "access_ns" not in found and "bl_diff_mv" not in found
     assert found["read_missing_measures"] > 0
+
+
+@pytest.mark.parametrize("flip_read, wrong_code", [(1, 7), (3, 2), (5, 7), (6, 2)])
+def test_errors_by_code(tmp_path, flip_read, wrong_code):
+    # reads run 7 7 2 2 in the checkerboard pass and 7 7 2 2 in the inverse pass
+    found = figures(tmp_path, flip_bit=3, flip_read=flip_read, codes=(7, 2))
+    assert found["errors"] == 1
+    assert found[f"errors_code{wrong_code}"] == 1
+    assert found[f"errors_code{9 - wrong_code}"] == 0
+    assert "errors_code3" not in found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_swing_by_code(tmp_path, order):
+    swing_v = [0.2, 0.15, 0.3, 0.25][::order]
+    found = figures(tmp_path, swing_v=swing_v, codes=(7, 2))
+    # code 7 takes the first two swings of each pass, code 2 the last two
+    assert found["bl_diff_code7_mv"] == pytest.approx(min(swing_v[:2]) * 1e3, rel=0.05)
+    assert found["bl_diff_code2_mv"] == pytest.approx(min(swing_v[2:]) * 1e3, rel=0.05)
+    assert found["bl_diff_mv"] == pytest.approx(min(swing_v) * 1e3, rel=0.05)
+
+
+def test_one_code_prints_no_figures_by_code(tmp_path):
+    found = figures(tmp_path)
+    assert not any(name.startswith("errors_code") for name in found)

@@ -1,4 +1,5 @@
 import re
+import subprocess
 
 import pytest
 
@@ -67,15 +68,6 @@ def test_garbled_pattern_fails():
         readdeck.pattern([16])
 
 
-def test_inputs_change_at_falling_edge():
-    wave = readdeck.input_wave([0, 1])
-    times = [float(t) for t in re.findall(r"([0-9.]+)n", wave)]
-    change = readdeck.START_NS + readdeck.HIGH_NS
-    assert times == pytest.approx([0.0, change, change + 0.05])
-    assert change < readdeck.edge_time(1)
-    assert change > readdeck.edge_time(0)
-
-
 def composed(text, name):
     line = next(line for line in text.splitlines() if line.startswith(f"compose {name} values "))
     return [float(value) for value in line.split()[3:]]
@@ -84,30 +76,145 @@ def composed(text, name):
 def test_deck_presets_the_written_rows():
     text = readdeck.deck([0, 15], "title")
     assert text.startswith("title\n")
-    assert text.count(".ic v(xtop.xarray.") == 32
-    assert ".ic v(xtop.xarray.xr0c1.q)={vdd*0}" in text
-    assert ".ic v(xtop.xarray.xr15c0.q)={vdd*0}" in text
+    preset = [line for line in text.splitlines() if line.startswith(".ic v(xtop.xarray.")]
+    assert len(preset) == 2
+    assert all(line.count("=") == 32 for line in preset)
+    assert "v(xtop.xarray.xr0c1.q)={vdd*0}" in preset[0]
+    assert "v(xtop.xarray.xr15c0.q)={vdd*0}" in preset[1]
     assert "xr1c0" not in text
 
 
 def test_deck_pattern_vectors():
     text = readdeck.deck([0, 15], "title")
     cycles = readdeck.pattern([0, 15])
-    edges = composed(text, "edge")
-    assert edges == pytest.approx([readdeck.edge_time(index) * 1e-9 for index in range(len(cycles))])
+    assert composed(text, "row") == [cycle.row for cycle in cycles]
     assert composed(text, "checked") == [0] + [1] * (len(cycles) - 1)
     assert composed(text, "write") == [float(cycle.write) for cycle in cycles]
     assert composed(text, "word")[3] == 0xAAAA
-    # the first checked read follows the warm-up read of the preset row 0
-    assert composed(text, "before")[3] == 0x5555
-    assert composed(text, "before")[0] == -1
+    assert composed(text, "code") == [7] * len(cycles)
+    assert "let edge = 2e-09 + period*vector(length(row))" in text
     assert "echo \"errors = $&errors\"" in text
+    assert "errors_code" not in text
 
 
-def test_deck_default_code_and_cycle_energy():
+def test_deck_sources_are_set_in_control():
     text = readdeck.deck([0, 15], "title")
-    levels = [line.split()[1] for line in text.splitlines() if line.startswith("xdcode")]
-    assert len(levels) == 3 and readdeck.DEFAULT_CODE == 7
-    assert levels == ["{vdd}"] * 3
+    lines = text.splitlines()
+    for name in readdeck.INPUTS:
+        assert f"v{name} {name}_src 0 pwl(0 0)" in lines
+        assert f"xd{name} {name}_src {name} vdrv 0 tb_buf" in lines
+    stripped = [line.strip() for line in lines]
+    assert stripped.index("alter @v{$pin}[pwl] = wave") < stripped.index("run")
     assert "integ i(vmacro) from=$&start to=$&stop" in text
     assert "let stop = start + period" in text
+
+
+def test_margin_deck_reads_at_every_code():
+    text = readdeck.deck([0, 15], "title", code=[7, 2])
+    codes = composed(text, "code")
+    writes = composed(text, "write")
+    assert [code for code, write in zip(codes, writes) if not write] == [7] + [7, 7, 2, 2] * 2
+    assert "echo \"errors_code{$&c} = $&code_count\"" in text
+
+
+@pytest.mark.parametrize("code", [8, -1, [], [7, 9]])
+def test_bad_code_fails(code):
+    with pytest.raises(ValueError):
+        readdeck.deck([0, 15], "title", code=code)
+
+
+@pytest.mark.parametrize("text, codes", [
+    ("0..7", [7, 6, 5, 4, 3, 2, 1, 0]),
+    ("3", [3]),
+    ("2,6,5", [6, 5, 2]),
+    ("1..2,6", [6, 2, 1]),
+    ("4..4", [4]),
+])
+def test_parse_codes(text, codes):
+    assert readdeck.parse_codes(text) == codes
+
+
+@pytest.mark.parametrize("text", ["", "7..0", "0..8", "x", "1-3", "3,,4"])
+def test_garbled_codes_fail(text):
+    with pytest.raises(ValueError):
+        readdeck.parse_codes(text)
+
+
+def test_main_rejects_garbled_codes(capsys):
+    assert readdeck.main(["margin", "--codes", "0..9"]) != 0
+    assert "0 to 7" in capsys.readouterr().err
+    assert readdeck.main(["rows", "--first", "14", "--count", "4"]) != 0
+
+
+def test_row_groups_cover_every_word_once():
+    groups = readdeck.row_groups()
+    assert groups == [[0, 1, 2, 3], [4, 5, 6, 7], [8, 9, 10, 11], [12, 13, 14, 15]]
+    assert readdeck.row_groups(8)[1] == list(range(8, 16))
+    with pytest.raises(ValueError):
+        readdeck.row_groups(5)
+    with pytest.raises(ValueError):
+        readdeck.row_groups(0)
+
+
+def test_margin_pattern_toggles_every_bit():
+    cycles = readdeck.pattern([0, 15], readdeck.parse_codes("0..7"))
+    held = readdeck.read_words(cycles, readdeck.preset())
+    reads = [cycle for cycle in cycles[1:] if not cycle.write]
+    assert len(reads) == 32
+    assert [cycle.code for cycle in reads[:16]] == [code for code in range(7, -1, -1) for _ in range(2)]
+    previous = held[0]
+    for cycle in reads:
+        assert readdeck.toggled(previous, cycle.word) == list(range(16))
+        previous = cycle.word
+    assert all(cycle.code == 7 for cycle in cycles if cycle.write)
+
+
+def sampled_inputs(tmp_path, cycles):
+    """Each input's level at every rising clock edge and just before and after its change."""
+    lines = ["stimulus check", ".param vdd=1.8", "vdrive vdrv 0 {vdd}"]
+    lines += [line for line in readdeck.sources() if line.startswith("v") and not line.startswith("vclk")]
+    lines += [f"r{name} {name}_src 0 1k" for name in readdeck.INPUTS]
+    lines += [f".tran 10p {readdeck.edge_time(len(cycles)):g}n", ".control", *readdeck.stimulus(cycles), "run"]
+    for index in range(len(cycles)):
+        edge = readdeck.edge_time(index)
+        change = readdeck.edge_time(index) + readdeck.HIGH_NS
+        for name in readdeck.INPUTS:
+            lines.append(f"meas tran {name}_{index}_edge find v({name}_src) at={edge:g}n")
+            lines.append(f"meas tran {name}_{index}_before find v({name}_src) at={change - 0.01:g}n")
+            lines.append(f"meas tran {name}_{index}_after find v({name}_src) at={change + readdeck.SLOPE_NS + 0.01:g}n")
+    lines += [".endc", ".end"]
+    deck = tmp_path / "stimulus.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def expected_level(name, cycle):
+    if name == "we":
+        return int(cycle.write)
+    if name.startswith("addr"):
+        return (cycle.row >> int(name[4:])) & 1
+    if name.startswith("din"):
+        return (cycle.word >> int(name[3:])) & 1 if cycle.write else 0
+    return (cycle.code >> int(name[4:])) & 1
+
+
+@pytest.mark.parametrize("rows, codes", [([3, 12], [6, 1]), ([12, 3], [1, 6])])
+def test_stimulus_follows_the_pattern(tmp_path, rows, codes):
+    cycles = readdeck.pattern(rows, codes)
+    found = sampled_inputs(tmp_path, cycles)
+    for index, cycle in enumerate(cycles):
+        for name in readdeck.INPUTS:
+            level = 1.8 * expected_level(name, cycle)
+            assert found[f"{name}_{index}_edge"] == pytest.approx(level, abs=1e-6), (name, index)
+            # the level of the next cycle arrives at this cycle's falling edge
+            assert found[f"{name}_{index}_before"] == pytest.approx(level, abs=1e-6), (name, index)
+            if index + 1 < len(cycles):
+                following = 1.8 * expected_level(name, cycles[index + 1])
+                assert found[f"{name}_{index}_after"] == pytest.approx(following, abs=1e-6), (name, index)
