@@ -11,7 +11,8 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
 GENERATED := netlist/rs_array.spice netlist/rs_columns.spice netlist/rusense.spice
 READ_RUNS := read_rows0 read_rows4 read_rows8 read_rows12
-READ_DECKS := build/read.sp $(addprefix build/,$(addsuffix .sp,$(READ_RUNS))) build/energy.sp build/offset_slice.sp
+READ_DECKS := build/read.sp $(addprefix build/,$(addsuffix .sp,$(READ_RUNS))) build/margin_0to7.sp \
+  build/energy.sp build/offset_slice.sp
 
 .PHONY: all setup netlist size read margin mc energy crossings plots test check clean check-corner slice lvs pex slice-png
 
@@ -49,6 +50,11 @@ build/read.sp: rusense/readdeck.py | $(XSCHEM_HOME)/.xschem
 build/read_rows%.sp: rusense/readdeck.py | $(XSCHEM_HOME)/.xschem
 	$(PYTHON) -m rusense.readdeck rows --first $* > $@
 
+# A margin deck is named by its codes: build/margin_1to3.sp reads at 3, 2 and 1.
+comma := ,
+build/margin_%.sp: rusense/readdeck.py | $(XSCHEM_HOME)/.xschem
+	$(PYTHON) -m rusense.readdeck margin --codes '$(subst _,$(comma),$(subst to,..,$*))' > $@
+
 # The drawn slice alone: the offset bench without the schematic columns 4 to 15
 # that load se in the read path.
 build/offset_slice.sp: benches/offset.sp | $(XSCHEM_HOME)/.xschem
@@ -81,18 +87,16 @@ read: check-corner netlist slice
 # MARGIN
 # Rows 0 and 15 read at every code of CODE, highest first, one run per corner
 # and sample. Mismatch only when SAMPLES is on the command line, because mc
-# keeps its own default. Two margin runs with different CODE must not overlap,
-# because they share build/margin.sp; it is replaced whole so that equal decks can.
+# keeps its own default of 30.
 CODE ?= 0..7
 SEED ?=
+MARGIN_TAG := $(subst ..,to,$(subst $(comma),_,$(CODE)))
 MARGIN_SAMPLES := $(if $(filter command line,$(origin SAMPLES)),$(SAMPLES),0)
 MARGIN_DRAWS := $(if $(filter-out 0,$(MARGIN_SAMPLES)),--samples $(MARGIN_SAMPLES))$(if $(SEED), --seed $(SEED))
-MARGIN_OUT := build/margin/$(CORNER)$(if $(filter-out 0,$(MARGIN_SAMPLES)),_samples$(MARGIN_SAMPLES))$(if $(SEED),_seed$(SEED))
-margin: check-corner netlist slice
-	$(PYTHON) -m rusense.readdeck margin --codes '$(CODE)' > build/margin.sp.$$$$ && \
-	  { cmp -s build/margin.sp.$$$$ build/margin.sp && rm build/margin.sp.$$$$ || mv build/margin.sp.$$$$ build/margin.sp; }
+MARGIN_OUT := build/margin/$(CORNER)_$(MARGIN_TAG)$(if $(filter-out 0,$(MARGIN_SAMPLES)),_samples$(MARGIN_SAMPLES))$(if $(SEED),_seed$(SEED))
+margin: check-corner netlist slice build/margin_$(MARGIN_TAG).sp
 	status=0; \
-	/usr/bin/time -v signoff sim -j $(JOBS) --out $(MARGIN_OUT) signoff/rusense.toml margin \
+	/usr/bin/time -v signoff sim -j $(JOBS) -D margin_codes=$(MARGIN_TAG) --out $(MARGIN_OUT) signoff/rusense.toml margin \
 	  --corner $(CORNER) $(MARGIN_DRAWS) || status=1; \
 	$(if $(MARGIN_DRAWS),signoff sim -j $(JOBS) --out $(MARGIN_OUT)/offset signoff/rusense.toml offset \
 	  --corner $(CORNER) $(MARGIN_DRAWS) || status=1;) \

@@ -205,3 +205,8 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Seen: in the offset bench's second read (schematic, no mismatch, a copy of the deck that wrote the waveforms) both floating bitlines fell from about 60 mV above vdd to 0.61 V below vdd at ss_1v62_m40 and 0.87 V below at ff_1v98_m40 once se rose (0.77 V at tt_1v80_25). The cell bench held its kicked bitlines at vdd - 0.6 V.
 - Cause: the input pair's gate capacitance couples the fall of the tail and the pair drains onto the released bitlines.
 - Fix: the cell bench holds them at vdd - 0.9 V. Every corner still keeps its 0, and the disturb margin falls from 624 to 910 mV to 325 to 610 mV.
+
+## Input edges lost after 100 ns in the 16-word read deck
+- Seen: the input waves of the old build/read_full.sp, run through ngspice beside the waves that the read decks now build in .control, differed by up to 1.78 V at 103 ns. ngspice warned of non-increasing PWL time points on every address and data source.
+- Cause: the deck writer printed PWL times with four significant figures, so from 100 ns on the 50 ps input slope became 103n and 103n, a step in zero time, and from 125 ns a 100 ps slope. The two-row CI deck ends at 43 ns and was not touched.
+- Fix: the decks now compose the pattern as vectors in .control and build each input's wave there at full precision. The CI deck's waves agree with the old ones to 5e-13 V.
