@@ -59,7 +59,7 @@ Every figure here is from ngspice on the kit's transistors. The read bench and t
 | write wordline pulse at code 0, ps, and the write right | | 897, yes | 1299, yes | 680, yes | 1058, yes | 752, yes | CI, strobe, schematic |
 | cycles from a forced state to idle | at most 1 (own row) | 0 | 0 | 0 | 0 | 0 | CI, powerup, schematic |
 
-Figures in bold miss a target and stand in signoff/pending. Read energy at tt_1v80_25 is 0.68 pJ over its limit after three recorded attempts, and the offset sigma meets 8 mV but not the 5 mV stretch target; the mean offset of the same 30 samples is 3.11 mV. The specification sets read energy at typical only, and the fast corners' figures are given for information. The slice's own sign-off, `signoff run signoff/slice.toml`, passes DRC, LVS and the planted layout fault, and gives an offset sigma of 5.87 mV over 30 samples of the drawn slice alone (CI). Codes 0 and 1 fail to read at every corner by design, and code 2 reads right at every corner. The crossings outside CI miss margin_step_min at the two hot, low-supply pairs (see Crossings). Not built yet, and listed in signoff/pending: the real-number model and model_agreement, the March C- sequencer with its bench, reset test and flow rows, make margin, and the planted faults that come with the model and the sequencer.
+Figures in bold miss a target and stand in signoff/pending. Read energy at tt_1v80_25 is 0.68 pJ over its limit after three recorded attempts, and the offset sigma meets 8 mV but not the 5 mV stretch target; the mean offset of the same 30 samples is 3.11 mV. The specification sets read energy at typical only, and the fast corners' figures are given for information. The slice's own sign-off, `signoff run signoff/slice.toml`, passes DRC, LVS and the planted layout fault, and gives an offset sigma of 5.87 mV over 30 samples of the drawn slice alone (CI). Code 0 fails to read by design, and code 2 reads right at every corner. The strobe bench gives code 1 almost no differential, yet the whole-path margin runs read code 1 right at all five corners and in three mismatch samples (see Margin readout). The crossings outside CI miss margin_step_min at the two hot, low-supply pairs (see Crossings). Not built yet, and listed in signoff/pending: the real-number model and model_agreement, the March C- sequencer with its bench, reset test and flow rows, and the planted faults that come with the model and the sequencer.
 
 ## Getting started
 
@@ -73,7 +73,7 @@ Set up and run the tests (pytest, then `signoff run` on signoff/rusense.toml wit
 
     make setup check
 
-`make read CORNER=ss_1v62_m40` reads at another corner of the configuration. `make size` prints the chain sizing, `make energy` the energy of one read by block, `make mc` runs 30 fixed-seed mismatch samples of the offset bench, `make crossings` runs the corners outside CI, and `make slice lvs pex` draws, checks and extracts the slice.
+`make read CORNER=ss_1v62_m40` reads at another corner of the configuration. It runs the 16 words as four runs of four rows side by side (`-j JOBS`, 6 at most) and prints one summary. `make margin CODE=0..7 CORNER=...` reads rows 0 and 15 at each code (see Margin readout). `make size` prints the chain sizing, `make energy` the energy of one read by block, `make mc` runs 30 fixed-seed mismatch samples of the offset bench, `make crossings` runs the corners outside CI, and `make slice lvs pex` draws, checks and extracts the slice.
 
 ## Ports
 
@@ -111,6 +111,28 @@ se time after the clock and the data-bitline differential at the commit point ag
 The same bench also prints the differential at se's 50% point, which does not rise steadily over codes 1 to 4 (8.8, 19.8, 9.2 and 13.0 mV at tt_1v80_25). The rows use the commit point, where the amplifier has taken its input.
 
 
+## Margin readout
+
+`make margin CODE=0..7 CORNER=...` runs the whole path on transistors with the extracted slice (bench margin, deck build/margin_0to7.sp). It writes checkerboard words to rows 0 and 15, reads both rows at each code of CODE from the highest down, then writes the inverse words and reads again. Writes and the warm-up read run at code 7. A code passes when all 64 bits of its four reads are right, and the summary gives the codes that pass, the first code to fail as the code is lowered, and the errors and the least bitline differential at se for each code. One run holds every code, so the write cycles are paid once; a run of codes 0 to 7 is 37 cycles.
+
+`SAMPLES=N` adds the kit's mismatch (samples 1 to N, which signoff seeds with `.option seed=1` to N) and runs the offset bench at the same samples, and `SEED=S` takes signoff's other draw, samples S*10000 + 1 on. Note that a sample number does not give the same draws in the two benches. ngspice draws each device's mismatch in netlist order, and column 1's amplifier sits at a different place in the two netlists. With seed 1 its input pair's threshold shifts were -1.42 and +0.93 mV in the offset bench and -5.17 and -3.34 mV in the read path (ngspice `show` of delvto on the decks that signoff wrote). The offset beside a sample below is therefore the drawn slice's offset under the same seed, not the offset of the amplifiers in that margin run.
+
+Runs of 2026-12-26 on this design, with the extracted slice and no mismatch unless a sample is named. Writes and reads of rows 0 and 15 at the codes run; CPU is the user time of the make target from `/usr/bin/time -v`.
+
+| Corner or sample | Codes run | Codes that pass | First failing code | Offset, offset bench, same sample, mV | Command | CPU |
+|---|---|---|---|---|---|---|
+| tt_1v80_25 | 0 to 7 | 7 6 5 4 3 2 1 | 0 | | `make margin CODE=0..7 CORNER=tt_1v80_25` | 58.7 min (3523 s) |
+| ss_1v62_m40 | 1 to 3, then 0 | 3 2 1 | 0 | | `make margin CODE=1..3 CORNER=ss_1v62_m40`, then `CODE=0` | 26.6 min (1593 s) and 15.5 min (933 s) |
+| ff_1v98_m40 | 0 to 3 | 3 2 1 | 0 | | `make margin CODE=0..3 CORNER=ff_1v98_m40` | 35.7 min (2141 s) |
+| sf_1v62_125 | 1 and 2 | 2 1 | none of 1 and 2 | | `make margin CODE=1..2 CORNER=sf_1v62_125` | 20.5 min (1231 s) |
+| fs_1v98_m40 | 1 and 2 | 2 1 | none of 1 and 2 | | `make margin CODE=1..2 CORNER=fs_1v98_m40` | 21.7 min (1302 s) |
+| tt_1v80_25, sample 1 | 1 to 3 | 3 2 1 | none of 1 to 3 | -15.43 | `make margin CODE=1..3 SAMPLES=3` | 89 min (5345 s) for the three samples and their offset runs |
+| tt_1v80_25, sample 2 | 1 to 3 | 3 2 1 | none of 1 to 3 | -1.30 | the same | |
+| tt_1v80_25, sample 3 | 1 to 3 | 3 2 1 | none of 1 to 3 | -14.46 | the same | |
+
+At tt_1v80_25 the least bitline differential at se was 155.2, 116.9, 91.9, 67.5, 43.4, 19.9, 2.2 and 0.0 mV at codes 7 to 0, about 24 mV a code, against the 13 mV a code that the strobe bench gives at the commit point. Code 0 gave 32 wrong bits of 64 wherever it was run: with the data wordline low, each amplifier decides the same way for both words. Code 1 read right at every corner and sample where it was run, although the strobe bench gives it almost no differential at the commit point. A tester lowering the code therefore first fails at code 0, not at code 1 as the strobe codes table above expects. The mismatch samples ran codes 1 to 3 only, so their first failing code is not measured, and none of the three samples' offsets, from -15.4 to -1.3 mV, made codes 1 to 3 fail. Codes 4 to 6 were run at tt_1v80_25 only, and code 7 reads right at every corner in CI's read bench. The runs were cut to these codes to fit the machine time, and stand in signoff/pending.
+
+
 ## Design files
 
 | Where | What |
@@ -119,7 +141,7 @@ The same bench also prints the differential at se's 50% point, which does not ri
 | netlist/ | levels above the leaves in SPICE: rs_slice, rs_timing, rs_strobe_delay, rs_wl_delay, rs_tap_mux, rs_control and rs_decoder by hand; rs_array, rs_columns and the top rusense typed out by netlist/gen_*.py |
 | layout/rs_slice.tcl | the Magic script that draws the slice (columns 0 to 3 and the se driver) into build/layout/rs_slice.gds; layout/render.py draws doc/rs_slice.png |
 | benches/ | ngspice decks for the cell, strobe, offset, noise and power-up benches |
-| rusense/ | sizing (`make size`), the read and energy bench writers (build/read.sp, build/read_full.sp and build/energy.sp, made by `make netlist`), the offset statistics and the datasheet plot (`make plots`) |
+| rusense/ | sizing (`make size`), the read, margin and energy bench writers (build/read.sp, build/read_rows*.sp, build/margin_*.sp and build/energy.sp, made by `make netlist`) and the summaries of make read and make margin, the offset statistics and the datasheet plot (`make plots`) |
 | signoff/ | the sign-off configurations of the read path and the slice, the locked limits and the open items |
 | tests/ | pytest for the project's own measurement code, its cases, and the planted faults |
 | doc/ | design review, design failures, and the datasheet plots |
