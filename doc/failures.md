@@ -231,3 +231,8 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Seen: in the model bench's latch run at ss_1v62_m40 (extracted slice; waveforms from a copy of its deck), a 4 mV input left out and outb both between 0.6 and 0.8 V at the end of a 1 ns se pulse, and at 7 mV the output latch took 590 to 670 ps after the amplifier's output crossed half the supply, against about 420 ps at 146 mV.
 - Cause: at the slow, cold corner the NMOS latch resolves slowly once its inputs are within a few mV, and the output latch waits for out and outb to part.
 - Fix: the latch run sweeps 10 to 300 mV. The amplifier is unchanged. A strobe code that leaves a few mV at the commit point is a failing code for the tester anyway.
+
+## Input edges lost after 100 ns in the 16-word read deck
+- Seen: the input waves of the old build/read_full.sp, run through ngspice beside the waves that the read decks now build in .control, differed by up to 1.78 V at 103 ns. ngspice warned of non-increasing PWL time points on every address and data source.
+- Cause: the deck writer printed PWL times with four significant figures, so from 100 ns on the 50 ps input slope became 103n and 103n, a step in zero time, and from 125 ns a 100 ps slope. The two-row CI deck ends at 43 ns and was not touched.
+- Fix: the decks now compose the pattern as vectors in .control and build each input's wave there at full precision. The CI deck's waves agree with the old ones to 5e-13 V.
