@@ -59,7 +59,7 @@ Every figure here is from ngspice on the kit's transistors. The read bench and t
 | write wordline pulse at code 0, ps, and the write right | | 895, yes | 1293, yes | 684, yes | 1056, yes | 750, yes | CI, strobe, schematic |
 | cycles from a forced state to idle | at most 1 (own row) | 0 | 0 | 0 | 0 | 0 | CI, powerup, schematic |
 
-Figures in bold miss a target and stand in signoff/pending. The offset sigma meets 8 mV but not the 5 mV stretch target, and the mean offset of the same 30 samples is 1.44 mV. The specification sets read energy at typical only, and the fast corners' figures are given for information. The slice's own sign-off, `signoff run signoff/slice.toml`, passes DRC, LVS and the planted layout fault, and gives an offset sigma of 5.15 mV (mean 1.53 mV) over 30 samples of the drawn slice alone (CI). In the strobe bench codes 0 and 1 fail to read at every corner by design, and code 2 reads right at every corner. The crossings outside CI miss margin_step_min at the two hot, low-supply pairs (see Crossings). Not built yet, and listed in signoff/pending: make margin. The model and the test-mode sequencer have sections of their own.
+Figures in bold miss a target and stand in signoff/pending. The offset sigma meets 8 mV but not the 5 mV stretch target, and the mean offset of the same 30 samples is 1.44 mV. The specification sets read energy at typical only, and the fast corners' figures are given for information. The slice's own sign-off, `signoff run signoff/slice.toml`, passes DRC, LVS and the planted layout fault, and gives an offset sigma of 5.15 mV (mean 1.53 mV) over 30 samples of the drawn slice alone (CI). In the strobe bench codes 0 and 1 fail to read at every corner by design, and code 2 reads right at every corner. The crossings outside CI miss margin_step_min at the two hot, low-supply pairs (see Crossings). In the whole read path, though, code 1 reads right at every corner, so a tester lowering the code first fails at code 0 on every die (make margin, see Margin readout), and the model's differential a code is about twice the read path's (see Model). Both stand in signoff/pending. The model agrees with the transistors on access time within 0.7% at every corner, and the test-mode sequencer meets its bench, reset test and flow rows (see their sections).
 
 ## Getting started
 
@@ -130,7 +130,7 @@ Runs of 2026-12-26 on this design, with the extracted slice and no mismatch unle
 | tt_1v80_25, sample 2 | 1 to 3 | 3 2 1 | none of 1 to 3 | -1.30 | the same | |
 | tt_1v80_25, sample 3 | 1 to 3 | 3 2 1 | none of 1 to 3 | -14.46 | the same | |
 
-At tt_1v80_25 the least bitline differential at se was 155.2, 116.9, 91.9, 67.5, 43.4, 19.9, 2.2 and 0.0 mV at codes 7 to 0, about 24 mV a code, against the 13 mV a code that the strobe bench gives at the commit point. Code 0 gave 32 wrong bits of 64 wherever it was run: with the data wordline low, each amplifier decides the same way for both words. Code 1 read right at every corner and sample where it was run, although the strobe bench gives it almost no differential at the commit point. A tester lowering the code therefore first fails at code 0, not at code 1 as the strobe codes table above expects. The mismatch samples ran codes 1 to 3 only, so their first failing code is not measured, and none of the three samples' offsets, from -15.4 to -1.3 mV, made codes 1 to 3 fail. Codes 4 to 6 were run at tt_1v80_25 only, and code 7 reads right at every corner in CI's read bench. The runs were cut to these codes to fit the machine time, and stand in signoff/pending.
+At tt_1v80_25 the least bitline differential at se was 155.2, 116.9, 91.9, 67.5, 43.4, 19.9, 2.2 and 0.0 mV at codes 7 to 0, about 24 mV a code, against the 13 mV a code that the strobe bench gives at the commit point. Code 0 gave 32 wrong bits of 64 wherever it was run: with the data wordline low, each amplifier decides the same way for both words. Code 1 read right at every corner and sample where it was run, although the strobe bench gives it almost no differential at the commit point. The model bench's timing run, which reads row 0 through the same top level with the drawn slice, gives 53.2 mV at the commit point at code 1 at tt_1v80_25 (see Model), so in the read path the wordline's line reaches the amplifiers about 50 ps earlier against se than in the strobe bench, where one data column in row 9 runs with schematic columns. A tester lowering the code therefore first fails at code 0, not at code 1 as the strobe codes table above expects, and every die reads the same margin. The copy's trim was set on the strobe bench. It must be set again on the read path, and the strobe bench made to hold the drawn slice and a full row so that its code1_near_zero row sees the same timing. Neither is done in this tree (signoff/pending, code1_read_path). A data wordline about 60 ps later would take about 38 mV from the 115.3 mV at se at code 7 at sf_1v62_125, the least of the five corners (s of 0.632 mV/ps from the model bench), and leave it above the 70 mV of bitline_differential. The mismatch samples ran codes 1 to 3 only, so their first failing code is not measured, and none of the three samples' offsets, from -15.4 to -1.3 mV, made codes 1 to 3 fail. Codes 4 to 6 were run at tt_1v80_25 only, and code 7 reads right at every corner in CI's read bench. The runs were cut to these codes to fit the machine time, and stand in signoff/pending.
 
 
 ## Test-mode sequencer

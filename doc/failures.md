@@ -236,3 +236,8 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Seen: the input waves of the old build/read_full.sp, run through ngspice beside the waves that the read decks now build in .control, differed by up to 1.78 V at 103 ns. ngspice warned of non-increasing PWL time points on every address and data source.
 - Cause: the deck writer printed PWL times with four significant figures, so from 100 ns on the 50 ps input slope became 103n and 103n, a step in zero time, and from 125 ns a 100 ps slope. The two-row CI deck ends at 43 ns and was not touched.
 - Fix: the decks now compose the pattern as vectors in .control and build each input's wave there at full precision. The CI deck's waves agree with the old ones to 5e-13 V.
+
+## Code 1 reads right in the read path (not fixed)
+- Seen: make margin (extracted slice, run of 2026-12-26) read code 1 right at all five corners and in three mismatch samples at tt_1v80_25, and code 0 wrong everywhere, so every die's first failing code is 0. The model bench's timing run, row 0 through the same top level with the drawn slice, gave 53.2 mV at the commit point at code 1 at tt_1v80_25, where the strobe bench gives -5.27 mV.
+- Cause: the wordline line's output was trimmed on the strobe bench, whose one data column sits in row 9 beside schematic columns. In the whole path with the drawn slice the data wordline reaches the amplifiers about 60 ps earlier against se, which adds the same differential at every code.
+- Fix: none in this tree. The trim must be set on the read path, and the strobe bench given the drawn slice and a full row so that code1_near_zero judges the same timing. It stands in signoff/pending.
