@@ -25,8 +25,9 @@ says that none does yet.
      - The strobe path is launched first and the data wordline waits in
        rs_wl_delay, a copy of the strobe path's gates. Code 1 lands at the
        replica's trip swing over k, code 0 one step earlier.
-     - strobe bench (bitline differential at codes 0, 1 and 2). make margin is
-       not built yet.
+     - strobe bench (bitline differential at codes 0, 1 and 2), and make
+       margin on the whole path, where code 1 still reads right at every
+       corner (code1_read_path in signoff/pending).
    * - R2
      - A write cycle never ended, because done was taken from se, which stays
        low in a write.
@@ -115,7 +116,9 @@ says that none does yet.
      - The stock flow loads only the typical Liberty.
      - minor
      - flow/run.sh sets slow and fast corners.
-     - not built yet (flow rows pending).
+     - flow/run.sh with CORNERS = slow fast on the ss_n40C_1v60 and
+       ff_n40C_1v95 cells, timed at both with a 5% derate: the flow rows
+       (CI).
    * - R16
      - A layout slip had no short bench to show it.
      - minor
@@ -135,12 +138,13 @@ says that none does yet.
        both pass codes 1 and 2 and fail code 0. The sweep cannot read out the
        sense margin.
      - serious
-     - Open. The code must also move the data wordline, in slightly shorter
-       steps than the strobe, so that each code removes about 20 mV, with a
-       higher default code. The first-cut rs_wl_delay does not do this yet,
-       and the strobe bench shows code 1 at 27.7 mV (tt_1v80_25), 0.16 mV
-       (ss_1v62_m40) and 113 mV (ff_1v98_m40), schematic.
-     - listed in signoff/pending as margin_resolution.
+     - The code also moves the data wordline, in steps of T - delta, with
+       default code 7, so each code removes s delta: 10.2 to 20.6 mV a code
+       over the five corners in the strobe bench (CI, schematic). In the
+       whole path code 1 still reads right, because the copy's trim was set
+       on the strobe bench.
+     - strobe bench rows margin_step_min and margin_step_max; make margin
+       (code1_read_path in signoff/pending).
    * - S2
      - Wordlines stayed up about 490 ps (1 ns at slow corners) after act fell,
        while precharge fought the selected cells and the address registers
@@ -184,7 +188,7 @@ says that none does yet.
      - serious
      - Code 0 holds the data wordline low in a read.
      - strobe bench row code0_no_differential and the read result at each
-       code.
+       code, and make margin, where code 0 fails at every corner it ran.
    * - T4
      - The replica wordline outlived act and fought the replica precharge
        for 0.2 to 0.7 ns.
@@ -248,8 +252,10 @@ says that none does yet.
      - serious
      - The wordline copy is trimmed so that the commit-point differential is
        about zero at code 1, code 0 is an end stop, and the default is code 7.
-     - strobe bench row code1_near_zero. make margin on mismatch seeds is not
-       built yet.
+     - strobe bench row code1_near_zero on the schematic. Open on the whole
+       path: make margin reads code 1 right at every corner and in three
+       mismatch samples, so every die reads the same margin
+       (code1_read_path in signoff/pending).
    * - T13
      - No replica size could make the replica's own swing small enough to
        sit in the differential.
