@@ -126,11 +126,11 @@ Runs of 2026-12-26 on this design, with the extracted slice and no mismatch unle
 | ff_1v98_m40 | 0 to 3 | 3 2 1 | 0 | | `make margin CODE=0..3 CORNER=ff_1v98_m40` | 35.7 min (2141 s) |
 | sf_1v62_125 | 1 and 2 | 2 1 | none of 1 and 2 | | `make margin CODE=1..2 CORNER=sf_1v62_125` | 20.5 min (1231 s) |
 | fs_1v98_m40 | 1 and 2 | 2 1 | none of 1 and 2 | | `make margin CODE=1..2 CORNER=fs_1v98_m40` | 21.7 min (1302 s) |
-| tt_1v80_25, sample 1 | 1 to 3 | 3 2 1 | none of 1 to 3 | -15.43 | `make margin CODE=1..3 SAMPLES=3` | 89 min (5345 s) for the three samples and their offset runs |
-| tt_1v80_25, sample 2 | 1 to 3 | 3 2 1 | none of 1 to 3 | -1.30 | the same | |
-| tt_1v80_25, sample 3 | 1 to 3 | 3 2 1 | none of 1 to 3 | -14.46 | the same | |
+| tt_1v80_25, sample 1 | 1 to 3 | 3 2 1 | none of 1 to 3 | -3.52 | `make margin CODE=1..3 SAMPLES=3` | 89 min (5345 s) for the three samples and their offset runs |
+| tt_1v80_25, sample 2 | 1 to 3 | 3 2 1 | none of 1 to 3 | +2.19 | the same | |
+| tt_1v80_25, sample 3 | 1 to 3 | 3 2 1 | none of 1 to 3 | -1.10 | the same | |
 
-At tt_1v80_25 the least bitline differential at se was 155.2, 116.9, 91.9, 67.5, 43.4, 19.9, 2.2 and 0.0 mV at codes 7 to 0, about 24 mV a code, against the 13 mV a code that the strobe bench gives at the commit point. Code 0 gave 32 wrong bits of 64 wherever it was run: with the data wordline low, each amplifier decides the same way for both words. Code 1 read right at every corner and sample where it was run, although the strobe bench gives it almost no differential at the commit point. The model bench's timing run, which reads row 0 through the same top level with the drawn slice, gives 53.2 mV at the commit point at code 1 at tt_1v80_25 (see Model), so in the read path the wordline's line reaches the amplifiers about 50 ps earlier against se than in the strobe bench, where one data column in row 9 runs with schematic columns. A tester lowering the code therefore first fails at code 0, not at code 1 as the strobe codes table above expects, and every die reads the same margin. The copy's trim was set on the strobe bench. It must be set again on the read path, and the strobe bench made to hold the drawn slice and a full row so that its code1_near_zero row sees the same timing. Neither is done in this tree (signoff/pending, code1_read_path). A data wordline about 60 ps later would take about 38 mV from the 115.3 mV at se at code 7 at sf_1v62_125, the least of the five corners (s of 0.632 mV/ps from the model bench), and leave it above the 70 mV of bitline_differential. The mismatch samples ran codes 1 to 3 only, so their first failing code is not measured, and none of the three samples' offsets, from -15.4 to -1.3 mV, made codes 1 to 3 fail. Codes 4 to 6 were run at tt_1v80_25 only, and code 7 reads right at every corner in CI's read bench. The runs were cut to these codes to fit the machine time, and stand in signoff/pending.
+At tt_1v80_25 the least bitline differential at se was 155.2, 116.9, 91.9, 67.5, 43.4, 19.9, 2.2 and 0.0 mV at codes 7 to 0, about 24 mV a code, against the 13 mV a code that the strobe bench gives at the commit point. Code 0 gave 32 wrong bits of 64 wherever it was run: with the data wordline low, each amplifier decides the same way for both words. Code 1 read right at every corner and sample where it was run, although the strobe bench gives it almost no differential at the commit point. The model bench's timing run, which reads row 0 through the same top level with the drawn slice, gives 53.2 mV at the commit point at code 1 at tt_1v80_25 (see Model), so in the read path the wordline's line reaches the amplifiers about 50 ps earlier against se than in the strobe bench, where one data column in row 9 runs with schematic columns. A tester lowering the code therefore first fails at code 0, not at code 1 as the strobe codes table above expects, and every die reads the same margin. The copy's trim was set on the strobe bench. It must be set again on the read path, and the strobe bench made to hold the drawn slice and a full row so that its code1_near_zero row sees the same timing. Neither is done in this tree (signoff/pending, code1_read_path). A data wordline about 60 ps later would take about 38 mV from the 115.3 mV at se at code 7 at sf_1v62_125, the least of the five corners (s of 0.632 mV/ps from the model bench), and leave it above the 70 mV of bitline_differential. The mismatch samples ran codes 1 to 3 only, so their first failing code is not measured, and none of the three samples made codes 1 to 3 fail. Their offsets come from the offset bench with its 3 ns reset gap (`signoff sim signoff/rusense.toml offset --samples 3`, the same figures as samples 1 to 3 of the CI run), not from the run that `make margin SAMPLES=3` made beside them, which used the earlier 1 ns gap. Codes 4 to 6 were run at tt_1v80_25 only, and code 7 reads right at every corner in CI's read bench. The runs were cut to these codes to fit the machine time, and stand in signoff/pending.
 
 
 ## Test-mode sequencer
