@@ -331,6 +331,22 @@ The planted fault tests/faults/input_pair_minimum.patch draws the amplifier's in
 
 ## Budgets
 
+Each bench once at tt_1v80_25 (runs of 2026-12-26 on this design, user time and peak memory from `/usr/bin/time -v` of the signoff sim or make target):
+
+| Bench | What it runs | CPU | Peak memory |
+|---|---|---|---|
+| read | whole path, rows 0 and 15, 4 writes and 5 reads, extracted slice | 16.2 min (973 s) | 2.9 GB |
+| model | three block runs, one read of row 0 with the extracted slice, the model in Icarus | 12.5 min (750 s) | 2.9 GB |
+| strobe | control, timing, decoder, one column, se driver with 16 amplifiers, one cycle a code and the checks | 4.9 min (294 s) | 1.7 GB |
+| powerup | control and one row from forced states | 1.7 min (105 s) | 2.3 GB |
+| offset | the slice and 12 amplifiers on se, ten reads of a bisection, one sample | 63 s (30 samples in 1895 s) | 0.56 GB |
+| noise | one amplifier, .op and .noise | 9 s | 0.30 GB |
+| cell | one cell of each kind on ideal bitlines | 2 s | 0.11 GB |
+| march | the sequencer around the model, 26 dies, Icarus | 4 s | 0.01 GB |
+| march_reset | the sequencer's reset test, Icarus | under 1 s | 0.01 GB |
+| flow | the stock OpenROAD flow on sky130hd and timing at slow and fast | 81 s | 0.67 GB |
+| energy (outside CI) | one read with a supply a block | 4.0 min (240 s) | 2.7 GB |
+
 The whole of `.ci/run` on a clean clone with an empty HOME took 53 minutes on the clock and 183 CPU minutes (user time from `/usr/bin/time -v`, run of 2026-12-26 on commit e4e5592). It ran with `signoff run -j 4` (JOBS=4 in its environment) beside up to four other read benches, so it is no measure of CI on an idle machine, where it runs at -j 6. The read path's configuration took 38 minutes of spec and 11 minutes of its planted fault, and the slice's sign-off with its 30 offset samples 4 minutes. The read bench, at about 2.9 GB a corner, sets the memory: ten runs at once, several of them read benches, went past the machine's 23 GB in an earlier run, and the kernel stopped two of them.
 
 Access time along the se path at code 7, 50% to 50%, from the strobe bench (CI run, schematic), against the plan's table:

@@ -73,7 +73,20 @@ s delta at each corner, the least and largest a code adds over codes 1 to 7 (CI,
 |---|---|---|---|---|---|
 | s delta, mV a code | 12.2 to 13.7 | 13.9 to 16.2 | 18.1 to 20.6 | 10.2 to 10.6 | 14.6 to 16.6 |
 
-MARGIN_SECTION
+In the whole read path with the drawn slice (`make margin CODE=0..7 CORNER=tt_1v80_25`, extracted slice, no mismatch, run of 2026-12-26), the least bitline differential at se over the 16 columns and the result of reading rows 0 and 15 in both polarities, beside the access time that the model gives at each code (model with the parameters of `make model compare CORNER=tt_1v80_25` on this design, its read replayed with +code=c):
+
+| Code | differential at se, mV | read | access, model, ns |
+|---|---|---|---|
+| 7 | 155.2 | right | 2.332 |
+| 6 | 116.9 | right | 2.230 |
+| 5 | 91.9 | right | 2.129 |
+| 4 | 67.5 | right | 2.027 |
+| 3 | 43.4 | right | 1.926 |
+| 2 | 19.9 | right | 1.825 |
+| 1 | 2.2 | right | 1.725 |
+| 0 | 0.0 | 32 of 64 bits wrong | |
+
+The transistors give 2.344 ns at code 7 in the model bench's read and 2.348 ns in CI's read bench. At lower codes the model's differential runs above the transistors' (doc/failures.md, "Model's commit differential above the transistors'"), so its latch decides sooner and its access is low by up to about 30 ps at code 1.
 
 ## Offset and noise
 
@@ -113,6 +126,6 @@ The slice holds columns 0 to 3 (precharge, sense amplifier and output latch) and
 
 A tester reads a pattern that reads both polarities in every column at code 7, then at each lower code, and notes the first code that fails. Every code between 7 and that one passed, so the margin left at code 7 is about (7 - first failing code + 1/2) s delta, with s delta from the table above. Code 0 fails on every die, so the sweep always ends. The test-mode sequencer rtl/rs_march.sv runs March C- at each code from 7 down to 0 and reports the first failing code (README, "Test-mode sequencer").
 
-READPATH_CAVEAT
+The readout does not yet resolve the margin in the whole read path. There code 1 reads right at every corner (make margin, extracted slice), so every die first fails at code 0 and reads the same margin. The wordline line's trim was set on the strobe bench, where one data column sits beside schematic columns, and in the whole path the data wordline reaches the amplifiers about 60 ps earlier against se. Until the trim is set on the read path, the margin test gives a pass or fail at each code and not the margin.
 
 The plots are made by `make plots` (rusense/plots.py) from the strobe and offset logs of `make check` and the energy bench's log of `make energy`. The layout picture is made by `make slice-png` from the slice built by `make slice`.
