@@ -189,8 +189,10 @@ march-reset: build/march/tb_march_reset.vvp
 	vvp -n $< > build/march/march_reset.log; status=$$?; cat build/march/march_reset.log; \
 	  test $$status -eq 0 && grep -q '^unknown_outputs = [0-9]' build/march/march_reset.log
 
+# The chip machine image keeps OpenROAD-flow-scripts here when FLOW_HOME is unset.
+FLOW_HOME ?= /opt/orfs/flow
 flow:
-	/usr/bin/time -v flow/run.sh
+	FLOW_HOME=$(FLOW_HOME) /usr/bin/time -v flow/run.sh
 
 # SET-UP
 APT_PACKAGES := time
@@ -198,8 +200,9 @@ PIP_PACKAGES := numpy scipy pytest matplotlib
 setup:
 	apt-get update -qq && apt-get install -y -qq $(APT_PACKAGES)
 	$(PYTHON) -m pip install --no-cache-dir -q $(PIP_PACKAGES)
-	for tool in ngspice xschem magic iverilog vvp signoff; do command -v $$tool >/dev/null || \
+	for tool in ngspice xschem magic iverilog vvp openroad yosys signoff; do command -v $$tool >/dev/null || \
 	  { echo "$$tool is not installed; it comes with the chip machine image" >&2; exit 1; }; done
+	test -d $(FLOW_HOME)/platforms/sky130hd || { echo "no OpenROAD-flow-scripts at $(FLOW_HOME)" >&2; exit 1; }
 
 # TESTS
 JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)

@@ -210,7 +210,7 @@ The planted fault tests/faults/march_reports_next_code.patch reports the code on
 | flow/ | the sequencer's flow script, its flow configuration and its constraints |
 | benches/ | ngspice decks for the cell, strobe, offset, noise and power-up benches |
 | model/ | the real-number model and its read testbench |
-| rusense/ | sizing (`make size`), the read, margin and energy bench writers (build/read.sp, build/read_rows*.sp, build/margin_*.sp and build/energy.sp, made by `make netlist`) and the summaries of make read and make margin, the offset statistics and the datasheet plot (`make plots`) |
+| rusense/ | sizing (`make size`), the model bench, the read, margin and energy bench writers (build/read.sp, build/read_rows*.sp, build/margin_*.sp and build/energy.sp, made by `make netlist`) and the summaries of make read and make margin, the offset statistics and the datasheet plot (`make plots`) |
 | signoff/ | the sign-off configurations of the read path and the slice, the locked limits and the open items |
 | tests/ | pytest for the project's own measurement code, its cases, and the planted faults |
 | doc/ | design review, design failures, and the datasheet plots |
