@@ -35,11 +35,12 @@ Sense-enable is not a fixed inverter chain. A replica column with its own wordli
 
 ## Results
 
-Every figure here is from ngspice on the kit's transistors. The read bench and the offset bench run columns 0 to 3 as the drawn and extracted slice (Magic extraction, wiring capacitance) and the rest of the path as the schematic netlists. Every other bench runs the schematic. Runs, all of 2026-12-26, on this design (CI on commit e4e5592):
+Every figure here is from ngspice on the kit's transistors, except the sequencer's rows (Icarus around the real-number model, and the stock flow). The read, offset and model benches run columns 0 to 3 as the drawn and extracted slice (Magic extraction, wiring capacitance) and the rest of the path as the schematic netlists. Every other bench runs the schematic. Runs, all of 2026-12-26, on this design (CI on commit e4e5592):
 
 - **CI**: `signoff run signoff/rusense.toml` and `signoff run signoff/slice.toml` as `make check` runs them, from a clean clone with an empty HOME.
 - **sim**: `signoff sim signoff/rusense.toml BENCH --corner CORNER`, the same decks as CI.
 - **size**: `make size`, schematic sweeps at tt_1v80_25.
+- **make flow**: flow/run.sh, the flow bench's command.
 
 | Figure | Limit | tt_1v80_25 | ss_1v62_m40 | ff_1v98_m40 | sf_1v62_125 | fs_1v98_m40 | Run |
 |---|---|---|---|---|---|---|---|
@@ -58,12 +59,15 @@ Every figure here is from ngspice on the kit's transistors. The read bench and t
 | done before the next edge at code 7, 3 ns period | 1 (own row) | 1 | 1 | 1 | 1 | 1 | CI, strobe, schematic |
 | write wordline pulse at code 0, ps, and the write right | | 895, yes | 1293, yes | 684, yes | 1056, yes | 750, yes | CI, strobe, schematic |
 | cycles from a forced state to idle | at most 1 (own row) | 0 | 0 | 0 | 0 | 0 | CI, powerup, schematic |
+| access time, model against transistors, error, % | at most 10 | 0.51 | 0.64 | 0.39 | 0.55 | 0.45 | sim, model bench, extracted slice |
+| March bench failed checks, and unknown outputs after reset | 0 and 0 | 0 and 0 | | | | | sim, march and march_reset, model in Icarus |
+| flow violations, and setup and hold slack at slow and at fast, ns | 0, and at least 0 | 0, and 2.062, 0.760, 4.025, 0.169 | | | | | make flow, sky130hd |
 
 Figures in bold miss a target and stand in signoff/pending. The offset sigma meets 8 mV but not the 5 mV stretch target, and the mean offset of the same 30 samples is 1.44 mV. The specification sets read energy at typical only, and the fast corners' figures are given for information. The slice's own sign-off, `signoff run signoff/slice.toml`, passes DRC, LVS and the planted layout fault, and gives an offset sigma of 5.15 mV (mean 1.53 mV) over 30 samples of the drawn slice alone (CI). In the strobe bench codes 0 and 1 fail to read at every corner by design, and code 2 reads right at every corner. The crossings outside CI miss margin_step_min at the two hot, low-supply pairs (see Crossings). In the whole read path, though, code 1 reads right at every corner, so a tester lowering the code first fails at code 0 on every die (make margin, see Margin readout), and the model's differential a code is about twice the read path's (see Model). Both stand in signoff/pending. The model agrees with the transistors on access time within 0.7% at every corner, and the test-mode sequencer meets its bench, reset test and flow rows (see their sections).
 
 ## Getting started
 
-The project needs the chip machine's tools on PATH: ngspice, xschem, Magic, the SKY130 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. While rows or parts are still open it ends SIGNOFF OPEN, and signoff/pending lists each of them with its reason.
+The project needs the chip machine's tools on PATH: ngspice, xschem, Magic, Icarus Verilog, Yosys and OpenROAD, OpenROAD-flow-scripts under FLOW_HOME (/opt/orfs/flow by default), the SKY130 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. While rows or parts are still open it ends SIGNOFF OPEN, and signoff/pending lists each of them with its reason.
 
 Set up and run the main job, a read of all 16 words (checkerboard then inverse) at typical:
 
