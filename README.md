@@ -331,7 +331,7 @@ The planted fault tests/faults/input_pair_minimum.patch draws the amplifier's in
 | `make size` | the sizing sweeps and fits | see Sizing | 48 s | 0.41 GB |
 | `make crossings`, then `make crossings CROSSING_BENCHES="offset read"` | see Crossings | see Crossings | 81 min, then 47 min (2821 s) | 2.9 GB a read |
 
-`make read`, the main job (all 16 words at tt_1v80_25), was not run on this tree: a run was started and stopped when the step loads changed. Its last run was on the first cut.
+`make read`, the main job, ran all 16 words at tt_1v80_25 as four runs of four rows side by side (run of 2026-12-26 on this design, extracted slice): 0 errors in every run, access 2.348 ns, least bitline differential 141.4 mV and 11.63 pJ a read in each, 116 CPU minutes (6970 s) and 29 minutes on the clock, 2.9 GB a run. The first cut's single 16-word run took 92 CPU minutes on the clock. The four runs gave the same figures to the printed digits, because the schematic array's rows carry the same loads and each run holds two even and two odd rows.
 
 ## Budgets
 
