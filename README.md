@@ -35,7 +35,7 @@ Sense-enable is not a fixed inverter chain. A replica column with its own wordli
 
 ## Results
 
-Every figure here is from ngspice on the kit's transistors, except the sequencer's rows (Icarus around the real-number model, and the stock flow). The read, offset and model benches run columns 0 to 3 as the drawn and extracted slice (Magic extraction, wiring capacitance) and the rest of the path as the schematic netlists. Every other bench runs the schematic. Runs, all of 2026-12-26, on this design (CI on commit e4e5592):
+Every figure here is from ngspice on the kit's transistors, except the sequencer's rows (Icarus around the real-number model, and the stock flow). The read, offset and model benches run columns 0 to 3 as the drawn and extracted slice (Magic extraction, wiring capacitance) and the rest of the path as the schematic netlists. Every other bench runs the schematic. Runs, all of 2026-12-26, on this design (CI on commit 84e56db, whose figures for the read path repeat those of the CI run on commit e4e5592):
 
 - **CI**: `signoff run signoff/rusense.toml` and `signoff run signoff/slice.toml` as `make check` runs them, from a clean clone with an empty HOME.
 - **sim**: `signoff sim signoff/rusense.toml BENCH --corner CORNER`, the same decks as CI.
@@ -59,9 +59,9 @@ Every figure here is from ngspice on the kit's transistors, except the sequencer
 | done before the next edge at code 7, 3 ns period | 1 (own row) | 1 | 1 | 1 | 1 | 1 | CI, strobe, schematic |
 | write wordline pulse at code 0, ps, and the write right | | 895, yes | 1293, yes | 684, yes | 1056, yes | 750, yes | CI, strobe, schematic |
 | cycles from a forced state to idle | at most 1 (own row) | 0 | 0 | 0 | 0 | 0 | CI, powerup, schematic |
-| access time, model against transistors, error, % | at most 10 | 0.51 | 0.64 | 0.39 | 0.55 | 0.45 | sim, model bench, extracted slice |
-| March bench failed checks, and unknown outputs after reset | 0 and 0 | 0 and 0 | | | | | sim, march and march_reset, model in Icarus |
-| flow violations, and setup and hold slack at slow and at fast, ns | 0, and at least 0 | 0, and 2.062, 0.760, 4.025, 0.169 | | | | | make flow, sky130hd |
+| access time, model against transistors, error, % | at most 10 | 0.51 | 0.64 | 0.39 | 0.55 | 0.45 | CI, model bench, extracted slice |
+| March bench failed checks, and unknown outputs after reset | 0 and 0 | 0 and 0 | | | | | CI, march and march_reset, model in Icarus |
+| flow violations, and setup and hold slack at slow and at fast, ns | 0, and at least 0 | 0, and 2.062, 0.760, 4.025, 0.169 | | | | | CI, flow, sky130hd |
 
 Figures in bold miss a target and stand in signoff/pending. The offset sigma meets 8 mV but not the 5 mV stretch target, and the mean offset of the same 30 samples is 1.44 mV. The specification sets read energy at typical only, and the fast corners' figures are given for information. The slice's own sign-off, `signoff run signoff/slice.toml`, passes DRC, LVS and the planted layout fault, and gives an offset sigma of 5.15 mV (mean 1.53 mV) over 30 samples of the drawn slice alone (CI). In the strobe bench codes 0 and 1 fail to read at every corner by design, and code 2 reads right at every corner. The crossings outside CI miss margin_step_min at the two hot, low-supply pairs (see Crossings). In the whole read path, though, code 1 reads right at every corner, so a tester lowering the code first fails at code 0 on every die (make margin, see Margin readout), and the model's differential a code is about twice the read path's (see Model). Both stand in signoff/pending. The model agrees with the transistors on access time within 0.7% at every corner, and the test-mode sequencer meets its bench, reset test and flow rows (see their sections).
 
@@ -318,7 +318,7 @@ Runs of `make model compare` on this design (signoff sim of the model bench, 202
 | sf_1v62_125 | 122.4 | 36.0 | 0.632 | 31.2 | 183.5 | 296.1 | 2.823 | 2.838 | 0.55% | 12.3 min |
 | fs_1v98_m40 | 86.5 | 26.0 | 1.377 | 21.7 | 121.5 | 193.6 | 1.900 | 1.909 | 0.45% | 13.0 min |
 
-Access agrees within 0.7% at every corner, but the model's differential at the commit point runs 2 to 3 times the transistors'. Column 0 of the timing run holds 53.2 mV at code 1 and 135.6 mV at code 7 at tt_1v80_25 (62.2 and 162.2 mV at fs_1v98_m40), where the model gives 184.1 and 362.8 mV (212.2 and 427.1 mV). The wordline's edge kicks the bitlines up before they start to part, and the strobe takes part of the differential back, and the model's straight line from the wordline's 50% point holds neither. At code 7 this costs only about 25 ps of amplifier delay through the logarithm, but the model's step a code (s delta, 29.8 mV at tt) is about twice the read path's (13.7 mV), so a bench around the model sees more margin than the transistors leave. Note also that code 1 leaves 53.2 mV at the commit point in the read path, where the strobe bench (row 9, schematic columns) gives 2.15 mV. Both stand in signoff/pending. The bench prints these figures at every corner; the runs at ss_1v62_m40, ff_1v98_m40 and sf_1v62_125 came before it printed code 1 (doc/failures.md).
+Access agrees within 0.7% at every corner, but the model's differential at the commit point runs 2 to 3 times the transistors'. Column 0 of the timing run holds 53.2 mV at code 1 and 135.6 mV at code 7 at tt_1v80_25 (62.2 and 162.2 mV at fs_1v98_m40), where the model gives 184.1 and 362.8 mV (212.2 and 427.1 mV). The wordline's edge kicks the bitlines up before they start to part, and the strobe takes part of the differential back, and the model's straight line from the wordline's 50% point holds neither. At code 7 this costs only about 25 ps of amplifier delay through the logarithm, but the model's step a code (s delta, 29.8 mV at tt) is about twice the read path's (13.7 mV), so a bench around the model sees more margin than the transistors leave. Note also that code 1 leaves 46.6 to 69.5 mV at the commit point in the read path over the five corners (53.2 mV at tt_1v80_25, CI run of the model bench), where the strobe bench (row 9, schematic columns) gives 1.1 to 6.9 mV. Both stand in signoff/pending. The bench prints these figures at every corner; the runs at ss_1v62_m40, ff_1v98_m40 and sf_1v62_125 came before it printed code 1 (doc/failures.md).
 
 The planted fault tests/faults/input_pair_minimum.patch draws the amplifier's input pair at 0.42/0.15 in one finger. On a patched copy the noise bench gives 3.47, 5.23, 3.46, 4.07 and 2.84 mV rms at tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40 against 1.2 mV (signoff sim, schematic), so latch_noise fails at every corner. The patch changes the schematic and not the drawn slice, so its effect on the model was taken from the model bench's latch run alone on the schematic netlists that `signoff sim --schematic` gives, at tt_1v80_25, with and without the patch: tau_l moves from 19.9 to 13.8 ps, t0 from 93.9 to 131.4 ps and t_out from 141.7 to 172.0 ps.
 
@@ -351,7 +351,7 @@ Each bench once at tt_1v80_25 (runs of 2026-12-26 on this design, user time and 
 | flow | the stock OpenROAD flow on sky130hd and timing at slow and fast | 81 s | 0.67 GB |
 | energy (outside CI) | one read with a supply a block | 4.0 min (240 s) | 2.7 GB |
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 53 minutes on the clock and 183 CPU minutes (user time from `/usr/bin/time -v`, run of 2026-12-26 on commit e4e5592). It ran with `signoff run -j 4` (JOBS=4 in its environment) beside up to four other read benches, so it is no measure of CI on an idle machine, where it runs at -j 6. The read path's configuration took 38 minutes of spec and 11 minutes of its planted fault, and the slice's sign-off with its 30 offset samples 4 minutes. The read bench, at about 2.9 GB a corner, sets the memory: ten runs at once, several of them read benches, went past the machine's 23 GB in an earlier run, and the kernel stopped two of them.
+The whole of `.ci/run` on a clean clone with an empty HOME took 52 minutes on the clock and 245 CPU minutes on 8 cores at `signoff run -j 6`, with nothing else running (user time from `/usr/bin/time -v`, run of 2026-12-26 on commit 84e56db). Both configurations end SIGNOFF PASS, and the open items of signoff/pending are the project's own. The read path's configuration took 37 minutes of spec, where the five model benches with their reads joined the five read benches, and 12.6 minutes of its three planted faults, and the slice's sign-off with its 30 offset samples 2 minutes. This is over the 30 minutes that CI aims at, and the model bench's transistor read, about 12 CPU minutes a corner, is most of the growth. The read bench, at about 2.9 GB a corner, sets the memory: ten runs at once, several of them read benches, went past the machine's 23 GB in an earlier run, and the kernel stopped two of them.
 
 Access time along the se path at code 7, 50% to 50%, from the strobe bench (CI run, schematic), against the plan's table:
 

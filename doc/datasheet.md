@@ -2,7 +2,7 @@
 
 rusense is the read path of a 16-word by 16-bit SRAM in SKY130 at 1.8 V, for an accelerator's scratchpad. Each access reads or writes one whole 16-bit word. Sense-enable is timed by a replica bitline and a delay line whose tap is a 3-bit strobe code on pins, so a tester can move the strobe earlier, code by code, until reads fail and read the sense margin that was left.
 
-Every figure below names its run. CI is `make check` on commit e4e5592 (run of 2026-12-26, clean clone), in which the read and offset benches use the drawn and extracted slice for columns 0 to 3 and the schematic elsewhere, and every other bench uses the schematic. Minimum and maximum are taken over the five corners tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40, and typical is tt_1v80_25.
+Every figure below names its run. CI is `make check` on commit 84e56db (run of 2026-12-26, clean clone; the read path's figures repeat those of commit e4e5592's run), in which the read and offset benches use the drawn and extracted slice for columns 0 to 3 and the schematic elsewhere, and every other bench uses the schematic. Minimum and maximum are taken over the five corners tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40, and typical is tt_1v80_25.
 
 ## Pins
 
@@ -26,7 +26,7 @@ Every figure below names its run. CI is `make check` on commit e4e5592 (run of 2
 | clock period | 5 | | | ns |
 | clock high time | 1 | | | ns |
 
-addr, we, din and code are captured at the rising edge and held while the cycle is active, so they may change at any time after the edge. A cycle ends within 4.4 ns of its edge at ss_1v62_m40, and the 5 ns period also gives the sense amplifiers the 3 ns with se low that they need to reset between reads. The macro has no reset pin: from any power-up state the control is idle after one clock low phase.
+addr, we, din and code are captured at the rising edge and held while the cycle is active, so they may change at any time after the edge. A cycle ends within 4.4 ns of its edge at ss_1v62_m40, and the 5 ns period also gives the sense amplifiers the 3 ns with se low that they need to reset between reads. The macro has no reset pin. From the forced power-up states of the powerup bench (act and we high, and act low) the control is idle within the first clock low phase.
 
 ## Characteristics
 
@@ -45,6 +45,7 @@ addr, we, din and code are captured at the rising edge and held while the cycle 
 | differential at se in a code 0 read | 0.000 | 0.001 | 0.010 | mV | at most 2 | CI, strobe, schematic |
 | write wordline pulse at code 0 | 684 | 895 | 1293 | ps | | CI, strobe, schematic |
 | clock cycles from a forced power-up state to idle | 0 | 0 | 0 | cycles | at most 1 | CI, powerup, schematic |
+| access time, model against transistors | 0.39 | 0.51 | 0.64 | % | at most 10 | CI, model bench, extracted slice |
 
 The access time at ss_1v62_m40 is set by the drawn slice's columns, whose wiring adds about 0.25 ns against the schematic columns. The read energy limit holds at typical. The fast corners draw more, 13.95 pJ at ff_1v98_m40 and 14.59 pJ at fs_1v98_m40.
 
