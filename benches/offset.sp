@@ -19,9 +19,10 @@ vvss vss 0 0
 * Two reads. The first one has a large input and leaves every output latch in
 * a known state. The second one carries the trial input after 3 ns with se low,
 * in which the amplifier resets and the bitlines settle. A read cycle at the
-* 5 ns period leaves more: act, and so se, falls within 3 ns of the edge, and
-* se rises again at least 1 ns after the next edge. pre_n releases the
-* bitlines 100 ps before the step and 200 ps before se_in.
+* 5 ns period leaves more: act falls 57 to 137 ps after se rises (strobe
+* bench, five corners) and se follows through its driver (177 to 324 ps), so
+* se is high for about 0.5 ns at most. pre_n releases the bitlines 100 ps before the step and 200 ps
+* before se_in.
 vpre pre_src 0 pwl(0 0 0.15n 0 0.19n {vdd} 0.85n {vdd} 0.89n 0 3.65n 0 3.69n {vdd})
 xpre pre_src pre_n vdd vss tb_buf
 ven en_src 0 {vdd}

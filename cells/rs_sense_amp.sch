@@ -44,7 +44,7 @@ C {lab_pin.sym} 1680 -300 0 0 {name=l21 lab=se}
 C {lab_pin.sym} 1720 -330 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 1720 -270 0 0 {name=l23 lab=pair_blb}
 C {lab_pin.sym} 1720 -300 0 0 {name=l24 lab=vdd}
-T {1/0.15 on out and outb and on the pair drains: they reset the amplifier within the 3 ns with se low that a 5 ns cycle leaves, but not within 1 ns (offset bench), and 2 um on the pair drains drew 0.2 pJ a read more (energy bench at tt)} 760 -380 0 0 0.2 0.2 {}
+T {1/0.15 on out and outb and on the pair drains: they reset the amplifier within the 3 ns with se low of the offset bench, less than a 5 ns cycle leaves, but not within 1 ns, and 2 um on the pair drains drew 0.2 pJ a read more (energy bench at tt)} 760 -380 0 0 0.2 0.2 {}
 T {NMOS LATCH PAIR} 160 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M3 W=5 L=0.25 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l25 lab=out}

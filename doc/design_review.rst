@@ -226,8 +226,8 @@ says that none does yet.
        offset bench hid by holding its bitlines through 5 kOhm.
      - serious
      - The offset bench precharges and releases its bitlines, and leaves
-       the amplifier 3 ns with se low before its trial read, as a 5 ns
-       cycle does.
+       the amplifier 3 ns with se low before its trial read, less than a
+       5 ns cycle leaves.
      - offset bench, and the cell's write trip against the kicked bitline at
        fs_1v98_m40.
    * - T9

@@ -91,7 +91,7 @@ Set up and run the tests (pytest, then `signoff run` on signoff/rusense.toml wit
 | q | out | 16 | read data into 10 fF, held until the next read |
 | vdd, vss | supply | | 1.62 to 1.98 V, -40 to 125 C |
 
-Inputs are captured at the rising edge and held while a cycle is active, so they may change at any time after the edge. q changes only in a read. A write fires the wordline at every code. At code 7 a cycle at ss_1v62_m40 ends about 4.4 ns after its edge, when the strobe line has reset, so the read bench runs a 5 ns period and the strobe bench 4.5 ns. That period also leaves the sense amplifiers more than the 3 ns with se low that they need to reset between reads, which the offset bench gives them (doc/failures.md, "Offset over its limit after the read energy fix"). The specification sets no cycle time.
+Inputs are captured at the rising edge and held while a cycle is active, so they may change at any time after the edge. q changes only in a read. A write fires the wordline at every code. At code 7 a cycle at ss_1v62_m40 ends about 4.4 ns after its edge, when the strobe line has reset, so the read bench runs a 5 ns period and the strobe bench 4.5 ns. That period also leaves se low for more than 4 ns between reads, more than the 3 ns in which the offset bench lets the sense amplifiers reset, while 1 ns was too short for them (doc/failures.md, "Offset over its limit after the read energy fix"). The specification sets no cycle time.
 
 ## Strobe code and sense margin
 

@@ -26,7 +26,7 @@ Every figure below names its run. CI is `make check` on commit 84e56db (run of 2
 | clock period | 5 | | | ns |
 | clock high time | 1 | | | ns |
 
-addr, we, din and code are captured at the rising edge and held while the cycle is active, so they may change at any time after the edge. A cycle ends within 4.4 ns of its edge at ss_1v62_m40, and the 5 ns period also gives the sense amplifiers the 3 ns with se low that they need to reset between reads. The macro has no reset pin. From the forced power-up states of the powerup bench (act and we high, and act low) the control is idle within the first clock low phase.
+addr, we, din and code are captured at the rising edge and held while the cycle is active, so they may change at any time after the edge. A cycle ends within 4.4 ns of its edge at ss_1v62_m40, and the 5 ns period leaves se low for more than 4 ns between reads. The sense amplifiers are characterized with 3 ns with se low before a read, and 1 ns is too short for them to reset. The macro has no reset pin. From the forced power-up states of the powerup bench (act and we high, and act low) the control is idle within the first clock low phase.
 
 ## Characteristics
 

@@ -159,7 +159,7 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 ## Offset over its limit after the read energy fix
 - Seen: the first CI run of the read energy fix gave an offset sigma of 9.35 mV over 30 samples at tt_1v80_25 (mean -5.20 mV, samples from -22.6 to +22.2 mV) against 8 mV, and 8.26 mV for the drawn slice alone. 28 of the 30 searches ended on a balanced read, with out1 and outb1 both near 0.8 V at the end of the run.
 - Cause: the pair-drain precharge at 1 um, which saved 0.22 pJ a read, no longer resets the amplifier in the 1 ns with se low that the offset bench left between its two reads, so the trial read started from the first read's decision. Run alone on sample 23 of that run (extracted netlist, ngspice outside sign-off with its start-up file), the offset was -22.6 mV as run, -11.3 mV with the pair-drain precharge back at 2 um, and -8.1 mV with 1 um and 3 ns with se low. A wider PMOS latch (2.5 and 3 um) left it near -23 mV.
-- Fix: the offset bench leaves 3 ns with se low before its trial read. A read cycle at the 5 ns period leaves the amplifier more than that, because act, and with it se, falls within 3 ns of the edge (done_before_next_edge) and se rises at least 1 ns after the next edge. The offset bench then gave a sigma of 5.09 mV and a mean of 1.44 mV over the same 30 samples, from -8.12 to +16.52 mV (signoff sim, extracted slice, 32 min CPU). The pair-drain precharge back at 2 um with the 1 ns gap gave 6.60 mV and a mean of -0.26 mV over the 30 samples (signoff sim, extracted slice), and would have put the read energy at about 12.0 pJ.
+- Fix: the offset bench leaves 3 ns with se low before its trial read. A read cycle at the 5 ns period leaves the amplifier more than that: in the strobe bench act falls 57 to 137 ps after se rises at the five corners (CI run of commit 84e56db), and se follows it through its driver (177 to 324 ps from se_in to se), so se is high for about 0.5 ns at most. That bound adds the two delays and was not measured as one interval. The offset bench then gave a sigma of 5.09 mV and a mean of 1.44 mV over the same 30 samples, from -8.12 to +16.52 mV (signoff sim, extracted slice, 32 min CPU). The pair-drain precharge back at 2 um with the 1 ns gap gave 6.60 mV and a mean of -0.26 mV over the 30 samples (signoff sim, extracted slice), and would have put the read energy at about 12.0 pJ.
 
 ## Read energy over its limit with the larger amplifier
 - Seen: 14.21 pJ for one read at tt_1v80_25 in the energy bench (schematic) with an 18/0.35 input pair and a 12/0.25 NMOS latch, against 12 pJ. The amplifiers drew 4.56 pJ, against 2.69 pJ with the first cut's pair and latch in the same bench. After the timing rework the read bench gave 14.90 pJ at tt_1v80_25 (signoff sim, extracted slice in columns 0 to 3, schematic elsewhere), and the energy bench 13.69 pJ.
@@ -239,5 +239,5 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 
 ## Code 1 reads right in the read path (not fixed)
 - Seen: make margin (extracted slice, run of 2026-12-26) read code 1 right at all five corners and in three mismatch samples at tt_1v80_25, and code 0 wrong everywhere, so every die's first failing code is 0. The model bench's timing run, row 0 through the same top level with the drawn slice, gave 53.2 mV at the commit point at code 1 at tt_1v80_25, where the strobe bench gives -5.27 mV.
-- Cause: the wordline line's output was trimmed on the strobe bench, whose one data column sits in row 9 beside schematic columns. In the whole path with the drawn slice the data wordline reaches the amplifiers about 60 ps earlier against se, which adds the same differential at every code.
+- Cause: the wordline line's output was trimmed on the strobe bench, whose one data column sits in row 9 beside schematic columns. In the model bench's timing run (whole path, drawn slice, CI at tt_1v80_25) se rises 1293 ps after clk at code 1, against 1176 ps in the strobe bench, and row 0's wordline 1186 ps after clk. The differential at the commit point says that the data wordline leads se by about 60 ps more than in the strobe bench, which adds the same differential at every code. Where the later se comes from (the drawn slice's se driver and wiring, or the full row) was not run apart.
 - Fix: none in this tree. The trim must be set on the read path, and the strobe bench given the drawn slice and a full row so that code1_near_zero judges the same timing. It stands in signoff/pending.
