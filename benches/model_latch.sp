@@ -135,14 +135,19 @@ while run lt 2*count
       meas tran t_q when v(q$&c)=$&half fall=1 td=$&t_se
     end
     if (t_se gt 0) and (t_commit gt t_se) and (falling gt t_se) and (t_q gt falling)
-      let commit_dv = 0
+      * 10 V lies outside any node's swing, so a find that failed shows.
+      let commit_dv = 10
       meas tran commit_dv find input$&c at=$&t_commit
-      let latch_ps = (falling - t_se)*1e12
-      let out_ps = (t_q - falling)*1e12
-      let input_mv = commit_dv*1e3
-      echo "latch_r{$&run}_c{$&c}_ps = $&latch_ps"
-      echo "out_r{$&run}_c{$&c}_ps = $&out_ps"
-      echo "input_r{$&run}_c{$&c}_mv = $&input_mv"
+      if abs(commit_dv) lt 5
+        let latch_ps = (falling - t_se)*1e12
+        let out_ps = (t_q - falling)*1e12
+        let input_mv = commit_dv*1e3
+        echo "latch_r{$&run}_c{$&c}_ps = $&latch_ps"
+        echo "out_r{$&run}_c{$&c}_ps = $&out_ps"
+        echo "input_r{$&run}_c{$&c}_mv = $&input_mv"
+      else
+        echo "model latch: run $&run column $&c lacks its input at the commit point"
+      end
     else
       echo "model latch: run $&run column $&c lacks an edge"
     end

@@ -236,19 +236,24 @@ while k lt 2
   if (t_clk gt 0) and (t_se gt t_clk) and (t_wl gt t_clk) and (t_commit gt t_se)
     let se_ps = (t_se - t_clk)*1e12
     let wl_ps = (t_wl - t_clk)*1e12
-    let dv_se = 0
-    let dv_commit = 0
+    * 10 V lies outside any node's swing, so a find that failed shows.
+    let dv_se = 10
+    let dv_commit = 10
     meas tran dv_se find difference at=$&t_se
     meas tran dv_commit find difference at=$&t_commit
-    let dv_se_mv = dv_se*1e3
-    let dv_commit_mv = dv_commit*1e3
-    echo "se_code{$&code}_ps = $&se_ps"
-    echo "wl_code{$&code}_ps = $&wl_ps"
-    echo "dv_se_code{$&code}_mv = $&dv_se_mv"
-    echo "dv_commit_code{$&code}_mv = $&dv_commit_mv"
-    if code eq 7
-      let window = (t_commit - t_se)*1e12
-      echo "window_ps = $&window"
+    if (abs(dv_se) lt 5) and (abs(dv_commit) lt 5)
+      let dv_se_mv = dv_se*1e3
+      let dv_commit_mv = dv_commit*1e3
+      echo "se_code{$&code}_ps = $&se_ps"
+      echo "wl_code{$&code}_ps = $&wl_ps"
+      echo "dv_se_code{$&code}_mv = $&dv_se_mv"
+      echo "dv_commit_code{$&code}_mv = $&dv_commit_mv"
+      if code eq 7
+        let window = (t_commit - t_se)*1e12
+        echo "window_ps = $&window"
+      end
+    else
+      let missing = missing + 1
     end
   else
     let missing = missing + 1
@@ -256,7 +261,7 @@ while k lt 2
   let k = k + 1
 end
 if missing gt 0
-  echo "model timing: $&missing cycles lack an edge"
+  echo "model timing: $&missing cycles lack an edge or a differential"
 end
 .endc
 .end

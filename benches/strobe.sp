@@ -4,6 +4,13 @@ rusense strobe code sweep: sense-enable time, bitline differential and read resu
 .include $ROOT/netlist/rs_control.spice
 .include $ROOT/netlist/rs_decoder.spice
 .include $ROOT/netlist/rs_array.spice
+.include $ROOT/netlist/rs_slice.spice
+.include $ROOT/netlist/rs_columns.spice
+
+* The read path's own blocks: control, timing path, decoder, the drawn slice
+* (extracted under sign-off) and the other 12 columns, so that se and the data
+* wordline meet as they do in a read. The array is light: columns 0 and 1
+* carry all 16 rows, and row 9, which every cycle reads, all 16 columns.
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -77,21 +84,50 @@ cw_wl13 wl13 vss 9.6f
 cw_wl14 wl14 vss 9.6f
 cw_wl15 wl15 vss 9.6f
 
-* Row 9 carries the other 14 cells of its word, whose bitlines sit at vdd.
-xw9c2 wl9 vdd vdd vdd vss rs_bitcell
-xw9c3 wl9 vdd vdd vdd vss rs_bitcell
-xw9c4 wl9 vdd vdd vdd vss rs_bitcell
-xw9c5 wl9 vdd vdd vdd vss rs_bitcell
-xw9c6 wl9 vdd vdd vdd vss rs_bitcell
-xw9c7 wl9 vdd vdd vdd vss rs_bitcell
-xw9c8 wl9 vdd vdd vdd vss rs_bitcell
-xw9c9 wl9 vdd vdd vdd vss rs_bitcell
-xw9c10 wl9 vdd vdd vdd vss rs_bitcell
-xw9c11 wl9 vdd vdd vdd vss rs_bitcell
-xw9c12 wl9 vdd vdd vdd vss rs_bitcell
-xw9c13 wl9 vdd vdd vdd vss rs_bitcell
-xw9c14 wl9 vdd vdd vdd vss rs_bitcell
-xw9c15 wl9 vdd vdd vdd vss rs_bitcell
+* Row 9 carries the other 14 cells of its word, each on its own bitlines, so
+* that all 16 amplifiers read as in the array.
+xw9c2 wl9 bl2 blb2 vdd vss rs_bitcell
+xw9c3 wl9 bl3 blb3 vdd vss rs_bitcell
+xw9c4 wl9 bl4 blb4 vdd vss rs_bitcell
+xw9c5 wl9 bl5 blb5 vdd vss rs_bitcell
+xw9c6 wl9 bl6 blb6 vdd vss rs_bitcell
+xw9c7 wl9 bl7 blb7 vdd vss rs_bitcell
+xw9c8 wl9 bl8 blb8 vdd vss rs_bitcell
+xw9c9 wl9 bl9 blb9 vdd vss rs_bitcell
+xw9c10 wl9 bl10 blb10 vdd vss rs_bitcell
+xw9c11 wl9 bl11 blb11 vdd vss rs_bitcell
+xw9c12 wl9 bl12 blb12 vdd vss rs_bitcell
+xw9c13 wl9 bl13 blb13 vdd vss rs_bitcell
+xw9c14 wl9 bl14 blb14 vdd vss rs_bitcell
+xw9c15 wl9 bl15 blb15 vdd vss rs_bitcell
+cw_bl2 bl2 vss 6.4f
+cw_blb2 blb2 vss 6.4f
+cw_bl3 bl3 vss 6.4f
+cw_blb3 blb3 vss 6.4f
+cw_bl4 bl4 vss 6.4f
+cw_blb4 blb4 vss 6.4f
+cw_bl5 bl5 vss 6.4f
+cw_blb5 blb5 vss 6.4f
+cw_bl6 bl6 vss 6.4f
+cw_blb6 blb6 vss 6.4f
+cw_bl7 bl7 vss 6.4f
+cw_blb7 blb7 vss 6.4f
+cw_bl8 bl8 vss 6.4f
+cw_blb8 blb8 vss 6.4f
+cw_bl9 bl9 vss 6.4f
+cw_blb9 blb9 vss 6.4f
+cw_bl10 bl10 vss 6.4f
+cw_blb10 blb10 vss 6.4f
+cw_bl11 bl11 vss 6.4f
+cw_blb11 blb11 vss 6.4f
+cw_bl12 bl12 vss 6.4f
+cw_blb12 blb12 vss 6.4f
+cw_bl13 bl13 vss 6.4f
+cw_blb13 blb13 vss 6.4f
+cw_bl14 bl14 vss 6.4f
+cw_blb14 blb14 vss 6.4f
+cw_bl15 bl15 vss 6.4f
+cw_blb15 blb15 vss 6.4f
 
 * DATA COLUMNS 0 AND 1
 xc0 wl0 bl0 blb0 vdd vss rs_bitcell
@@ -130,48 +166,32 @@ cw_bl0 bl0 vss 6.4f
 cw_blb0 blb0 vss 6.4f
 cw_bl1 bl1 vss 6.4f
 cw_blb1 blb1 vss 6.4f
-xpre0 pre_n bl0 blb0 vdd rs_precharge
-xpre1 pre_n bl1 blb1 vdd rs_precharge
-xwd0 wen d0 bl0 blb0 vdd vss rs_write_driver
-xwd1 wen d1 bl1 blb1 vdd vss rs_write_driver
-xsa0 se bl0 blb0 out0 outb0 vdd vss rs_sense_amp
-xsa1 se bl1 blb1 out1 outb1 vdd vss rs_sense_amp
-xlat0 out0 outb0 q0 vdd vss rs_out_latch
-xlat1 out1 outb1 q1 vdd vss rs_out_latch
+
+* COLUMNS, SE DRIVER AND OUTPUT LOADS
+* As in the read path: the drawn slice holds columns 0 to 3 and the se
+* driver, and rs_columns the other 12 columns and every write driver.
+xslice pre_n se_in ren act bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 q0 q1 q2 q3 se vdd vss rs_slice
+xcols pre_n se wen d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss rs_columns
 cq0 q0 vss 10f
 cq1 q1 vss 10f
+cq2 q2 vss 10f
+cq3 q3 vss 10f
+cq4 q4 vss 10f
+cq5 q5 vss 10f
+cq6 q6 vss 10f
+cq7 q7 vss 10f
+cq8 q8 vss 10f
+cq9 q9 vss 10f
+cq10 q10 vss 10f
+cq11 q11 vss 10f
+cq12 q12 vss 10f
+cq13 q13 vss 10f
+cq14 q14 vss 10f
+cq15 q15 vss 10f
 
-* COLUMNS 2 TO 15
-* Their precharge and write drivers load pre_n, wen and d2 to d15 as in the
-* array. The bitlines sit at vdd, which only these gates see.
-xpre2 pre_n vdd vdd vdd rs_precharge
-xpre3 pre_n vdd vdd vdd rs_precharge
-xpre4 pre_n vdd vdd vdd rs_precharge
-xpre5 pre_n vdd vdd vdd rs_precharge
-xpre6 pre_n vdd vdd vdd rs_precharge
-xpre7 pre_n vdd vdd vdd rs_precharge
-xpre8 pre_n vdd vdd vdd rs_precharge
-xpre9 pre_n vdd vdd vdd rs_precharge
-xpre10 pre_n vdd vdd vdd rs_precharge
-xpre11 pre_n vdd vdd vdd rs_precharge
-xpre12 pre_n vdd vdd vdd rs_precharge
-xpre13 pre_n vdd vdd vdd rs_precharge
-xpre14 pre_n vdd vdd vdd rs_precharge
-xpre15 pre_n vdd vdd vdd rs_precharge
-xwd2 wen d2 vdd vdd vdd vss rs_write_driver
-xwd3 wen d3 vdd vdd vdd vss rs_write_driver
-xwd4 wen d4 vdd vdd vdd vss rs_write_driver
-xwd5 wen d5 vdd vdd vdd vss rs_write_driver
-xwd6 wen d6 vdd vdd vdd vss rs_write_driver
-xwd7 wen d7 vdd vdd vdd vss rs_write_driver
-xwd8 wen d8 vdd vdd vdd vss rs_write_driver
-xwd9 wen d9 vdd vdd vdd vss rs_write_driver
-xwd10 wen d10 vdd vdd vdd vss rs_write_driver
-xwd11 wen d11 vdd vdd vdd vss rs_write_driver
-xwd12 wen d12 vdd vdd vdd vss rs_write_driver
-xwd13 wen d13 vdd vdd vdd vss rs_write_driver
-xwd14 wen d14 vdd vdd vdd vss rs_write_driver
-xwd15 wen d15 vdd vdd vdd vss rs_write_driver
+* WIRES BETWEEN BLOCKS
+* The read path's estimates at 0.2 fF/um.
+cw_clk clk vss 4f
 cw_d0 d0 vss 6.0f
 cw_d1 d1 vss 6.6f
 cw_d2 d2 vss 7.2f
@@ -192,54 +212,30 @@ cw_a0 a0 vss 6f
 cw_a1 a1 vss 6f
 cw_a2 a2 vss 6f
 cw_a3 a3 vss 6f
-
-* SE DRIVER AND ITS 16 AMPLIFIERS
-* The other 14 amplifiers see a fixed 90 mV input from a bench divider, so
-* they resolve promptly and load se as they do in a read.
-xsed se_in ren act se vdd vss rs_se_driver
-cw_se se vss 10f
-cw_sein se_in vss 5f
-cw_act act vss 6f
+cw_sein se_in vss 4f
 cw_ren ren vss 4f
-cw_pre pre_n vss 14f
+cw_act act vss 6f
+cw_pre pre_n vss 4f
 cw_wen wen vss 4f
-rref1 vdd ref 1k
-rref2 ref vss 19k
-xsa2 se vdd ref out2 outb2 vdd vss rs_sense_amp
-xsa3 se vdd ref out3 outb3 vdd vss rs_sense_amp
-xsa4 se vdd ref out4 outb4 vdd vss rs_sense_amp
-xsa5 se vdd ref out5 outb5 vdd vss rs_sense_amp
-xsa6 se vdd ref out6 outb6 vdd vss rs_sense_amp
-xsa7 se vdd ref out7 outb7 vdd vss rs_sense_amp
-xsa8 se vdd ref out8 outb8 vdd vss rs_sense_amp
-xsa9 se vdd ref out9 outb9 vdd vss rs_sense_amp
-xsa10 se vdd ref out10 outb10 vdd vss rs_sense_amp
-xsa11 se vdd ref out11 outb11 vdd vss rs_sense_amp
-xsa12 se vdd ref out12 outb12 vdd vss rs_sense_amp
-xsa13 se vdd ref out13 outb13 vdd vss rs_sense_amp
-xsa14 se vdd ref out14 outb14 vdd vss rs_sense_amp
-xsa15 se vdd ref out15 outb15 vdd vss rs_sense_amp
-xlat2 out2 outb2 q2 vdd vss rs_out_latch
-xlat3 out3 outb3 q3 vdd vss rs_out_latch
-xlat4 out4 outb4 q4 vdd vss rs_out_latch
-xlat5 out5 outb5 q5 vdd vss rs_out_latch
-xlat6 out6 outb6 q6 vdd vss rs_out_latch
-xlat7 out7 outb7 q7 vdd vss rs_out_latch
-xlat8 out8 outb8 q8 vdd vss rs_out_latch
-xlat9 out9 outb9 q9 vdd vss rs_out_latch
-xlat10 out10 outb10 q10 vdd vss rs_out_latch
-xlat11 out11 outb11 q11 vdd vss rs_out_latch
-xlat12 out12 outb12 q12 vdd vss rs_out_latch
-xlat13 out13 outb13 q13 vdd vss rs_out_latch
-xlat14 out14 outb14 q14 vdd vss rs_out_latch
-xlat15 out15 outb15 q15 vdd vss rs_out_latch
 
 * STATE AT START
 * Idle control. Row 9 holds 0 in column 0 and 1 in column 1, against 1 and 0
-* in the other rows. q0 starts at 1 and q1 at 0, so the first right read
-* moves both.
+* in the other rows, and 0 and 1 in turn in columns 2 to 15.
 .ic v(xctl.act_state)=0 v(xctl.keep)={vdd}
-.ic v(xlat0.state)={vdd} v(xlat0.state_b)=0 v(xlat1.state)=0 v(xlat1.state_b)={vdd}
+.ic v(xw9c2.q)=0 v(xw9c2.qb)={vdd}
+.ic v(xw9c3.q)={vdd} v(xw9c3.qb)=0
+.ic v(xw9c4.q)=0 v(xw9c4.qb)={vdd}
+.ic v(xw9c5.q)={vdd} v(xw9c5.qb)=0
+.ic v(xw9c6.q)=0 v(xw9c6.qb)={vdd}
+.ic v(xw9c7.q)={vdd} v(xw9c7.qb)=0
+.ic v(xw9c8.q)=0 v(xw9c8.qb)={vdd}
+.ic v(xw9c9.q)={vdd} v(xw9c9.qb)=0
+.ic v(xw9c10.q)=0 v(xw9c10.qb)={vdd}
+.ic v(xw9c11.q)={vdd} v(xw9c11.qb)=0
+.ic v(xw9c12.q)=0 v(xw9c12.qb)={vdd}
+.ic v(xw9c13.q)={vdd} v(xw9c13.qb)=0
+.ic v(xw9c14.q)=0 v(xw9c14.qb)={vdd}
+.ic v(xw9c15.q)={vdd} v(xw9c15.qb)=0
 .ic v(xc9.q)=0 v(xc9.qb)={vdd} v(xd9.q)={vdd} v(xd9.qb)=0
 .ic v(xc0.q)={vdd} v(xc0.qb)=0 v(xd0.q)=0 v(xd0.qb)={vdd}
 .ic v(xc1.q)={vdd} v(xc1.qb)=0 v(xd1.q)=0 v(xd1.qb)={vdd}
@@ -258,7 +254,7 @@ xlat15 out15 outb15 q15 vdd vss rs_out_latch
 .ic v(xc15.q)={vdd} v(xc15.qb)=0 v(xd15.q)=0 v(xd15.qb)={vdd}
 .tran 10p 50.5n
 .save v(clk) v(se) v(bl0) v(blb0) v(act) v(pre_n) v(wl9) v(vdd) v(we)
-.save v(xsa0.pair_bl) v(xsa0.pair_blb) v(out0) v(outb0) v(out1) v(outb1) v(q0)
+.save v(xslice.xsa0.pair_bl) v(xslice.xsa0.pair_blb) v(xslice.out0) v(xslice.outb0) v(xslice.out1) v(xslice.outb1) v(q0)
 .save v(xtim.rbl) v(rep_en) v(xtim.rwl) v(xtim.tap0) v(se_in) v(xc9.q) v(xd9.q)
 
 .control
@@ -268,7 +264,7 @@ let supply = v(vdd)[0]
 let half = supply / 2
 let low = supply / 10
 let committed = supply - 0.5
-let drains = (v(xsa0.pair_bl) + v(xsa0.pair_blb)) / 2
+let drains = (v(xslice.xsa0.pair_bl) + v(xslice.xsa0.pair_blb)) / 2
 let diff = v(blb0) - v(bl0)
 
 * PER-CYCLE MEASURES
@@ -331,10 +327,10 @@ while k < cycles
     let ran[k] = ran[k] * (t_se gt t_clk) * (t_se lt stop)
     if ran[k] > 0
       meas tran t_commit when drains=$&committed fall=1 td=$&t_se
-      meas tran least_out0 min v(out0) from=$&t_se to=$&stop
-      meas tran least_outb0 min v(outb0) from=$&t_se to=$&stop
-      meas tran least_out1 min v(out1) from=$&t_se to=$&stop
-      meas tran least_outb1 min v(outb1) from=$&t_se to=$&stop
+      meas tran least_out0 min v(xslice.out0) from=$&t_se to=$&stop
+      meas tran least_outb0 min v(xslice.outb0) from=$&t_se to=$&stop
+      meas tran least_out1 min v(xslice.out1) from=$&t_se to=$&stop
+      meas tran least_outb1 min v(xslice.outb1) from=$&t_se to=$&stop
       let ran[k] = ran[k] * (t_commit gt t_se) * (t_commit lt stop) * (least_out0 gt -1) * (least_outb0 gt -1) * (least_out1 gt -1) * (least_outb1 gt -1)
     end
     if ran[k] > 0
@@ -451,7 +447,7 @@ if vecmin(ran) > 0
   meas tran t_sein when v(se_in)=$&half rise=1 td=$&start
   meas tran t_se when v(se)=$&half rise=1 td=$&start
   if read_ok[10] > 0
-    meas tran t_out when v(outb0)=$&half fall=1 td=$&t_se
+    meas tran t_out when v(xslice.outb0)=$&half fall=1 td=$&t_se
     meas tran t_q when v(q0)=$&half rise=1 td=$&t_out
   end
   if t_clk > 0 & t_act > t_clk & t_rep > t_clk & t_release > t_clk & t_rwl > t_rep & t_tap > t_rwl & t_sein > t_tap & t_se > t_sein & t_out > t_se & t_q > t_out

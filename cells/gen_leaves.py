@@ -15,11 +15,11 @@ STAGE_NAND = dict(wp=0.42, wn=0.84, l=0.15)     # only the rising tap is timed
 STAGE_INVERTER = dict(wp=1.26, wn=0.42, l=0.15)
 # A MOS capacitor pair, not an inverter: no output node to charge and no
 # current through it while the tap slews. Its size sets delta, and so both the
-# differential a code adds and the access time at code 7: 1.15/0.575 gave at
-# least 10.5 mV a code at ss_1v62 and 125 C but 3.56 ns of access at
-# ss_1v62_m40 (read bench, extracted slice). make size asks 17.8 ps of delta
-# for 20 mV a code; these loads give about 13 mV a code at tt.
-STEP_LOAD = dict(wp=0.84, wn=0.42)              # one unit of the strobe line's extra load
+# differential a code adds and the access time at code 7. 0.84/0.42 left less
+# than 10 mV a code at ss_1v62 and 125 C, and 1.15/0.575 took the access at
+# ss_1v62_m40 to 3.56 ns until the se driver's first stages were widened for
+# the drawn column's wiring (strobe and read benches, extracted slice).
+STEP_LOAD = dict(wp=1.15, wn=0.575)              # one unit of the strobe line's extra load
 # Only the rising tap is timed: the select NAND falls, the merge NAND rises,
 # the NOR falls and the output NAND rises. The other devices only reset.
 SELECT_NAND = dict(wp=0.84, wn=1.26)
@@ -31,14 +31,15 @@ DECODE_NAND = dict(wp=0.42, wn=0.42)
 
 # WORDLINE MUX OUTPUT
 # Past the mux both sides have the same gates. se_in drives rs_se_driver, a
-# NAND3 (P 1.0, N 1.5) and inverters of 2/1, 7.8/3.9 and 30.6/15.3 into 16
+# NAND3 (P 2.0, N 2.5) and inverters of 5/2.5, 10/5 and 30.6/15.3 into 16
 # amplifiers. wlg drives the decoder's row NAND3 (P 0.84, N 2.0) and the
 # three-stage rs_wl_driver (2/1, 5.4/2.7, 14.5/7.2) into 16 cells. The
 # wordline's mux ends in an AOI21, the strobe mux's NAND2 scaled to wlg with
 # a stop input that ends the data wordline. Its pmos width is the trim that
-# puts code 1 near zero differential at the commit point, and must follow
-# any resize of rs_se_driver.
-WORDLINE_OUTPUT = dict(wp=7.0, wn=2.0, stop_wp=10.0, stop_wn=4.0)
+# puts code 1 near zero differential at the commit point, set on the strobe
+# bench with the drawn slice, and must follow any resize of rs_se_driver or
+# of the step loads.
+WORDLINE_OUTPUT = dict(wp=5.5, wn=2.0, stop_wp=10.0, stop_wn=4.0)
 STOP_CHAIN = [(0.84, 0.42), (1.68, 0.84), (4.0, 2.0)]   # three inverters after se_in
 
 # CONTROL

@@ -25,9 +25,9 @@ says that none does yet.
      - The strobe path is launched first and the data wordline waits in
        rs_wl_delay, a copy of the strobe path's gates. Code 1 lands at the
        replica's trip swing over k, code 0 one step earlier.
-     - strobe bench (bitline differential at codes 0, 1 and 2), and make
-       margin on the whole path, where code 1 still reads right at every
-       corner (code1_read_path in signoff/pending).
+     - strobe bench (bitline differential at codes 0, 1 and 2), which holds
+       the drawn slice and the read path's columns, and make margin on the
+       whole path.
    * - R2
      - A write cycle never ended, because done was taken from se, which stays
        low in a write.
@@ -139,12 +139,10 @@ says that none does yet.
        sense margin.
      - serious
      - The code also moves the data wordline, in steps of T - delta, with
-       default code 7, so each code removes s delta: 10.2 to 20.6 mV a code
-       over the five corners in the strobe bench (CI, schematic). In the
-       whole path code 1 still reads right, because the copy's trim was set
-       on the strobe bench.
-     - strobe bench rows margin_step_min and margin_step_max; make margin
-       (code1_read_path in signoff/pending).
+       default code 7, so each code removes s delta: 13.8 to 28.1 mV a code
+       over the five corners in the strobe bench (signoff sim, extracted
+       slice).
+     - strobe bench rows margin_step_min and margin_step_max; make margin.
    * - S2
      - Wordlines stayed up about 490 ps (1 ns at slow corners) after act fell,
        while precharge fought the selected cells and the address registers
@@ -252,10 +250,10 @@ says that none does yet.
      - serious
      - The wordline copy is trimmed so that the commit-point differential is
        about zero at code 1, code 0 is an end stop, and the default is code 7.
-     - strobe bench row code1_near_zero on the schematic. Open on the whole
-       path: make margin reads code 1 right at every corner and in three
-       mismatch samples, so every die reads the same margin
-       (code1_read_path in signoff/pending).
+     - strobe bench row code1_near_zero, with the drawn slice. The trim was
+       first set with schematic columns, and then code 1 left about 50 mV in
+       the read path (doc/failures.md, "Code 1 reads right in the read
+       path").
    * - T13
      - No replica size could make the replica's own swing small enough to
        sit in the differential.

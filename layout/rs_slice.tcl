@@ -388,7 +388,7 @@ proc driver {} {
   set y -4.45
 
   # NAND3 NMOS stack
-  set y [row n $y 1.5 0.15 {gate_b/I3 se_in:via:L s1/ ren:via:R s2/ act:line:L:I1 vss/I6,I7} 0.7]
+  set y [row n $y 2.5 0.15 {gate_b/I3 se_in:via:L s1/ ren:via:R s2/ act:line:L:I1 vss/I6,I7} 0.7]
   set y [tap p [expr {$y - 0.35}] {I6 I7}]
   band vss
   set y [expr {$y - 0.95}]
@@ -397,26 +397,27 @@ proc driver {} {
   set well_top [expr {$y + 0.5}]
   set y [tap n $y {I6 I7}]
   set y [expr {$y - 0.35}]
-  set y [row p $y 1.0 0.15 {vdd/I6,I7 se_in:via:L gate_b/I3 ren:via:R vdd/I6,I7 act:line:L:I1 gate_b/I3} 0.7]
+  set y [row p $y 2.0 0.15 {vdd/I6,I7 se_in:via:L gate_b/I3 ren:via:R vdd/I6,I7 act:line:L:I1 gate_b/I3} 0.7]
   set y [expr {$y - 0.3}]
-  set y [row p $y 2.0 0.15 {vdd/I6,I7 gate_b:line:L:I3 c1/I4} 0.7]
+  set y [row p $y 2.5 0.15 {vdd/I6,I7 gate_b:spine:L:I3 c1/I4 gate_b:spine:L:I3 vdd/I6,I7}]
   set y [expr {$y - 0.3}]
-  set y [row p $y 1.95 0.15 [list {*}[times 2 {vdd/I6,I7 c1:spine:L:I4 c2/I5 c1:spine:L:I4}] vdd/I6,I7]]
+  set y [row p $y 2.5 0.15 [list {*}[times 2 {vdd/I6,I7 c1:spine:L:I4 c2/I5 c1:spine:L:I4}] vdd/I6,I7]]
   set y [expr {$y - 0.3}]
   set y [row p $y 2.55 0.15 [list {*}[times 6 {vdd/I6,I7 c2:spine:L:I5 se/I1,I2 c2:spine:L:I5}] vdd/I6,I7]]
   set y [tap n [expr {$y - 0.35}] {I6 I7}]
   rect nwell 0 [expr {$y - 0.2}] $pitch $well_top
   band vdd
-  set y [expr {$y - 0.95}]
+  # 0.3 more than the other bands, so that the NMOS rows clear the columns' se rail
+  set y [expr {$y - 1.25}]
 
   # NMOS
   set y [tap p $y {I6 I7}]
   set y [expr {$y - 0.35}]
   set y [row n $y 1.275 0.15 [list {*}[times 6 {vss/I6,I7 c2:spine:L:I5 se/I1,I2 c2:spine:L:I5}] vss/I6,I7]]
   set y [expr {$y - 0.3}]
-  set y [row n $y 1.95 0.15 {vss/I6,I7 c1:spine:L:I4 c2/I5 c1:spine:L:I4 vss/I6,I7}]
+  set y [row n $y 2.5 0.15 {vss/I6,I7 c1:spine:L:I4 c2/I5 c1:spine:L:I4 vss/I6,I7}]
   set y [expr {$y - 0.3}]
-  set y [row n $y 1.0 0.15 {vss/I6,I7 gate_b:line:L:I3 c1/I4} 0.7]
+  set y [row n $y 1.25 0.15 {vss/I6,I7 gate_b:spine:L:I3 c1/I4 gate_b:spine:L:I3 vss/I6,I7}]
   band vss
 
   hit L se_in 0.0

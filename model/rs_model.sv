@@ -14,20 +14,23 @@ module rs_model (
   localparam int BITS = 16;
 
   // PARAMETERS
-  // Typical figures of the schematic; the model bench overrides each one with
-  // +name=value from block runs at its own corner.
-  real t_se0_ps = 1070.0;      // clk to se at code 0
-  real step_ps = 104.6;        // strobe line step T
-  real delta_ps = 11.4;        // wordline line step is T - delta
-  real t_wl0_ps = 1111.0;      // clk to data wordline, extrapolated to code 0
-  real slew_mv_ps = 1.155;     // bitline slew s
-  real window_ps = 25.0;       // integration window t_w after se
-  real tau_l_ps = 16.28;       // latch time constant
-  real t0_ps = 106.6;          // latch fixed delay
+  // The model bench's figures at tt_1v80_25 (signoff sim, extracted slice,
+  // run of 2026-12-26) and the offset and noise of the CI runs there. The
+  // bench overrides each one with +name=value from block runs at its corner.
+  real t_se0_ps = 1105.7;      // clk to se at code 0
+  real step_ps = 114.77;       // strobe line step T
+  real delta_ps = 41.91;       // wordline line step is T - delta
+  real t_wl0_ps = 1129.1;      // clk to data wordline, extrapolated to code 0
+  real slew_mv_ps = 0.9568;    // bitline slew s
+  real window_ps = 84.54;      // integration window t_w after se
+  real kick_ps = 67.66;        // wordline 50% to the bitlines parting, t_k
+  real kept_share = 0.4551;    // share a of s's differential left at the commit point
+  real tau_l_ps = 26.0;        // latch time constant
+  real t0_ps = 145.4;          // latch fixed delay
   real swing_mv = 900.0;       // latch output swing
-  real t_out_ps = 137.0;       // amplifier output to q into 10 fF
-  real offset_mean_mv = 3.11;  // systematic offset
-  real offset_sigma_mv = 5.82; // random offset of one column
+  real t_out_ps = 245.0;       // amplifier output to q into 10 fF
+  real offset_mean_mv = 1.44;  // systematic offset
+  real offset_sigma_mv = 5.09; // random offset of one column
   real noise_mv = 0.94;        // input-referred rms noise
   real cycle_ps = 3000.0;      // least time from one clk edge to the next
   int seed = 1;
@@ -68,13 +71,16 @@ module rs_model (
     return t_se0_ps + strobe_code * step_ps;
   endfunction
 
-  // Code 0 holds the data wordline low in a read.
+  // Code 0 holds the data wordline low in a read. The wordline's edge first
+  // lifts both bitlines, so they only part kick_ps after its 50% point, and
+  // the strobe takes part of the differential back before the commit point
+  // (kept_share).
   function automatic real commit_dv_mv(input int strobe_code);
     real developing_ps;
     if (strobe_code == 0)
       return 0.0;
-    developing_ps = se_time_ps(strobe_code) + window_ps - (t_wl0_ps + strobe_code * (step_ps - delta_ps));
-    return developing_ps > 0.0 ? slew_mv_ps * developing_ps : 0.0;
+    developing_ps = se_time_ps(strobe_code) + window_ps - (t_wl0_ps + strobe_code * (step_ps - delta_ps)) - kick_ps;
+    return developing_ps > 0.0 ? kept_share * slew_mv_ps * developing_ps : 0.0;
   endfunction
 
   function automatic real latch_ps(input real input_mv);
@@ -92,6 +98,8 @@ module rs_model (
     void'($value$plusargs("t_wl0_ps=%f", t_wl0_ps));
     void'($value$plusargs("slew_mv_ps=%f", slew_mv_ps));
     void'($value$plusargs("window_ps=%f", window_ps));
+    void'($value$plusargs("kick_ps=%f", kick_ps));
+    void'($value$plusargs("kept_share=%f", kept_share));
     void'($value$plusargs("tau_l_ps=%f", tau_l_ps));
     void'($value$plusargs("t0_ps=%f", t0_ps));
     void'($value$plusargs("swing_mv=%f", swing_mv));

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -23,10 +24,13 @@ READ_TIMEOUT_S = 50 * 60
 
 # The read has no mismatch and a transient run has no noise, so the model
 # runs with neither.
+# No bitline parts by a volt before the amplifier commits.
+BITLINE_SWING_MV = 1000.0
+
 QUIET = {"offset_mean_mv": 0.0, "offset_sigma_mv": 0.0, "noise_mv": 0.0}
 
 PARAMETERS = (
-    "t_se0_ps", "step_ps", "delta_ps", "t_wl0_ps", "slew_mv_ps", "window_ps",
+    "t_se0_ps", "step_ps", "delta_ps", "t_wl0_ps", "slew_mv_ps", "window_ps", "kick_ps", "kept_share",
     "tau_l_ps", "t0_ps", "swing_mv", "t_out_ps",
     "offset_mean_mv", "offset_sigma_mv", "noise_mv", "cycle_ps",
 )
@@ -131,9 +135,55 @@ def timing_parameters(values, low=1, high=CODE):
     }
 
 
+def developing_ps(timing, code):
+    """se plus the window less the data wordline at the code, from the lines."""
+    se_ps = timing["t_se0_ps"] + code * timing["step_ps"]
+    wl_ps = timing["t_wl0_ps"] + code * (timing["step_ps"] - timing["delta_ps"])
+    return se_ps + timing["window_ps"] - wl_ps
+
+
+def commit_parameters(timing, slew_mv_ps, differentials, low=1, high=CODE):
+    """kick_ps and kept_share, so that kept_share s (t_se + t_w - t_wl - kick_ps)
+    gives the timing run's commit-point differentials at codes low and high.
+
+    Two codes fix the two parameters exactly. The differential must grow with
+    the code and be positive at code high, or the fit means nothing. Code low
+    may read below zero, where the data wordline comes too late for it, and
+    the model then holds 0 there.
+    """
+    names = [f"dv_commit_code{code}_mv" for code in (low, high)]
+    missing = [name for name in names if name not in differentials]
+    if missing:
+        raise ModelBenchError(f"timing run: no {', '.join(missing)}")
+    for name in names:
+        value = differentials[name]
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelBenchError(f"timing run: {name} reads '{value}', not a number")
+    dv_low, dv_high = (differentials[name] for name in names)
+    if not slew_mv_ps > 0:
+        raise ModelBenchError(f"bitline run: slew {slew_mv_ps:g} mV/ps is not positive")
+    for code, value in ((low, dv_low), (high, dv_high)):
+        if abs(value) >= BITLINE_SWING_MV:
+            raise ModelBenchError(f"timing run: commit-point differential at code {code} ({value:.1f} mV) lies "
+                                  f"outside a bitline's swing")
+    if dv_high <= 0:
+        raise ModelBenchError(f"timing run: commit-point differential at code {high} ({dv_high:.1f} mV) is not positive")
+    if dv_high <= dv_low:
+        raise ModelBenchError(f"timing run: commit-point differential at code {high} ({dv_high:.1f} mV) is not "
+                              f"above code {low} ({dv_low:.1f} mV)")
+
+    span_ps = developing_ps(timing, high) - developing_ps(timing, low)
+    if span_ps <= 0:
+        raise ModelBenchError(f"timing run: delta of {timing['delta_ps']:.1f} ps leaves no more time to develop "
+                              f"at code {high} than at code {low}")
+    rate_mv_ps = (dv_high - dv_low) / span_ps
+    return {"kick_ps": developing_ps(timing, low) - dv_low / rate_mv_ps, "kept_share": rate_mv_ps / slew_mv_ps}
+
+
 def timing_run(setup):
     """The timing parameters, and the differentials of column 0 at se and at the
-    commit point in both reads, printed beside the model's commit_dv_mv."""
+    commit point in both reads. The commit-point ones set kick_ps and
+    kept_share and are printed beside the model's commit_dv_mv."""
     template = (BENCHES / "model_timing.sp").read_text()
     log = setup.run(setup.deck(template), "timing")
     names = [f"{line}_code{code}_ps" for line in ("se", "wl") for code in TIMING_CODES] + ["window_ps"]
@@ -314,6 +364,7 @@ def main(argv=None, env=None):
         timing, differentials = timing_run(setup)
         parameters.update(timing)
         parameters["slew_mv_ps"] = bitline_run(setup)
+        parameters.update(commit_parameters(timing, parameters["slew_mv_ps"], differentials, *TIMING_CODES))
         latch = latch_parameters(*latch_run(setup), parameters["swing_mv"])
         parameters.update({name: latch[name] for name in ("tau_l_ps", "t0_ps", "t_out_ps")})
 

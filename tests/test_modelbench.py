@@ -42,6 +42,76 @@ def test_timing_parameters_refuse_swapped_codes():
         modelbench.timing_parameters(swapped, 1, 7)
 
 
+# COMMIT-POINT FIT
+# The timing case leaves 110 ps at code 1 and 230 ps at code 7 from the
+# wordline's 50% point to the commit point, and 50 and 130 mV there.
+def commit_differentials():
+    names = [f"dv_commit_code{code}_mv" for code in (1, 7)]
+    return ngspice.parse_values((CASES / "timing_ok.log").read_text(), names, "timing case")
+
+
+def test_commit_fit_from_codes_1_and_7():
+    timing = modelbench.timing_parameters(timing_values(), 1, 7)
+    commit = modelbench.commit_parameters(timing, 0.5, commit_differentials(), 1, 7)
+    assert commit["kept_share"] == pytest.approx(80 / 120 / 0.5, rel=1e-9)
+    assert commit["kick_ps"] == pytest.approx(35.0, rel=1e-9)
+
+
+def test_commit_fit_gives_the_measured_differentials_at_both_codes():
+    timing = modelbench.timing_parameters(timing_values(), 1, 7)
+    differentials = commit_differentials()
+    commit = modelbench.commit_parameters(timing, 0.8, differentials, 1, 7)
+    for code in (1, 7):
+        dv_mv = commit["kept_share"] * 0.8 * (modelbench.developing_ps(timing, code) - commit["kick_ps"])
+        assert dv_mv == pytest.approx(differentials[f"dv_commit_code{code}_mv"], rel=1e-9)
+
+
+def test_commit_fit_refuses_swapped_codes_and_differentials():
+    timing = modelbench.timing_parameters(timing_values(), 1, 7)
+    differentials = commit_differentials()
+    with pytest.raises(modelbench.ModelBenchError):
+        modelbench.commit_parameters(timing, 1.0, differentials, 7, 1)
+    swapped = {"dv_commit_code1_mv": differentials["dv_commit_code7_mv"],
+               "dv_commit_code7_mv": differentials["dv_commit_code1_mv"]}
+    with pytest.raises(modelbench.ModelBenchError):
+        modelbench.commit_parameters(timing, 1.0, swapped, 1, 7)
+
+
+@pytest.mark.parametrize("change", [
+    {"dv_commit_code7_mv": 50.0},
+    {"dv_commit_code7_mv": 0.0},
+    {"dv_commit_code1_mv": -1000.0},
+    {"dv_commit_code7_mv": 1200.0},
+    {"dv_commit_code7_mv": float("nan")},
+    {"dv_commit_code1_mv": "53.2 mV"},
+])
+def test_commit_fit_refuses_differentials_that_make_no_sense(change):
+    timing = modelbench.timing_parameters(timing_values(), 1, 7)
+    with pytest.raises(modelbench.ModelBenchError):
+        modelbench.commit_parameters(timing, 1.0, dict(commit_differentials(), **change), 1, 7)
+
+
+@pytest.mark.parametrize("missing", ["dv_commit_code1_mv", "dv_commit_code7_mv"])
+def test_commit_fit_refuses_a_missing_differential(missing):
+    timing = modelbench.timing_parameters(timing_values(), 1, 7)
+    differentials = {name: value for name, value in commit_differentials().items() if name != missing}
+    with pytest.raises(modelbench.ModelBenchError):
+        modelbench.commit_parameters(timing, 1.0, differentials, 1, 7)
+
+
+@pytest.mark.parametrize("slew_mv_ps", [0.0, -0.9])
+def test_commit_fit_refuses_a_slew_that_is_not_positive(slew_mv_ps):
+    timing = modelbench.timing_parameters(timing_values(), 1, 7)
+    with pytest.raises(modelbench.ModelBenchError):
+        modelbench.commit_parameters(timing, slew_mv_ps, commit_differentials(), 1, 7)
+
+
+def test_commit_fit_refuses_a_wordline_that_keeps_pace_with_se():
+    timing = dict(modelbench.timing_parameters(timing_values(), 1, 7), delta_ps=0.0)
+    with pytest.raises(modelbench.ModelBenchError):
+        modelbench.commit_parameters(timing, 1.0, commit_differentials(), 1, 7)
+
+
 def test_timing_log_with_a_missing_edge_fails():
     names = [f"{line}_code{code}_ps" for line in ("se", "wl") for code in (1, 7)] + ["window_ps"]
     with pytest.raises(ngspice.NgspiceError):
@@ -189,10 +259,16 @@ def test_stimulus_follows_the_read_pattern(tmp_path):
     assert preset[0] == "5555" and preset[1] == "aaaa"
 
 
-def test_model_access_is_se_plus_latch_plus_output(tmp_path):
+def model_parameters(**changes):
     parameters = dict(modelbench.QUIET, t_se0_ps=1100.0, step_ps=100.0, delta_ps=20.0, t_wl0_ps=1060.0,
-                      slew_mv_ps=1.0, window_ps=50.0, tau_l_ps=20.0, t0_ps=150.0, swing_mv=900.0,
-                      t_out_ps=200.0, cycle_ps=5000.0)
+                      slew_mv_ps=1.0, window_ps=50.0, kick_ps=0.0, kept_share=1.0, tau_l_ps=20.0, t0_ps=150.0,
+                      swing_mv=900.0, t_out_ps=200.0, cycle_ps=5000.0)
+    parameters.update(changes)
+    return parameters
+
+
+def test_model_access_is_se_plus_latch_plus_output(tmp_path):
+    parameters = model_parameters()
     dv_mv = 1.0 * (1100 + 700 + 50 - (1060 + 7 * 80))
     expected = 1100 + 700 + 150 + 20 * math.log(900 / dv_mv) + 200
     access_ps, dv = modelbench.model_read(parameters, tmp_path)
@@ -202,6 +278,36 @@ def test_model_access_is_se_plus_latch_plus_output(tmp_path):
 
     slower = dict(parameters, t_out_ps=400.0)
     assert modelbench.model_read(slower, tmp_path / "slower")[0] == pytest.approx(expected + 200, abs=0.01)
+
+
+def test_model_takes_the_fitted_commit_differentials(tmp_path):
+    timing = modelbench.timing_parameters(timing_values(), 1, 7)
+    commit = modelbench.commit_parameters(timing, 1.0, commit_differentials(), 1, 7)
+    parameters = model_parameters(**timing, **commit)
+    expected = 1800 + 150 + 20 * math.log(900 / 130) + 200
+    access_ps, dv = modelbench.model_read(parameters, tmp_path)
+    assert dv == {7: pytest.approx(130.0, abs=0.01), 1: pytest.approx(50.0, abs=0.01)}
+    assert access_ps == pytest.approx(expected, abs=0.01)
+
+
+def test_commit_fit_takes_a_code_1_below_zero(tmp_path):
+    # -10 mV at code 1 and 110 mV at code 7 over the case's 120 ps span
+    timing = modelbench.timing_parameters(timing_values(), 1, 7)
+    differentials = {"dv_commit_code1_mv": -10.0, "dv_commit_code7_mv": 110.0}
+    commit = modelbench.commit_parameters(timing, 0.5, differentials, 1, 7)
+    assert commit["kept_share"] == pytest.approx(2.0, rel=1e-9)
+    assert commit["kick_ps"] == pytest.approx(120.0, rel=1e-9)
+    parameters = model_parameters(**timing, **commit, slew_mv_ps=0.5)
+    _, dv = modelbench.model_read(parameters, tmp_path)
+    assert dv[1] == 0.0
+    assert dv[7] == pytest.approx(110.0, abs=0.01)
+
+
+def test_model_differential_stops_at_zero_before_the_kick(tmp_path):
+    # 110 ps from the wordline to the commit point at code 1 and 230 ps at code 7
+    parameters = model_parameters(kick_ps=150.0, kept_share=0.5)
+    dv = modelbench.model_read(parameters, tmp_path)[1]
+    assert dv == {7: pytest.approx(0.5 * 80, abs=0.01), 1: 0.0}
 
 
 # ERROR

@@ -236,7 +236,7 @@ The planted fault tests/faults/march_reports_next_code.patch reports the code on
 | dV* = tau_l s | 18.8 mV |
 | six offset sigmas plus three noise sigmas, from the plan's 5 mV and 0.8 mV | 32.4 mV |
 
-The wordline driver has the counts above. The se driver keeps three stages but is larger than make size asks (15.3 units in its last stage against 11.6): while se slews, each amplifier's precharge devices and tail conduct together, and a driver of 10.96 units drew 0.5 pJ a read more in the amplifiers (energy bench at tt_1v80_25, doc/failures.md). The replica has K = 16 cells, and the detector fires 185 ps after the replica wordline at tt_1v80_25 (CI strobe run). In an earlier tree K = 8 moved the detector 58 ps later and left the differentials as they were (doc/failures.md, "Replica size moves the detector, not the differential"). make size asks 17.3 ps of delta for 20 mV a code; the step loads give about 13 mV a code at tt_1v80_25. They set delta, and their size is a trade between the least differential a code adds at the hot, low-supply corners and the access time at ss_1v62_m40 (doc/failures.md, "Margin step under 10 mV at the hot low-supply crossings").
+The wordline driver has the counts above. The se driver keeps three stages but is larger than make size asks (15.3 units in its last stage against 11.6): while se slews, each amplifier's precharge devices and tail conduct together, and a driver of 10.96 units drew 0.5 pJ a read more in the amplifiers (energy bench at tt_1v80_25, doc/failures.md). Its NAND3 (P 2.0, N 2.5) and first two inverters (5/2.5 and 10/5) are wider than the taper asks, because the drawn column hangs 9, 8 and 11 fF of wire on their outputs. With the schematic's sizes se came 339 ps after se_in at tt_1v80_25 in the drawn slice, against 231 ps in the schematic, and it now comes 252 ps after (strobe bench, extracted slice). The replica has K = 16 cells, and the detector fires 185 ps after the replica wordline at tt_1v80_25 (CI strobe run). In an earlier tree K = 8 moved the detector 58 ps later and left the differentials as they were (doc/failures.md, "Replica size moves the detector, not the differential"). make size asks 17.3 ps of delta for 20 mV a code. The step loads (1.15/0.575 um MOS capacitor pairs, three a tap) give about 18 mV a code at tt_1v80_25. They set delta, and their size is a trade between the least differential a code adds at the hot, low-supply corners and the access time at ss_1v62_m40 (doc/failures.md, "Margin step under 10 mV at the hot low-supply crossings"). The wordline line's output pmos (5.5 um) is the trim that puts code 1 near zero at the commit point, and it was set on the strobe bench with the drawn slice (doc/failures.md, "Code 1 reads right in the read path").
 
 ## Bit cell
 

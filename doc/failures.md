@@ -186,11 +186,12 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Cause: at code 7 the strobe line reaches se_in late in the cycle, and after pre_n falls the halved stages take about 0.8 ns to reset, so a cycle at that corner ends about 4.4 ns after its edge. The specification sets no cycle time.
 - Fix: the read bench runs a 5 ns period. The strobe bench keeps its 4.5 ns period and the row done_before_next_edge its 3 ns bound on done.
 
-## Margin step under 10 mV at the hot low-supply crossings (open)
+## Margin step under 10 mV at the hot low-supply crossings
 - Seen: make crossings with 0.84/0.42 step loads gave margin_step_min of 7.29 mV at ss_1v62_125 and 9.44 mV at ff_1v62_125, and the strobe bench at sf_1v62_125 gave 10.18 mV (signoff sim, schematic). ff_1v98_m40 gave 19.84 mV at most.
 - Cause: one code adds s times delta. The cell current, and so s, falls most at 125 C and 1.62 V, while delta in ps grows less, so the differential a code adds spreads by 2.7 times over the corners, against the 3 times between 10 and 30 mV.
 - Attempts: step loads of 1.15/0.575, with the wordline line's output pmos trimmed from 10 to 7 um so that code 1 stays near zero, gave 10.49 to 11.83 mV a code at ss_1v62_125, 12.77 to 13.91 at ff_1v62_125, 13.43 to 14.63 at sf_1v62_125 and 25.21 to 27.14 at ff_1v98_m40 (strobe bench, signoff sim, schematic). Loads of 1.26/0.63 gave 11.50 mV at ss_1v62_125, and 1.18/0.59 gave 29.87 mV at ff_1v98_m40. But the longer steps put the access at ss_1v62_m40 over 3.5 ns (next entry), and stage inverters of 2.5/0.84, which shorten the step, cut delta with it: 8.33 mV a code at sf_1v62_125.
 - Kept: the 0.84/0.42 loads with the 7 um trim. The crossings miss margin_step_min and stand in signoff/pending with their figures. With the amplifier and precharge sizes of the read energy fix ("Read energy over its limit with the larger amplifier") make crossings gave 6.92 mV at ss_1v62_125 and 9.48 mV at ff_1v62_125.
+- Fixed with the se driver's wider first stages ("Code 1 reads right in the read path"), which paid for the 1.15/0.575 loads at ss_1v62_m40: the read bench gave 3.451 ns there, and the strobe bench 11.2, 15.6 and 12.7 mV a code at least at ss_1v62_125, ff_1v98_125 and ff_1v62_125 (signoff sim with --at, extracted slice, run of 2026-12-26).
 
 ## Access over 3.5 ns at ss_1v62_m40 with the extracted slice
 - Seen: 3.575 ns at ss_1v62_m40 in the read bench (signoff sim, extracted slice in columns 0 to 3) with 1.15/0.575 step loads. Columns 0 to 3 gave q 3.54 to 3.57 ns after clk and the schematic columns 3.33 ns.
@@ -217,10 +218,11 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Cause: the bench began waiting for done in the clock where the sequencer took start, so it still saw done from the die before and judged the flags at once.
 - Fix: the bench waits one clock after start before it waits for done. Every die then saw 1280 reads and the run gave failures = 0.
 
-## Model's commit differential above the transistors' (not fixed)
+## Model's commit differential above the transistors'
 - Seen: the model bench at tt_1v80_25 (signoff sim, extracted slice) gave the model a commit-point differential of 362.8 mV at code 7, from s (t_se + t_w - t_wl) with its block-run parameters, while its own timing run measured 175.6 mV at se and 135.6 mV at the commit point on column 0.
 - Cause: the wordline's rising edge first kicks both bitlines up, so the differential only starts to grow about 85 ps after the wordline's 50% point and then grows at about 0.8 mV/ps (waveforms of a copy of the timing run's deck at tt_1v80_25). The strobe then takes about 40 mV off before the commit point.
-- Fix: none in the model's equations. Through the logarithm the difference is tau_l ln(362.8/135.6), about 25 ps of amplifier delay at tt, and the model's access time is within 0.51% of the transistors'. The gap is larger for the margin: at code 1 the model gives 184.1 mV against 53.2 mV, so its step a code (29.8 mV) is about twice the read path's (13.7 mV). The bench prints both differentials at codes 1 and 7, and signoff/pending holds the gap.
+- First kept as it was, because through the logarithm the difference was only tau_l ln(362.8/135.6), about 25 ps of amplifier delay at tt, and the model's access time was within 0.51% of the transistors'. At code 1 the model gave 184.1 mV against 53.2 mV, so its step a code (29.8 mV) was about twice the read path's (13.7 mV).
+- Fix: the model takes dV = a s (t_se + t_w - t_wl - t_k), held at 0 from below. t_k is the time from the wordline's 50% point until the bitlines part, and a the share of the differential left at the commit point. The model bench fits both so that the model gives the timing run's commit-point differentials at codes 1 and 7 exactly, and refuses a fit whose code 7 differential is not positive or not above code 1's, or lies outside a bitline's swing. At tt_1v80_25, before the se driver and step load change, the fit gave t_k = 71.7 ps and a = 0.461, the model held 53.2 and 135.6 mV, its step a code was 13.7 mV, and its access error was 0.56% (signoff sim of the model bench).
 
 ## Bitline slew from the schematic column
 - Seen: the first model bench took s from make size's bitline sweep, 1.155 mV/ps at tt_1v80_25 (schematic amplifier as the load). Column 0 of the drawn slice gives 0.957 mV/ps (model bench's bitline run).
@@ -237,7 +239,17 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Cause: the deck writer printed PWL times with four significant figures, so from 100 ns on the 50 ps input slope became 103n and 103n, a step in zero time, and from 125 ns a 100 ps slope. The two-row CI deck ends at 43 ns and was not touched.
 - Fix: the decks now compose the pattern as vectors in .control and build each input's wave there at full precision. The CI deck's waves agree with the old ones to 5e-13 V.
 
-## Code 1 reads right in the read path (not fixed)
-- Seen: make margin (extracted slice, run of 2026-12-26) read code 1 right at all five corners and in three mismatch samples at tt_1v80_25, and code 0 wrong everywhere, so every die's first failing code is 0. The model bench's timing run, row 0 through the same top level with the drawn slice, gave 53.2 mV at the commit point at code 1 at tt_1v80_25, where the strobe bench gives -5.27 mV.
-- Cause: the wordline line's output was trimmed on the strobe bench, whose one data column sits in row 9 beside schematic columns. In the model bench's timing run (whole path, drawn slice, CI at tt_1v80_25) se rises 1293 ps after clk at code 1, against 1176 ps in the strobe bench, and row 0's wordline 1186 ps after clk. The differential at the commit point says that the data wordline leads se by about 60 ps more than in the strobe bench, which adds the same differential at every code. Where the later se comes from (the drawn slice's se driver and wiring, or the full row) was not run apart.
-- Fix: none in this tree. The trim must be set on the read path, and the strobe bench given the drawn slice and a full row so that code1_near_zero judges the same timing. It stands in signoff/pending.
+## Code 1 reads right in the read path
+- Seen: make margin (extracted slice, run of 2026-12-26) read code 1 right at all five corners and in three mismatch samples at tt_1v80_25, and code 0 wrong everywhere, so every die's first failing code was 0. The model bench's timing run, row 0 through the same top level with the drawn slice, gave 53.2 mV at the commit point at code 1 at tt_1v80_25, where the strobe bench gave -5.27 mV.
+- Cause: the wordline line's output was trimmed on the strobe bench, whose one data column then sat in row 9 beside schematic columns and a schematic se driver. The data wordline came at the same time in both (1181 ps after clk at code 1 in the strobe bench, 1186 ps in the timing run), but se rose 339 ps after se_in with the drawn slice against 231 ps in the schematic (tt_1v80_25, copies of both decks with the edges of every block measured). The drawn se driver column hangs 9, 8 and 11 fF of wire on gate_b, chain_1 and chain_2, which its NAND3 (P 1.0, N 1.5) and first inverter (2/1) were not sized for.
+- The strobe bench now holds the read path's own blocks: the drawn slice (extracted under sign-off), rs_columns, and row 9 with all 16 cells on their own bitlines. With the trim and sizes unchanged it gave 45.7 mV at code 1 at tt_1v80_25, 47.4 at ss_1v62_m40, 39.5 at sf_1v62_125 and 54.1 at fs_1v98_m40, and se 1295 ps after clk at code 1, as in the read path (signoff sim, extracted slice).
+- Attempt 1: the wordline line's output pmos from 7 to 5, 4 and 3 um gave 35.7, 27.0 and 15.5 mV at code 1 at tt_1v80_25. At 3 um, sf_1v62_125 gave 17.1 mV with margin_step_min at 8.19 mV, and code 7 left 81.7 mV at se on column 0 against 131.9 mV at 7 um. Each mV taken from code 1 at the commit point took about 2 mV from code 7 at se.
+- Attempt 2: one more stage of the wordline line ahead of tap 1, which moves the data wordline by T - delta at every code, gave 24.1 mV at tt_1v80_25 and 22.4 mV at sf_1v62_125, with 99.4 mV at se at code 7 at sf_1v62_125.
+- Attempt 3: that stage and a 5 um output pmos gave 16.0 and 17.0 mV, with margin_step_min at 9.06 mV at sf_1v62_125. At that corner the read bench's least column sits about 17 mV under column 0 of the strobe bench (115.3 against 131.9 mV before these changes), so code 1 under 15 mV there left bitline_differential under its 70 mV: with about 10.5 mV a code, code 1 and code 7 cannot both be met by moving the wordline alone.
+- Fix: the se driver's first stages are widened for the drawn column's wiring, NAND3 P 2.0 and N 2.5, and inverters of 5/2.5 and 10/5 (chain_2 was 7.8/3.9). se now follows se_in by 252 ps at tt_1v80_25, and with the old step loads the access at code 7 fell by 80 ps there and by 122 ps at ss_1v62_m40 (strobe bench, extracted slice). That time pays for step loads of 1.15/0.575 in place of 0.84/0.42, so delta and the differential a code grow by about a third, and the wordline line's output pmos goes from 7 to 5.5 um. The strobe bench then gave 8.0, 3.3, 10.2, 8.6 and 10.1 mV at code 1 at tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40, 13.8 to 28.1 mV a code, and 114.5 mV at se at code 7 on column 0 at sf_1v62_125 (signoff sim, extracted slice). Sizes 1.0/0.5 with a 6 um output pmos gave 8.3 to 10.7 mV at code 1 and 12.0 to 23.7 mV a code with 52 ps less access at ss_1v62_m40, but 96.0 mV at se at code 7 at sf_1v62_125.
+
+## Bitline differential under 70 mV at ss_1v62_125 (open)
+- Seen: with the se driver, step loads and trim of the entry above, the read bench at ss_1v62_m40 with --at temp=125 gave 66.1 mV at se at code 7 on its least column, against 89.6 mV on column 0 of the strobe bench at the same crossing (signoff sim, extracted slice). Before the change it gave 85.9 mV.
+- Cause: the trim now puts code 1 near zero in the read path, so code 7 holds about seven codes of differential and no longer the 40 to 50 mV more that the old trim left at every code. The hot, low-supply crossing has the least cell current.
+- Attempt: a 6 um trim in place of 5.5 um moved the data wordline earlier. The read bench at ss_1v62_125 then gave 69.2 mV, still under 70, and code 1 rose from 10.1 to 13.2 mV at fs_1v98_m40 and from 10.2 to 13.8 mV at ff_1v98_m40 (strobe bench), near the 15 mV of code1_near_zero. It was not kept.
+- Status: open, in signoff/pending as crossings. ss_1v62_125 lies outside CI's corners, and its reads were right.
