@@ -152,9 +152,9 @@ says that none does yet.
        wordline has fallen. The input registers are latches, open only while
        clk, act and pre_n are all low; they close two gates after clk rises
        and stay closed until pre_n falls, after the wordline.
-     - strobe bench, row wordline_before_precharge (pre_after_wl_ps: 178 ps
-       at tt_1v80_25, 262 ps at ss_1v62_m40, 97 ps at ff_1v98_m40,
-       schematic), and the read bench.
+     - strobe bench, row wordline_before_precharge (pre_after_wl_ps: 134 ps
+       at tt_1v80_25, 197 ps at ss_1v62_m40, 84 ps at ff_1v98_m40, CI,
+       extracted slice), and the read bench.
    * - S3
      - The strobe code went straight from the pins to the mux, so a sequencer
        changing it after the edge moved the strobe of the read in flight.

@@ -15,8 +15,9 @@ module rs_model (
 
   // PARAMETERS
   // The model bench's figures at tt_1v80_25 (signoff sim, extracted slice,
-  // run of 2026-12-26) and the offset and noise of the CI runs there. The
-  // bench overrides each one with +name=value from block runs at its corner.
+  // run of 2026-12-26) and the offset and noise of the CI runs there before
+  // the se driver change. The bench overrides each one with +name=value from
+  // block runs at its corner.
   real t_se0_ps = 1105.7;      // clk to se at code 0
   real step_ps = 114.77;       // strobe line step T
   real delta_ps = 41.91;       // wordline line step is T - delta

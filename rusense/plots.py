@@ -64,7 +64,7 @@ def plot_strobe(figures, out_path):
     for axes in (left, right):
         axes.grid(True, alpha=0.3)
     left.legend(fontsize=7)
-    fig.text(0.01, 0.01, "strobe bench, schematic", fontsize=7, color="gray")
+    fig.text(0.01, 0.01, "strobe bench, drawn slice extracted", fontsize=7, color="gray")
     fig.tight_layout()
     save(fig, out_path, "the strobe bench logs of a signoff run")
 

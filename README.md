@@ -35,7 +35,7 @@ Sense-enable is not a fixed inverter chain. A replica column with its own wordli
 
 ## Results
 
-Every figure here is from ngspice on the kit's transistors, except the sequencer's rows (Icarus around the real-number model, and the stock flow). The read, offset and model benches run columns 0 to 3 as the drawn and extracted slice (Magic extraction, wiring capacitance) and the rest of the path as the schematic netlists. Every other bench runs the schematic. Runs, all of 2026-12-26, on this design (CI on commit 84e56db, whose figures for the read path repeat those of the CI run on commit e4e5592):
+Every figure here is from ngspice on the kit's transistors, except the sequencer's rows (Icarus around the real-number model, and the stock flow). The read, offset, strobe and model benches run columns 0 to 3 and the se driver as the drawn and extracted slice (Magic extraction, wiring capacitance) and the rest of the path as the schematic netlists. Every other bench runs the schematic. Runs, all of 2026-12-26, on this design (CI on commit b6dbfdb):
 
 - **CI**: `signoff run signoff/rusense.toml` and `signoff run signoff/slice.toml` as `make check` runs them, from a clean clone with an empty HOME.
 - **sim**: `signoff sim signoff/rusense.toml BENCH --corner CORNER`, the same decks as CI.
@@ -45,25 +45,25 @@ Every figure here is from ngspice on the kit's transistors, except the sequencer
 | Figure | Limit | tt_1v80_25 | ss_1v62_m40 | ff_1v98_m40 | sf_1v62_125 | fs_1v98_m40 | Run |
 |---|---|---|---|---|---|---|---|
 | read errors, bits (writes and reads of rows 0 and 15) | 0 | 0 | 0 | 0 | 0 | 0 | CI, read, extracted slice |
-| access time at code 7, clk 50% to q 50% into 10 fF, ns | at most 3.5; 2.5 at tt (stretch) | 2.348 | 3.463 | 1.723 | 2.843 | 1.912 | CI, read, extracted slice |
-| bitline differential at se at code 7, least, mV | at least 70 | 155.2 | 196.7 | 261.6 | 115.3 | 191.4 | CI, read, extracted slice |
-| read energy a cycle, precharge included, pJ | at most 12, at tt | 11.80 | 9.50 | 13.95 | 9.45 | 14.59 | CI, read, extracted slice |
-| offset sigma, 30 samples, mV | at most 8 (stretch 5) | **5.09** | | | | | CI, offset, extracted slice |
+| access time at code 7, clk 50% to q 50% into 10 fF, ns | at most 3.5; 2.5 at tt (stretch) | 2.340 | 3.451 | 1.722 | 2.829 | 1.908 | CI, read, extracted slice |
+| bitline differential at se at code 7, least, mV | at least 70 | 130.3 | 165.1 | 230.9 | 93.0 | 164.9 | CI, read, extracted slice |
+| read energy a cycle, precharge included, pJ | at most 12, at tt | 11.96 | 9.61 | 14.12 | 9.59 | 14.76 | CI, read, extracted slice |
+| offset sigma, 30 samples, mV | at most 8 (stretch 5) | **5.50** | | | | | CI, offset, extracted slice |
 | latch input-referred noise, mV rms (.noise estimate) | at most 1.2 | 0.94 | 1.05 | 0.79 | 1.14 | 0.76 | CI, noise, schematic |
-| strobe step, least / largest, ps | 60 to 240 | 103.7 / 106.4 | 155.7 / 159.6 | 79.8 / 82.9 | 122.1 / 125.8 | 86.4 / 88.2 | CI, strobe, schematic |
-| differential at se in a code 0 read, mV | at most 2 (own row) | 0.001 | 0.000 | 0.001 | 0.010 | 0.000 | CI, strobe, schematic |
-| differential at the commit point at code 1, size, mV | at most 15 (own row) | 5.27 | 6.89 | 1.08 | 4.55 | 3.49 | CI, strobe, schematic |
-| differential a code adds at the commit point, codes 1 to 7, mV | 10 to 30 (own rows) | 12.2 to 13.7 | 13.9 to 16.2 | 18.1 to 20.6 | 10.2 to 10.6 | 14.6 to 16.6 | CI, strobe, schematic |
-| pre_n falls after the later wordline, ps | at least 0 (own row) | 136 | 198 | 85 | 168 | 109 | CI, strobe, schematic |
-| cycles whose strobe moved when code changed 300 ps after the edge | 0 (own row) | 0 | 0 | 0 | 0 | 0 | CI, strobe, schematic |
-| done before the next edge at code 7, 3 ns period | 1 (own row) | 1 | 1 | 1 | 1 | 1 | CI, strobe, schematic |
-| write wordline pulse at code 0, ps, and the write right | | 895, yes | 1293, yes | 684, yes | 1056, yes | 750, yes | CI, strobe, schematic |
+| strobe step, least / largest, ps | 60 to 240 | 114.6 / 117.7 | 172.4 / 177.1 | 88.0 / 92.4 | 134.3 / 138.9 | 94.7 / 98.2 | CI, strobe, extracted slice |
+| differential at se in a code 0 read, mV | at most 2 (own row) | 0.44 | 0.43 | 0.52 | 0.29 | 0.55 | CI, strobe, extracted slice |
+| differential at the commit point at code 1, size, mV | at most 15 (own row) | 8.03 | 3.29 | 10.16 | 8.57 | 10.12 | CI, strobe, extracted slice |
+| differential a code adds at the commit point, codes 1 to 7, mV | 10 to 30 (own rows) | 17.6 to 18.9 | 20.7 to 22.3 | 25.7 to 28.1 | 13.8 to 15.0 | 21.1 to 22.2 | CI, strobe, extracted slice |
+| pre_n falls after the later wordline, ps | at least 0 (own row) | 134 | 197 | 84 | 165 | 107 | CI, strobe, extracted slice |
+| cycles whose strobe moved when code changed 300 ps after the edge | 0 (own row) | 0 | 0 | 0 | 0 | 0 | CI, strobe, extracted slice |
+| done before the next edge at code 7, 3 ns period | 1 (own row) | 1 | 1 | 1 | 1 | 1 | CI, strobe, extracted slice |
+| write wordline pulse at code 0, ps, and the write right | | 958, yes | 1392, yes | 734, yes | 1129, yes | 804, yes | CI, strobe, extracted slice |
 | cycles from a forced state to idle | at most 1 (own row) | 0 | 0 | 0 | 0 | 0 | CI, powerup, schematic |
-| access time, model against transistors, error, % | at most 10 | 0.51 | 0.64 | 0.39 | 0.55 | 0.45 | CI, model bench, extracted slice |
+| access time, model against transistors, error, % | at most 10 | 0.60 | 0.63 | 0.46 | 0.59 | 0.66 | CI, model bench, extracted slice |
 | March bench failed checks, and unknown outputs after reset | 0 and 0 | 0 and 0 | | | | | CI, march and march_reset, model in Icarus |
 | flow violations, and setup and hold slack at slow and at fast, ns | 0, and at least 0 | 0, and 2.062, 0.760, 4.025, 0.169 | | | | | CI, flow, sky130hd |
 
-Figures in bold miss a target and stand in signoff/pending. The offset sigma meets 8 mV but not the 5 mV stretch target, and the mean offset of the same 30 samples is 1.44 mV. The specification sets read energy at typical only, and the fast corners' figures are given for information. The slice's own sign-off, `signoff run signoff/slice.toml`, passes DRC, LVS and the planted layout fault, and gives an offset sigma of 5.15 mV (mean 1.53 mV) over 30 samples of the drawn slice alone (CI). In the strobe bench codes 0 and 1 fail to read at every corner by design, and code 2 reads right at every corner. The crossings outside CI miss margin_step_min at the two hot, low-supply pairs (see Crossings). In the whole read path, though, code 1 reads right at every corner, so a tester lowering the code first fails at code 0 on every die (make margin, see Margin readout), and the model's differential a code is about twice the read path's (see Model). Both stand in signoff/pending. The model agrees with the transistors on access time within 0.7% at every corner, and the test-mode sequencer meets its bench, reset test and flow rows (see their sections).
+Figures in bold miss a target and stand in signoff/pending. The offset sigma meets 8 mV but not the 5 mV stretch target, and the mean offset of the same 30 samples is 2.55 mV. The earlier CI run, before the se driver change, gave 5.09 and 1.44 mV. The change renumbers the extracted slice's devices, and ngspice draws mismatch in netlist order, so the two runs need not hold the same draws. The difference was not run apart. The specification sets read energy at typical only, and the fast corners' figures are given for information. Read energy at tt_1v80_25 is 11.96 pJ, 0.04 pJ under its limit, after the se driver and step load change added 0.16 pJ. The slice's own sign-off, `signoff run signoff/slice.toml`, passes DRC, LVS and the planted layout fault, and gives an offset sigma of 5.58 mV (mean 2.64 mV) over 30 samples of the drawn slice alone (CI). The strobe bench holds the drawn slice and the read path's columns, so its se and data wordline meet as in a read. In it code 0 fails to read at every corner by design, and code 1 leaves 3 to 10 mV at the commit point. The crossings outside CI miss bitline_differential at ss_1v62_125 (see Crossings). The model agrees with the transistors on access time within 0.7% at every corner and gives the read path's commit-point differential at codes 1 and 7, and the test-mode sequencer meets its bench, reset test and flow rows (see their sections).
 
 ## Getting started
 
@@ -99,29 +99,37 @@ Code c moves se by c steps of T and the data wordline by c steps of T - delta, s
 
 ![se time and commit-point differential against the strobe code at the five corners](doc/strobe_codes.png)
 
-se time after the clock and the data-bitline differential at the commit point against the code (strobe bench, CI run, schematic; `make plots` draws it from the strobe logs of the last `make check`). At tt_1v80_25:
+se time after the clock and the data-bitline differential at the commit point against the code (strobe bench with the drawn slice, extracted; `make plots` draws it from the strobe logs of the last `make check`). At tt_1v80_25 (signoff sim, run of 2026-12-26, the same deck as CI):
 
 | Code | se after clk, ps | differential at the commit point, mV | read of both polarities |
 |---|---|---|---|
-| 0 | 1070 | 0.0 | fails |
-| 1 | 1176 | -5.3 | fails |
-| 2 | 1281 | 7.0 | right |
-| 3 | 1385 | 20.2 | right |
-| 4 | 1489 | 33.7 | right |
-| 5 | 1593 | 46.9 | right |
-| 6 | 1697 | 60.7 | right |
-| 7 | 1801 | 73.7 | right |
+| 0 | 1105 | -1.8 | fails |
+| 1 | 1223 | 8.0 | right |
+| 2 | 1338 | 26.9 | right |
+| 3 | 1453 | 44.9 | right |
+| 4 | 1567 | 62.6 | right |
+| 5 | 1682 | 80.5 | right |
+| 6 | 1797 | 98.2 | right |
+| 7 | 1912 | 116.6 | right |
 
-The same bench also prints the differential at se's 50% point, which does not rise steadily over codes 1 to 4 (8.8, 19.8, 9.2 and 13.0 mV at tt_1v80_25). The rows use the commit point, where the amplifier has taken its input.
+Without mismatch code 1 reads right with its 8 mV, so a die fails code 1 when one of its columns has an offset of about that size against the data. The same bench also prints the differential at se's 50% point, which does not rise steadily over codes 1 to 3 (14.4, 6.9 and 18.9 mV at tt_1v80_25). The rows use the commit point, where the amplifier has taken its input.
 
 
 ## Margin readout
 
 `make margin CODE=0..7 CORNER=...` runs the whole path on transistors with the extracted slice (bench margin, deck build/margin_0to7.sp). It writes checkerboard words to rows 0 and 15, reads both rows at each code of CODE from the highest down, then writes the inverse words and reads again. Writes and the warm-up read run at code 7. A code passes when all 64 bits of its four reads are right, and the summary gives the codes that pass, the first code to fail as the code is lowered, and the errors and the least bitline differential at se for each code. One run holds every code, so the write cycles are paid once; a run of codes 0 to 7 is 37 cycles.
 
-`SAMPLES=N` adds the kit's mismatch (samples 1 to N, which signoff seeds with `.option seed=1` to N) and runs the offset bench at the same samples, and `SEED=S` takes signoff's other draw, samples S*10000 + 1 on. Note that a sample number does not give the same draws in the two benches. ngspice draws each device's mismatch in netlist order, and column 1's amplifier sits at a different place in the two netlists. With seed 1 its input pair's threshold shifts were -1.42 and +0.93 mV in the offset bench and -5.17 and -3.34 mV in the read path (ngspice `show` of delvto on the decks that signoff wrote). The offset beside a sample below is therefore the drawn slice's offset under the same seed, not the offset of the amplifiers in that margin run.
+`SAMPLES=N` adds the kit's mismatch (samples 1 to N, which signoff seeds with `.option seed=1` to N, and N must be 2 or more) and runs the offset bench at the same samples, and `SEED=S` takes signoff's other draw, samples S*10000 + 1 on. Note that a sample number does not give the same draws in the two benches. ngspice draws each device's mismatch in netlist order, and column 1's amplifier sits at a different place in the two netlists. With seed 1 its input pair's threshold shifts were -1.42 and +0.93 mV in the offset bench and -5.17 and -3.34 mV in the read path (ngspice `show` of delvto on the decks that signoff wrote). The offset beside a sample below is therefore the drawn slice's offset under the same seed, not the offset of the amplifiers in that margin run.
 
-Runs of 2026-12-26 on this design, with the extracted slice and no mismatch unless a sample is named. Writes and reads of rows 0 and 15 at the codes run; CPU is the user time of the make target from `/usr/bin/time -v`.
+On this design, with the extracted slice and no mismatch (run of 2026-12-26, CPU the user time of the make target from `/usr/bin/time -v`):
+
+| Corner | Codes run | Codes that pass | First failing code | Errors at codes 2, 1 and 0, of 64 bits | Least differential at se at codes 2, 1 and 0, mV | Command | CPU |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_25 | 0 to 2 | 2 | 1 | 0, 2, 32 | 6.2, 11.4, 0.0 | `make margin CODE=0..2 CORNER=tt_1v80_25` | 44.2 min (2652 s) |
+
+Without mismatch the whole read path now fails code 1 at tt_1v80_25, in 2 bits of 64, and reads code 2 right, so the readout ends one code above code 0 as the strobe bench expects. The differential at se does not rise from code 1 to code 2, as in the strobe bench; the amplifiers take their input at the commit point. Mismatch samples and the other corners were not run on this design for lack of machine time, and stand in signoff/pending (margin_runs).
+
+The runs below are of the design before the se driver, step load and trim change of 2026-12-26, with the extracted slice and no mismatch unless a sample is named. Writes and reads of rows 0 and 15 at the codes run.
 
 | Corner or sample | Codes run | Codes that pass | First failing code | Offset, offset bench, same sample, mV | Command | CPU |
 |---|---|---|---|---|---|---|
@@ -134,7 +142,7 @@ Runs of 2026-12-26 on this design, with the extracted slice and no mismatch unle
 | tt_1v80_25, sample 2 | 1 to 3 | 3 2 1 | none of 1 to 3 | +2.19 | the same | |
 | tt_1v80_25, sample 3 | 1 to 3 | 3 2 1 | none of 1 to 3 | -1.10 | the same | |
 
-At tt_1v80_25 the least bitline differential at se was 155.2, 116.9, 91.9, 67.5, 43.4, 19.9, 2.2 and 0.0 mV at codes 7 to 0, about 24 mV a code, against the 13 mV a code that the strobe bench gives at the commit point. Code 0 gave 32 wrong bits of 64 wherever it was run: with the data wordline low, each amplifier decides the same way for both words. Code 1 read right at every corner and sample where it was run, although the strobe bench gives it almost no differential at the commit point. The model bench's timing run, which reads row 0 through the same top level with the drawn slice, gives 53.2 mV at the commit point at code 1 at tt_1v80_25 (see Model), so in the read path the wordline's line reaches the amplifiers about 50 ps earlier against se than in the strobe bench, where one data column in row 9 runs with schematic columns. A tester lowering the code therefore first fails at code 0, not at code 1 as the strobe codes table above expects, and every die reads the same margin. The copy's trim was set on the strobe bench. It must be set again on the read path, and the strobe bench made to hold the drawn slice and a full row so that its code1_near_zero row sees the same timing. Neither is done in this tree (signoff/pending, code1_read_path). A data wordline about 60 ps later would take about 38 mV from the 115.3 mV at se at code 7 at sf_1v62_125, the least of the five corners (s of 0.632 mV/ps from the model bench), and leave it above the 70 mV of bitline_differential. The mismatch samples ran codes 1 to 3 only, so their first failing code is not measured, and none of the three samples made codes 1 to 3 fail. Their offsets come from the offset bench with its 3 ns reset gap (`signoff sim signoff/rusense.toml offset --samples 3`, the same figures as samples 1 to 3 of the CI run), not from the run that `make margin SAMPLES=3` made beside them, which used the earlier 1 ns gap. Codes 4 to 6 were run at tt_1v80_25 only, and code 7 reads right at every corner in CI's read bench. The runs were cut to these codes to fit the machine time, and stand in signoff/pending.
+On that design the least bitline differential at se at tt_1v80_25 was 155.2, 116.9, 91.9, 67.5, 43.4, 19.9, 2.2 and 0.0 mV at codes 7 to 0. Code 0 gave 32 wrong bits of 64 wherever it was run: with the data wordline low, each amplifier decides the same way for both words. Code 1 read right at every corner and sample where it was run, because the wordline line's trim had been set on a strobe bench with schematic columns and a schematic se driver, and in the read path the drawn se driver brought se about 107 ps later (doc/failures.md, "Code 1 reads right in the read path"). A tester lowering the code therefore first failed at code 0 on every die. The offsets beside the samples come from the offset bench with its 3 ns reset gap (`signoff sim signoff/rusense.toml offset --samples 3`), not from the run that `make margin SAMPLES=3` made beside them, which used the earlier 1 ns gap.
 
 
 ## Test-mode sequencer
@@ -171,7 +179,7 @@ rst clears every register. The compare is written so that a q that is unknown in
 
 ### Verification
 
-`make march` runs tb/tb_march.sv in Icarus around model/rs_model.sv. The model's column offsets are drawn with sigma 5.09 mV and mean 1.44 mV and its noise is 0.94 mV rms, the CI offset and noise runs at tt_1v80_25 (see Results). The bench keeps the model's typical timing, whose margin a code is the strobe bench's (see Model). The model counts an edge closer than 5 ns to the one before as an error. The bench runs 24 dies (seeds 1 to 24), two dies with a stuck cell (seed 25 with word 5 bit 9 stuck at 0, seed 26 with word 12 bit 3 stuck at 1), and on every die it also asks that code 0 fails. Each die fails a check when:
+`make march` runs tb/tb_march.sv in Icarus around model/rs_model.sv. The model's column offsets are drawn with sigma 5.09 mV and mean 1.44 mV and its noise is 0.94 mV rms, the CI offset and noise runs at tt_1v80_25 before the se driver change (the CI run on commit b6dbfdb gave 5.50 and 2.55 mV). The bench keeps the model's typical timing, the model bench's figures at tt_1v80_25 for row 0 (see Model). The model counts an edge closer than 5 ns to the one before as an error. The bench runs 24 dies (seeds 1 to 24), two dies with a stuck cell (seed 25 with word 5 bit 9 stuck at 0, seed 26 with word 12 bit 3 stuck at 1), and on every die it also asks that code 0 fails. Each die fails a check when:
 
 - the macro's pins, cycle by cycle, differ from the bench's own list of March C- operations, or the sweep does not end within 8000 clocks,
 - mem_clk is high for less than 1 ns, two macro edges are closer than 5 ns, or q is taken less than 3.5 ns after the macro's edge or in the step where it changes,
@@ -186,7 +194,7 @@ The prediction takes the model's commit-point differential at each code, the die
 | `signoff sim signoff/rusense.toml march_reset --corner tt_1v80_25` | unknown_outputs = 0 | under 1 s |
 | `make flow`, the flow bench's command | see below | 81 s, 0.67 GB peak |
 
-Every one of the 24 dies flags code 2, where the model gives 7.85 mV at the commit point against largest column offsets of 5.8 to 14.2 mV, and passes code 3 (21.0 mV). Two dies (seeds 6 and 17, largest offsets 5.85 and 5.83 mV) lie within a few noise sigmas of failing code 2 only, are counted near the boundary, and failed code 2 in this run. Both stuck dies flag code 7 and fail at every code (`make march`, run of 2026-12-26, 4 s).
+With the model's 15.4 mV at code 1 and 33.7 mV at code 2 at the commit point, 21 of the 24 dies flag code 0 and three (seeds 3, 4 and 14, largest column offsets 14.06, 13.95 and 14.18 mV) flag code 1. Seven dies, those with a largest offset from 11.5 to 14.1 mV, lie within a few noise sigmas of failing code 1 and are counted near the boundary. Both stuck dies flag code 7 and fail at every code (CI run on commit b6dbfdb, `make march`, 4 s). Row 0, whose timing the model takes, leaves more at code 1 than row 9 of the strobe bench (8.0 mV), so a die fails code 1 less often in the model than in the transistors, where the row with the least differential sets the first failing code.
 
 The reset test (tb/tb_march_reset.sv, `make march-reset`) starts with every register and q unknown, resets for two clocks and watches the 40 output bits for 40 clocks, then starts a sweep, resets it 700 clocks in and watches them again. Any bit seen unknown counts once.
 
@@ -252,23 +260,23 @@ The cell bench holds one cell of each kind on ideal bitlines and raises its word
 
 ## Read energy
 
-The read bench's figure is the supply energy of each read cycle, precharge included, averaged over the four checked reads, every one of which toggles all of q. The energy bench (`make energy`) runs one read at code 7 with each block on its own supply, and gives this split at tt_1v80_25 (`make energy`, run of 2026-12-26, schematic, 4.9 min CPU, 2.7 GB), beside the first cut's split from the plan:
+The read bench's figure is the supply energy of each read cycle, precharge included, averaged over the four checked reads, every one of which toggles all of q. The energy bench (`make energy`) runs one read at code 7 with each block on its own supply, and gives this split at tt_1v80_25 (`make energy` on commit b6dbfdb, run of 2026-12-26, schematic, 4.8 min CPU, 2.7 GB), beside the first cut's split from the plan:
 
 | Block | First cut, pJ | This tree, pJ |
 |---|---|---|
-| sense amplifiers | 2.61 | 3.44 |
+| sense amplifiers | 2.61 | 3.41 |
 | control and pre_n driver | 1.45 | 1.44 |
 | output latches and q | 1.52 | 1.37 |
-| se driver and trunk | 0.81 | 0.89 |
-| wordline delay line and its mux | 0.77 | 0.90 |
-| strobe delay line and its mux | 0.50 | 0.71 |
+| se driver and trunk | 0.81 | 0.96 |
+| wordline delay line and its mux | 0.77 | 0.89 |
+| strobe delay line and its mux | 0.50 | 0.76 |
 | decoder, wordline drivers and replica | 0.36 | 1.38 |
 | dummy row on the replica wordline | 2.09 | none, no DC path |
-| bitline restore | 1.21 | 0.36 |
+| bitline restore | 1.21 | 0.41 |
 | input registers | 0.22 | 0.07 |
-| total | 11.87 (read bench) | 10.56 |
+| total | 11.87 (read bench) | 10.69 |
 
-The plan budgets 10 pJ. The read bench gives 11.80 pJ at tt_1v80_25 (CI), inside the 12 pJ limit with little room. It sits about 1.2 pJ above the energy bench because the four extracted columns carry 9 to 11 fF of wiring on each of out, outb, the pair nodes, the tail, set, reset and state_b, and because one of its reads also loads the next write's data into the input registers. The amplifiers are the largest block: the input pair's drains and one of out and outb swing fully in all 16 of them in every read, and the plan's 16/0.35 pair is held for latch noise. Their precharge devices and tail also conduct together while se slews, so the se driver is kept larger than make size asks. doc/failures.md, "Read energy over its limit with the larger amplifier", records the four attempts that brought the read bench from 14.90 pJ to this figure.
+The plan budgets 10 pJ. The read bench gives 11.96 pJ at tt_1v80_25 (CI on commit b6dbfdb), inside the 12 pJ limit by 0.04 pJ. The se driver's wider first stages and the larger step loads added 0.16 pJ to the 11.80 pJ of the CI run before them. It sits about 1.2 pJ above the energy bench because the four extracted columns carry 9 to 11 fF of wiring on each of out, outb, the pair nodes, the tail, set, reset and state_b, and because one of its reads also loads the next write's data into the input registers. The amplifiers are the largest block: the input pair's drains and one of out and outb swing fully in all 16 of them in every read, and the plan's 16/0.35 pair is held for latch noise. Their precharge devices and tail also conduct together while se slews, so the se driver is kept larger than make size asks. doc/failures.md, "Read energy over its limit with the larger amplifier", records the four attempts that brought the read bench from 14.90 pJ to this figure.
 
 ## Slice layout
 
@@ -278,47 +286,47 @@ layout/rs_slice.tcl draws columns 0 to 3 (precharge, amplifier, output latch) at
 
 ## Crossings
 
-`make crossings` runs each block's shortest benches (noise, offset, powerup, strobe and read) at three supply and temperature pairs that the specification allows but CI's corners do not hold, reached from a CI corner with `--at`. The noise, powerup and strobe figures are from a run of 2026-12-26 on the amplifier of this design (schematic, 81 min CPU with the other two, 18 min on the clock). The read and offset figures are from `make crossings CROSSING_BENCHES="offset read"` on commit e4e5592, the same day (the read bench with the extracted slice, the offset bench on the extracted slice without mismatch, 47 min CPU, 16 min on the clock).
+`make crossings` runs each block's shortest benches (noise, offset, powerup, strobe and read) at three supply and temperature pairs that the specification allows but CI's corners do not hold, reached from a CI corner with `--at`. The strobe and read figures are from runs of 2026-12-26 on this design, the same signoff sim lines as `make crossings`, with the extracted slice. The noise, offset and powerup figures are from runs of the same day on the design before the se driver and step load change (the noise bench on the schematic, the offset bench on the extracted slice without mismatch), and were not run again.
 
 | Figure | ss_1v62_125 | ff_1v98_125 | ff_1v62_125 |
 |---|---|---|---|
 | read errors, bits | 0 | 0 | 0 |
-| access time at code 7, ns | 3.37 | 1.87 | 2.48 |
-| bitline differential at se, least, mV | 85.9 | 124.9 | 105.2 |
+| access time at code 7, ns | 3.344 | 1.863 | 2.467 |
+| bitline differential at se, least, mV | **66.1** | 100.5 | 84.4 |
 | latch noise, mV rms | 1.12 | 1.02 | 1.05 |
 | offset without mismatch, mV | -0.28 | 2.44 | 2.05 |
-| strobe step, ps | 143.3 to 146.8 | 81.1 to 83.8 | 107.0 to 109.8 |
-| differential a code adds, mV | **6.92** to 8.81 | 11.62 to 12.30 | **9.48** to 10.28 |
-| code 1 at the commit point, mV | 2.94 | 2.74 | 1.29 |
+| strobe step, ps | 157.3 to 161.7 | 89.1 to 92.8 | 117.6 to 121.4 |
+| differential a code adds, mV | 11.20 to 12.52 | 15.62 to 17.12 | 12.69 to 14.05 |
+| code 1 at the commit point, mV | 9.72 | 9.07 | 10.33 |
 | cycles from a forced state to idle | 0 | 0 | 0 |
 
-The hot, low-supply crossings miss the 10 mV that margin_step_min asks for one code, and stand in signoff/pending. Larger step loads meet the margin there but push the access at ss_1v62_m40 over 3.5 ns (doc/failures.md). At ss_1v62_125 the offset search's first read, with -0.28 mV at se, was still undecided 0.9 ns after se_in, and that read gives the figure. The read bench at ff_1v98_125 draws 15.96 pJ a cycle, which the read energy limit at typical does not cover.
+At ss_1v62_125 the least column holds 66.1 mV at se at code 7, under the 70 mV of bitline_differential, although every read there is right. It stands in signoff/pending. With code 1 trimmed near zero, code 7 holds seven codes of differential, and a trim that moves the data wordline earlier brings code 1 at the fast corners close to its 15 mV row before it gives the crossing 70 mV (doc/failures.md, "Bitline differential under 70 mV at ss_1v62_125"). At ss_1v62_125 the offset search's first read, with -0.28 mV at se, was still undecided 0.9 ns after se_in, and that read gives the figure. The read bench at ff_1v98_125 draws 16.17 pJ a cycle, which the read energy limit at typical does not cover.
 
 ## Model
 
-model/rs_model.sv is the read path as real-number SystemVerilog, for benches that need many reads (Icarus, `iverilog -g2012`). In a read at code c, se comes t_se0 + c T after clk and the data wordline t_wl0 + c (T - delta) after clk, and the amplifier takes the commit-point differential dV = s (t_se + t_w - t_wl), which is 0 at code 0. Each bit decides on +dV or -dV less its column's offset and a noise draw, and q follows se after t0 + tau_l ln(V_swing/|input|) + t_out. Every parameter can be set with +name=value.
+model/rs_model.sv is the read path as real-number SystemVerilog, for benches that need many reads (Icarus, `iverilog -g2012`). In a read at code c, se comes t_se0 + c T after clk and the data wordline t_wl0 + c (T - delta) after clk, and the amplifier takes the commit-point differential dV = a s (t_se + t_w - t_wl - t_k), held at 0 from below and 0 at code 0. The wordline's edge first kicks both bitlines up, so they part only t_k after its 50% point, and the strobe then takes part of the differential back, so a is the share left at the commit point. Each bit decides on +dV or -dV less its column's offset and a noise draw, and q follows se after t0 + tau_l ln(V_swing/|input|) + t_out. Every parameter can be set with +name=value.
 
 The model bench (CI's model bench at every corner, or `make model compare CORNER=...`) takes the parameters from block runs at the corner and then holds the model to one transistor read:
 
 | Block run | Deck | Parameters |
 |---|---|---|
-| reads of row 0 at codes 1 and 7 through the control, timing, decoder, drawn slice and the other 12 columns, with a light array | benches/model_timing.sp | t_se0, T, delta and t_wl0 from se and the wordline at 50%, t_w from se to where the input pair's drains have fallen 0.5 V |
+| reads of row 0 at codes 1 and 7 through the control, timing, decoder, drawn slice and the other 12 columns, with a light array | benches/model_timing.sp | t_se0, T, delta and t_wl0 from se and the wordline at 50%, t_w from se to where the input pair's drains have fallen 0.5 V, and t_k and a from column 0's differential at the commit point at codes 1 and 7, with s from the bitline run, which they give exactly |
 | column 0 of the drawn slice with its 16 cells, se low | benches/model_bitline.sp | s, between 20 and 120 mV below vdd |
 | the drawn slice strobed twice, 10 to 300 mV of both signs on its four columns | benches/model_latch.sp | tau_l and t0, fitted to se to the amplifier's output against the differential at the commit point (slowest column), and t_out from the amplifier's output to q into 10 fF at the largest input |
 
 The transistor read is the read bench's deck for row 0 alone (extracted slice), and model/tb_read.sv replays its cycles on the model. The model runs without offset and noise, because the read has no mismatch and a transient run has no noise. V_swing is vdd/2.
 
-Runs of `make model compare` on this design (signoff sim of the model bench, 2026-12-26). The access times are at code 7, clk 50% to q 50% of the slowest bit, from the model with the run's parameters and from the one-row transistor read with the extracted slice. T and delta come from se and the data wordline at codes 1 and 7 in the timing run, and every run peaked at 2.9 GB, in the transistor read.
+The model bench in the CI run on commit b6dbfdb (the same bench as `make model compare`). The access times are at code 7, clk 50% to q 50% of the slowest bit, from the model with the run's parameters and from the one-row transistor read with the extracted slice. T and delta come from se and the data wordline at codes 1 and 7 in the timing run, and t_k and a from column 0's commit-point differential there, which the model then gives exactly. A run on the design before took 11 to 13 CPU minutes a corner and peaked at 2.9 GB, in the transistor read.
 
-| Corner | T, ps | delta, ps | s, mV/ps | tau_l, ps | t0, ps | t_out, ps | model, ns | transistors, ns | error | CPU |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_25 | 104.0 | 31.1 | 0.957 | 25.4 | 147.4 | 245.0 | 2.332 | 2.344 | 0.51% | 12.5 min |
-| ss_1v62_m40 | 156.1 | 47.5 | 0.771 | 40.8 | 179.0 | 430.7 | 3.435 | 3.458 | 0.64% | 11.3 min |
-| ff_1v98_m40 | 79.8 | 25.3 | 1.701 | 15.7 | 95.4 | 178.9 | 1.714 | 1.721 | 0.39% | 12.2 min |
-| sf_1v62_125 | 122.4 | 36.0 | 0.632 | 31.2 | 183.5 | 296.1 | 2.823 | 2.838 | 0.55% | 12.3 min |
-| fs_1v98_m40 | 86.5 | 26.0 | 1.377 | 21.7 | 121.5 | 193.6 | 1.900 | 1.909 | 0.45% | 13.0 min |
+| Corner | T, ps | delta, ps | s, mV/ps | t_k, ps | a | tau_l, ps | t0, ps | t_out, ps | commit differential at codes 1 / 7, mV | model, ns | transistors, ns | error |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1v80_25 | 114.8 | 41.9 | 0.957 | 67.7 | 0.455 | 26.0 | 145.4 | 245.0 | 15.4 / 124.9 | 2.351 | 2.337 | 0.60% |
+| ss_1v62_m40 | 172.8 | 64.3 | 0.771 | 85.1 | 0.431 | 40.3 | 179.6 | 430.7 | 8.8 / 137.1 | 3.467 | 3.446 | 0.63% |
+| ff_1v98_m40 | 88.5 | 34.0 | 1.701 | 45.6 | 0.467 | 15.9 | 94.6 | 178.9 | 18.7 / 180.4 | 1.728 | 1.720 | 0.46% |
+| sf_1v62_125 | 134.7 | 48.4 | 0.632 | 86.1 | 0.463 | 31.2 | 182.3 | 296.0 | 15.5 / 100.5 | 2.842 | 2.825 | 0.59% |
+| fs_1v98_m40 | 95.5 | 35.1 | 1.377 | 52.5 | 0.457 | 21.9 | 120.6 | 193.5 | 17.9 / 150.3 | 1.918 | 1.905 | 0.66% |
 
-Access agrees within 0.7% at every corner, but the model's differential at the commit point runs 2 to 3 times the transistors'. Column 0 of the timing run holds 53.2 mV at code 1 and 135.6 mV at code 7 at tt_1v80_25 (62.2 and 162.2 mV at fs_1v98_m40), where the model gives 184.1 and 362.8 mV (212.2 and 427.1 mV). The wordline's edge kicks the bitlines up before they start to part, and the strobe takes part of the differential back, and the model's straight line from the wordline's 50% point holds neither. At code 7 this costs only about 25 ps of amplifier delay through the logarithm, but the model's step a code (s delta, 29.8 mV at tt) is about twice the read path's (13.7 mV), so a bench around the model sees more margin than the transistors leave. Note also that code 1 leaves 46.6 to 69.5 mV at the commit point in the read path over the five corners (53.2 mV at tt_1v80_25, CI run of the model bench), where the strobe bench (row 9, schematic columns) gives 1.1 to 6.9 mV. Both stand in signoff/pending. The bench prints these figures at every corner; the runs at ss_1v62_m40, ff_1v98_m40 and sf_1v62_125 came before it printed code 1 (doc/failures.md).
+Access agrees within 0.7% at every corner, with the model 8 to 21 ps slower than the transistors. The fit of t_k and a makes the model's commit-point differential at codes 1 and 7 that of the timing run, so its step a code (a s delta) is the read path's. Before the fit the model's straight line from the wordline's 50% point gave 184.1 and 362.8 mV at codes 1 and 7 at tt_1v80_25 where the transistors held 53.2 and 135.6 mV, twice the margin a code (doc/failures.md, "Model's commit differential above the transistors'"). Note that row 0, which the timing run reads, leaves more at code 1 than row 9 of the strobe bench (15.4 against 8.0 mV at tt_1v80_25). The two benches differ in the row they read and in their light arrays, and the cause was not run apart.
 
 The planted fault tests/faults/input_pair_minimum.patch draws the amplifier's input pair at 0.42/0.15 in one finger. On a patched copy the noise bench gives 3.47, 5.23, 3.46, 4.07 and 2.84 mV rms at tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40 against 1.2 mV (signoff sim, schematic), so latch_noise fails at every corner. The patch changes the schematic and not the drawn slice, so its effect on the model was taken from the model bench's latch run alone on the schematic netlists that `signoff sim --schematic` gives, at tt_1v80_25, with and without the patch: tau_l moves from 19.9 to 13.8 ps, t0 from 93.9 to 131.4 ps and t_out from 141.7 to 172.0 ps.
 
@@ -326,22 +334,22 @@ The planted fault tests/faults/input_pair_minimum.patch draws the amplifier's in
 
 | Command | What it ran | Result | CPU | Peak memory |
 |---|---|---|---|---|
-| `signoff sim signoff/rusense.toml offset --samples 30 -j 3`, as `make mc` | offset bench, 30 fixed-seed mismatch samples at tt_1v80_25, extracted slice | sigma 5.09 mV, mean 1.44 mV, samples from -8.12 to +16.52 mV | 32 min (1895 s), 11.4 min on the clock | 0.56 GB |
-| `make energy` (the same signoff sim) | energy bench at tt_1v80_25 | 10.56 pJ, split above | 4.9 min (292 s) | 2.7 GB |
+| `signoff sim signoff/rusense.toml offset --samples 30 -j 3`, as `make mc`, on the design before the se driver change | offset bench, 30 fixed-seed mismatch samples at tt_1v80_25, extracted slice | sigma 5.09 mV, mean 1.44 mV, samples from -8.12 to +16.52 mV | 32 min (1895 s), 11.4 min on the clock | 0.56 GB |
+| `make energy` (the same signoff sim) | energy bench at tt_1v80_25, commit b6dbfdb | 10.69 pJ, split above | 4.8 min (286 s) | 2.7 GB |
 | `make size` | the sizing sweeps and fits | see Sizing | 48 s | 0.41 GB |
-| `make crossings`, then `make crossings CROSSING_BENCHES="offset read"` | see Crossings | see Crossings | 81 min, then 47 min (2821 s) | 2.9 GB a read |
+| `make crossings`, then `make crossings CROSSING_BENCHES="offset read"`, on the design before the se driver change | see Crossings | see Crossings | 81 min, then 47 min (2821 s) | 2.9 GB a read |
 
-`make read`, the main job, ran all 16 words at tt_1v80_25 as four runs of four rows side by side (run of 2026-12-26 on this design, extracted slice): 0 errors in every run, access 2.348 ns, least bitline differential 141.4 mV and 11.63 pJ a read in each, 116 CPU minutes (6970 s) and 29 minutes on the clock, 2.9 GB a run. The first cut's single 16-word run took 92 CPU minutes on the clock. The four runs gave the same figures to the printed digits, because the schematic array's rows carry the same loads and each run holds two even and two odd rows.
+`make read`, the main job, ran all 16 words at tt_1v80_25 as four runs of four rows side by side (run of 2026-12-26 on the design before the se driver and step load change, extracted slice, not run again on this one): 0 errors in every run, access 2.348 ns, least bitline differential 141.4 mV and 11.63 pJ a read in each, 116 CPU minutes (6970 s) and 29 minutes on the clock, 2.9 GB a run. The first cut's single 16-word run took 92 CPU minutes on the clock. The four runs gave the same figures to the printed digits, because the schematic array's rows carry the same loads and each run holds two even and two odd rows.
 
 ## Budgets
 
-Each bench once at tt_1v80_25 (runs of 2026-12-26 on this design, user time and peak memory from `/usr/bin/time -v` of the signoff sim or make target):
+Each bench once at tt_1v80_25 (runs of 2026-12-26 on the design before the se driver change, except the strobe bench, user time and peak memory from `/usr/bin/time -v` of the signoff sim or make target):
 
 | Bench | What it runs | CPU | Peak memory |
 |---|---|---|---|
 | read | whole path, rows 0 and 15, 4 writes and 5 reads, extracted slice | 16.2 min (973 s) | 2.9 GB |
 | model | three block runs, one read of row 0 with the extracted slice, the model in Icarus | 12.5 min (750 s) | 2.9 GB |
-| strobe | control, timing, decoder, one column, se driver with 16 amplifiers, one cycle a code and the checks | 4.9 min (294 s) | 1.7 GB |
+| strobe | control, timing, decoder, the drawn slice and the other 12 columns, row 9 and two full columns of cells, one cycle a code and the checks | not timed alone; 11.1 min on the clock in the CI run on commit b6dbfdb, beside other benches | 1.8 GB (resident size of its ngspice in a signoff sim run) |
 | powerup | control and one row from forced states | 1.7 min (105 s) | 2.3 GB |
 | offset | the slice and 12 amplifiers on se, ten reads of a bisection, one sample | 63 s (30 samples in 1895 s) | 0.56 GB |
 | noise | one amplifier, .op and .noise | 9 s | 0.30 GB |
@@ -351,20 +359,20 @@ Each bench once at tt_1v80_25 (runs of 2026-12-26 on this design, user time and 
 | flow | the stock OpenROAD flow on sky130hd and timing at slow and fast | 81 s | 0.67 GB |
 | energy (outside CI) | one read with a supply a block | 4.0 min (240 s) | 2.7 GB |
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 52 minutes on the clock and 245 CPU minutes on 8 cores at `signoff run -j 6`, with nothing else running (user time from `/usr/bin/time -v`, run of 2026-12-26 on commit 84e56db). Both configurations end SIGNOFF PASS, and the open items of signoff/pending are the project's own. The read path's configuration took 37 minutes of spec, where the five model benches with their reads joined the five read benches, and 12.6 minutes of its three planted faults, and the slice's sign-off with its 30 offset samples 2 minutes. This is over the 30 minutes that CI aims at, and the model bench's transistor read, about 12 CPU minutes a corner, is most of the growth. The read bench, at about 2.9 GB a corner, sets the memory: ten runs at once, several of them read benches, went past the machine's 23 GB in an earlier run, and the kernel stopped two of them.
+The whole of `.ci/run` on a clean clone with an empty HOME took 94 minutes on the clock and 468 CPU minutes on 8 cores at `signoff run -j 6` (user time from `/usr/bin/time -v`, run of 2026-12-26 on commit b6dbfdb). It shared the machine with a make margin run, an energy bench and, for its first minutes, three more margin and offset runs, which were stopped when the machine's free memory fell to 0.4 GB, so its time on the clock is longer than CI alone would take. Both configurations end SIGNOFF PASS, and the open items of signoff/pending are the project's own. The read path's configuration took 66 minutes of spec and 21 minutes of its three planted faults, and the slice's sign-off with its 30 offset samples 6 minutes. The run before the se driver change took 52 minutes and 245 CPU minutes with nothing else running. The strobe bench, which now holds the drawn slice and 12 more columns, and the model bench's transistor read, about 12 CPU minutes a corner, are most of the time, and both are over the 30 minutes that CI aims at. The read bench, at about 2.9 GB a corner, sets the memory: ten runs at once, several of them read benches, went past the machine's 23 GB in an earlier run, and the kernel stopped two of them.
 
-Access time along the se path at code 7, 50% to 50%, from the strobe bench (CI run, schematic), against the plan's table:
+Access time along the se path at code 7, 50% to 50%, from the strobe bench (CI run, extracted slice), against the plan's table:
 
 | Segment | Plan, tt | Measured, tt_1v80_25 | Plan, slowest | Measured, ss_1v62_m40 | Measured between |
 |---|---|---|---|---|---|
-| clock buffer, registers, act | 150 | 271 | 230 | 390 | clk to rep_en (act itself at 173 and 249) |
+| clock buffer, registers, act | 150 | 280 | 230 | 409 | clk to rep_en (act itself at 181 and 263) |
 | replica NAND3 and wordline driver | 110 | 182 | 170 | 258 | rep_en to the replica wordline |
 | replica discharge and detector | 110 | 185 | 200 | 254 | replica wordline to the detector output |
-| mux and code 7 | 760 | 932 | 1150 | 1385 | detector output to se_in |
-| se gate and driver into 16 amplifiers | 220 | 231 | 320 | 324 | se_in to se |
-| amplifier resolution | 100 | 129 | 200 | 167 | se to the amplifier output |
-| output latch and Q driver | 120 | 137 | 240 | 227 | amplifier output to q |
-| total | 1570 | 2067 | 2510 | 3006 | clk to q |
+| mux and code 7 | 760 | 1012 | 1150 | 1510 | detector output to se_in |
+| se gate and driver into 16 amplifiers | 220 | 252 | 320 | 356 | se_in to se |
+| amplifier resolution | 100 | 185 | 200 | 243 | se to the amplifier output |
+| output latch and Q driver | 120 | 237 | 240 | 408 | amplifier output to q |
+| total | 1570 | 2334 | 2510 | 3438 | clk to q |
 
-The strobe bench's schematic columns give 2.07 and 3.01 ns. The read bench gives 2.348 and 3.463 ns, because the slowest bits are those of the extracted slice: at ss_1v62_m40 its columns' q came 3.37 to 3.46 ns after clk against 3.14 to 3.19 ns for the schematic columns (the meas lines of the same read bench in a signoff sim run of this design). The drawn slice's wiring, 9 to 11 fF on each of out, outb, the pair nodes, set, reset and state_b, costs about 0.25 ns there. The clock path, the replica and the steps are over the plan. The clock path waits for pre_n's rise before rep_en, and the half-size delay stages give 104 to 106 ps steps at tt_1v80_25 where the plan took 90.
+Column 0 of the strobe bench is a column of the drawn slice, and its q came 2.334 and 3.438 ns after clk. The read bench, whose slowest bit is also in the drawn slice, gives 2.340 and 3.451 ns. The drawn slice's wiring, 9 to 11 fF on each of out, outb, the pair nodes, set, reset and state_b, costs about 0.25 ns at ss_1v62_m40 against schematic columns (the meas lines of the read bench in a signoff sim run of the design before the se driver change, 3.37 to 3.46 ns against 3.14 to 3.19 ns). The clock path, the replica, the amplifier and output latch of the drawn slice and the steps are over the plan. The clock path waits for pre_n's rise before rep_en, and the half-size delay stages with their step loads give 115 to 118 ps steps at tt_1v80_25 where the plan took 90.
 

@@ -2,7 +2,7 @@
 
 rusense is the read path of a 16-word by 16-bit SRAM in SKY130 at 1.8 V, for an accelerator's scratchpad. Each access reads or writes one whole 16-bit word. Sense-enable is timed by a replica bitline and a delay line whose tap is a 3-bit strobe code on pins, so a tester can move the strobe earlier, code by code, until reads fail and read the sense margin that was left.
 
-Every figure below names its run. CI is `make check` on commit 84e56db (run of 2026-12-26, clean clone; the read path's figures repeat those of commit e4e5592's run), in which the read and offset benches use the drawn and extracted slice for columns 0 to 3 and the schematic elsewhere, and every other bench uses the schematic. Minimum and maximum are taken over the five corners tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40, and typical is tt_1v80_25.
+Every figure below names its run. CI is `make check` on commit b6dbfdb (run of 2026-12-26, clean clone), in which the read, offset, strobe and model benches use the drawn and extracted slice for columns 0 to 3 and the se driver and the schematic elsewhere, and the noise and powerup benches use the schematic. Minimum and maximum are taken over the five corners tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40, and typical is tt_1v80_25.
 
 ## Pins
 
@@ -32,22 +32,22 @@ addr, we, din and code are captured at the rising edge and held while the cycle 
 
 | Parameter | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|
-| access time at code 7, clk 50% to q 50% | 1.723 | 2.348 | 3.463 | ns | at most 3.5 | CI, read, extracted slice |
-| bitline differential at se at code 7, least over columns | 115.3 | 155.2 | 261.6 | mV | at least 70 | CI, read, extracted slice |
-| read energy a cycle, precharge included | 9.45 | 11.80 | 14.59 | pJ | at most 12 at typical | CI, read, extracted slice |
+| access time at code 7, clk 50% to q 50% | 1.722 | 2.340 | 3.451 | ns | at most 3.5 | CI, read, extracted slice |
+| bitline differential at se at code 7, least over columns | 93.0 | 130.3 | 230.9 | mV | at least 70 | CI, read, extracted slice |
+| read energy a cycle, precharge included | 9.59 | 11.96 | 14.76 | pJ | at most 12 at typical | CI, read, extracted slice |
 | read errors, rows 0 and 15, checkerboard and inverse | 0 | 0 | 0 | bits | 0 | CI, read, extracted slice |
-| sense amplifier offset, sigma of 30 samples | | 5.09 | | mV | at most 8 | CI, offset, extracted slice |
-| sense amplifier offset, mean of the same samples | | 1.44 | | mV | | CI, offset, extracted slice |
+| sense amplifier offset, sigma of 30 samples | | 5.50 | | mV | at most 8 | CI, offset, extracted slice |
+| sense amplifier offset, mean of the same samples | | 2.55 | | mV | | CI, offset, extracted slice |
 | latch input-referred noise (.noise estimate) | 0.76 | 0.94 | 1.14 | mV rms | at most 1.2 | CI, noise, schematic |
-| strobe step between adjacent codes | 79.8 | 103.7 to 106.4 | 159.6 | ps | 60 to 240 | CI, strobe, schematic |
-| differential a code adds at the commit point (s delta) | 10.2 | 12.2 to 13.7 | 20.6 | mV | 10 to 30 | CI, strobe, schematic |
-| differential at the commit point at code 1, size | 1.08 | 5.27 | 6.89 | mV | at most 15 | CI, strobe, schematic |
-| differential at se in a code 0 read | 0.000 | 0.001 | 0.010 | mV | at most 2 | CI, strobe, schematic |
-| write wordline pulse at code 0 | 684 | 895 | 1293 | ps | | CI, strobe, schematic |
+| strobe step between adjacent codes | 88.0 | 114.6 to 117.7 | 177.1 | ps | 60 to 240 | CI, strobe, extracted slice |
+| differential a code adds at the commit point (s delta) | 13.8 | 17.6 to 18.9 | 28.1 | mV | 10 to 30 | CI, strobe, extracted slice |
+| differential at the commit point at code 1, size | 3.29 | 8.03 | 10.16 | mV | at most 15 | CI, strobe, extracted slice |
+| differential at se in a code 0 read | 0.29 | 0.44 | 0.55 | mV | at most 2 | CI, strobe, extracted slice |
+| write wordline pulse at code 0 | 734 | 958 | 1392 | ps | | CI, strobe, extracted slice |
 | clock cycles from a forced power-up state to idle | 0 | 0 | 0 | cycles | at most 1 | CI, powerup, schematic |
-| access time, model against transistors | 0.39 | 0.51 | 0.64 | % | at most 10 | CI, model bench, extracted slice |
+| access time, model against transistors | 0.46 | 0.60 | 0.66 | % | at most 10 | CI, model bench, extracted slice |
 
-The access time at ss_1v62_m40 is set by the drawn slice's columns, whose wiring adds about 0.25 ns against the schematic columns. The read energy limit holds at typical. The fast corners draw more, 13.95 pJ at ff_1v98_m40 and 14.59 pJ at fs_1v98_m40.
+The access time at ss_1v62_m40 is set by the drawn slice's columns, whose wiring adds about 0.25 ns against the schematic columns. The se driver's first stages are wide for the drawn column's wiring, which saved 122 ps of access at ss_1v62_m40, and the longer strobe steps that give a larger differential a code took back 110 ps of it. The read energy limit holds at typical, by 0.04 pJ. The fast corners draw more, 14.12 pJ at ff_1v98_m40 and 14.76 pJ at fs_1v98_m40.
 
 ## Strobe code
 
@@ -55,26 +55,26 @@ Code c moves se by c steps of T and the data wordline by c steps of T - delta, s
 
 ![se time and commit-point differential against the strobe code](strobe_codes.png)
 
-se time after clk and commit-point differential at each code (CI, strobe bench, schematic, one data column in row 9):
+se time after clk and commit-point differential at each code (CI, strobe bench with the drawn slice, extracted, column 0 in row 9):
 
 | Code | se, tt, ps | se, ss_1v62_m40, ps | se, ff_1v98_m40, ps | differential, tt, mV | differential, least and largest over the corners, mV |
 |---|---|---|---|---|---|
-| 0 | 1070 | 1516 | 789 | 0.0 | 0.0 to 0.0 |
-| 1 | 1176 | 1675 | 872 | -5.3 | -6.9 to -1.1 |
-| 2 | 1281 | 1832 | 952 | 7.0 | 5.9 to 17.0 |
-| 3 | 1385 | 1988 | 1032 | 20.2 | 16.3 to 36.0 |
-| 4 | 1489 | 2144 | 1112 | 33.7 | 26.9 to 55.9 |
-| 5 | 1593 | 2300 | 1192 | 46.9 | 37.4 to 74.9 |
-| 6 | 1697 | 2456 | 1272 | 60.7 | 47.6 to 95.5 |
-| 7 | 1801 | 2612 | 1352 | 73.7 | 58.2 to 115.2 |
+| 0 | 1105 | 1574 | 808 | -1.8 | -2.2 to -1.5 |
+| 1 | 1223 | 1751 | 900 | 8.0 | 3.3 to 10.2 |
+| 2 | 1338 | 1924 | 989 | 26.9 | 23.5 to 36.4 |
+| 3 | 1453 | 2096 | 1077 | 44.9 | 37.5 to 62.1 |
+| 4 | 1567 | 2269 | 1165 | 62.6 | 51.4 to 88.1 |
+| 5 | 1682 | 2442 | 1254 | 80.5 | 65.2 to 114.9 |
+| 6 | 1797 | 2615 | 1342 | 98.2 | 79.0 to 141.3 |
+| 7 | 1912 | 2787 | 1431 | 116.6 | 92.9 to 169.4 |
 
-s delta at each corner, the least and largest a code adds over codes 1 to 7 (CI, strobe bench, schematic):
+s delta at each corner, the least and largest a code adds over codes 1 to 7 (CI, strobe bench, extracted slice):
 
 | Corner | tt_1v80_25 | ss_1v62_m40 | ff_1v98_m40 | sf_1v62_125 | fs_1v98_m40 |
 |---|---|---|---|---|---|
-| s delta, mV a code | 12.2 to 13.7 | 13.9 to 16.2 | 18.1 to 20.6 | 10.2 to 10.6 | 14.6 to 16.6 |
+| s delta, mV a code | 17.6 to 18.9 | 20.7 to 22.3 | 25.7 to 28.1 | 13.8 to 15.0 | 21.1 to 22.2 |
 
-In the whole read path with the drawn slice (`make margin CODE=0..7 CORNER=tt_1v80_25`, extracted slice, no mismatch, run of 2026-12-26), the least bitline differential at se over the 16 columns and the result of reading rows 0 and 15 in both polarities, beside the access time that the model gives at each code (model with the parameters of `make model compare CORNER=tt_1v80_25` on this design, its read replayed with +code=c):
+In the whole read path on this design (`make margin CODE=0..2 CORNER=tt_1v80_25`, extracted slice, no mismatch, run of 2026-12-26) code 2 reads right and code 1 fails in 2 bits of 64, with 6.2 and 11.4 mV at se on the least column. On the design before the se driver, step load and trim change (`make margin CODE=0..7 CORNER=tt_1v80_25`, the same day), the least bitline differential at se over the 16 columns and the result of reading rows 0 and 15 in both polarities, beside the access time that the model gives at each code (model with the parameters of `make model compare CORNER=tt_1v80_25` on this design, its read replayed with +code=c):
 
 | Code | differential at se, mV | read | access, model, ns |
 |---|---|---|---|
@@ -87,35 +87,35 @@ In the whole read path with the drawn slice (`make margin CODE=0..7 CORNER=tt_1v
 | 1 | 2.2 | right | 1.725 |
 | 0 | 0.0 | 32 of 64 bits wrong | |
 
-The transistors give 2.344 ns at code 7 in the model bench's read and 2.348 ns in CI's read bench. At lower codes the model's differential runs above the transistors' (doc/failures.md, "Model's commit differential above the transistors'"), so its latch decides sooner and its access is low by up to about 30 ps at code 1.
+On that design the transistors gave 2.344 ns at code 7 in the model bench's read and 2.348 ns in CI's read bench, and the model's differential ran above the transistors' at lower codes (doc/failures.md, "Model's commit differential above the transistors'"), so its access there was low by up to about 30 ps at code 1.
 
 ## Offset and noise
 
 ![offset over 30 mismatch samples](offset_histogram.png)
 
-The offset bench finds the input offset of one amplifier of the drawn slice by bisection over repeated reads on precharged and released bitlines, with the other 15 amplifiers on se. Over 30 fixed-seed mismatch samples at tt_1v80_25 the sigma is 5.09 mV and the mean 1.44 mV, with samples from -8.12 to +16.52 mV (CI). The slice alone, without the schematic amplifiers on se, gives 5.15 mV (CI, slice sign-off). Latch noise is an estimate from .noise at the balanced strobe point (ngspice has no periodic noise analysis): 0.94 mV rms at tt_1v80_25 and 1.14 mV at sf_1v62_125, the largest.
+The offset bench finds the input offset of one amplifier of the drawn slice by bisection over repeated reads on precharged and released bitlines, with the other 15 amplifiers on se. Over 30 fixed-seed mismatch samples at tt_1v80_25 the sigma is 5.50 mV and the mean 2.55 mV, with samples from -8.92 to +12.07 mV (CI on commit b6dbfdb). The run before the se driver change gave 5.09 and 1.44 mV. The slice alone, without the schematic amplifiers on se, gives 5.58 mV and a mean of 2.64 mV (CI, slice sign-off). Latch noise is an estimate from .noise at the balanced strobe point (ngspice has no periodic noise analysis): 0.94 mV rms at tt_1v80_25 and 1.14 mV at sf_1v62_125, the largest.
 
 ## Read energy by block
 
 ![read energy by block](energy_blocks.png)
 
-One read at code 7 at tt_1v80_25 with each block on its own supply (`make energy`, run of 2026-12-26, schematic, 4.0 min CPU, 2.7 GB):
+One read at code 7 at tt_1v80_25 with each block on its own supply (`make energy` on commit b6dbfdb, run of 2026-12-26, schematic, 4.8 min CPU, 2.7 GB):
 
 | Block | pJ |
 |---|---|
-| sense amplifiers | 3.44 |
+| sense amplifiers | 3.41 |
 | control and pre_n driver | 1.44 |
 | output latches and q | 1.37 |
-| wordline delay line and its mux | 0.90 |
-| se driver and trunk | 0.89 |
+| se driver and trunk | 0.96 |
+| wordline delay line and its mux | 0.89 |
+| strobe delay line and its mux | 0.76 |
 | decoder and wordline drivers | 0.72 |
-| strobe delay line and its mux | 0.71 |
 | replica | 0.66 |
-| bitline restore | 0.36 |
+| bitline restore | 0.41 |
 | input registers | 0.07 |
-| total | 10.56 |
+| total | 10.69 |
 
-The read bench gives 11.80 pJ at tt_1v80_25 (CI). It sits above the energy bench because the four extracted columns carry 9 to 11 fF of wiring on each of their amplifier and latch nodes, and because one of its reads also loads the next write's data into the input registers.
+The read bench gives 11.96 pJ at tt_1v80_25 (CI), 0.04 pJ under the limit. It sits above the energy bench because the four extracted columns carry 9 to 11 fF of wiring on each of their amplifier and latch nodes, and because one of its reads also loads the next write's data into the input registers.
 
 ## Layout
 
@@ -127,6 +127,6 @@ The slice holds columns 0 to 3 (precharge, sense amplifier and output latch) and
 
 A tester reads a pattern that reads both polarities in every column at code 7, then at each lower code, and notes the first code that fails. Every code between 7 and that one passed, so the margin left at code 7 is about (7 - first failing code + 1/2) s delta, with s delta from the table above. Code 0 fails on every die, so the sweep always ends. The test-mode sequencer rtl/rs_march.sv runs March C- at each code from 7 down to 0 and reports the first failing code (README, "Test-mode sequencer").
 
-The readout does not yet resolve the margin in the whole read path. There code 1 reads right at every corner (make margin, extracted slice), so every die first fails at code 0 and reads the same margin. The wordline line's trim was set on the strobe bench, where one data column sits beside schematic columns, and in the whole path the data wordline reaches the amplifiers about 60 ps earlier against se. Until the trim is set on the read path, the margin test gives a pass or fail at each code and not the margin.
+The wordline line's trim is set on the strobe bench with the drawn slice and the read path's columns, so code 1 leaves 3.3 to 10.2 mV at the commit point in row 9 over the five corners (signoff sim, extracted slice, run of 2026-12-26). Without mismatch code 1 reads right, and a die fails it when a column's offset against the data comes near that figure. Row 0 leaves 15.4 mV at code 1 at tt_1v80_25 (model bench's timing run), so its columns fail code 1 later. The whole read path was run in make margin on this design only at tt_1v80_25 (README, "Margin readout").
 
 The plots are made by `make plots` (rusense/plots.py) from the strobe and offset logs of `make check` and the energy bench's log of `make energy`. The layout picture is made by `make slice-png` from the slice built by `make slice`.
