@@ -126,8 +126,10 @@ On this design, with the extracted slice and no mismatch (run of 2026-12-26, CPU
 | Corner | Codes run | Codes that pass | First failing code | Errors at codes 2, 1 and 0, of 64 bits | Least differential at se at codes 2, 1 and 0, mV | Command | CPU |
 |---|---|---|---|---|---|---|---|
 | tt_1v80_25 | 0 to 2 | 2 | 1 | 0, 2, 32 | 6.2, 11.4, 0.0 | `make margin CODE=0..2 CORNER=tt_1v80_25` | 44.2 min (2652 s) |
+| tt_1v80_25, sample 1 (offset bench, same seed: -3.26 mV) | 1 | none | 1 | -, 5, - | -, 11.4, - | `make margin CODE=1 SAMPLES=2` | 33.5 min (2007 s) for both samples and their offset runs |
+| tt_1v80_25, sample 2 (offset bench, same seed: -1.48 mV) | 1 | none | 1 | -, 3, - | -, 11.4, - | the same | |
 
-Without mismatch the whole read path now fails code 1 at tt_1v80_25, in 2 bits of 64, and reads code 2 right, so the readout ends one code above code 0 as the strobe bench expects. The differential at se does not rise from code 1 to code 2, as in the strobe bench; the amplifiers take their input at the commit point. Mismatch samples and the other corners were not run on this design for lack of machine time, and stand in signoff/pending (margin_runs).
+Without mismatch the whole read path now fails code 1 at tt_1v80_25, in 2 bits of 64, and reads code 2 right, so the readout ends one code above code 0 as the strobe bench expects. Both mismatch samples also fail code 1, in 5 and 3 bits. The two-sample run ran only code 1, beside no other job, and took 19 minutes on the clock with its offset runs. The differential at se does not rise from code 1 to code 2, as in the strobe bench; the amplifiers take their input at the commit point. Codes 2 to 7 with mismatch and the other corners were not run on this design for lack of machine time, and stand in signoff/pending (margin_runs).
 
 The runs below are of the design before the se driver, step load and trim change of 2026-12-26, with the extracted slice and no mismatch unless a sample is named. Writes and reads of rows 0 and 15 at the codes run.
 
