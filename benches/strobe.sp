@@ -334,10 +334,12 @@ while k < cycles
       let ran[k] = ran[k] * (t_commit gt t_se) * (t_commit lt stop) * (least_out0 gt -1) * (least_outb0 gt -1) * (least_out1 gt -1) * (least_outb1 gt -1)
     end
     if ran[k] > 0
-      let d_se = -1
-      let d_commit = -1
+      * 10 V lies outside any node's swing, so a find that failed voids the cycle.
+      let d_se = 10
+      let d_commit = 10
       meas tran d_se find diff at=$&t_se
       meas tran d_commit find diff at=$&t_commit
+      let ran[k] = ran[k] * (abs(d_se) lt 5) * (abs(d_commit) lt 5)
       let se_time[k] = t_se - t_clk
       let dv_se[k] = d_se
       let dv_commit[k] = d_commit

@@ -41,7 +41,7 @@ C {lab_pin.sym} 780 -100 0 0 {name=l21 lab=act}
 C {lab_pin.sym} 820 -130 0 0 {name=l22 lab=stack_2}
 C {lab_pin.sym} 820 -70 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 820 -100 0 0 {name=l24 lab=vss}
-T {3x stack at 2.5 um, fall near the rise; 5/3 of the schematic's first need, for the 9 fF of wire on gate_b in the drawn column} 160 -380 0 0 0.2 0.2 {}
+T {3x stack at 2.5 um, fall near the rise; stack and pmos (2 um) widened from 1.5 and 1 um for the 9 fF of wire on gate_b in the drawn column} 160 -380 0 0 0.2 0.2 {}
 T {TAPERED CHAIN, THREE INVERTERS} 1060 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=M7 W=5 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 -300 0 0 {name=l25 lab=gate_b}

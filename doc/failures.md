@@ -253,3 +253,8 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Cause: the trim now puts code 1 near zero in the read path, so code 7 holds about seven codes of differential and no longer the 40 to 50 mV more that the old trim left at every code. The hot, low-supply crossing has the least cell current.
 - Attempt: a 6 um trim in place of 5.5 um moved the data wordline earlier. The read bench at ss_1v62_125 then gave 69.2 mV, still under 70, and code 1 rose from 10.1 to 13.2 mV at fs_1v98_m40 and from 10.2 to 13.8 mV at ff_1v98_m40 (strobe bench), near the 15 mV of code1_near_zero. It was not kept.
 - Status: open, in signoff/pending as crossings. ss_1v62_125 lies outside CI's corners, and its reads were right.
+
+## se driver rows widened past the column
+- Seen: the first redraw of the wider se driver gave the driver cell a width of 6.3 um against its 4.5 um pitch, and the next one 14 Magic met1.2 spacing errors and one KLayout m1.2 error near y = -31.4 um (make lvs).
+- Cause: the row procedure draws W across the column, so wider single devices ran into the neighbouring sense column. With fingers in place of width, the NMOS rows moved down, and the spine of chain_2's NMOS row came 0.035 um from the columns' se rail, which crosses the driver's left side at that height.
+- Fix: chain_1 and chain_2 take their width in fingers of at most 2.5 um, and the driver's NMOS section starts 0.3 um lower. DRC and LVS then pass with the slice's area unchanged (1295.4 um2).
