@@ -14,7 +14,7 @@ READ_RUNS := read_rows0 read_rows4 read_rows8 read_rows12
 READ_DECKS := build/read.sp $(addprefix build/,$(addsuffix .sp,$(READ_RUNS))) build/margin_0to7.sp \
   build/energy.sp build/offset_slice.sp
 
-.PHONY: all setup netlist size read mc energy crossings plots test check clean check-corner slice lvs pex slice-png march march-reset flow model compare margin
+.PHONY: all setup netlist size read mc energy crossings plots test check clean check-corner slice lvs pex slice-png march march-reset flow model compare margin bitcell bitcell-png
 
 all: netlist
 
@@ -170,6 +170,19 @@ pex: slice netlist
 slice-png: slice
 	$(PYTHON_EXE) layout/render.py build/layout/rs_slice.gds doc/rs_slice.png
 
+# BIT CELL LAYOUT
+# One run of the script writes both cells.
+BITCELL_GDS := build/layout/rs_bitcell.gds build/layout/rs_replica_cell.gds
+bitcell: $(BITCELL_GDS) build/rs_bitcell.spice build/rs_replica_cell.spice
+
+$(BITCELL_GDS) &: layout/rs_bitcell.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< build/layout < /dev/null > build/layout/bitcell.log 2>&1
+	test -s build/layout/rs_bitcell.gds && test -s build/layout/rs_replica_cell.gds
+
+bitcell-png: bitcell
+	$(PYTHON_EXE) layout/render.py build/layout/rs_bitcell.gds doc/rs_bitcell.png --tile 2x2 --width 600
+
 # TEST-MODE SEQUENCER
 # The March C- bench runs around the model with the offset of the CI offset
 # run at tt_1v80_25 and the model's typical noise, and holds the macro to a
@@ -209,11 +222,12 @@ JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The whole read path, then the drawn slice alone; both run even if the first fails.
-check: netlist slice test
+# The whole read path, then the drawn slice and the bit cell alone; each runs even if one before fails.
+check: netlist slice bitcell test
 	status=0; \
 	signoff run -j $(JOBS) signoff/rusense.toml || status=1; \
 	signoff run -j $(JOBS) signoff/slice.toml || status=1; \
+	signoff run -j $(JOBS) signoff/bitcell.toml || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

@@ -1,4 +1,4 @@
-rusense cell: read current, read bump and write trip of one bitcell
+rusense cell: read current, read bump and write trip of one bitcell, and the replica cell's read current
 .include $ROOT/benches/lib/drivers.spice
 
 vsup vdd 0 {vdd}
@@ -15,6 +15,11 @@ xbwl wl_src wl vdd vss tb_buf
 vbl_read bl_read vss {vdd}
 vblb_read blb_read vss {vdd}
 xread wl bl_read blb_read vdd vss rs_bitcell
+
+* REPLICA
+* The replica cell reads into rbl held at vdd, as the data cell above does.
+vrbl_read rbl_read vss {vdd}
+xreplica wl rbl_read vdd vss rs_replica_cell
 
 * WRITE TRIP
 * The cell holds 1 on the bl side. bl falls slowly from vdd to 0, so the
@@ -36,7 +41,7 @@ xkick wl bl_kick blb_kick vdd vss rs_bitcell
 .ic v(xkick.q)=0 v(xkick.qb)={vdd}
 
 .tran 5p 10.6n uic
-.save v(wl) v(vdd) i(vbl_read) v(xread.q) v(bl_write) v(xwrite.q) v(xwrite.qb) v(xkick.q) v(xkick.qb)
+.save v(wl) v(vdd) i(vbl_read) i(vrbl_read) v(xread.q) v(bl_write) v(xwrite.q) v(xwrite.qb) v(xkick.q) v(xkick.qb)
 
 .control
 set num_threads=1
@@ -45,9 +50,12 @@ let supply = v(vdd)[0]
 let half = supply / 2
 
 * READ CURRENT AND BUMP
-let i_read = -1
+* Both currents are negative when measured, so they start positive.
+let i_read = 1
+let i_replica = 1
 let bump = -1
 meas tran i_read avg i(vbl_read) from=1.5n to=2n
+meas tran i_replica avg i(vrbl_read) from=1.5n to=2n
 meas tran bump max v(xread.q) from=0.3n to=2n
 
 * WRITE TRIP
@@ -61,8 +69,10 @@ meas tran bl_flip find v(bl_write) when flip=0 fall=1
 let kick_low = -1
 meas tran kick_low max v(xkick.q) from=0.3n to=10n
 
-if i_read < 0 & bump > -1 & t_flip > 0.4e-9 & kick_low > -1
+if i_read < 0 & i_replica < 0 & bump > -1 & t_flip > 0.4e-9 & kick_low > -1
   let read_current = -i_read * 1e6
+  let replica_current = -i_replica * 1e6
+  let replica_ratio = i_replica / i_read
   let read_bump = bump * 1e3
   let write_trip = bl_flip * 1e3
   let kicked = (supply - 0.9) * 1e3
@@ -72,6 +82,8 @@ if i_read < 0 & bump > -1 & t_flip > 0.4e-9 & kick_low > -1
     let kicked_read_ok = 1
   end
   echo "read_current_ua = $&read_current"
+  echo "replica_current_ua = $&replica_current"
+  echo "replica_ratio = $&replica_ratio"
   echo "read_bump_mv = $&read_bump"
   echo "write_trip_mv = $&write_trip"
   echo "disturb_margin_mv = $&disturb_margin"
