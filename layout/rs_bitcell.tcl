@@ -130,6 +130,13 @@ proc cell {replica} {
       li   2.405 3.115  2.575 3.99
       mcon 2.405 3.74   2.575 3.91
     }
+
+    # The wordline also runs down the free bitline track, so that a column
+    # of replica cells shares one wordline.
+    shapes L "
+      via1 2.645 0.715 2.905 0.975
+      m2   2.645 0     2.905 $height
+    "
     label_at rbl m2 0.225 1.2
   } else {
     bitline R
