@@ -77,7 +77,7 @@ check-corner:
 
 # The four runs go side by side, one ngspice each, and the summary follows
 # even when a run fails.
-read: check-corner netlist slice
+read: check-corner netlist slice bitcell
 	status=0; \
 	/usr/bin/time -v signoff sim -j $(JOBS) --out build/read/$(CORNER) signoff/rusense.toml $(READ_RUNS) \
 	  --corner $(CORNER) || status=1; \
@@ -94,7 +94,7 @@ MARGIN_TAG := $(subst ..,to,$(subst $(comma),_,$(CODE)))
 MARGIN_SAMPLES := $(if $(filter command line,$(origin SAMPLES)),$(SAMPLES),0)
 MARGIN_DRAWS := $(if $(filter-out 0,$(MARGIN_SAMPLES)),--samples $(MARGIN_SAMPLES))$(if $(SEED), --seed $(SEED))
 MARGIN_OUT := build/margin/$(CORNER)_$(MARGIN_TAG)$(if $(filter-out 0,$(MARGIN_SAMPLES)),_samples$(MARGIN_SAMPLES))$(if $(SEED),_seed$(SEED))
-margin: check-corner netlist slice build/margin_$(MARGIN_TAG).sp
+margin: check-corner netlist slice bitcell build/margin_$(MARGIN_TAG).sp
 	status=0; \
 	/usr/bin/time -v signoff sim -j $(JOBS) -D margin_codes=$(MARGIN_TAG) --out $(MARGIN_OUT) signoff/rusense.toml margin \
 	  --corner $(CORNER) $(MARGIN_DRAWS) || status=1; \
@@ -105,11 +105,11 @@ margin: check-corner netlist slice build/margin_$(MARGIN_TAG).sp
 	exit $$status
 
 SAMPLES ?= 30
-mc: netlist
+mc: netlist slice
 	/usr/bin/time -v signoff sim -j $(JOBS) signoff/rusense.toml offset --corner tt_1v80_25 --samples $(SAMPLES)
 	$(PYTHON) -m rusense.offsets build/signoff/rusense.sim.offset
 
-energy: check-corner netlist
+energy: check-corner netlist bitcell
 	/usr/bin/time -v signoff sim signoff/rusense.toml energy --corner $(CORNER)
 
 # CROSSINGS
@@ -118,7 +118,7 @@ energy: check-corner netlist
 # The three run side by side, each in its own folder.
 CROSSING_BENCHES ?= noise offset powerup strobe read
 CROSSING_JOBS ?= 2
-crossings: netlist
+crossings: netlist slice bitcell
 	mkdir -p build/crossings
 	run() { name=$$1; shift; signoff sim signoff/rusense.toml $(CROSSING_BENCHES) --samples 0 \
 	  -j $(CROSSING_JOBS) --out build/crossings/$$name "$$@" > build/crossings/$$name.log 2>&1; }; \
@@ -140,7 +140,7 @@ build/model/tb_read.vvp: model/rs_model.sv model/tb_read.sv
 	mkdir -p build/model
 	iverilog -g2012 -o $@ $^
 
-compare: check-corner netlist slice
+compare: check-corner netlist slice bitcell
 	/usr/bin/time -v signoff sim signoff/rusense.toml model --corner $(CORNER) --out build/model_$(CORNER)
 
 # DATASHEET PLOTS

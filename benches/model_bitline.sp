@@ -8,12 +8,12 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 
 * WORDLINE
-* Row 0's driver into its 16 cells and the wire. Column 0's cell holds 0, so
-* bl0 falls; the other 15 sit on bitlines held at vdd.
+* Row 0's driver into its 16 cells, which carry their own wordline strap.
+* Column 0's cell holds 0, so bl0 falls; the other 15 sit on bitlines held
+* at vdd.
 vsel sel_src 0 pwl(0 {vdd} 100p {vdd} 140p 0)
 xsel sel_src sel vdd vss tb_buf
 xwl sel wl vdd vss rs_wl_driver
-cw_wl wl vss 9.6f
 xc0 wl bl0 blb0 vdd vss rs_bitcell
 .ic v(xc0.q)=0 v(xc0.qb)={vdd}
 xr1 wl bl_idle blb_idle vdd vss rs_bitcell
@@ -35,8 +35,8 @@ vidle bl_idle 0 {vdd}
 vidleb blb_idle 0 {vdd}
 
 * COLUMN 0
-* The other 15 cells hold 1, the wire is that of rs_array, and the write
-* driver is off. Precharge and the amplifier are those of the slice, with
+* The other 15 cells hold 1 and carry the rest of the bitline, and the
+* write driver is off. Precharge and the amplifier are those of the slice, with
 * pre_n high and se low; columns 1 to 3 sit at vdd.
 xc1 vss bl0 blb0 vdd vss rs_bitcell
 xc2 vss bl0 blb0 vdd vss rs_bitcell
@@ -68,8 +68,6 @@ xc15 vss bl0 blb0 vdd vss rs_bitcell
 .ic v(xc13.q)={vdd} v(xc13.qb)=0
 .ic v(xc14.q)={vdd} v(xc14.qb)=0
 .ic v(xc15.q)={vdd} v(xc15.qb)=0
-cw_bl0 bl0 vss 6.4f
-cw_blb0 blb0 vss 6.4f
 xwrite vss vss bl0 blb0 vdd vss rs_write_driver
 xslice vdd vss vss vss bl0 vdd vdd vdd blb0 vdd vdd vdd q0 q1 q2 q3 se vdd vss rs_slice
 .ic v(bl0)={vdd} v(blb0)={vdd}

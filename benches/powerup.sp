@@ -10,9 +10,10 @@ vgnd vss 0 0
 
 * ROW UNDER TEST
 * Control, decoder, wordline drivers, timing path and se driver, with row 0's
-* 16 cells on their own columns (precharge, write driver and bitline wire).
-* The other rows' cells are left off the bitlines, a lighter load. The pins
-* ask for a read of row 0 at code 7.
+* 16 cells on their own columns (precharge and write driver). The other rows'
+* cells are left off, a lighter load, and only the strap and bitline wire they
+* would carry stand in for them (drawn cell, extracted: 1.243 fF of wordline
+* and 0.609 fF of bitline a cell). The pins ask for a read of row 0 at code 7.
 .subckt powerup_row clk_src vdd vss
 xbclk clk_src clk vdd vss tb_buf
 xblow vss low vdd vss tb_buf
@@ -41,102 +42,101 @@ xwl12 sel12 wl12 vdd vss rs_wl_driver
 xwl13 sel13 wl13 vdd vss rs_wl_driver
 xwl14 sel14 wl14 vdd vss rs_wl_driver
 xwl15 sel15 wl15 vdd vss rs_wl_driver
-cw_wl0 wl0 vss 9.6f
-cw_wl1 wl1 vss 9.6f
-cw_wl2 wl2 vss 9.6f
-cw_wl3 wl3 vss 9.6f
-cw_wl4 wl4 vss 9.6f
-cw_wl5 wl5 vss 9.6f
-cw_wl6 wl6 vss 9.6f
-cw_wl7 wl7 vss 9.6f
-cw_wl8 wl8 vss 9.6f
-cw_wl9 wl9 vss 9.6f
-cw_wl10 wl10 vss 9.6f
-cw_wl11 wl11 vss 9.6f
-cw_wl12 wl12 vss 9.6f
-cw_wl13 wl13 vss 9.6f
-cw_wl14 wl14 vss 9.6f
-cw_wl15 wl15 vss 9.6f
+cw_wl1 wl1 vss 19.9f
+cw_wl2 wl2 vss 19.9f
+cw_wl3 wl3 vss 19.9f
+cw_wl4 wl4 vss 19.9f
+cw_wl5 wl5 vss 19.9f
+cw_wl6 wl6 vss 19.9f
+cw_wl7 wl7 vss 19.9f
+cw_wl8 wl8 vss 19.9f
+cw_wl9 wl9 vss 19.9f
+cw_wl10 wl10 vss 19.9f
+cw_wl11 wl11 vss 19.9f
+cw_wl12 wl12 vss 19.9f
+cw_wl13 wl13 vss 19.9f
+cw_wl14 wl14 vss 19.9f
+cw_wl15 wl15 vss 19.9f
 xr0c0 wl0 bl0 blb0 vdd vss rs_bitcell
 xpre0 pre_n bl0 blb0 vdd rs_precharge
 xwd0 wen d0 bl0 blb0 vdd vss rs_write_driver
-cw_bl0 bl0 vss 6.4f
-cw_blb0 blb0 vss 6.4f
+cw_bl0 bl0 vss 9.1f
+cw_blb0 blb0 vss 9.1f
 xr0c1 wl0 bl1 blb1 vdd vss rs_bitcell
 xpre1 pre_n bl1 blb1 vdd rs_precharge
 xwd1 wen d1 bl1 blb1 vdd vss rs_write_driver
-cw_bl1 bl1 vss 6.4f
-cw_blb1 blb1 vss 6.4f
+cw_bl1 bl1 vss 9.1f
+cw_blb1 blb1 vss 9.1f
 xr0c2 wl0 bl2 blb2 vdd vss rs_bitcell
 xpre2 pre_n bl2 blb2 vdd rs_precharge
 xwd2 wen d2 bl2 blb2 vdd vss rs_write_driver
-cw_bl2 bl2 vss 6.4f
-cw_blb2 blb2 vss 6.4f
+cw_bl2 bl2 vss 9.1f
+cw_blb2 blb2 vss 9.1f
 xr0c3 wl0 bl3 blb3 vdd vss rs_bitcell
 xpre3 pre_n bl3 blb3 vdd rs_precharge
 xwd3 wen d3 bl3 blb3 vdd vss rs_write_driver
-cw_bl3 bl3 vss 6.4f
-cw_blb3 blb3 vss 6.4f
+cw_bl3 bl3 vss 9.1f
+cw_blb3 blb3 vss 9.1f
 xr0c4 wl0 bl4 blb4 vdd vss rs_bitcell
 xpre4 pre_n bl4 blb4 vdd rs_precharge
 xwd4 wen d4 bl4 blb4 vdd vss rs_write_driver
-cw_bl4 bl4 vss 6.4f
-cw_blb4 blb4 vss 6.4f
+cw_bl4 bl4 vss 9.1f
+cw_blb4 blb4 vss 9.1f
 xr0c5 wl0 bl5 blb5 vdd vss rs_bitcell
 xpre5 pre_n bl5 blb5 vdd rs_precharge
 xwd5 wen d5 bl5 blb5 vdd vss rs_write_driver
-cw_bl5 bl5 vss 6.4f
-cw_blb5 blb5 vss 6.4f
+cw_bl5 bl5 vss 9.1f
+cw_blb5 blb5 vss 9.1f
 xr0c6 wl0 bl6 blb6 vdd vss rs_bitcell
 xpre6 pre_n bl6 blb6 vdd rs_precharge
 xwd6 wen d6 bl6 blb6 vdd vss rs_write_driver
-cw_bl6 bl6 vss 6.4f
-cw_blb6 blb6 vss 6.4f
+cw_bl6 bl6 vss 9.1f
+cw_blb6 blb6 vss 9.1f
 xr0c7 wl0 bl7 blb7 vdd vss rs_bitcell
 xpre7 pre_n bl7 blb7 vdd rs_precharge
 xwd7 wen d7 bl7 blb7 vdd vss rs_write_driver
-cw_bl7 bl7 vss 6.4f
-cw_blb7 blb7 vss 6.4f
+cw_bl7 bl7 vss 9.1f
+cw_blb7 blb7 vss 9.1f
 xr0c8 wl0 bl8 blb8 vdd vss rs_bitcell
 xpre8 pre_n bl8 blb8 vdd rs_precharge
 xwd8 wen d8 bl8 blb8 vdd vss rs_write_driver
-cw_bl8 bl8 vss 6.4f
-cw_blb8 blb8 vss 6.4f
+cw_bl8 bl8 vss 9.1f
+cw_blb8 blb8 vss 9.1f
 xr0c9 wl0 bl9 blb9 vdd vss rs_bitcell
 xpre9 pre_n bl9 blb9 vdd rs_precharge
 xwd9 wen d9 bl9 blb9 vdd vss rs_write_driver
-cw_bl9 bl9 vss 6.4f
-cw_blb9 blb9 vss 6.4f
+cw_bl9 bl9 vss 9.1f
+cw_blb9 blb9 vss 9.1f
 xr0c10 wl0 bl10 blb10 vdd vss rs_bitcell
 xpre10 pre_n bl10 blb10 vdd rs_precharge
 xwd10 wen d10 bl10 blb10 vdd vss rs_write_driver
-cw_bl10 bl10 vss 6.4f
-cw_blb10 blb10 vss 6.4f
+cw_bl10 bl10 vss 9.1f
+cw_blb10 blb10 vss 9.1f
 xr0c11 wl0 bl11 blb11 vdd vss rs_bitcell
 xpre11 pre_n bl11 blb11 vdd rs_precharge
 xwd11 wen d11 bl11 blb11 vdd vss rs_write_driver
-cw_bl11 bl11 vss 6.4f
-cw_blb11 blb11 vss 6.4f
+cw_bl11 bl11 vss 9.1f
+cw_blb11 blb11 vss 9.1f
 xr0c12 wl0 bl12 blb12 vdd vss rs_bitcell
 xpre12 pre_n bl12 blb12 vdd rs_precharge
 xwd12 wen d12 bl12 blb12 vdd vss rs_write_driver
-cw_bl12 bl12 vss 6.4f
-cw_blb12 blb12 vss 6.4f
+cw_bl12 bl12 vss 9.1f
+cw_blb12 blb12 vss 9.1f
 xr0c13 wl0 bl13 blb13 vdd vss rs_bitcell
 xpre13 pre_n bl13 blb13 vdd rs_precharge
 xwd13 wen d13 bl13 blb13 vdd vss rs_write_driver
-cw_bl13 bl13 vss 6.4f
-cw_blb13 blb13 vss 6.4f
+cw_bl13 bl13 vss 9.1f
+cw_blb13 blb13 vss 9.1f
 xr0c14 wl0 bl14 blb14 vdd vss rs_bitcell
 xpre14 pre_n bl14 blb14 vdd rs_precharge
 xwd14 wen d14 bl14 blb14 vdd vss rs_write_driver
-cw_bl14 bl14 vss 6.4f
-cw_blb14 blb14 vss 6.4f
+cw_bl14 bl14 vss 9.1f
+cw_blb14 blb14 vss 9.1f
 xr0c15 wl0 bl15 blb15 vdd vss rs_bitcell
 xpre15 pre_n bl15 blb15 vdd rs_precharge
 xwd15 wen d15 bl15 blb15 vdd vss rs_write_driver
-cw_bl15 bl15 vss 6.4f
-cw_blb15 blb15 vss 6.4f
+cw_bl15 bl15 vss 9.1f
+cw_blb15 blb15 vss 9.1f
 cw_pre pre_n vss 10f
 cw_act act vss 6f
 cw_wen wen vss 4f

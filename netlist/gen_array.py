@@ -4,26 +4,11 @@ import sys
 
 ROWS = 16
 COLUMNS = 16
-ROW_PITCH_UM = 2.0
-COLUMN_PITCH_UM = 3.0
-WIRE_FF_PER_UM = 0.2
 # k, replica cells whose wordline is rwl. Both delay lines start at the
 # detector, so k sets only how soon the detector trips. The whole replica
 # row reads, because the rising rwl kicks rbl above vdd through the long
 # access devices and more cells pull it back sooner.
 REPLICA_CELLS_ON = 16
-
-
-def bitline_wire_ff():
-    return ROWS * ROW_PITCH_UM * WIRE_FF_PER_UM
-
-
-def wordline_wire_ff():
-    return COLUMNS * COLUMN_PITCH_UM * WIRE_FF_PER_UM
-
-
-def replica_wordline_wire_ff(cells_on):
-    return cells_on * ROW_PITCH_UM * WIRE_FF_PER_UM
 
 
 def array_lines():
@@ -32,21 +17,12 @@ def array_lines():
     bitline_bars = " ".join(f"blb{col}" for col in range(COLUMNS))
     lines = [f".subckt rs_array {wordlines} {bitlines} {bitline_bars} vdd vss", ""]
 
+    # The drawn cells abut on their bitlines, wordline strap and rails, so
+    # the extracted cell carries all the wire there is and none is added.
     lines.append("* CELLS")
     for row in range(ROWS):
         for col in range(COLUMNS):
             lines.append(f"xr{row}c{col} wl{row} bl{col} blb{col} vdd vss rs_bitcell")
-    lines.append("")
-
-    lines.append(f"* WORDLINE WIRES ({COLUMNS} x {COLUMN_PITCH_UM} um)")
-    for row in range(ROWS):
-        lines.append(f"cw_wl{row} wl{row} vss {wordline_wire_ff():.2f}f")
-    lines.append("")
-
-    lines.append(f"* BITLINE WIRES ({ROWS} x {ROW_PITCH_UM} um)")
-    for col in range(COLUMNS):
-        lines.append(f"cw_bl{col} bl{col} vss {bitline_wire_ff():.2f}f")
-        lines.append(f"cw_blb{col} blb{col} vss {bitline_wire_ff():.2f}f")
     lines.append(".ends rs_array")
     return lines
 
@@ -70,11 +46,6 @@ def replica_lines(cells_on):
     lines.append(f"* DUMMY CELLS ON RWL ({COLUMNS - cells_on})")
     for index in range(cells_on, COLUMNS):
         lines.append(f"xdummy{index} rwl vss vdd vss rs_replica_cell")
-    lines.append("")
-
-    lines.append("* WIRES")
-    lines.append(f"cw_rbl rbl vss {bitline_wire_ff():.2f}f")
-    lines.append(f"cw_rwl rwl vss {replica_wordline_wire_ff(cells_on):.2f}f")
     lines.append(".ends rs_replica_column")
     return lines
 

@@ -19,7 +19,7 @@ xwldly tap0 pre_n wen se_in cw0 cw1 cw2 wlg vdd vss rs_wl_delay
 
 * WIRES
 * Estimated at 0.2 fF/um with the replica column beside the decoder and both
-* lines under it. rbl and rwl carry their in-column wire in rs_replica_column.
+* lines under it. The drawn replica cells carry the in-column wire of rbl and rwl.
 cw_rwl rwl vss 6.4f
 cw_rbl rbl vss 2.0f
 cw_rbl_dummy rbl_dummy vss 1.0f

@@ -17,9 +17,11 @@ ROWS = 16
 COLUMNS = 16
 
 # WIRES
-ROW_PITCH_UM = 2.0
-WIRE_FF_PER_UM = 0.2
-WORDLINE_WIRE_FF = 10.0
+# Wiring that one drawn cell adds (Magic extraction of rs_bitcell alone at
+# tt_1v80_25): bitline and wordline strap over a 3.0 by 3.825 um cell.
+CELL_BITLINE_WIRE_FF = 0.609
+CELL_WORDLINE_WIRE_FF = 1.243
+WORDLINE_WIRE_FF = COLUMNS * CELL_WORDLINE_WIRE_FF
 SE_TRUNK_FF = 10.0
 
 # UNIT INVERTER OF BOTH CHAINS
@@ -219,7 +221,7 @@ def loads(folder):
         "unit_ff": rising("unit_charge"),
         "se_amplifiers_ff": rising("se_charge"),
         "wl_cells_ff": rising("wl_charge"),
-        "bl_wire_ff": ROWS * ROW_PITCH_UM * WIRE_FF_PER_UM,
+        "bl_wire_ff": ROWS * CELL_BITLINE_WIRE_FF,
         "bl_cells_ff": falling("cells_charge"),
         "bl_precharge_ff": falling("pre_charge"),
         "bl_write_ff": falling("write_charge"),
@@ -241,14 +243,14 @@ def bitline_deck():
         "vsrc src 0 pulse(0 {vdd} 100p 40p 40p 2n 4n)",
         "xwl_in src wl_b vdd vss unit",
         "xwl_drive wl_b wl vdd vss unit",
-        f"cwl wl vss {WORDLINE_WIRE_FF}f",
+        f"cwl wl vss {WORDLINE_WIRE_FF:.2f}f",
         "xread wl bl blb vdd vss rs_bitcell",
         ".ic v(xread.q)=0 v(xread.qb)={vdd} v(bl)={vdd} v(blb)={vdd}",
     ]
     for index in range(1, ROWS):
         lines.append(f"xidle{index} vss bl blb vdd vss rs_bitcell")
         lines.append(f".ic v(xidle{index}.q)={{vdd}} v(xidle{index}.qb)=0")
-    wire = ROWS * ROW_PITCH_UM * WIRE_FF_PER_UM
+    wire = ROWS * CELL_BITLINE_WIRE_FF
     lines += [
         f"cw_bl bl vss {wire:.2f}f",
         f"cw_blb blb vss {wire:.2f}f",

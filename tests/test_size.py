@@ -33,8 +33,10 @@ def test_least_picks_the_smaller_value_in_either_order():
 def test_unequal_chain_loads_get_their_own_counts_in_either_order():
     stage = (15e-12, 0.6, 0.0)
     latch = (10e-12, 80e-12, 0.0)
+    # The wordline also carries the drawn cells' 19.9 fF strap and the se
+    # line a 10 fF trunk, so both light loads come to 5 to 6 units.
     parts = {
-        "unit_ff": 4.0, "wl_cells_ff": 14.0, "se_amplifiers_ff": 166.0,
+        "unit_ff": 4.0, "wl_cells_ff": 1.0, "se_amplifiers_ff": 166.0,
         "bl_wire_ff": 6.4, "bl_cells_ff": 4.0, "bl_precharge_ff": 3.0,
         "bl_write_ff": 1.0, "bl_sense_ff": 5.6, "cell_current_ua": 100.0,
     }
@@ -42,7 +44,7 @@ def test_unequal_chain_loads_get_their_own_counts_in_either_order():
     assert light_wordline["wordline"][2] == 1
     assert light_wordline["se"][2] == 3
 
-    swapped = dict(parts, wl_cells_ff=166.0, se_amplifiers_ff=14.0)
+    swapped = dict(parts, wl_cells_ff=166.0, se_amplifiers_ff=11.0)
     heavy_wordline = size.plan(stage, latch, swapped, 5.0, 0.8, 0.9)["chains"]
     assert heavy_wordline["wordline"][2] == 3
     assert heavy_wordline["se"][2] == 1
