@@ -9,7 +9,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
-GENERATED := netlist/rs_array.spice netlist/rs_columns.spice netlist/rusense.spice
+GENERATED := netlist/rs_array.spice netlist/rs_array_light.spice netlist/rs_columns.spice netlist/rusense.spice
 READ_RUNS := read_rows0 read_rows4 read_rows8 read_rows12
 READ_DECKS := build/read.sp $(addprefix build/,$(addsuffix .sp,$(READ_RUNS))) build/margin_0to7.sp \
   build/energy.sp build/offset_slice.sp
@@ -36,6 +36,9 @@ $(XSCHEM_HOME)/.xschem:
 
 netlist/rs_array.spice: netlist/gen_array.py
 	$(PYTHON) $< > $@
+
+netlist/rs_array_light.spice: netlist/gen_array.py
+	$(PYTHON) $< --light > $@
 
 netlist/rs_columns.spice: netlist/gen_columns.py
 	$(PYTHON) $< > $@

@@ -5,12 +5,12 @@ rusense strobe code sweep: sense-enable time, bitline differential and read resu
 .include $ROOT/netlist/rs_decoder.spice
 .include $ROOT/netlist/rs_array.spice
 .include $ROOT/netlist/rs_slice.spice
-.include $ROOT/netlist/rs_columns.spice
 
-* The read path's own blocks: control, timing path, decoder, the drawn slice
-* (extracted under sign-off) and the other 12 columns, so that se and the data
-* wordline meet as they do in a read. The array is light: columns 0 and 1
-* carry all 16 rows, and row 9, which every cycle reads, all 16 columns.
+* The read path's own blocks: control, timing path, decoder and the drawn slice
+* (extracted under sign-off), so that se and the data wordline meet as they
+* do in a read. The array is light: columns 0 and 1 carry all 16 rows, and
+* row 9, which every cycle reads, all 16 columns. The other 12 columns stand
+* on se and pre_n by their amplifiers and precharge devices alone.
 
 vsup vdd 0 {vdd}
 vgnd vss 0 0
@@ -84,50 +84,27 @@ cw_wl13 wl13 vss 9.6f
 cw_wl14 wl14 vss 9.6f
 cw_wl15 wl15 vss 9.6f
 
-* Row 9 carries the other 14 cells of its word, each on its own bitlines, so
-* that all 16 amplifiers read as in the array.
+* Row 9 carries the other 14 cells of its word, so that its wordline sees
+* 16 cells. Columns 2 and 3 read theirs in the slice. Columns 4 to 15 have no
+* amplifier on their bitlines, which are held at vdd as at precharge.
 xw9c2 wl9 bl2 blb2 vdd vss rs_bitcell
 xw9c3 wl9 bl3 blb3 vdd vss rs_bitcell
-xw9c4 wl9 bl4 blb4 vdd vss rs_bitcell
-xw9c5 wl9 bl5 blb5 vdd vss rs_bitcell
-xw9c6 wl9 bl6 blb6 vdd vss rs_bitcell
-xw9c7 wl9 bl7 blb7 vdd vss rs_bitcell
-xw9c8 wl9 bl8 blb8 vdd vss rs_bitcell
-xw9c9 wl9 bl9 blb9 vdd vss rs_bitcell
-xw9c10 wl9 bl10 blb10 vdd vss rs_bitcell
-xw9c11 wl9 bl11 blb11 vdd vss rs_bitcell
-xw9c12 wl9 bl12 blb12 vdd vss rs_bitcell
-xw9c13 wl9 bl13 blb13 vdd vss rs_bitcell
-xw9c14 wl9 bl14 blb14 vdd vss rs_bitcell
-xw9c15 wl9 bl15 blb15 vdd vss rs_bitcell
+xw9c4 wl9 vdd vdd vdd vss rs_bitcell
+xw9c5 wl9 vdd vdd vdd vss rs_bitcell
+xw9c6 wl9 vdd vdd vdd vss rs_bitcell
+xw9c7 wl9 vdd vdd vdd vss rs_bitcell
+xw9c8 wl9 vdd vdd vdd vss rs_bitcell
+xw9c9 wl9 vdd vdd vdd vss rs_bitcell
+xw9c10 wl9 vdd vdd vdd vss rs_bitcell
+xw9c11 wl9 vdd vdd vdd vss rs_bitcell
+xw9c12 wl9 vdd vdd vdd vss rs_bitcell
+xw9c13 wl9 vdd vdd vdd vss rs_bitcell
+xw9c14 wl9 vdd vdd vdd vss rs_bitcell
+xw9c15 wl9 vdd vdd vdd vss rs_bitcell
 cw_bl2 bl2 vss 6.4f
 cw_blb2 blb2 vss 6.4f
 cw_bl3 bl3 vss 6.4f
 cw_blb3 blb3 vss 6.4f
-cw_bl4 bl4 vss 6.4f
-cw_blb4 blb4 vss 6.4f
-cw_bl5 bl5 vss 6.4f
-cw_blb5 blb5 vss 6.4f
-cw_bl6 bl6 vss 6.4f
-cw_blb6 blb6 vss 6.4f
-cw_bl7 bl7 vss 6.4f
-cw_blb7 blb7 vss 6.4f
-cw_bl8 bl8 vss 6.4f
-cw_blb8 blb8 vss 6.4f
-cw_bl9 bl9 vss 6.4f
-cw_blb9 blb9 vss 6.4f
-cw_bl10 bl10 vss 6.4f
-cw_blb10 blb10 vss 6.4f
-cw_bl11 bl11 vss 6.4f
-cw_blb11 blb11 vss 6.4f
-cw_bl12 bl12 vss 6.4f
-cw_blb12 blb12 vss 6.4f
-cw_bl13 bl13 vss 6.4f
-cw_blb13 blb13 vss 6.4f
-cw_bl14 bl14 vss 6.4f
-cw_blb14 blb14 vss 6.4f
-cw_bl15 bl15 vss 6.4f
-cw_blb15 blb15 vss 6.4f
 
 * DATA COLUMNS 0 AND 1
 xc0 wl0 bl0 blb0 vdd vss rs_bitcell
@@ -168,14 +145,83 @@ cw_bl1 bl1 vss 6.4f
 cw_blb1 blb1 vss 6.4f
 
 * COLUMNS, SE DRIVER AND OUTPUT LOADS
-* As in the read path: the drawn slice holds columns 0 to 3 and the se
-* driver, and rs_columns the other 12 columns and every write driver.
+* The drawn slice holds columns 0 to 3 and the se driver. The write cycle
+* uses columns 0 and 1, so only they have write drivers.
 xslice pre_n se_in ren act bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 q0 q1 q2 q3 se vdd vss rs_slice
-xcols pre_n se wen d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss rs_columns
+xwd0 wen d0 bl0 blb0 vdd vss rs_write_driver
+xwd1 wen d1 bl1 blb1 vdd vss rs_write_driver
 cq0 q0 vss 10f
 cq1 q1 vss 10f
 cq2 q2 vss 10f
 cq3 q3 vss 10f
+
+* COLUMNS 4 TO 15 ON SE AND PRE_N
+* As in the offset bench, a divider gives the 12 amplifiers about 90 mV of
+* input, so they resolve promptly and load se as in a read. Their precharge
+* devices load pre_n with their bitlines at vdd.
+rref1 vdd ref 1k
+rref2 ref vss 19k
+cref ref vss 1p
+xsa4 se vdd ref out4 outb4 vdd vss rs_sense_amp
+xsa5 se vdd ref out5 outb5 vdd vss rs_sense_amp
+xsa6 se vdd ref out6 outb6 vdd vss rs_sense_amp
+xsa7 se vdd ref out7 outb7 vdd vss rs_sense_amp
+xsa8 se vdd ref out8 outb8 vdd vss rs_sense_amp
+xsa9 se vdd ref out9 outb9 vdd vss rs_sense_amp
+xsa10 se vdd ref out10 outb10 vdd vss rs_sense_amp
+xsa11 se vdd ref out11 outb11 vdd vss rs_sense_amp
+xsa12 se vdd ref out12 outb12 vdd vss rs_sense_amp
+xsa13 se vdd ref out13 outb13 vdd vss rs_sense_amp
+xsa14 se vdd ref out14 outb14 vdd vss rs_sense_amp
+xsa15 se vdd ref out15 outb15 vdd vss rs_sense_amp
+xlat4 out4 outb4 q4 vdd vss rs_out_latch
+xlat5 out5 outb5 q5 vdd vss rs_out_latch
+xlat6 out6 outb6 q6 vdd vss rs_out_latch
+xlat7 out7 outb7 q7 vdd vss rs_out_latch
+xlat8 out8 outb8 q8 vdd vss rs_out_latch
+xlat9 out9 outb9 q9 vdd vss rs_out_latch
+xlat10 out10 outb10 q10 vdd vss rs_out_latch
+xlat11 out11 outb11 q11 vdd vss rs_out_latch
+xlat12 out12 outb12 q12 vdd vss rs_out_latch
+xlat13 out13 outb13 q13 vdd vss rs_out_latch
+xlat14 out14 outb14 q14 vdd vss rs_out_latch
+xlat15 out15 outb15 q15 vdd vss rs_out_latch
+xpre4 pre_n vdd vdd vdd rs_precharge
+xpre5 pre_n vdd vdd vdd rs_precharge
+xpre6 pre_n vdd vdd vdd rs_precharge
+xpre7 pre_n vdd vdd vdd rs_precharge
+xpre8 pre_n vdd vdd vdd rs_precharge
+xpre9 pre_n vdd vdd vdd rs_precharge
+xpre10 pre_n vdd vdd vdd rs_precharge
+xpre11 pre_n vdd vdd vdd rs_precharge
+xpre12 pre_n vdd vdd vdd rs_precharge
+xpre13 pre_n vdd vdd vdd rs_precharge
+xpre14 pre_n vdd vdd vdd rs_precharge
+xpre15 pre_n vdd vdd vdd rs_precharge
+cw_out4 out4 vss 0.8f
+cw_outb4 outb4 vss 0.8f
+cw_out5 out5 vss 0.8f
+cw_outb5 outb5 vss 0.8f
+cw_out6 out6 vss 0.8f
+cw_outb6 outb6 vss 0.8f
+cw_out7 out7 vss 0.8f
+cw_outb7 outb7 vss 0.8f
+cw_out8 out8 vss 0.8f
+cw_outb8 outb8 vss 0.8f
+cw_out9 out9 vss 0.8f
+cw_outb9 outb9 vss 0.8f
+cw_out10 out10 vss 0.8f
+cw_outb10 outb10 vss 0.8f
+cw_out11 out11 vss 0.8f
+cw_outb11 outb11 vss 0.8f
+cw_out12 out12 vss 0.8f
+cw_outb12 outb12 vss 0.8f
+cw_out13 out13 vss 0.8f
+cw_outb13 outb13 vss 0.8f
+cw_out14 out14 vss 0.8f
+cw_outb14 outb14 vss 0.8f
+cw_out15 out15 vss 0.8f
+cw_outb15 outb15 vss 0.8f
 cq4 q4 vss 10f
 cq5 q5 vss 10f
 cq6 q6 vss 10f
@@ -188,6 +234,12 @@ cq12 q12 vss 10f
 cq13 q13 vss 10f
 cq14 q14 vss 10f
 cq15 q15 vss 10f
+
+* TRUNKS OUTSIDE THE SLICE
+* 12 column pitches of 3.0 um at 0.2 fF/um, and 16 for wen
+cw_se_trunk se vss 7.2f
+cw_pre_trunk pre_n vss 7.2f
+cw_wen_trunk wen vss 9.6f
 
 * WIRES BETWEEN BLOCKS
 * The read path's estimates at 0.2 fF/um.

@@ -15,7 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 MODEL = ROOT / "model"
 
-READ_ROWS = [0]
+# The transistor read has the light array, which holds this row in every
+# column, so that all 16 amplifiers read written data.
+READ_ROWS = [readdeck.LIGHT_ROW]
 CODE = readdeck.DEFAULT_CODE
 TIMING_CODES = (1, 7)
 VVP_TIMEOUT_S = 120
@@ -98,9 +100,10 @@ def fill(template, header, netlist, flat):
 
 
 def read_deck(header, netlist, rows=READ_ROWS):
-    """The read bench's deck for the rows, with the run's header and cells in
-    place of the schematic slice."""
-    text = readdeck.deck(rows, f"rusense model read: rows {', '.join(map(str, rows))} at code {CODE}")
+    """The read bench's deck for the rows with the light array, with the run's
+    header and cells in place of the schematic slice."""
+    text = readdeck.deck(rows, f"rusense model read: rows {', '.join(map(str, rows))} at code {CODE}, light array",
+                         light=True)
     lines = text.splitlines()
     kept = [line for line in lines[1:] if not re.match(r"\s*\.include\s+\S*rs_slice\.spice", line)]
     lines = [lines[0], f".include {header}", f".include {netlist}"] + kept

@@ -30,6 +30,10 @@ INPUTS = ([f"addr{bit}" for bit in range(ADDRESS_BITS)] + ["we"]
 # make read splits the 16 words into runs of this many rows
 GROUP_ROWS = 4
 
+# netlist/rs_array_light.spice holds this row in every column, and all rows
+# only in columns 0 and 1, so a read with it may use this row alone.
+LIGHT_ROW = 9
+
 
 @dataclass(frozen=True)
 class Cycle:
@@ -222,14 +226,18 @@ def stimulus(cycles):
     return lines
 
 
-def deck(rows, title, code=DEFAULT_CODE):
+def deck(rows, title, code=DEFAULT_CODE, light=False):
     """The read bench of rows at one strobe code, or at each of a list of codes.
 
     With a list, the deck also prints errors and the least bitline differential
-    for every code.
+    for every code. A light deck has the light array, which holds every column
+    of LIGHT_ROW alone.
     """
     by_code = not isinstance(code, int)
     codes = check_codes(code if by_code else [code])
+    if light and set(rows) != {LIGHT_ROW}:
+        raise ValueError(f"the light array holds every column of row {LIGHT_ROW} alone, not rows "
+                         f"{', '.join(str(row) for row in rows)}")
     cycles = pattern(rows, codes)
     contents = preset()
     read_words(cycles, contents)
@@ -238,7 +246,7 @@ def deck(rows, title, code=DEFAULT_CODE):
     lines += [
         ".include $ROOT/benches/lib/drivers.spice",
         ".include $ROOT/netlist/rs_timing.spice",
-        ".include $ROOT/netlist/rs_array.spice",
+        f".include $ROOT/netlist/{'rs_array_light' if light else 'rs_array'}.spice",
         ".include $ROOT/netlist/rs_slice.spice",
         ".include $ROOT/netlist/rs_columns.spice",
         ".include $ROOT/netlist/rusense.spice",

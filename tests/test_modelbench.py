@@ -180,7 +180,20 @@ def test_read_deck_takes_the_run_header_and_cells_in_place_of_the_schematic_slic
     assert "rs_slice.spice" not in text
     assert "$ROOT" not in text
     assert f".include {modelbench.ROOT}/netlist/rs_timing.spice" in text
+    assert f".include {modelbench.ROOT}/netlist/rs_array_light.spice" in text
+    assert "netlist/rs_array.spice" not in text
     assert "access_ns" in text
+
+
+def test_transistor_read_and_model_replay_the_light_array_row(tmp_path):
+    assert modelbench.READ_ROWS == [readdeck.LIGHT_ROW]
+    text = modelbench.read_deck(Path("/run/header.spice"), Path("/run/cells.spice"))
+    rows = [line for line in text.splitlines() if line.startswith("compose row values ")]
+    assert rows == [readdeck.compose("row", [cycle.row for cycle in readdeck.pattern([readdeck.LIGHT_ROW])])]
+    cycles_path, _ = modelbench.stimulus(tmp_path)
+    assert {line.split()[1] for line in cycles_path.read_text().splitlines()} == {str(readdeck.LIGHT_ROW)}
+    with pytest.raises(ValueError):
+        modelbench.read_deck(Path("/run/header.spice"), Path("/run/cells.spice"), rows=[0])
 
 
 def test_fill_renames_slice_nets_only_for_the_extracted_slice():

@@ -3,7 +3,11 @@ import subprocess
 
 import pytest
 
+from pathlib import Path
+
 from rusense import readdeck
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_checkerboard_words():
@@ -82,6 +86,41 @@ def test_deck_presets_the_written_rows():
     assert "v(xtop.xarray.xr0c1.q)={vdd*0}" in preset[0]
     assert "v(xtop.xarray.xr15c0.q)={vdd*0}" in preset[1]
     assert "xr1c0" not in text
+
+
+def test_light_deck_reads_the_row_that_every_column_holds():
+    text = readdeck.deck([readdeck.LIGHT_ROW], "title", light=True)
+    assert ".include $ROOT/netlist/rs_array_light.spice" in text
+    assert "netlist/rs_array.spice" not in text
+    preset = [line for line in text.splitlines() if line.startswith(".ic v(xtop.xarray.")]
+    assert len(preset) == 1 and preset[0].count("=") == 32
+    assert f"v(xtop.xarray.xr{readdeck.LIGHT_ROW}c15.q)" in preset[0]
+    assert ".include $ROOT/netlist/rs_array.spice" in readdeck.deck([0], "title")
+
+
+@pytest.mark.parametrize("rows", [[0], [readdeck.LIGHT_ROW, 15]])
+def test_light_deck_refuses_rows_the_light_array_lacks(rows):
+    with pytest.raises(ValueError):
+        readdeck.deck(rows, "title", light=True)
+
+
+def array_cells(text):
+    return {(int(row), int(column)) for row, column in re.findall(r"^xr(\d+)c(\d+) ", text, re.M)}
+
+
+def test_light_array_holds_its_row_in_every_column():
+    text = (ROOT / "netlist" / "rs_array_light.spice").read_text()
+    generated = subprocess.run(["python3", str(ROOT / "netlist" / "gen_array.py"), "--light"],
+                               capture_output=True, text=True, check=True).stdout
+    assert text == generated
+    cells = array_cells(text)
+    assert {(readdeck.LIGHT_ROW, column) for column in range(readdeck.BITS)} <= cells
+    assert {(row, column) for row in range(readdeck.WORDS) for column in (0, 1)} <= cells
+    assert len(cells) == readdeck.BITS + 2 * (readdeck.WORDS - 1)
+    assert (0, 2) not in cells and (8, 15) not in cells
+    assert ".subckt rs_array " in text and ".subckt rs_replica_column " in text
+    assert len(re.findall(r"^cw_wl\d+ ", text, re.M)) == readdeck.WORDS
+    assert len(array_cells((ROOT / "netlist" / "rs_array.spice").read_text())) == readdeck.WORDS * readdeck.BITS
 
 
 def test_deck_pattern_vectors():
