@@ -119,7 +119,7 @@ energy: check-corner netlist
 # Outside CI. Each block's shortest bench at the three corners that the supply
 # and temperature ranges also allow, reached from a CI corner through --at.
 # The three run side by side, each in its own folder.
-CROSSING_BENCHES ?= noise offset powerup strobe read
+CROSSING_BENCHES ?= noise offset powerup strobe timing read
 CROSSING_JOBS ?= 2
 crossings: netlist
 	mkdir -p build/crossings
@@ -136,7 +136,8 @@ crossings: netlist
 # MODEL
 # make model compiles the real-number model with its read testbench. make
 # compare runs the model bench at CORNER as CI does: block runs for the
-# parameters, one transistor read with the drawn slice, and the model.
+# parameters, one transistor read of row 9 with the drawn slice and the light
+# array, and the model.
 model: build/model/tb_read.vvp
 
 build/model/tb_read.vvp: model/rs_model.sv model/tb_read.sv
