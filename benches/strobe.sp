@@ -86,21 +86,11 @@ cw_wl15 wl15 vss 9.6f
 
 * Row 9 carries the other 14 cells of its word, so that its wordline sees
 * 16 cells. Columns 2 and 3 read theirs in the slice. Columns 4 to 15 have no
-* amplifier on their bitlines, which are held at vdd as at precharge.
+* amplifier on their bitlines, which are held at vdd as at precharge, so
+* their 12 cells load wl9 alike in either state and stand as one cell of m=12.
 xw9c2 wl9 bl2 blb2 vdd vss rs_bitcell
 xw9c3 wl9 bl3 blb3 vdd vss rs_bitcell
-xw9c4 wl9 vdd vdd vdd vss rs_bitcell
-xw9c5 wl9 vdd vdd vdd vss rs_bitcell
-xw9c6 wl9 vdd vdd vdd vss rs_bitcell
-xw9c7 wl9 vdd vdd vdd vss rs_bitcell
-xw9c8 wl9 vdd vdd vdd vss rs_bitcell
-xw9c9 wl9 vdd vdd vdd vss rs_bitcell
-xw9c10 wl9 vdd vdd vdd vss rs_bitcell
-xw9c11 wl9 vdd vdd vdd vss rs_bitcell
-xw9c12 wl9 vdd vdd vdd vss rs_bitcell
-xw9c13 wl9 vdd vdd vdd vss rs_bitcell
-xw9c14 wl9 vdd vdd vdd vss rs_bitcell
-xw9c15 wl9 vdd vdd vdd vss rs_bitcell
+xw9_rest wl9 vdd vdd vdd vss rs_bitcell m=12
 cw_bl2 bl2 vss 6.4f
 cw_blb2 blb2 vss 6.4f
 cw_bl3 bl3 vss 6.4f
@@ -158,82 +148,18 @@ cq3 q3 vss 10f
 * COLUMNS 4 TO 15 ON SE AND PRE_N
 * As in the offset bench, a divider gives the 12 amplifiers about 90 mV of
 * input, so they resolve promptly and load se as in a read. Their precharge
-* devices load pre_n with their bitlines at vdd.
+* devices load pre_n with their bitlines at vdd. With the same inputs and
+* loads the 12 columns move alike, so each part stands once with m=12 and
+* its wires and q load 12 times over.
 rref1 vdd ref 1k
 rref2 ref vss 19k
 cref ref vss 1p
-xsa4 se vdd ref out4 outb4 vdd vss rs_sense_amp
-xsa5 se vdd ref out5 outb5 vdd vss rs_sense_amp
-xsa6 se vdd ref out6 outb6 vdd vss rs_sense_amp
-xsa7 se vdd ref out7 outb7 vdd vss rs_sense_amp
-xsa8 se vdd ref out8 outb8 vdd vss rs_sense_amp
-xsa9 se vdd ref out9 outb9 vdd vss rs_sense_amp
-xsa10 se vdd ref out10 outb10 vdd vss rs_sense_amp
-xsa11 se vdd ref out11 outb11 vdd vss rs_sense_amp
-xsa12 se vdd ref out12 outb12 vdd vss rs_sense_amp
-xsa13 se vdd ref out13 outb13 vdd vss rs_sense_amp
-xsa14 se vdd ref out14 outb14 vdd vss rs_sense_amp
-xsa15 se vdd ref out15 outb15 vdd vss rs_sense_amp
-xlat4 out4 outb4 q4 vdd vss rs_out_latch
-xlat5 out5 outb5 q5 vdd vss rs_out_latch
-xlat6 out6 outb6 q6 vdd vss rs_out_latch
-xlat7 out7 outb7 q7 vdd vss rs_out_latch
-xlat8 out8 outb8 q8 vdd vss rs_out_latch
-xlat9 out9 outb9 q9 vdd vss rs_out_latch
-xlat10 out10 outb10 q10 vdd vss rs_out_latch
-xlat11 out11 outb11 q11 vdd vss rs_out_latch
-xlat12 out12 outb12 q12 vdd vss rs_out_latch
-xlat13 out13 outb13 q13 vdd vss rs_out_latch
-xlat14 out14 outb14 q14 vdd vss rs_out_latch
-xlat15 out15 outb15 q15 vdd vss rs_out_latch
-xpre4 pre_n vdd vdd vdd rs_precharge
-xpre5 pre_n vdd vdd vdd rs_precharge
-xpre6 pre_n vdd vdd vdd rs_precharge
-xpre7 pre_n vdd vdd vdd rs_precharge
-xpre8 pre_n vdd vdd vdd rs_precharge
-xpre9 pre_n vdd vdd vdd rs_precharge
-xpre10 pre_n vdd vdd vdd rs_precharge
-xpre11 pre_n vdd vdd vdd rs_precharge
-xpre12 pre_n vdd vdd vdd rs_precharge
-xpre13 pre_n vdd vdd vdd rs_precharge
-xpre14 pre_n vdd vdd vdd rs_precharge
-xpre15 pre_n vdd vdd vdd rs_precharge
-cw_out4 out4 vss 0.8f
-cw_outb4 outb4 vss 0.8f
-cw_out5 out5 vss 0.8f
-cw_outb5 outb5 vss 0.8f
-cw_out6 out6 vss 0.8f
-cw_outb6 outb6 vss 0.8f
-cw_out7 out7 vss 0.8f
-cw_outb7 outb7 vss 0.8f
-cw_out8 out8 vss 0.8f
-cw_outb8 outb8 vss 0.8f
-cw_out9 out9 vss 0.8f
-cw_outb9 outb9 vss 0.8f
-cw_out10 out10 vss 0.8f
-cw_outb10 outb10 vss 0.8f
-cw_out11 out11 vss 0.8f
-cw_outb11 outb11 vss 0.8f
-cw_out12 out12 vss 0.8f
-cw_outb12 outb12 vss 0.8f
-cw_out13 out13 vss 0.8f
-cw_outb13 outb13 vss 0.8f
-cw_out14 out14 vss 0.8f
-cw_outb14 outb14 vss 0.8f
-cw_out15 out15 vss 0.8f
-cw_outb15 outb15 vss 0.8f
-cq4 q4 vss 10f
-cq5 q5 vss 10f
-cq6 q6 vss 10f
-cq7 q7 vss 10f
-cq8 q8 vss 10f
-cq9 q9 vss 10f
-cq10 q10 vss 10f
-cq11 q11 vss 10f
-cq12 q12 vss 10f
-cq13 q13 vss 10f
-cq14 q14 vss 10f
-cq15 q15 vss 10f
+xsa_rest se vdd ref out_rest outb_rest vdd vss rs_sense_amp m=12
+xlat_rest out_rest outb_rest q_rest vdd vss rs_out_latch m=12
+xpre_rest pre_n vdd vdd vdd rs_precharge m=12
+cw_out_rest out_rest vss 9.6f
+cw_outb_rest outb_rest vss 9.6f
+cq_rest q_rest vss 120f
 
 * TRUNKS OUTSIDE THE SLICE
 * 12 column pitches of 3.0 um at 0.2 fF/um, and 16 for wen
@@ -272,22 +198,11 @@ cw_wen wen vss 4f
 
 * STATE AT START
 * Idle control. Row 9 holds 0 in column 0 and 1 in column 1, against 1 and 0
-* in the other rows, and 0 and 1 in turn in columns 2 to 15.
+* in the other rows, and 0 and 1 in columns 2 and 3.
 .ic v(xctl.act_state)=0 v(xctl.keep)={vdd}
 .ic v(xw9c2.q)=0 v(xw9c2.qb)={vdd}
 .ic v(xw9c3.q)={vdd} v(xw9c3.qb)=0
-.ic v(xw9c4.q)=0 v(xw9c4.qb)={vdd}
-.ic v(xw9c5.q)={vdd} v(xw9c5.qb)=0
-.ic v(xw9c6.q)=0 v(xw9c6.qb)={vdd}
-.ic v(xw9c7.q)={vdd} v(xw9c7.qb)=0
-.ic v(xw9c8.q)=0 v(xw9c8.qb)={vdd}
-.ic v(xw9c9.q)={vdd} v(xw9c9.qb)=0
-.ic v(xw9c10.q)=0 v(xw9c10.qb)={vdd}
-.ic v(xw9c11.q)={vdd} v(xw9c11.qb)=0
-.ic v(xw9c12.q)=0 v(xw9c12.qb)={vdd}
-.ic v(xw9c13.q)={vdd} v(xw9c13.qb)=0
-.ic v(xw9c14.q)=0 v(xw9c14.qb)={vdd}
-.ic v(xw9c15.q)={vdd} v(xw9c15.qb)=0
+.ic v(xw9_rest.q)=0 v(xw9_rest.qb)={vdd}
 .ic v(xc9.q)=0 v(xc9.qb)={vdd} v(xd9.q)={vdd} v(xd9.qb)=0
 .ic v(xc0.q)={vdd} v(xc0.qb)=0 v(xd0.q)=0 v(xd0.qb)={vdd}
 .ic v(xc1.q)={vdd} v(xc1.qb)=0 v(xd1.q)=0 v(xd1.qb)={vdd}
