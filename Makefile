@@ -9,7 +9,7 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix build/,$(addsuffix .spice,$(CELLS)))
-GENERATED := netlist/rs_array.spice netlist/rs_columns.spice netlist/rusense.spice
+GENERATED := netlist/rs_array.spice netlist/rs_array_light.spice netlist/rs_columns.spice netlist/rusense.spice
 READ_RUNS := read_rows0 read_rows4 read_rows8 read_rows12
 READ_DECKS := build/read.sp $(addprefix build/,$(addsuffix .sp,$(READ_RUNS))) build/margin_0to7.sp \
   build/energy.sp build/offset_slice.sp
@@ -36,6 +36,9 @@ $(XSCHEM_HOME)/.xschem:
 
 netlist/rs_array.spice: netlist/gen_array.py
 	$(PYTHON) $< > $@
+
+netlist/rs_array_light.spice: netlist/gen_array.py
+	$(PYTHON) $< --light > $@
 
 netlist/rs_columns.spice: netlist/gen_columns.py
 	$(PYTHON) $< > $@
@@ -116,7 +119,7 @@ energy: check-corner netlist bitcell
 # Outside CI. Each block's shortest bench at the three corners that the supply
 # and temperature ranges also allow, reached from a CI corner through --at.
 # The three run side by side, each in its own folder.
-CROSSING_BENCHES ?= noise offset powerup strobe read
+CROSSING_BENCHES ?= noise offset powerup strobe timing read
 CROSSING_JOBS ?= 2
 crossings: netlist slice bitcell
 	mkdir -p build/crossings
@@ -133,7 +136,8 @@ crossings: netlist slice bitcell
 # MODEL
 # make model compiles the real-number model with its read testbench. make
 # compare runs the model bench at CORNER as CI does: block runs for the
-# parameters, one transistor read with the drawn slice, and the model.
+# parameters, one transistor read of row 9 with the drawn slice and the light
+# array, and the model.
 model: build/model/tb_read.vvp
 
 build/model/tb_read.vvp: model/rs_model.sv model/tb_read.sv

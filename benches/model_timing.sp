@@ -77,8 +77,10 @@ cw_wen wen vss 4f
 
 * LIGHT ARRAY
 * Row 0 is read in every cycle and carries its 16 cells. Column 0 carries all
-* 16 rows and its wire, as the integration window is taken there; the other
-* columns carry row 0 alone, as their amplifiers only load se here.
+* 16 rows, as the integration window is taken there; the other columns carry
+* row 0 alone, as their amplifiers only load se here. The drawn cells carry
+* their own wire, and the other rows get the strap of the 15 cells left off
+* (1.243 fF a cell, extracted).
 xr0c0 wl0 bl0 blb0 vdd vss rs_bitcell
 xr0c1 wl0 bl1 blb1 vdd vss rs_bitcell
 xr0c2 wl0 bl2 blb2 vdd vss rs_bitcell
@@ -110,24 +112,21 @@ xr12c0 wl12 bl0 blb0 vdd vss rs_bitcell
 xr13c0 wl13 bl0 blb0 vdd vss rs_bitcell
 xr14c0 wl14 bl0 blb0 vdd vss rs_bitcell
 xr15c0 wl15 bl0 blb0 vdd vss rs_bitcell
-cw_wl0 wl0 vss 9.60f
-cw_wl1 wl1 vss 9.60f
-cw_wl2 wl2 vss 9.60f
-cw_wl3 wl3 vss 9.60f
-cw_wl4 wl4 vss 9.60f
-cw_wl5 wl5 vss 9.60f
-cw_wl6 wl6 vss 9.60f
-cw_wl7 wl7 vss 9.60f
-cw_wl8 wl8 vss 9.60f
-cw_wl9 wl9 vss 9.60f
-cw_wl10 wl10 vss 9.60f
-cw_wl11 wl11 vss 9.60f
-cw_wl12 wl12 vss 9.60f
-cw_wl13 wl13 vss 9.60f
-cw_wl14 wl14 vss 9.60f
-cw_wl15 wl15 vss 9.60f
-cw_bl0 bl0 vss 6.40f
-cw_blb0 blb0 vss 6.40f
+cw_wl1 wl1 vss 18.65f
+cw_wl2 wl2 vss 18.65f
+cw_wl3 wl3 vss 18.65f
+cw_wl4 wl4 vss 18.65f
+cw_wl5 wl5 vss 18.65f
+cw_wl6 wl6 vss 18.65f
+cw_wl7 wl7 vss 18.65f
+cw_wl8 wl8 vss 18.65f
+cw_wl9 wl9 vss 18.65f
+cw_wl10 wl10 vss 18.65f
+cw_wl11 wl11 vss 18.65f
+cw_wl12 wl12 vss 18.65f
+cw_wl13 wl13 vss 18.65f
+cw_wl14 wl14 vss 18.65f
+cw_wl15 wl15 vss 18.65f
 
 * OUTPUT LOADS
 cq0 q0 vss 10f

@@ -51,6 +51,9 @@ xdec a0 a1 a2 a3 wlg sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel
 xtim rep_en act pre_n wen cs0 cs1 cs2 cw0 cw1 cw2 se_in wlg vdd vss rs_timing
 
 * WORDLINES
+* The drawn cells carry their own wordline strap and bitline. A row with only
+* columns 0 and 1 gets the strap of the 14 cells left off, and a bitline of
+* columns 2 to 15 that of its 15 (1.243 and 0.609 fF a cell, extracted).
 xwl0 sel0 wl0 vdd vss rs_wl_driver
 xwl1 sel1 wl1 vdd vss rs_wl_driver
 xwl2 sel2 wl2 vdd vss rs_wl_driver
@@ -67,22 +70,21 @@ xwl12 sel12 wl12 vdd vss rs_wl_driver
 xwl13 sel13 wl13 vdd vss rs_wl_driver
 xwl14 sel14 wl14 vdd vss rs_wl_driver
 xwl15 sel15 wl15 vdd vss rs_wl_driver
-cw_wl0 wl0 vss 9.6f
-cw_wl1 wl1 vss 9.6f
-cw_wl2 wl2 vss 9.6f
-cw_wl3 wl3 vss 9.6f
-cw_wl4 wl4 vss 9.6f
-cw_wl5 wl5 vss 9.6f
-cw_wl6 wl6 vss 9.6f
-cw_wl7 wl7 vss 9.6f
-cw_wl8 wl8 vss 9.6f
-cw_wl9 wl9 vss 9.6f
-cw_wl10 wl10 vss 9.6f
-cw_wl11 wl11 vss 9.6f
-cw_wl12 wl12 vss 9.6f
-cw_wl13 wl13 vss 9.6f
-cw_wl14 wl14 vss 9.6f
-cw_wl15 wl15 vss 9.6f
+cw_wl0 wl0 vss 17.4f
+cw_wl1 wl1 vss 17.4f
+cw_wl2 wl2 vss 17.4f
+cw_wl3 wl3 vss 17.4f
+cw_wl4 wl4 vss 17.4f
+cw_wl5 wl5 vss 17.4f
+cw_wl6 wl6 vss 17.4f
+cw_wl7 wl7 vss 17.4f
+cw_wl8 wl8 vss 17.4f
+cw_wl10 wl10 vss 17.4f
+cw_wl11 wl11 vss 17.4f
+cw_wl12 wl12 vss 17.4f
+cw_wl13 wl13 vss 17.4f
+cw_wl14 wl14 vss 17.4f
+cw_wl15 wl15 vss 17.4f
 
 * Row 9 carries the other 14 cells of its word, each on its own bitlines, so
 * that all 16 amplifiers read as in the array.
@@ -100,34 +102,34 @@ xw9c12 wl9 bl12 blb12 vdd vss rs_bitcell
 xw9c13 wl9 bl13 blb13 vdd vss rs_bitcell
 xw9c14 wl9 bl14 blb14 vdd vss rs_bitcell
 xw9c15 wl9 bl15 blb15 vdd vss rs_bitcell
-cw_bl2 bl2 vss 6.4f
-cw_blb2 blb2 vss 6.4f
-cw_bl3 bl3 vss 6.4f
-cw_blb3 blb3 vss 6.4f
-cw_bl4 bl4 vss 6.4f
-cw_blb4 blb4 vss 6.4f
-cw_bl5 bl5 vss 6.4f
-cw_blb5 blb5 vss 6.4f
-cw_bl6 bl6 vss 6.4f
-cw_blb6 blb6 vss 6.4f
-cw_bl7 bl7 vss 6.4f
-cw_blb7 blb7 vss 6.4f
-cw_bl8 bl8 vss 6.4f
-cw_blb8 blb8 vss 6.4f
-cw_bl9 bl9 vss 6.4f
-cw_blb9 blb9 vss 6.4f
-cw_bl10 bl10 vss 6.4f
-cw_blb10 blb10 vss 6.4f
-cw_bl11 bl11 vss 6.4f
-cw_blb11 blb11 vss 6.4f
-cw_bl12 bl12 vss 6.4f
-cw_blb12 blb12 vss 6.4f
-cw_bl13 bl13 vss 6.4f
-cw_blb13 blb13 vss 6.4f
-cw_bl14 bl14 vss 6.4f
-cw_blb14 blb14 vss 6.4f
-cw_bl15 bl15 vss 6.4f
-cw_blb15 blb15 vss 6.4f
+cw_bl2 bl2 vss 9.13f
+cw_blb2 blb2 vss 9.13f
+cw_bl3 bl3 vss 9.13f
+cw_blb3 blb3 vss 9.13f
+cw_bl4 bl4 vss 9.13f
+cw_blb4 blb4 vss 9.13f
+cw_bl5 bl5 vss 9.13f
+cw_blb5 blb5 vss 9.13f
+cw_bl6 bl6 vss 9.13f
+cw_blb6 blb6 vss 9.13f
+cw_bl7 bl7 vss 9.13f
+cw_blb7 blb7 vss 9.13f
+cw_bl8 bl8 vss 9.13f
+cw_blb8 blb8 vss 9.13f
+cw_bl9 bl9 vss 9.13f
+cw_blb9 blb9 vss 9.13f
+cw_bl10 bl10 vss 9.13f
+cw_blb10 blb10 vss 9.13f
+cw_bl11 bl11 vss 9.13f
+cw_blb11 blb11 vss 9.13f
+cw_bl12 bl12 vss 9.13f
+cw_blb12 blb12 vss 9.13f
+cw_bl13 bl13 vss 9.13f
+cw_blb13 blb13 vss 9.13f
+cw_bl14 bl14 vss 9.13f
+cw_blb14 blb14 vss 9.13f
+cw_bl15 bl15 vss 9.13f
+cw_blb15 blb15 vss 9.13f
 
 * DATA COLUMNS 0 AND 1
 xc0 wl0 bl0 blb0 vdd vss rs_bitcell
@@ -162,10 +164,6 @@ xd12 wl12 bl1 blb1 vdd vss rs_bitcell
 xd13 wl13 bl1 blb1 vdd vss rs_bitcell
 xd14 wl14 bl1 blb1 vdd vss rs_bitcell
 xd15 wl15 bl1 blb1 vdd vss rs_bitcell
-cw_bl0 bl0 vss 6.4f
-cw_blb0 blb0 vss 6.4f
-cw_bl1 bl1 vss 6.4f
-cw_blb1 blb1 vss 6.4f
 
 * COLUMNS, SE DRIVER AND OUTPUT LOADS
 * As in the read path: the drawn slice holds columns 0 to 3 and the se
