@@ -78,6 +78,9 @@ cq1 q1 vss 10f
 cq2 q2 vss 10f
 cq3 q3 vss 10f
 
+* The read bench's tolerances and solver
+.options reltol=1e-3 trtol=7 klu
+
 .control
 set num_threads=1
 save bl0 wl vdd

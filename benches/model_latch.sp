@@ -81,6 +81,9 @@ xsa13 se vdd ref out13 outb13 vdd vss rs_sense_amp
 xsa14 se vdd ref out14 outb14 vdd vss rs_sense_amp
 xsa15 se vdd ref out15 outb15 vdd vss rs_sense_amp
 
+* The read bench's transient setting
+.options reltol=1e-3 trtol=7 klu
+
 .control
 set num_threads=1
 save se q0 q1 q2 q3 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 xslice.xsa0.pair_bl xslice.xsa0.pair_blb xslice.xsa1.pair_bl xslice.xsa1.pair_blb xslice.xsa2.pair_bl xslice.xsa2.pair_blb xslice.xsa3.pair_bl xslice.xsa3.pair_blb xslice.out0 xslice.outb0 xslice.out1 xslice.outb1 xslice.out2 xslice.outb2 xslice.out3 xslice.outb3 vdd

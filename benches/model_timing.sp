@@ -202,6 +202,7 @@ xddin15 0 din15 vdrv 0 tb_buf
 
 * As in the read bench, the run starts from the preset state with uic.
 .tran 5p 11n uic
+.options reltol=1e-3 trtol=7 klu
 .save v(vdd) v(clk) v(se) v(wl0) v(bl0) v(blb0) v(xslice.xsa0.pair_bl) v(xslice.xsa0.pair_blb)
 
 .control

@@ -105,17 +105,30 @@ cq13 q13 vss 10f
 cq14 q14 vss 10f
 cq15 q15 vss 10f
 
+* TRANSIENT SETTING
+* The read bench's tolerances and solver
+.options reltol=1e-3 trtol=7 klu
+
 .control
 set num_threads=1
 save xslice.out1 xslice.outb1 bl1 blb1 se q1 vdd
 
 * BISECTION
-* Ten reads over about +-60 mV at the bitline leave an interval of about
-* 0.1 mV. The decision is the sign of out1 - outb1 about 0.9 ns after se_in (the end of the run), and a
-* split under 50 mV counts as a balanced read. Each read also gives the
-* differential that the amplifier saw at se's 50% point.
-let low = -2.4
-let high = 2.4
+* The first bracket is +-0.64 V of kick, about +-24 mV at the bitline at
+* tt_1v80_25, which the 30 samples run so far (-8.9 to +16.5 mV) fill to about
+* two thirds, and seven reads leave an interval of about 0.4 mV. A search that
+* has shrunk to that interval with one decision only moves its untried bound
+* out by the first bracket's width and goes on, at most twice (about +-120
+* mV), so a sample beyond the bracket is still found and one beyond that
+* gives no figure. The decision is the sign of out1 - outb1 about 0.9 ns after
+* se_in (the end of the run), and a split under 50 mV counts as a balanced
+* read. Each read also gives the differential that the amplifier saw at se's
+* 50% point.
+let low = -0.64
+let high = 0.64
+let width = high - low
+let resolution = width / 120
+let widened = 0
 let low_dv = 0
 let high_dv = 0
 let balanced_dv = 0
@@ -123,7 +136,7 @@ let above = 0
 let below = 0
 let balanced = 0
 let missed = 0
-repeat 10
+repeat 21
   let middle = (low + high) / 2
   alterparam kick = $&middle
   reset
@@ -153,6 +166,17 @@ repeat 10
   destroy all
   if balanced > 0
     break
+  end
+  if high - low < resolution
+    if (above > 0 & below > 0) | widened >= 2
+      break
+    end
+    if below = 0
+      let low = low - width
+    else
+      let high = high + width
+    end
+    let widened = widened + 1
   end
 end
 

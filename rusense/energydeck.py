@@ -186,7 +186,7 @@ def deck(levels=None):
         "",
         "* The operating point is skipped as in the read bench, and the run settles",
         "* before the first edge.",
-        f".tran 5p {stop_ns:.4g}n uic",
+        *readdeck.transient(stop_ns),
         ".save v(vdd_probe) " + " ".join(f"i(v{supply(block)})" for block in blocks)
         + " " + " ".join(f"v(q{bit})" for bit in range(bits)),
         "vprobe vdd_probe 0 {vdd}",

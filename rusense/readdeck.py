@@ -30,6 +30,17 @@ INPUTS = ([f"addr{bit}" for bit in range(ADDRESS_BITS)] + ["we"]
 # make read splits the 16 words into runs of this many rows
 GROUP_ROWS = 4
 
+# TRANSIENT SETTING
+# Every deck typed out here, the energy deck and the model bench's read run
+# with these. ngspice caps its step at the first .tran argument, and the
+# figures follow the cap (10 ps already lost 1.2% of the least differential at
+# tt_1v80_25), so the cap stays at 5 ps with ngspice's default tolerances.
+# KLU gives the same figures for less CPU. A 50 ps cap under reltol=1e-4 took
+# a third of the CPU, but the least differential at ss_1v62_m40 moved by 3%
+# when that cap was halved.
+STEP_PS = 5
+OPTIONS = "reltol=1e-3 trtol=7 klu"
+
 
 @dataclass(frozen=True)
 class Cycle:
@@ -43,6 +54,13 @@ class Cycle:
 def checkerboard(row, inverse=False):
     word = EVEN_WORD if row % 2 == 0 else ODD_WORD
     return word ^ 0xFFFF if inverse else word
+
+
+def transient(stop_ns):
+    """The .tran and .options lines of a run that starts from the preset state."""
+    if not stop_ns > 0:
+        raise ValueError(f"run length {stop_ns!r} ns is not positive")
+    return [f".tran {STEP_PS}p {stop_ns:.4g}n uic", f".options {OPTIONS}"]
 
 
 def check_codes(codes):
@@ -274,7 +292,7 @@ def deck(rows, title, code=DEFAULT_CODE):
         "",
         "* The run starts from the preset state with the supply up, skipping the",
         "* operating point, and settles before the first clock edge.",
-        f".tran 5p {stop_ns:.4g}n uic",
+        *transient(stop_ns),
         "",
     ]
     saves = ["v(vdd)", "v(clk)", "v(xtop.se)", "i(vmacro)"]

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from rusense import energydeck
+from rusense import energydeck, readdeck
 
 CASES = Path(__file__).parent / "cases" / "energy"
 
@@ -57,3 +57,11 @@ def test_deck_sets_its_reads_from_the_pattern():
     # every row is preset, one line a row
     assert sum(line.startswith(".ic v(xtop.xarray.") for line in lines) == 16
     assert "vaddr0 addr0_src 0 pwl(0 0)" in lines
+
+
+def test_deck_takes_the_read_bench_transient_setting():
+    levels = energydeck.read_levels(CASES / "good")
+    lines = energydeck.deck(levels).splitlines()
+    tran = [index for index, line in enumerate(lines) if line.startswith(".tran")]
+    assert len(tran) == 1
+    assert lines[tran[0]:tran[0] + 2] == readdeck.transient(12.05)

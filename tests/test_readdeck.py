@@ -218,3 +218,21 @@ def test_stimulus_follows_the_pattern(tmp_path, rows, codes):
             if index + 1 < len(cycles):
                 following = 1.8 * expected_level(name, cycles[index + 1])
                 assert found[f"{name}_{index}_after"] == pytest.approx(following, abs=1e-6), (name, index)
+
+
+def test_decks_state_the_transient_setting():
+    deck = readdeck.deck([0, 15], "rusense read: rows 0 and 15").splitlines()
+    tran = [line for line in deck if line.startswith(".tran")]
+    assert tran == [f".tran {readdeck.STEP_PS}p 47.05n uic"]
+    options = deck[deck.index(tran[0]) + 1]
+    assert options == f".options {readdeck.OPTIONS}"
+
+
+def test_transient_lines():
+    assert readdeck.transient(47.05) == [f".tran {readdeck.STEP_PS}p 47.05n uic", f".options {readdeck.OPTIONS}"]
+
+
+@pytest.mark.parametrize("stop_ns", [0, -5.0, float("nan")])
+def test_transient_refuses_a_run_that_does_not_advance(stop_ns):
+    with pytest.raises(ValueError):
+        readdeck.transient(stop_ns)
