@@ -65,6 +65,7 @@ cw_a2 a2 vss 6f
 cw_a3 a3 vss 6f
 
 .tran 10p 37n
+.options reltol=1e-3 trtol=7 klu
 .save v(vdd) v(act) v(rep_en) v(se_in) v(wlg) v(wl9) v(se)
 
 .control
