@@ -36,6 +36,7 @@ xkick wl bl_kick blb_kick vdd vss rs_bitcell
 .ic v(xkick.q)=0 v(xkick.qb)={vdd}
 
 .tran 5p 10.6n uic
+* 2.5 ps gave the same figures to five digits at ss_1v62_m40.
 .options reltol=1e-3 trtol=7 klu
 .save v(wl) v(vdd) i(vbl_read) v(xread.q) v(bl_write) v(xwrite.q) v(xwrite.qb) v(xkick.q) v(xkick.qb)
 

@@ -163,6 +163,7 @@ xrun2 clk_src vdd vss powerup_row
 .ic v(xrun2.xctl.xwe.store)={vdd} v(xrun2.xctl.xwe.store_b)=0
 
 .tran 10p 8n
+* 5 ps gave the same cycles to idle in both runs at ss_1v62_m40.
 .options reltol=1e-3 trtol=7 klu
 .save v(vdd) v(xrun1.pre_n) v(xrun1.se_in) v(xrun1.xtim.rwl) v(xrun2.pre_n) v(xrun2.se_in) v(xrun2.xtim.rwl)
 .save v(xrun1.wl0) v(xrun1.wl1) v(xrun1.wl2) v(xrun1.wl3) v(xrun1.wl4) v(xrun1.wl5) v(xrun1.wl6) v(xrun1.wl7) v(xrun1.wl8) v(xrun1.wl9) v(xrun1.wl10) v(xrun1.wl11) v(xrun1.wl12) v(xrun1.wl13) v(xrun1.wl14) v(xrun1.wl15)
