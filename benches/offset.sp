@@ -5,8 +5,8 @@ rusense offset: input offset of sense amplifier column 1 on precharged floating 
 
 * The input is a charge step through a small capacitor onto one released
 * bitline. kick is the step at the source in volts: positive pulls blb1 down,
-* negative pulls bl1 down. The bitline sees about 25 mV a volt, and the
-* figure uses the differential measured at se, not this ratio.
+* negative pulls bl1 down. The bitline sees about 37 mV a volt at tt_1v80_25,
+* and the figure uses the differential measured at se, not this ratio.
 .param kick = 0
 .param kick_blb = {max(kick, 0)}
 .param kick_bl = {max(-kick, 0)}
