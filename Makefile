@@ -222,7 +222,11 @@ setup:
 	test -d $(FLOW_HOME)/platforms/sky130hd || { echo "no OpenROAD-flow-scripts at $(FLOW_HOME)" >&2; exit 1; }
 
 # TESTS
-JOBS ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && n=6; echo $$n)
+# ngspice with the kit's models is bound by memory traffic, so runs slow each
+# other down: the read bench at tt_1v80_25 took 644 CPU seconds beside four
+# other runs and about 1150 s on the clock beside eight. Four at a time keeps
+# CI's CPU time down, and memory at about 3 GB a run.
+JOBS ?= $(shell n=$$(nproc); [ $$n -gt 4 ] && n=4; echo $$n)
 test:
 	$(PYTHON) -m pytest -q tests
 

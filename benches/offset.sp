@@ -116,7 +116,8 @@ save xslice.out1 xslice.outb1 bl1 blb1 se q1 vdd
 * BISECTION
 * The first bracket is +-0.64 V of kick, about +-24 mV at the bitline at
 * tt_1v80_25, which the 30 samples run so far (-8.9 to +16.5 mV) fill to about
-* two thirds, and seven reads leave an interval of about 0.4 mV. A search that
+* two thirds. Five reads leave an interval of about 1.5 mV, whose 0.4 mV rms
+* of rounding adds under 0.5% to a sigma of 5 mV. A search that
 * has shrunk to that interval with one decision only moves its untried bound
 * out by the first bracket's width and goes on, at most twice (about +-120
 * mV), so a sample beyond the bracket is still found and one beyond that
@@ -127,7 +128,7 @@ save xslice.out1 xslice.outb1 bl1 blb1 se q1 vdd
 let low = -0.64
 let high = 0.64
 let width = high - low
-let resolution = width / 120
+let resolution = width / 30
 let widened = 0
 let low_dv = 0
 let high_dv = 0

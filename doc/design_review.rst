@@ -4,8 +4,9 @@ Design review
 Before design work started, the plan was worked through against the
 specification with concrete failing cases, each of which is listed below. A
 second pass over the plan added cases S1 to S3, and a review of the first
-cut's netlists and waveforms against the revised plan added T1 to T18. The
-last column gives the test or run that covers each one in this tree today, or
+cut's netlists and waveforms against the revised plan added T1 to T18. A
+fourth reading, of the margin, CI on two cores and the drawn array, added U1
+to U8. The last column gives the test or run that covers each one in this tree today, or
 says that none does yet.
 
 .. list-table::
@@ -296,3 +297,77 @@ says that none does yet.
      - minor
      - Faults aimed at short benches, no bench run twice for one figure.
      - the whole CI time in the README.
+   * - U1
+     - A lighter transistor read in the model bench would read row 0 with a
+       light array that holds row 0 in two columns only, so 14 amplifiers
+       decide on nothing and model_agreement fails.
+     - serious
+     - The model bench's transistor read reads row 9, which the generated
+       light array (netlist/rs_array_light.spice) holds in every column,
+       with the read pattern's writes. The deck writer refuses any other
+       row with the light array.
+     - model_agreement at every corner, the README's table of the light
+       read's access beside the read bench's, and tests/test_readdeck.py.
+   * - U2
+     - A poly wordline across 16 cells (about 1.6 kOhm) would open the far
+       cell about 45 ps late, and a capacitance-only extraction would never
+       show it.
+     - serious
+     - The drawn cell straps its wordline in m1 with a poly contact in every
+       cell. The array's own extraction with resistance waits for the drawn
+       array.
+     - LVS of signoff/bitcell.toml and its planted fault, which leaves out
+       the strap's contact. No bench holds the far-minus-near wordline delay
+       yet, since the array is not drawn.
+   * - U3
+     - A logic-rule cell adds bitline capacitance that lands on
+       bitline_differential and margin_step_min, which the margin aims left
+       out.
+     - serious
+     - rs_bitcell is drawn and extracted alone first, and every bench that
+       holds it simulates the extracted cell. Its row pitch is 3.825 um,
+       and it adds 3.3 fF of wire to each bitline and 10.3 fF to each
+       wordline against the estimates.
+     - the locked rows at the five corners with the extracted cell (README,
+       "What the drawn cell did to the rows"). The aims of the next step
+       (access 3.30 ns at ss_1v62_m40, read energy 11.0 pJ) are not met
+       yet.
+   * - U4
+     - The plan's levers did not bring CI within 180 CPU minutes.
+     - serious
+     - KLU in every transient deck, the timing fault aimed at a bench of the
+       timing path alone, the model bench's light read, and seven strobes
+       a sample in the offset search. The strobe bench with 12 separate
+       amplifiers on se in place of 12 whole columns saved about 1% and was
+       not taken, and a stand-in with m on our own subcircuits is not used.
+     - the README's budget table and the clean-clone CI time there.
+   * - U5
+     - A coarser time step moves the figures, and read energy had 0.3% of
+       room.
+     - serious
+     - Every transient deck states its step and options. KLU changed no
+       printed digit, and no looser step held the differential within 1%
+       at both corners, so the steps stay.
+     - the README's convergence table, at tt_1v80_25 and ss_1v62_m40.
+   * - U6
+     - Mismatch in the two delay lines makes the margin a code uneven, and
+       at sf_1v62_125 a die can fall under margin_step_min.
+     - serious
+     - Not fixed yet. The strobe bench over fixed mismatch seeds at
+       tt_1v80_25 and sf_1v62_125 is not yet a make target.
+     - none yet; listed in signoff/pending (margin_mismatch).
+   * - U7
+     - The datasheet said code 1 reads right without mismatch, which holds
+       in row 9 of the strobe bench, while make margin on rows 0 and 15
+       failed code 1 in 2 bits of 64.
+     - minor
+     - The datasheet gives the whole path's result.
+     - make margin at tt_1v80_25 (README, Margin readout). The other
+       corners are not run on this design (signoff/pending, margin_runs).
+   * - U8
+     - Against the kit's OpenRAM sense amplifier, the larger input pair
+       costs 15 times the energy a decision.
+     - minor
+     - None now. The amplifiers are the largest block of read energy, where
+       the 11.0 pJ aim must be found.
+     - the energy bench's split in the README.

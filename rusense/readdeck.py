@@ -38,12 +38,12 @@ LIGHT_ROW = 9
 # Every deck typed out here, the energy deck and the model bench's read run
 # with these. ngspice caps its step at the first .tran argument, and the
 # figures follow the cap (10 ps lost 1.2% of the least differential at
-# tt_1v80_25), so the cap stays at 5 ps with ngspice's default tolerances.
-# Against it, 2 ps at tt_1v80_25 moved the differential by 0.2% and 2.5 ps at
-# ss_1v62_m40 moved every figure by 0.03% at most. KLU gives the same figures
-# for less CPU. A 50 ps cap under reltol=1e-4 took a third of the CPU, but the
-# least differential at ss_1v62_m40 moved by 3% when that cap was halved.
-STEP_PS = 5
+# tt_1v80_25), so the cap is 7 ps with ngspice's default tolerances. Halving
+# it moved the least differential by 0.13% at ss_1v62_m40 and access and
+# energy by less. KLU gives the same figures for less CPU. A 50 ps cap under
+# reltol=1e-4 took a third of the CPU, but the least differential at
+# ss_1v62_m40 moved by 3% when that cap was halved.
+STEP_PS = 7
 OPTIONS = "reltol=1e-3 trtol=7 klu"
 
 

@@ -73,11 +73,11 @@ Set up and run the main job, a read of all 16 words (checkerboard then inverse) 
 
     make setup read
 
-Set up and run the tests (pytest, then `signoff run` on signoff/rusense.toml with every bench at every corner and on signoff/slice.toml for the drawn slice, then the open items):
+Set up and run the tests (pytest, then `signoff run` on signoff/rusense.toml with every bench at every corner, on signoff/slice.toml for the drawn slice and on signoff/bitcell.toml for the drawn bit cells, then the open items):
 
     make setup check
 
-`make read CORNER=ss_1v62_m40` reads at another corner of the configuration. It runs the 16 words as four runs of four rows side by side (`-j JOBS`, 6 at most) and prints one summary. `make margin CODE=0..7 CORNER=...` reads rows 0 and 15 at each code (see Margin readout). `make size` prints the chain sizing, `make energy` the energy of one read by block, `make mc` runs 30 fixed-seed mismatch samples of the offset bench, `make crossings` runs the corners outside CI, and `make slice lvs pex` draws, checks and extracts the slice. `make model compare CORNER=ss_1v62_m40` runs the model against the transistors, `make march` and `make march-reset` run the sequencer's bench and reset test in Icarus, and `make flow` takes the sequencer through the stock OpenROAD flow.
+`make read CORNER=ss_1v62_m40` reads at another corner of the configuration. It runs the 16 words as four runs of four rows side by side (`-j JOBS`, 4 at most) and prints one summary. `make margin CODE=0..7 CORNER=...` reads rows 0 and 15 at each code (see Margin readout). `make size` prints the chain sizing, `make energy` the energy of one read by block, `make mc` runs 30 fixed-seed mismatch samples of the offset bench, `make crossings` runs the corners outside CI, `make slice lvs pex` draws, checks and extracts the slice, and `make bitcell` draws both bit cells. `make model compare CORNER=ss_1v62_m40` runs the model against the transistors, `make march` and `make march-reset` run the sequencer's bench and reset test in Icarus, and `make flow` takes the sequencer through the stock OpenROAD flow.
 
 ## Ports
 
@@ -114,6 +114,8 @@ se time after the clock and the data-bitline differential at the commit point ag
 
 Without mismatch code 1 reads right with its 8 mV, so a die fails code 1 when one of its columns has an offset of about that size against the data. The same bench also prints the differential at se's 50% point, which does not rise steadily over codes 1 to 3 (14.4, 6.9 and 18.9 mV at tt_1v80_25). The rows use the commit point, where the amplifier has taken its input.
 
+
+The timing bench (benches/timing.sp) runs the timing path alone, driven as the control drives it in a read and loaded by the se driver and the decoder, and reads once at each code. It gives the strobe step T, the wordline line's step T - delta and the lead over the data wordline that each code adds to se_in (delta). The project's row code_lead_min holds that lead to at least 13 ps at every corner: at ff_1v98_m40, where the commit-point differential grows fastest, a code adds about 0.77 mV a ps of lead (25.7 to 28.1 mV in the strobe bench for 33 to 36 ps here), so a smaller lead could not give margin_step_min's 10 mV at any corner. Before the cell was drawn the least lead was 41.2, 63.6, 33.3, 47.9 and 34.5 ps at tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40 (signoff sim, runs of 2026-12-26). The planted fault tests/faults/wordline_line_strobe_step.patch gives the wordline line the strobe line's steps, and the timing bench then gives -0.08 to -0.02 ps, so code_lead_min fails at every corner. The fault reruns only this bench, about a sixth of the strobe bench's CPU.
 
 ## Margin readout
 
@@ -217,15 +219,16 @@ The planted fault tests/faults/march_reports_next_code.patch reports the code on
 | Where | What |
 |---|---|
 | cells/*.sch | leaf cells as xschem schematics. The delay line, mux, decoder and control leaves are typed out by cells/gen_leaves.py with the gate functions of cells/gates.py; the bit cell, replica cell, precharge, amplifier, output latch, se driver, write driver and wordline driver are drawn by hand |
-| netlist/ | levels above the leaves in SPICE: rs_slice, rs_timing, rs_strobe_delay, rs_wl_delay, rs_tap_mux, rs_control and rs_decoder by hand; rs_array, rs_columns and the top rusense typed out by netlist/gen_*.py |
+| netlist/ | levels above the leaves in SPICE: rs_slice, rs_timing, rs_strobe_delay, rs_wl_delay, rs_tap_mux, rs_control and rs_decoder by hand; rs_array, its light version rs_array_light (row 9 and columns 0 and 1), rs_columns and the top rusense typed out by netlist/gen_*.py |
 | layout/rs_slice.tcl | the Magic script that draws the slice (columns 0 to 3 and the se driver) into build/layout/rs_slice.gds; layout/render.py draws doc/rs_slice.png |
+| layout/rs_bitcell.tcl | the Magic script that draws rs_bitcell and rs_replica_cell into build/layout; layout/render.py draws doc/rs_bitcell.png |
 | rtl/rs_march.sv | the March C- test-mode sequencer |
 | tb/ | the sequencer's bench around the model and its reset test, in Icarus |
 | flow/ | the sequencer's flow script, its flow configuration and its constraints |
-| benches/ | ngspice decks for the cell, strobe, offset, noise and power-up benches |
+| benches/ | ngspice decks for the cell, strobe, timing, offset, noise and power-up benches, and the model bench's block runs |
 | model/ | the real-number model and its read testbench |
 | rusense/ | sizing (`make size`), the model bench, the read, margin and energy bench writers (build/read.sp, build/read_rows*.sp, build/margin_*.sp and build/energy.sp, made by `make netlist`) and the summaries of make read and make margin, the offset statistics and the datasheet plot (`make plots`) |
-| signoff/ | the sign-off configurations of the read path and the slice, the locked limits and the open items |
+| signoff/ | the sign-off configurations of the read path, the slice and the bit cells, their limits and the open items |
 | tests/ | pytest for the project's own measurement code, its cases, and the planted faults |
 | doc/ | design review, design failures, and the datasheet plots |
 
@@ -250,15 +253,52 @@ The wordline driver has the counts above. The se driver keeps three stages but i
 
 ## Bit cell
 
-The cell bench holds one cell of each kind on ideal bitlines and raises its wordline (signoff sim of the cell bench, schematic). Write trip is the bitline level at which a cell holding 1 flips as bl falls slowly. Disturb margin is how far the level that the strobe leaves on both floating bitlines lies above that trip. The bench holds them at vdd - 0.9 V, below the 0.61 to 0.87 V under vdd that the offset bench's bitlines reach at the five corners (schematic, no mismatch).
+![the drawn bit cell alone and four cells abutted, rows mirrored](doc/rs_bitcell.png)
 
-| Figure | tt_1v80_25 | ss_1v62_m40 | ff_1v98_m40 | sf_1v62_125 | fs_1v98_m40 |
+layout/rs_bitcell.tcl draws rs_bitcell and rs_replica_cell under the kit's ordinary logic rules, at the slice's 3.0 um column pitch and a 3.825 um row pitch (11.48 um2 a cell). The access devices (0.42/1.4) run vertically under one poly wordline, which an m1 strap crosses with one poly contact in the middle of the cell. bl and blb run down the column in m2 at the slice's port positions (0.225 and 2.775 um), so a column of cells meets the slice's bitlines without a wire of its own. The bitline contacts sit on the top edge and the n-well tap and vdd rail on the bottom edge, so rows must be mirrored to share them. The replica cell has the same devices with qb and its right bitline strip tied to vdd, and carries its wordline down the free track in m2. The storage nodes are labelled q and qb, so the benches' .ic lines reach them in the extracted cell. `make bitcell` writes both GDS into build/layout, and `make bitcell-png` draws the picture above.
+
+`signoff run signoff/bitcell.toml` (kind analog, the four corners that stress a cell) passes Magic's and KLayout's DRC and netgen's LVS on both cells, and judges the cell bench on the extracted cells. The planted fault tests/faults/bitcell_wordline_contact.patch leaves out the contact between the wordline strap and the poly, and LVS catches it (port wl then misses the two access gates). The cell bench holds one cell of each kind on ideal bitlines and raises its wordline. Write trip is the bitline level at which a cell holding 1 flips as bl falls slowly. Disturb margin is how far the level that the strobe leaves on both floating bitlines (held at vdd - 0.9 V, below the 0.61 to 0.87 V under vdd that the offset bench's bitlines reach) lies above that trip. Figures from `signoff run signoff/bitcell.toml` on the extracted cells, with the schematic in brackets (signoff sim with --schematic), runs of 2026-12-26:
+
+| Row | Limit | tt_1v80_25 | ss_1v62_m40 | sf_1v62_125 | fs_1v98_m40 |
 |---|---|---|---|---|---|
-| read current, uA | 33.4 | 26.9 | 60.8 | 21.8 | 48.8 |
-| read bump on the 0 node, mV | 97 | 88 | 128 | 80 | 126 |
-| write trip, mV | 396 | 396 | 544 | 300 | 470 |
-| disturb margin, mV | 504 | 325 | 536 | 420 | 610 |
+| read current, uA | 30 to 35 at tt, 19.5 to 64 at every corner | 34.70 (33.38) | 27.95 (26.86) | 22.41 (21.81) | 51.40 (48.80) |
+| read bump on the 0 node, mV | at most 250 | 84 (97) | 78 (88) | 65 (74) | 108 (126) |
 | cell keeps its 0 with both bitlines at vdd - 0.9 V | yes | yes | yes | yes | yes |
+| disturb margin, mV | at least 100 | 537 (504) | 353 (325) | 452 (420) | 644 (610) |
+| write trip, mV | at least 200 | 363 (396) | 367 (396) | 268 (300) | 436 (470) |
+| replica read current over the data cell's | 0.97 to 1.03 | 1.000 | 1.000 | 1.000 | 1.000 |
+
+The read current limits are the slew the design is built on (about 1 mV/ps on a 16-row bitline at typical) and the 0.65 to 1.82 times typical that the code steps assume over the corners. The extracted cell reads 4 to 5% more than the schematic, because Magic gives its devices no source and drain resistance, and leaves 0.9% of room under 35 uA at typical. Halving the cell bench's 5 ps step moved no figure by more than 0.05 mV.
+
+The wiring that one extracted cell adds, from its netlist, against the estimates that the read path carried before the cell was drawn:
+
+| Net | Wiring a cell | Device part a cell | Wiring over 16 cells | Estimate before |
+|---|---|---|---|---|
+| bl or blb | 0.61 fF | 0.28 fF | 9.7 fF | 6.4 fF (2.0 um row pitch at 0.2 fF/um) |
+| wl | 1.24 fF | 3.98 fF | 19.9 fF | 9.6 fF |
+| replica rbl | 0.61 fF | 0.28 fF | 9.8 fF | 6.4 fF |
+| replica wordline | 1.69 fF | 4.0 fF | 27.0 fF | 6.4 fF |
+
+signoff/rusense.toml gives both cells their layout keys, so every bench that holds them simulates the extracted cells, and the per-cell wire capacitors have left rs_array, the replica column and the benches whose rows or columns are whole. A bench with a light array (the strobe, powerup and model benches) keeps a capacitor for the wire of the cells it leaves off, at the extracted figures above. Nothing stays between cells, which abut on their bitlines, strap and rails, nor between the array and the slice, where the overhanging m2 bitlines meet with the 0.20 um gap that the slice's precharge well needs (checked in scratch layouts with four slice columns and mirrored cells, not committed). rs_timing keeps its estimated routes outside the column (rwl 6.4 fF, rbl 2.0 fF).
+
+A cell extracted alone carries no coupling to the next column. The slice's port positions leave bl of one column 0.19 um from blb of the next in m2, and a scratch extraction of 3 columns by 2 rows gave 0.41 fF of that coupling a cell, about 6.6 fF over 16 rows against a bitline of about 35 fF. A column whose reference bitline lies beside a falling neighbour can then lose part of its differential. No bench holds it until the array is drawn and extracted whole, so it stands in signoff/pending (bitline_coupling).
+
+## What the drawn cell did to the rows
+
+Both runs are clean-clone CI runs of 2026-12-26 with the extracted slice: commit b6dbfdb with the schematic bit cell and the per-cell wire estimates, and commit 949a3fb with the drawn and extracted bit and replica cells, the same 5 ps read step and KLU (which changed no printed figure).
+
+| Figure | Limit | Corner | Schematic cell (b6dbfdb) | Drawn cell (949a3fb) |
+|---|---|---|---|---|
+| access at code 7, ns | at most 3.5 | ss_1v62_m40 | 3.451 | 3.485 |
+| access at code 7, ns | 2.5 at tt (stretch) | tt_1v80_25 | 2.340 | 2.364 |
+| least bitline differential at se, mV | at least 70 | sf_1v62_125 | 93.0 | 80.4 |
+| least bitline differential at se, mV | at least 70 | tt_1v80_25 | 130.3 | 113.7 |
+| margin_step_min, mV | at least 10 | sf_1v62_125 | 13.8 | 13.2 |
+| code 1 at the commit point, mV | at most 15 | five corners | 3.3 to 10.2 | 0.5 to 7.3 |
+| read energy, pJ | at most 12 | tt_1v80_25 | 11.96 | **12.17** |
+| model against transistors, % | at most 10 | five corners | 0.46 to 0.66 | 0.53 to 0.73 |
+
+The drawn cell adds 3.3 fF of wire to each bitline, 10.3 fF to each wordline and 20.6 fF to the replica wordline, and the extracted cell reads 4 to 5% more current. Read energy is now over its limit and stands in signoff/pending for the next step, which must earn its room back against these loads. Every other locked row still holds at the five corners. The least differential at sf_1v62_125 keeps 10.4 mV over its 70 mV, and access at ss_1v62_m40 0.015 ns under 3.5 ns. The crossings were not run with the drawn cell. At ss_1v62_125 the schematic cell already left 66.1 mV against 70, and the drawn cell's loads take more from it, so that crossing stays in signoff/pending.
 
 ## Read energy
 
@@ -316,7 +356,19 @@ The model bench (CI's model bench at every corner, or `make model compare CORNER
 | column 0 of the drawn slice with its 16 cells, se low | benches/model_bitline.sp | s, between 20 and 120 mV below vdd |
 | the drawn slice strobed twice, 10 to 300 mV of both signs on its four columns | benches/model_latch.sp | tau_l and t0, fitted to se to the amplifier's output against the differential at the commit point (slowest column), and t_out from the amplifier's output to q into 10 fF at the largest input |
 
-The transistor read is the read bench's deck for row 0 alone (extracted slice), and model/tb_read.sv replays its cycles on the model. The model runs without offset and noise, because the read has no mismatch and a transient run has no noise. V_swing is vdd/2.
+The transistor read is the read bench's pattern on row 9 alone (warm-up read, then a write and a read of each of 16'h5555 and 16'hAAAA at code 7), with the extracted slice and the light array of netlist/rs_array_light.spice, and model/tb_read.sv replays its cycles on the model. The light array holds row 9 in all 16 columns and all rows in columns 0 and 1, so all 16 amplifiers read real data, and its capacitors carry the wire of the cells it leaves off. The deck writer refuses any other row with the light array. The model runs without offset and noise, because the read has no mismatch and a transient run has no noise. V_swing is vdd/2.
+
+The light read took the model bench from 1102 to 743 CPU seconds at ss_1v62_m40 (signoff sim of the model bench before and after, side by side, schematic cell, run of 2026-12-26), and its access stays within 0.1% of the read bench's, which reads rows 0 and 15 with the whole array:
+
+| Corner | read bench, rows 0 and 15, ns | model bench's light read, row 9, ns | difference |
+|---|---|---|---|
+| tt_1v80_25 | 2.340 | 2.3410 | +0.04% |
+| ss_1v62_m40 | 3.451 | 3.4544 | +0.10% |
+| ff_1v98_m40 | 1.722 | 1.7223 | +0.02% |
+| sf_1v62_125 | 2.829 | 2.8313 | +0.08% |
+| fs_1v98_m40 | 1.908 | 1.9072 | -0.04% |
+
+The read bench's figures are those of the CI run on commit b6dbfdb and the light read's those of signoff sim runs of the model bench on the same design (schematic cell, runs of 2026-12-26). The same comparison with the drawn cell is in Results.
 
 The model bench in the CI run on commit b6dbfdb (the same bench as `make model compare`). The access times are at code 7, clk 50% to q 50% of the slowest bit, from the model with the run's parameters and from the one-row transistor read with the extracted slice. T and delta come from se and the data wordline at codes 1 and 7 in the timing run, and t_k and a from column 0's commit-point differential there, which the model then gives exactly. A run on the design before took 11 to 13 CPU minutes a corner and peaked at 2.9 GB, in the transistor read.
 
@@ -345,23 +397,59 @@ The planted fault tests/faults/input_pair_minimum.patch draws the amplifier's in
 
 ## Budgets
 
-Each bench once at tt_1v80_25 (runs of 2026-12-26 on the design before the se driver change, except the strobe bench, user time and peak memory from `/usr/bin/time -v` of the signoff sim or make target):
+### CI on two cores
 
-| Bench | What it runs | CPU | Peak memory |
+A machine may have only 2 cores, where CI must still finish within 120 minutes, so a clean clone's `.ci/run` must use at most 180 CPU minutes (user time of the whole run, from `/usr/bin/time -v`). The clean-clone run of commit b6dbfdb took 239 CPU minutes with nothing else running. A clean-clone run of commit 949a3fb, with KLU, the light model read, the timing bench and the drawn cell but still the 5 ps read cap, seven offset reads and six runs at a time, took 224 CPU minutes and 45 minutes on the clock, with up to four other runs on the machine beside it.
+
+Each lever was timed at ss_1v62_m40 before it was chosen (signoff sim of the bench under `/usr/bin/time -v`, runs of 2026-12-26, with other benches running beside them, so a pair run side by side is the fair comparison):
+
+| Lever | Before | After | Taken |
 |---|---|---|---|
-| read | whole path, rows 0 and 15, 4 writes and 5 reads, extracted slice | 16.2 min (973 s) | 2.9 GB |
-| model | three block runs, one read of row 0 with the extracted slice, the model in Icarus | 12.5 min (750 s) | 2.9 GB |
-| strobe | control, timing, decoder, the drawn slice and the other 12 columns, row 9 and two full columns of cells, one cycle a code and the checks | not timed alone; 11.1 min on the clock in the CI run on commit b6dbfdb, beside other benches | 1.8 GB (resident size of its ngspice in a signoff sim run) |
-| powerup | control and one row from forced states | 1.7 min (105 s) | 2.3 GB |
-| offset | the slice and 12 amplifiers on se, ten reads of a bisection, one sample | 63 s (30 samples in 1895 s) | 0.56 GB |
-| noise | one amplifier, .op and .noise | 9 s | 0.30 GB |
-| cell | one cell of each kind on ideal bitlines | 2 s | 0.11 GB |
-| march | the sequencer around the model, 26 dies, Icarus | 4 s | 0.01 GB |
-| march_reset | the sequencer's reset test, Icarus | under 1 s | 0.01 GB |
-| flow | the stock OpenROAD flow on sky130hd and timing at slow and fast | 81 s | 0.67 GB |
-| energy (outside CI) | one read with a supply a block | 4.0 min (240 s) | 2.7 GB |
+| KLU in the read bench, same 5 ps step | 1366 s | 770 s, every printed figure the same | yes, and in the energy, make read, make margin, model, powerup, offset, cell and timing decks |
+| KLU in the strobe bench, side by side | 702 s | 956 s, the same figures | no, the strobe bench keeps ngspice's default solver |
+| the timing fault reruns the timing bench (the timing path alone) in place of the strobe bench | 561 s a corner | 70 to 102 s a corner | yes |
+| the model bench's transistor read on row 9 with the light array, in place of row 0 with the whole array | 1102 s | 743 s | yes |
+| 12 amplifiers, latches and precharge devices on se and pre_n in the strobe bench, in place of rs_columns' 12 whole columns, side by side | 551 s | 545 s | no, it saves about 1% |
+| offset search of five reads from +-0.64 V of kick, in place of ten from +-2.4 V (a sample at tt_1v80_25) | 147 s | 36 s (two samples in 73 s) | yes |
+| the read bench's cap at 7 ps in place of 5 ps, KLU | 770 s (schematic cell) | 530 s (drawn cell) | yes, halving it moves no figure by more than 0.13% (see Convergence) |
+| a coarser step with tighter tolerances in the read bench (50 ps, reltol=1e-4, KLU) | 770 s | 447 s | no, halving the step moved the least differential by 3.1% (see Convergence) |
 
-The whole of `.ci/run` on a clean clone with an empty HOME took 94 minutes on the clock and 468 CPU minutes on 8 cores at `signoff run -j 6` (user time from `/usr/bin/time -v`, run of 2026-12-26 on commit b6dbfdb). It shared the machine with a make margin run, an energy bench and, for its first minutes, three more margin and offset runs, which were stopped when the machine's free memory fell to 0.4 GB, so its time on the clock is longer than CI alone would take. Both configurations end SIGNOFF PASS, and the open items of signoff/pending are the project's own. The read path's configuration took 66 minutes of spec and 21 minutes of its three planted faults, and the slice's sign-off with its 30 offset samples 6 minutes. The run before the se driver change took 52 minutes and 245 CPU minutes with nothing else running. The strobe bench, which now holds the drawn slice and 12 more columns, and the model bench's transistor read, about 12 CPU minutes a corner, are most of the time, and both are over the 30 minutes that CI aims at. The read bench, at about 2.9 GB a corner, sets the memory: ten runs at once, several of them read benches, went past the machine's 23 GB in an earlier run, and the kernel stopped two of them.
+A stand-in of one amplifier, latch and precharge device with m=12 took a third off the strobe bench with the same figures, but it puts m on subcircuits of our own, which ngspice can silently drop, so it is not used.
+
+Each bench at one corner, with the CI setting of this tree (signoff sim, user time and peak memory from `/usr/bin/time -v`, runs of 2026-12-26 made beside other runs, so they are upper bounds):
+
+| Bench | What it runs | Runs in CI | CPU at one corner | Peak memory |
+|---|---|---|---|---|
+| read | whole path, rows 0 and 15, 4 writes and 5 reads, extracted slice and cells, 5 ps, KLU | 5 corners | 548 s at tt_1v80_25, 530 s at ss_1v62_m40 (7 ps) | 2.9 GB |
+| model | three block runs and a read of row 9 with the light array, extracted slice and cells, the model in Icarus | 5 corners | 697 s at ss_1v62_m40 (KLU, row 0 read) | 2.9 GB, 1.9 GB with the light read |
+| strobe | control, timing, decoder, the drawn slice and the other 12 columns, row 9 and two full columns of cells, one cycle a code, 10 ps | 5 corners | 293 s at tt_1v80_25, 702 s at ss_1v62_m40 | 1.8 GB |
+| timing | the timing path alone with its loads, one read a code, 10 ps, KLU | 5 corners, and 5 more in the timing fault | 70 to 102 s | 0.66 GB |
+| offset | the slice and 12 amplifiers on se, five reads of a bisection, one sample, 5 ps, KLU | 30 samples in each of the two configurations | 36 s (two samples in 73 s) | 0.56 GB |
+| powerup | control and one row from forced states, 10 ps, KLU | 5 corners | 77 s at ss_1v62_m40 | 2.3 GB |
+| noise | one amplifier, .op and .noise | 5 corners, and 5 more in the noise fault | 14 s | 0.30 GB |
+| cell | one cell of each kind on ideal bitlines, 5 ps, KLU | 5 corners, and 4 in signoff/bitcell.toml | 2 s | 0.10 GB |
+| march, march_reset | the sequencer's bench and reset test in Icarus | once each, and once in the sequencer fault | 4 s and under 1 s | 0.01 GB |
+| flow | the stock OpenROAD flow on sky130hd and timing at slow and fast | once | 81 s | 0.67 GB |
+| energy (outside CI) | one read with a supply a block | | 4.0 min (240 s), schematic cell, default solver | 2.7 GB |
+
+### Convergence
+
+ngspice caps its time step at the first .tran argument, and the figures follow that cap, so every transient deck states its cap and its options. The read decks take theirs from one place, rusense/readdeck.py. KLU changed no printed figure of the read, strobe, powerup or cell benches. The CI setting against half the step or less (signoff sim at one corner with the extracted slice, runs of 2026-12-26; the strobe runs with KLU, which printed the same figures as the default solver; the read at tt_1v80_25 against a 5 ps run and the schematic cell's 2 ps run):
+
+| Bench, corner | Setting | Figures | CPU | Memory |
+|---|---|---|---|---|
+| read, ss_1v62_m40, drawn cell | CI: 7 ps, KLU | errors 0, access 3.4858 ns, least differential 143.03 mV, energy 9.6147 pJ | 530 s | 2.9 GB |
+| read, ss_1v62_m40, drawn cell | 3.5 ps, KLU | errors 0, access 3.4848 ns (-0.03%), least differential 143.22 mV (+0.13%), energy 9.6148 pJ (0.00%) | 932 s | 2.9 GB |
+| read, tt_1v80_25, drawn cell | CI: 7 ps, KLU | errors 0, access 2.3649 ns, least differential 113.46 mV, energy 12.176 pJ | 548 s | 2.9 GB |
+| read, tt_1v80_25, drawn cell | 5 ps, KLU (clean-clone CI on commit 949a3fb) | errors 0, access 2.3639 ns (-0.04%), least differential 113.71 mV (+0.22%), energy 12.174 pJ (-0.02%) | | 2.9 GB |
+| read, tt_1v80_25, schematic cell | 5 ps, KLU | errors 0, access 2.3403 ns, least differential 130.34 mV, energy 11.958 pJ | 644 s | 2.9 GB |
+| read, tt_1v80_25, schematic cell | 2 ps, default solver (design review's run) | access 2.3395 ns (-0.03%), least differential 130.6 mV (+0.2%), energy 11.957 pJ (-0.01%) | 1534 s | |
+| strobe, tt_1v80_25, schematic cell | CI: 10 ps | steps 114.64 / 117.74 ps, code 0 0.441 mV, code 1 at the commit point 8.032 mV, step a code 17.645 / 18.883 mV | 293 s | 1.85 GB |
+| strobe, tt_1v80_25, schematic cell | 5 ps | steps 114.42 / 117.85 ps (-0.19% / +0.09%), code 0 0.453 mV, code 1 8.133 mV (+0.10 mV), step a code 17.794 / 18.900 mV (+0.84% / +0.09%) | 477 s | 1.85 GB |
+| strobe, ss_1v62_m40, schematic cell | CI: 10 ps | steps 172.39 / 177.08 ps, code 0 0.432 mV, code 1 3.287 mV, step a code 20.739 / 22.340 mV | 759 s | 1.85 GB |
+| strobe, ss_1v62_m40, schematic cell | 5 ps | steps 172.28 / 176.91 ps (-0.06% / -0.10%), code 0 0.433 mV, code 1 3.257 mV (-0.03 mV), step a code 20.752 / 22.390 mV (+0.06% / +0.22%) | 1174 s | 1.85 GB |
+
+Access and read energy move by less than 0.3% and the differentials by less than 1% in both benches at both corners. The near-zero figures move by about 0.1 mV (code 1 at the commit point by 1.3% of its 8 mV at tt_1v80_25), far inside their limits of 2 and 15 mV, and every row passes at both settings. No coarser step held: a 20 ps cap with trtol=1 gave a least differential 1.3% low at tt_1v80_25, because ngspice's default chgtol of 1e-14 C sets the truncation tolerance on nodes of a few fF, and a 50 ps cap with reltol=1e-4 moved it by 3.1% at ss_1v62_m40 when halved (in the first read after the writes, so we take it to be the precharge tail). The noise bench keeps its .noise and 1 ps .tran without options, because KLU breaks .noise.
 
 Access time along the se path at code 7, 50% to 50%, from the strobe bench (CI run, extracted slice), against the plan's table:
 

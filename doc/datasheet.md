@@ -4,6 +4,8 @@ rusense is the read path of a 16-word by 16-bit SRAM in SKY130 at 1.8 V, for an 
 
 Every figure below names its run. CI is `make check` on commit b6dbfdb (run of 2026-12-26, clean clone), in which the read, offset, strobe and model benches use the drawn and extracted slice for columns 0 to 3 and the se driver and the schematic elsewhere, and the noise and powerup benches use the schematic. Minimum and maximum are taken over the five corners tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40, and typical is tt_1v80_25.
 
+The figures below are of the design with the schematic bit cell. With the drawn and extracted cell, access at code 7 is 2.364 ns at tt_1v80_25 and 3.485 ns at ss_1v62_m40, the least bitline differential at se is 80.4 mV at sf_1v62_125, and read energy is 12.17 pJ at tt_1v80_25, over its 12 pJ limit (clean-clone CI on commit 949a3fb; README, "What the drawn cell did to the rows").
+
 ## Pins
 
 | Pin | Direction | Width | Function |
@@ -127,6 +129,6 @@ The slice holds columns 0 to 3 (precharge, sense amplifier and output latch) and
 
 A tester reads a pattern that reads both polarities in every column at code 7, then at each lower code, and notes the first code that fails. Every code between 7 and that one passed, so the margin left at code 7 is about (7 - first failing code + 1/2) s delta, with s delta from the table above. Code 0 fails on every die, so the sweep always ends. The test-mode sequencer rtl/rs_march.sv runs March C- at each code from 7 down to 0 and reports the first failing code (README, "Test-mode sequencer").
 
-The wordline line's trim is set on the strobe bench with the drawn slice and the read path's columns, so code 1 leaves 3.3 to 10.2 mV at the commit point in row 9 over the five corners (signoff sim, extracted slice, run of 2026-12-26). Without mismatch code 1 reads right, and a die fails it when a column's offset against the data comes near that figure. Row 0 leaves 15.4 mV at code 1 at tt_1v80_25 (model bench's timing run), so its columns fail code 1 later. The whole read path was run in make margin on this design only at tt_1v80_25 (README, "Margin readout").
+The wordline line's trim is set on the strobe bench with the drawn slice and the read path's columns, so code 1 leaves 3.3 to 10.2 mV at the commit point in row 9 over the five corners (signoff sim, extracted slice, run of 2026-12-26). In row 9 of the strobe bench code 1 reads right without mismatch, but the whole read path fails it: make margin on rows 0 and 15 at tt_1v80_25 gave 2 wrong bits of 64 at code 1 without mismatch, so there the readout first fails at code 1. Row 0 leaves 15.4 mV at code 1 at tt_1v80_25 (model bench's timing run), so its columns fail code 1 later. The whole read path was run in make margin on this design only at tt_1v80_25 (README, "Margin readout").
 
 The plots are made by `make plots` (rusense/plots.py) from the strobe and offset logs of `make check` and the energy bench's log of `make energy`. The layout picture is made by `make slice-png` from the slice built by `make slice`.

@@ -258,3 +258,8 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Seen: the first redraw of the wider se driver gave the driver cell a width of 6.3 um against its 4.5 um pitch, and the next one 14 Magic met1.2 spacing errors and one KLayout m1.2 error near y = -31.4 um (make lvs).
 - Cause: the row procedure draws W across the column, so wider single devices ran into the neighbouring sense column. With fingers in place of width, the NMOS rows moved down, and the spine of chain_2's NMOS row came 0.035 um from the columns' se rail, which crosses the driver's left side at that height.
 - Fix: chain_1 and chain_2 take their width in fingers of at most 2.5 um, and the driver's NMOS section starts 0.3 um lower. DRC and LVS then pass with the slice's area unchanged (1295.4 um2).
+
+## Read energy over its limit with the drawn cell (open)
+- Seen: with the drawn and extracted bit cell in every bench, the read bench gave 12.17 pJ at tt_1v80_25 against the 12 pJ of read_energy, where the schematic cell gave 11.96 pJ (clean-clone CI runs on commits 949a3fb and b6dbfdb). Access rose from 2.340 to 2.364 ns at tt_1v80_25 and from 3.451 to 3.485 ns at ss_1v62_m40, and the least differential at sf_1v62_125 fell from 93.0 to 80.4 mV, all still within their rows.
+- Cause: each extracted cell brings 0.61 fF of bitline and 1.24 fF of wordline wire, 3.3 fF more on each bitline and 10.3 fF more on each wordline than the 2.0 um pitch estimate, and 20.6 fF more on the replica wordline, whose strap runs down the column in m2. The extracted devices carry no source and drain resistance, so the cell also reads 4 to 5% more current. The split between these was not run apart (the energy bench was not run with the drawn cell).
+- Status: open, in signoff/pending as read_energy. No attempt has been made yet. The energy bench with the drawn cell comes first, then the amplifiers and the control, which the architecture names as the largest blocks.
