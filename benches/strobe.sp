@@ -252,9 +252,10 @@ cw_wen wen vss 4f
 .ic v(xc15.q)={vdd} v(xc15.qb)=0 v(xd15.q)=0 v(xd15.qb)={vdd}
 .tran 10p 50.5n
 * 5 ps moved the strobe and margin steps by 0.9% at most and the near-zero
-* differentials by 0.1 mV at tt_1v80_25 and ss_1v62_m40. KLU is left out
-* because it made this bench slower.
-.options reltol=1e-3 trtol=7
+* differentials by 0.1 mV at tt_1v80_25 and ss_1v62_m40. KLU gave the same
+* figures in about 0.6 of the time at tt, ff and sf in two CI runs, though
+* not at ss.
+.options reltol=1e-3 trtol=7 klu
 .save v(clk) v(se) v(bl0) v(blb0) v(act) v(pre_n) v(wl9) v(vdd) v(we)
 .save v(xslice.xsa0.pair_bl) v(xslice.xsa0.pair_blb) v(xslice.out0) v(xslice.outb0) v(xslice.out1) v(xslice.outb1) v(q0)
 .save v(xtim.rbl) v(rep_en) v(xtim.rwl) v(xtim.tap0) v(se_in) v(xc9.q) v(xd9.q)

@@ -405,8 +405,8 @@ Each lever was timed at ss_1v62_m40 before it was chosen (signoff sim of the ben
 
 | Lever | Before | After | Taken |
 |---|---|---|---|
-| KLU in the read bench, same 5 ps step | 1366 s | 770 s, every printed figure the same | yes, and in the energy, make read, make margin, model, powerup, offset, cell and timing decks |
-| KLU in the strobe bench, side by side | 702 s | 956 s, the same figures | no, the strobe bench keeps ngspice's default solver |
+| KLU in the read bench, same 5 ps step | 1366 s | 770 s, every printed figure the same | yes, and in the energy, make read, make margin, model, strobe, powerup, offset, cell and timing decks |
+| KLU in the strobe bench | 702 s at ss_1v62_m40 side by side; 585 and 579 s at tt_1v80_25 and sf_1v62_125 in a CI run of four at a time, where ff_1v98_m40 was stopped after 827 s | 956 s at ss_1v62_m40 side by side; 344, 357 and 386 s at tt_1v80_25, sf_1v62_125 and ff_1v98_m40 in a CI run of six at a time, the same figures | yes, it loses at ss_1v62_m40 alone |
 | the timing fault reruns the timing bench (the timing path alone) in place of the strobe bench | 561 s a corner | 70 to 102 s a corner | yes |
 | the model bench's transistor read on row 9 with the light array, in place of row 0 with the whole array | 1102 s | 743 s | yes |
 | 12 amplifiers, latches and precharge devices on se and pre_n in the strobe bench, in place of rs_columns' 12 whole columns, side by side | 551 s | 545 s | no, it saves about 1% |
@@ -422,7 +422,7 @@ Each bench at one corner, with the CI setting of this tree (signoff sim, user ti
 |---|---|---|---|---|
 | read | whole path, rows 0 and 15, 4 writes and 5 reads, extracted slice and cells, 5 ps, KLU | 5 corners | 548 s at tt_1v80_25, 530 s at ss_1v62_m40 (7 ps) | 2.9 GB |
 | model | three block runs and a read of row 9 with the light array, extracted slice and cells, the model in Icarus | 5 corners | 697 s at ss_1v62_m40 (KLU, row 0 read) | 2.9 GB, 1.9 GB with the light read |
-| strobe | control, timing, decoder, the drawn slice and the other 12 columns, row 9 and two full columns of cells, one cycle a code, 10 ps | 5 corners | 293 s at tt_1v80_25, 702 s at ss_1v62_m40 | 1.8 GB |
+| strobe | control, timing, decoder, the drawn slice and the other 12 columns, row 9 and two full columns of cells, one cycle a code, 10 ps, KLU | 5 corners | 293 s at tt_1v80_25, 702 s at ss_1v62_m40 | 1.8 GB |
 | timing | the timing path alone with its loads, one read a code, 10 ps, KLU | 5 corners, and 5 more in the timing fault | 70 to 102 s | 0.66 GB |
 | offset | the slice and 12 amplifiers on se, five reads of a bisection, one sample, 5 ps, KLU | 30 samples in each of the two configurations | 36 s (two samples in 73 s) | 0.56 GB |
 | powerup | control and one row from forced states, 10 ps, KLU | 5 corners | 77 s at ss_1v62_m40 | 2.3 GB |
@@ -434,22 +434,20 @@ Each bench at one corner, with the CI setting of this tree (signoff sim, user ti
 
 ### Convergence
 
-ngspice caps its time step at the first .tran argument, and the figures follow that cap, so every transient deck states its cap and its options. The read decks take theirs from one place, rusense/readdeck.py. KLU changed no printed figure of the read, strobe, powerup or cell benches. The CI setting against half the step or less (signoff sim at one corner with the extracted slice, runs of 2026-12-26; the strobe runs with KLU, which printed the same figures as the default solver; the read at tt_1v80_25 against a 5 ps run and the schematic cell's 2 ps run):
+ngspice caps its time step at the first .tran argument, and the figures follow that cap, so every transient deck states its cap and its options. The read decks take theirs from one place, rusense/readdeck.py. KLU changed no printed figure of the read, strobe, powerup or cell benches. The CI setting against half the step or less (signoff sim at one corner with the extracted slice, runs of 2026-12-26; the strobe runs with KLU, which printed the same figures as the default solver;):
 
 | Bench, corner | Setting | Figures | CPU | Memory |
 |---|---|---|---|---|
 | read, ss_1v62_m40, drawn cell | CI: 7 ps, KLU | errors 0, access 3.4858 ns, least differential 143.03 mV, energy 9.6147 pJ | 530 s | 2.9 GB |
 | read, ss_1v62_m40, drawn cell | 3.5 ps, KLU | errors 0, access 3.4848 ns (-0.03%), least differential 143.22 mV (+0.13%), energy 9.6148 pJ (0.00%) | 932 s | 2.9 GB |
 | read, tt_1v80_25, drawn cell | CI: 7 ps, KLU | errors 0, access 2.3649 ns, least differential 113.46 mV, energy 12.176 pJ | 548 s | 2.9 GB |
-| read, tt_1v80_25, drawn cell | 5 ps, KLU (clean-clone CI on commit 949a3fb) | errors 0, access 2.3639 ns (-0.04%), least differential 113.71 mV (+0.22%), energy 12.174 pJ (-0.02%) | | 2.9 GB |
-| read, tt_1v80_25, schematic cell | 5 ps, KLU | errors 0, access 2.3403 ns, least differential 130.34 mV, energy 11.958 pJ | 644 s | 2.9 GB |
-| read, tt_1v80_25, schematic cell | 2 ps, default solver (design review's run) | access 2.3395 ns (-0.03%), least differential 130.6 mV (+0.2%), energy 11.957 pJ (-0.01%) | 1534 s | |
+| read, tt_1v80_25, drawn cell | 3.5 ps, KLU | errors 0, access 2.3634 ns (-0.06%), least differential 113.89 mV (+0.38%), energy 12.173 pJ (-0.02%) | 902 s | 2.9 GB |
 | strobe, tt_1v80_25, schematic cell | CI: 10 ps | steps 114.64 / 117.74 ps, code 0 0.441 mV, code 1 at the commit point 8.032 mV, step a code 17.645 / 18.883 mV | 293 s | 1.85 GB |
 | strobe, tt_1v80_25, schematic cell | 5 ps | steps 114.42 / 117.85 ps (-0.19% / +0.09%), code 0 0.453 mV, code 1 8.133 mV (+0.10 mV), step a code 17.794 / 18.900 mV (+0.84% / +0.09%) | 477 s | 1.85 GB |
 | strobe, ss_1v62_m40, schematic cell | CI: 10 ps | steps 172.39 / 177.08 ps, code 0 0.432 mV, code 1 3.287 mV, step a code 20.739 / 22.340 mV | 759 s | 1.85 GB |
 | strobe, ss_1v62_m40, schematic cell | 5 ps | steps 172.28 / 176.91 ps (-0.06% / -0.10%), code 0 0.433 mV, code 1 3.257 mV (-0.03 mV), step a code 20.752 / 22.390 mV (+0.06% / +0.22%) | 1174 s | 1.85 GB |
 
-Access and read energy move by less than 0.3% and the differentials by less than 1% in both benches at both corners. The near-zero figures move by about 0.1 mV (code 1 at the commit point by 1.3% of its 8 mV at tt_1v80_25), far inside their limits of 2 and 15 mV, and every row passes at both settings. No coarser step held: a 20 ps cap with trtol=1 gave a least differential 1.3% low at tt_1v80_25, because ngspice's default chgtol of 1e-14 C sets the truncation tolerance on nodes of a few fF, and a 50 ps cap with reltol=1e-4 moved it by 3.1% at ss_1v62_m40 when halved (in the first read after the writes, so we take it to be the precharge tail). The noise bench keeps its .noise and 1 ps .tran without options, because KLU breaks .noise.
+Access and read energy move by less than 0.3% and the differentials by less than 1% in both benches at both corners. With the schematic cell, the read bench's earlier 5 ps cap against 2 ps moved access by 0.03% and the least differential by 0.2% at tt_1v80_25 (the design review's runs), and against 2.5 ps by 0.03% at most at ss_1v62_m40. The strobe pairs were run with the schematic cell, before the cell was drawn. The near-zero figures move by about 0.1 mV (code 1 at the commit point by 1.3% of its 8 mV at tt_1v80_25), far inside their limits of 2 and 15 mV, and every row passes at both settings. No coarser step held: a 20 ps cap with trtol=1 gave a least differential 1.3% low at tt_1v80_25, because ngspice's default chgtol of 1e-14 C sets the truncation tolerance on nodes of a few fF, and a 50 ps cap with reltol=1e-4 moved it by 3.1% at ss_1v62_m40 when halved (in the first read after the writes, so we take it to be the precharge tail). The noise bench keeps its .noise and 1 ps .tran without options, because KLU breaks .noise.
 
 Access time along the se path at code 7, 50% to 50%, from the strobe bench (CI run, extracted slice), against the plan's table:
 
