@@ -335,19 +335,22 @@ says that none does yet.
    * - U4
      - The plan's levers did not bring CI within 180 CPU minutes.
      - serious
-     - KLU in every transient deck, the timing fault aimed at a bench of the
-       timing path alone, the model bench's light read, and seven strobes
-       a sample in the offset search. The strobe bench with 12 separate
+     - KLU in every transient deck but the noise bench's, a 7 ps cap in
+       the read decks, the timing fault aimed at a bench of the timing path
+       alone, the model bench's light read, five reads a sample in the
+       offset search, and four sign-off runs at a time. The strobe bench with 12 separate
        amplifiers on se in place of 12 whole columns saved about 1% and was
        not taken, and a stand-in with m on our own subcircuits is not used.
-     - the README's budget table and the clean-clone CI time there.
+     - the README's budget table and the clean-clone CI run of commit
+       34ce155, 172.7 CPU minutes.
    * - U5
      - A coarser time step moves the figures, and read energy had 0.3% of
        room.
      - serious
      - Every transient deck states its step and options. KLU changed no
-       printed digit, and no looser step held the differential within 1%
-       at both corners, so the steps stay.
+       printed digit. The read decks' cap went from 5 to 7 ps, which halving
+       moves by 0.38% at most; no looser step held the differential within
+       1% at both corners.
      - the README's convergence table, at tt_1v80_25 and ss_1v62_m40.
    * - U6
      - Mismatch in the two delay lines makes the margin a code uneven, and

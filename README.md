@@ -35,35 +35,36 @@ Sense-enable is not a fixed inverter chain. A replica column with its own wordli
 
 ## Results
 
-Every figure here is from ngspice on the kit's transistors, except the sequencer's rows (Icarus around the real-number model, and the stock flow). The read, offset, strobe and model benches run columns 0 to 3 and the se driver as the drawn and extracted slice (Magic extraction, wiring capacitance) and the rest of the path as the schematic netlists. Every other bench runs the schematic. Runs, all of 2026-12-26, on this design (CI on commit b6dbfdb):
+Every figure here is from ngspice on the kit's transistors, except the sequencer's rows (Icarus around the real-number model, and the stock flow). Every bench that holds the bit cell, the replica cell or the slice runs them drawn and extracted (Magic extraction, wiring capacitance): columns 0 to 3 and the se driver are the slice, and every rs_bitcell and rs_replica_cell is the extracted cell. The rest of the path is the schematic netlists, and the noise bench runs the schematic amplifier. Runs, all of 2026-12-26, on this design (CI on commit 34ce155):
 
-- **CI**: `signoff run signoff/rusense.toml` and `signoff run signoff/slice.toml` as `make check` runs them, from a clean clone with an empty HOME.
+- **CI**: `signoff run` on signoff/rusense.toml, signoff/slice.toml and signoff/bitcell.toml as `make check` runs them, from a clean clone with an empty HOME.
 - **sim**: `signoff sim signoff/rusense.toml BENCH --corner CORNER`, the same decks as CI.
 - **size**: `make size`, schematic sweeps at tt_1v80_25.
 - **make flow**: flow/run.sh, the flow bench's command.
 
 | Figure | Limit | tt_1v80_25 | ss_1v62_m40 | ff_1v98_m40 | sf_1v62_125 | fs_1v98_m40 | Run |
 |---|---|---|---|---|---|---|---|
-| read errors, bits (writes and reads of rows 0 and 15) | 0 | 0 | 0 | 0 | 0 | 0 | CI, read, extracted slice |
-| access time at code 7, clk 50% to q 50% into 10 fF, ns | at most 3.5; 2.5 at tt (stretch) | 2.340 | 3.451 | 1.722 | 2.829 | 1.908 | CI, read, extracted slice |
-| bitline differential at se at code 7, least, mV | at least 70 | 130.3 | 165.1 | 230.9 | 93.0 | 164.9 | CI, read, extracted slice |
-| read energy a cycle, precharge included, pJ | at most 12, at tt | 11.96 | 9.61 | 14.12 | 9.59 | 14.76 | CI, read, extracted slice |
-| offset sigma, 30 samples, mV | at most 8 (stretch 5) | **5.50** | | | | | CI, offset, extracted slice |
+| read errors, bits (writes and reads of rows 0 and 15) | 0 | 0 | 0 | 0 | 0 | 0 | CI, read, extracted slice and cells |
+| access time at code 7, clk 50% to q 50% into 10 fF, ns | at most 3.5; 2.5 at tt (stretch) | 2.365 | 3.486 | 1.740 | 2.860 | 1.927 | CI, read, extracted slice and cells |
+| bitline differential at se at code 7, least, mV | at least 70 | 113.5 | 143.0 | 204.4 | 80.3 | 145.1 | CI, read, extracted slice and cells |
+| read energy a cycle, precharge included, pJ | at most 12, at tt | **12.18** | 9.61 | 14.41 | 9.77 | 15.04 | CI, read, extracted slice and cells |
+| offset sigma, 30 samples, mV | at most 8 (stretch 5) | **5.51** | | | | | CI, offset, extracted slice |
 | latch input-referred noise, mV rms (.noise estimate) | at most 1.2 | 0.94 | 1.05 | 0.79 | 1.14 | 0.76 | CI, noise, schematic |
-| strobe step, least / largest, ps | 60 to 240 | 114.6 / 117.7 | 172.4 / 177.1 | 88.0 / 92.4 | 134.3 / 138.9 | 94.7 / 98.2 | CI, strobe, extracted slice |
-| differential at se in a code 0 read, mV | at most 2 (own row) | 0.44 | 0.43 | 0.52 | 0.29 | 0.55 | CI, strobe, extracted slice |
-| differential at the commit point at code 1, size, mV | at most 15 (own row) | 8.03 | 3.29 | 10.16 | 8.57 | 10.12 | CI, strobe, extracted slice |
-| differential a code adds at the commit point, codes 1 to 7, mV | 10 to 30 (own rows) | 17.6 to 18.9 | 20.7 to 22.3 | 25.7 to 28.1 | 13.8 to 15.0 | 21.1 to 22.2 | CI, strobe, extracted slice |
-| pre_n falls after the later wordline, ps | at least 0 (own row) | 134 | 197 | 84 | 165 | 107 | CI, strobe, extracted slice |
-| cycles whose strobe moved when code changed 300 ps after the edge | 0 (own row) | 0 | 0 | 0 | 0 | 0 | CI, strobe, extracted slice |
-| done before the next edge at code 7, 3 ns period | 1 (own row) | 1 | 1 | 1 | 1 | 1 | CI, strobe, extracted slice |
-| write wordline pulse at code 0, ps, and the write right | | 958, yes | 1392, yes | 734, yes | 1129, yes | 804, yes | CI, strobe, extracted slice |
-| cycles from a forced state to idle | at most 1 (own row) | 0 | 0 | 0 | 0 | 0 | CI, powerup, schematic |
-| access time, model against transistors, error, % | at most 10 | 0.60 | 0.63 | 0.46 | 0.59 | 0.66 | CI, model bench, extracted slice |
+| strobe step, least / largest, ps | 60 to 240 | 114.5 / 118.2 | 172.3 / 177.1 | 88.1 / 92.3 | 134.5 / 138.8 | 95.2 / 98.4 | CI, strobe, extracted slice and cells |
+| differential at se in a code 0 read, mV | at most 2 (own row) | 0.39 | 0.37 | 0.46 | 0.26 | 0.49 | CI, strobe, extracted slice and cells |
+| differential at the commit point at code 1, size, mV | at most 15 (own row) | 5.56 | 0.54 | 7.04 | 6.03 | 7.33 | CI, strobe, extracted slice and cells |
+| differential a code adds at the commit point, codes 1 to 7, mV | 10 to 30 (own rows) | 17.5 to 18.0 | 19.9 to 21.8 | 25.2 to 27.4 | 13.2 to 14.2 | 20.9 to 21.9 | CI, strobe, extracted slice and cells |
+| lead a code adds to se_in over the data wordline, least, ps | at least 13 (own row) | 41.4 | 63.5 | 32.9 | 47.9 | 34.5 | CI, timing, extracted replica cells |
+| pre_n falls after the later wordline, ps | at least 0 (own row) | 128 | 189 | 79 | 157 | 101 | CI, strobe, extracted slice and cells |
+| cycles whose strobe moved when code changed 300 ps after the edge | 0 (own row) | 0 | 0 | 0 | 0 | 0 | CI, strobe, extracted slice and cells |
+| done before the next edge at code 7, 3 ns period | 1 (own row) | 1 | 1 | 1 | 1 | 1 | CI, strobe, extracted slice and cells |
+| write wordline pulse at code 0, ps, and the write right |  | 958, yes | 1389, yes | 734, yes | 1128, yes | 804, yes | CI, strobe, extracted slice and cells |
+| cycles from a forced state to idle | at most 1 (own row) | 0 | 0 | 0 | 0 | 0 | CI, powerup, extracted cells |
+| access time, model against transistors, error, % | at most 10 | 0.62 | 0.67 | 0.44 | 0.65 | 0.66 | CI, model bench, extracted slice and cells |
 | March bench failed checks, and unknown outputs after reset | 0 and 0 | 0 and 0 | | | | | CI, march and march_reset, model in Icarus |
 | flow violations, and setup and hold slack at slow and at fast, ns | 0, and at least 0 | 0, and 2.062, 0.760, 4.025, 0.169 | | | | | CI, flow, sky130hd |
 
-Figures in bold miss a target and stand in signoff/pending. The offset sigma meets 8 mV but not the 5 mV stretch target, and the mean offset of the same 30 samples is 2.55 mV. The earlier CI run, before the se driver change, gave 5.09 and 1.44 mV. The change renumbers the extracted slice's devices, and ngspice draws mismatch in netlist order, so the two runs need not hold the same draws. The difference was not run apart. The specification sets read energy at typical only, and the fast corners' figures are given for information. Read energy at tt_1v80_25 is 11.96 pJ, 0.04 pJ under its limit, after the se driver and step load change added 0.16 pJ. The slice's own sign-off, `signoff run signoff/slice.toml`, passes DRC, LVS and the planted layout fault, and gives an offset sigma of 5.58 mV (mean 2.64 mV) over 30 samples of the drawn slice alone (CI). The strobe bench holds the drawn slice and the read path's columns, so its se and data wordline meet as in a read. In it code 0 fails to read at every corner by design, and code 1 leaves 3 to 10 mV at the commit point. The crossings outside CI miss bitline_differential at ss_1v62_125 (see Crossings). The model agrees with the transistors on access time within 0.7% at every corner and gives the read path's commit-point differential at codes 1 and 7, and the test-mode sequencer meets its bench, reset test and flow rows (see their sections).
+Figures in bold miss a target and stand in signoff/pending. Read energy at tt_1v80_25 is 12.18 pJ, over its 12 pJ limit, since the bit cell was drawn (see "What the drawn cell did to the rows"); it stands in signoff/pending for the next step. The specification sets read energy at typical only, and the fast corners' figures are given for information. The offset sigma meets 8 mV but not the 5 mV stretch target, and the mean offset of the same 30 samples is 2.65 mV (samples from -8.66 to +12.51 mV, five reads of the bisection each). The slice's own sign-off, `signoff run signoff/slice.toml`, passes DRC, LVS and the planted layout fault, and gives an offset sigma of 5.63 mV over 30 samples of the drawn slice alone, and `signoff run signoff/bitcell.toml` passes DRC, LVS, its planted fault and its seven rows on the extracted cells (see Bit cell). The strobe bench holds the drawn slice and the read path's columns, so its se and data wordline meet as in a read. In it code 0 fails to read at every corner by design, and code 1 leaves 0.5 to 7.3 mV at the commit point. The crossings outside CI missed bitline_differential at ss_1v62_125 with the schematic cell and were not run with the drawn one (see Crossings). The model agrees with the transistors on access time within 0.7% at every corner and gives the read path's commit-point differential at codes 1 and 7, and the test-mode sequencer meets its bench, reset test and flow rows (see their sections).
 
 ## Getting started
 
@@ -328,7 +329,7 @@ layout/rs_slice.tcl draws columns 0 to 3 (precharge, amplifier, output latch) at
 
 ## Crossings
 
-`make crossings` runs each block's shortest benches (noise, offset, powerup, strobe and read) at three supply and temperature pairs that the specification allows but CI's corners do not hold, reached from a CI corner with `--at`. The strobe and read figures are from runs of 2026-12-26 on this design, the same signoff sim lines as `make crossings`, with the extracted slice. The noise, offset and powerup figures are from runs of the same day on the design before the se driver and step load change (the noise bench on the schematic, the offset bench on the extracted slice without mismatch), and were not run again.
+`make crossings` runs each block's shortest benches (noise, offset, powerup, strobe, timing and read) at three supply and temperature pairs that the specification allows but CI's corners do not hold, reached from a CI corner with `--at`. No crossing was run with the drawn bit cell, the KLU option or the 7 ps read step. The strobe and read figures are from runs of 2026-12-26 on the design with the schematic cell, the same signoff sim lines as `make crossings`, with the extracted slice. The noise, offset and powerup figures are from runs of the same day on the design before the se driver and step load change (the noise bench on the schematic, the offset bench on the extracted slice without mismatch), and were not run again.
 
 | Figure | ss_1v62_125 | ff_1v98_125 | ff_1v62_125 |
 |---|---|---|---|
@@ -368,7 +369,15 @@ The light read took the model bench from 1102 to 743 CPU seconds at ss_1v62_m40 
 | sf_1v62_125 | 2.829 | 2.8313 | +0.08% |
 | fs_1v98_m40 | 1.908 | 1.9072 | -0.04% |
 
-The read bench's figures are those of the CI run on commit b6dbfdb and the light read's those of signoff sim runs of the model bench on the same design (schematic cell, runs of 2026-12-26). The same comparison with the drawn cell is in Results.
+The read bench's figures are those of the CI run on commit b6dbfdb and the light read's those of signoff sim runs of the model bench on the same design (schematic cell, runs of 2026-12-26). With the drawn cell, in the CI run on commit 34ce155:
+
+| Corner | read bench, ns | model bench's light read, ns | difference | model, ns | model against the light read |
+|---|---|---|---|---|---|
+| tt_1v80_25 | 2.365 | 2.3645 | -0.02% | 2.3791 | 0.62% |
+| ss_1v62_m40 | 3.486 | 3.4850 | -0.02% | 3.5084 | 0.67% |
+| ff_1v98_m40 | 1.740 | 1.7389 | -0.04% | 1.7466 | 0.44% |
+| sf_1v62_125 | 2.860 | 2.8590 | -0.02% | 2.8775 | 0.65% |
+| fs_1v98_m40 | 1.927 | 1.9261 | -0.07% | 1.9389 | 0.66% |
 
 The model bench in the CI run on commit b6dbfdb (the same bench as `make model compare`). The access times are at code 7, clk 50% to q 50% of the slowest bit, from the model with the run's parameters and from the one-row transistor read with the extracted slice. T and delta come from se and the data wordline at codes 1 and 7 in the timing run, and t_k and a from column 0's commit-point differential there, which the model then gives exactly. A run on the design before took 11 to 13 CPU minutes a corner and peaked at 2.9 GB, in the transistor read.
 
@@ -399,7 +408,7 @@ The planted fault tests/faults/input_pair_minimum.patch draws the amplifier's in
 
 ### CI on two cores
 
-A machine may have only 2 cores, where CI must still finish within 120 minutes, so a clean clone's `.ci/run` must use at most 180 CPU minutes (user time of the whole run, from `/usr/bin/time -v`). The clean-clone run of commit b6dbfdb took 239 CPU minutes with nothing else running. A clean-clone run of commit 949a3fb, with KLU, the light model read, the timing bench and the drawn cell but still the 5 ps read cap, seven offset reads and six runs at a time, took 224 CPU minutes and 45 minutes on the clock, with up to four other runs on the machine beside it.
+A machine may have only 2 cores, where CI must still finish within 120 minutes, so a clean clone's `.ci/run` must use at most 180 CPU minutes (user time of the whole run, from `/usr/bin/time -v`). The clean-clone run of commit b6dbfdb took 239 CPU minutes with nothing else running. The clean-clone run of commit 34ce155, with the levers below and the drawn cell, took **172.7 CPU minutes** (10362 s of user time, 135 s of system time) and 47.6 minutes on the clock on 8 cores, four runs at a time, with nothing else running (`/usr/bin/time -v bash .ci/run` with an empty HOME, run of 2026-12-26). All three configurations ran in it: the read path's (39.4 minutes of spec and 4.9 of its three planted faults on the clock), the slice's with its 30 offset samples (2.7 minutes), and the bit cells'. On 2 cores that CPU time alone is about 87 minutes on the clock (an estimate; no 2-core run was made). An earlier clean-clone run of commit 949a3fb, with the 5 ps read cap, seven offset reads, the strobe bench without KLU and six runs at a time, took 224 CPU minutes with up to four other runs beside it.
 
 Each lever was timed at ss_1v62_m40 before it was chosen (signoff sim of the bench under `/usr/bin/time -v`, runs of 2026-12-26, with other benches running beside them, so a pair run side by side is the fair comparison):
 
