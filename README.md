@@ -456,7 +456,7 @@ ngspice caps its time step at the first .tran argument, and the figures follow t
 | strobe, ss_1v62_m40, schematic cell | CI: 10 ps | steps 172.39 / 177.08 ps, code 0 0.432 mV, code 1 3.287 mV, step a code 20.739 / 22.340 mV | 759 s | 1.85 GB |
 | strobe, ss_1v62_m40, schematic cell | 5 ps | steps 172.28 / 176.91 ps (-0.06% / -0.10%), code 0 0.433 mV, code 1 3.257 mV (-0.03 mV), step a code 20.752 / 22.390 mV (+0.06% / +0.22%) | 1174 s | 1.85 GB |
 
-Access and read energy move by less than 0.3% and the differentials by less than 1% in both benches at both corners. With the schematic cell, the read bench's earlier 5 ps cap against 2 ps moved access by 0.03% and the least differential by 0.2% at tt_1v80_25 (the design review's runs), and against 2.5 ps by 0.03% at most at ss_1v62_m40. The strobe pairs were run with the schematic cell, before the cell was drawn. The near-zero figures move by about 0.1 mV (code 1 at the commit point by 1.3% of its 8 mV at tt_1v80_25), far inside their limits of 2 and 15 mV, and every row passes at both settings. No coarser step held: a 20 ps cap with trtol=1 gave a least differential 1.3% low at tt_1v80_25, because ngspice's default chgtol of 1e-14 C sets the truncation tolerance on nodes of a few fF, and a 50 ps cap with reltol=1e-4 moved it by 3.1% at ss_1v62_m40 when halved (in the first read after the writes, so we take it to be the precharge tail). The noise bench keeps its .noise and 1 ps .tran without options, because KLU breaks .noise.
+Access and read energy move by less than 0.3% and the differentials by less than 1% in both benches at both corners. With the schematic cell, the read bench's earlier 5 ps cap against 2 ps moved access by 0.03% and the least differential by 0.2% at tt_1v80_25 (the design review's runs), and against 2.5 ps by 0.03% at most at ss_1v62_m40. The strobe pairs were run with the schematic cell, before the cell was drawn. The near-zero figures move by about 0.1 mV (code 1 at the commit point by 1.3% of its 8 mV at tt_1v80_25), far inside their limits of 2 and 15 mV, and every row passes at both settings. No coarser step held: a 20 ps cap with trtol=1 gave a least differential 1.3% low at tt_1v80_25, because ngspice's default chgtol of 1e-14 C sets the truncation tolerance on nodes of a few fF, and a 50 ps cap with reltol=1e-4 moved it by 3.1% at ss_1v62_m40 when halved (in the first read after the writes, so we take it to be the precharge tail). The noise bench's 1 ps .tran, which only times the integration window for its .noise, has no options line and so runs at ngspice's default tolerances (reltol 1e-3, trtol 7) without KLU, which breaks .noise.
 
 Access time along the se path at code 7, 50% to 50%, from the strobe bench (CI run, extracted slice), against the plan's table:
 
