@@ -429,7 +429,7 @@ Each bench at one corner, with the CI setting of this tree (signoff sim, user ti
 
 | Bench | What it runs | Runs in CI | CPU at one corner | Peak memory |
 |---|---|---|---|---|
-| read | whole path, rows 0 and 15, 4 writes and 5 reads, extracted slice and cells, 5 ps, KLU | 5 corners | 548 s at tt_1v80_25, 530 s at ss_1v62_m40 (7 ps); 589 to 626 s a corner on the clock in the CI run on commit 34ce155 | 2.9 GB |
+| read | whole path, rows 0 and 15, 4 writes and 5 reads, extracted slice and cells, 5 ps, KLU | 5 corners | 548 s at tt_1v80_25, 530 s at ss_1v62_m40 (7 ps); 589 to 639 s a corner on the clock in the CI run on commit 34ce155 | 2.9 GB |
 | model | three block runs and a read of row 9 with the light array, extracted slice and cells, the model in Icarus | 5 corners | 697 s at ss_1v62_m40 (KLU, row 0 read) | 2.9 GB, 1.9 GB with the light read |
 | strobe | control, timing, decoder, the drawn slice and the other 12 columns, row 9 and two full columns of cells, one cycle a code, 10 ps, KLU | 5 corners | 270 to 492 s a corner on the clock in the CI run on commit 34ce155, four runs at a time | 1.8 GB |
 | timing | the timing path alone with its loads, one read a code, 10 ps, KLU | 5 corners, and 5 more in the timing fault | 70 to 102 s | 0.66 GB |
