@@ -443,7 +443,7 @@ Each bench at one corner, with the CI setting of this tree (signoff sim, user ti
 
 ### Convergence
 
-ngspice caps its time step at the first .tran argument, and the figures follow that cap, so every transient deck states its cap and its options. The read decks take theirs from one place, rusense/readdeck.py. KLU changed no printed figure of the read, strobe, powerup or cell benches. The CI setting against half the step or less (signoff sim at one corner with the extracted slice, runs of 2026-12-26; the strobe runs with KLU, which printed the same figures as the default solver;):
+ngspice caps its time step at the first .tran argument, and the figures follow that cap, so every transient deck states its cap and its options. The read decks take theirs from one place, rusense/readdeck.py. KLU changed no printed figure of the read, strobe, powerup or cell benches. The CI setting against half the step, at one corner each with the extracted slice and cells (signoff sim, or the clean-clone CI run where a row says so; runs of 2026-12-26):
 
 | Bench, corner | Setting | Figures | CPU | Memory |
 |---|---|---|---|---|
@@ -451,12 +451,12 @@ ngspice caps its time step at the first .tran argument, and the figures follow t
 | read, ss_1v62_m40, drawn cell | 3.5 ps, KLU | errors 0, access 3.4848 ns (-0.03%), least differential 143.22 mV (+0.13%), energy 9.6148 pJ (0.00%) | 932 s | 2.9 GB |
 | read, tt_1v80_25, drawn cell | CI: 7 ps, KLU | errors 0, access 2.3649 ns, least differential 113.46 mV, energy 12.176 pJ | 548 s | 2.9 GB |
 | read, tt_1v80_25, drawn cell | 3.5 ps, KLU | errors 0, access 2.3634 ns (-0.06%), least differential 113.89 mV (+0.38%), energy 12.173 pJ (-0.02%) | 902 s | 2.9 GB |
-| strobe, tt_1v80_25, schematic cell | CI: 10 ps | steps 114.64 / 117.74 ps, code 0 0.441 mV, code 1 at the commit point 8.032 mV, step a code 17.645 / 18.883 mV | 293 s | 1.85 GB |
-| strobe, tt_1v80_25, schematic cell | 5 ps | steps 114.42 / 117.85 ps (-0.19% / +0.09%), code 0 0.453 mV, code 1 8.133 mV (+0.10 mV), step a code 17.794 / 18.900 mV (+0.84% / +0.09%) | 477 s | 1.85 GB |
-| strobe, ss_1v62_m40, schematic cell | CI: 10 ps | steps 172.39 / 177.08 ps, code 0 0.432 mV, code 1 3.287 mV, step a code 20.739 / 22.340 mV | 759 s | 1.85 GB |
-| strobe, ss_1v62_m40, schematic cell | 5 ps | steps 172.28 / 176.91 ps (-0.06% / -0.10%), code 0 0.433 mV, code 1 3.257 mV (-0.03 mV), step a code 20.752 / 22.390 mV (+0.06% / +0.22%) | 1174 s | 1.85 GB |
+| strobe, tt_1v80_25, drawn cell | CI: 10 ps, KLU (clean-clone CI on commit 34ce155) | steps 114.49 / 118.17 ps, code 0 0.386 mV, code 1 at the commit point 5.555 mV, step a code 17.473 / 17.960 mV | 286 s on the clock | 1.8 GB |
+| strobe, tt_1v80_25, drawn cell | 5 ps, KLU | steps 114.43 / 117.95 ps (-0.05% / -0.18%), code 0 0.393 mV (+0.006 mV), code 1 5.550 mV (-0.006 mV), step a code 17.474 / 18.012 mV (+0.01% / +0.29%) | 465 s | 1.8 GB |
+| strobe, ss_1v62_m40, drawn cell | CI: 10 ps, KLU (clean-clone CI on commit 34ce155) | steps 172.35 / 177.10 ps, code 0 0.371 mV, code 1 0.542 mV, step a code 19.891 / 21.840 mV | 492 s on the clock | 1.8 GB |
+| strobe, ss_1v62_m40, drawn cell | 5 ps, KLU | steps 172.28 / 176.97 ps (-0.04% / -0.07%), code 0 0.372 mV (+0.001 mV), code 1 0.507 mV (-0.035 mV), step a code 19.920 / 21.846 mV (+0.15% / +0.03%) | 696 s | 1.8 GB |
 
-Access and read energy move by less than 0.3% and the differentials by less than 1% in both benches at both corners. With the schematic cell, the read bench's earlier 5 ps cap against 2 ps moved access by 0.03% and the least differential by 0.2% at tt_1v80_25 (the design review's runs), and against 2.5 ps by 0.03% at most at ss_1v62_m40. The strobe pairs were run with the schematic cell, before the cell was drawn. The near-zero figures move by about 0.1 mV (code 1 at the commit point by 1.3% of its 8 mV at tt_1v80_25), far inside their limits of 2 and 15 mV, and every row passes at both settings. No coarser step held: a 20 ps cap with trtol=1 gave a least differential 1.3% low at tt_1v80_25, because ngspice's default chgtol of 1e-14 C sets the truncation tolerance on nodes of a few fF, and a 50 ps cap with reltol=1e-4 moved it by 3.1% at ss_1v62_m40 when halved (in the first read after the writes, so we take it to be the precharge tail). The noise bench's 1 ps .tran, which only times the integration window for its .noise, has no options line and so runs at ngspice's default tolerances (reltol 1e-3, trtol 7) without KLU, which breaks .noise.
+Access and read energy move by less than 0.3% and the differentials by less than 1% in both benches at both corners. With the schematic cell, the read bench's earlier 5 ps cap against 2 ps moved access by 0.03% and the least differential by 0.2% at tt_1v80_25 (the design review's runs), and against 2.5 ps by 0.03% at most at ss_1v62_m40. The near-zero figures move by 0.04 mV at most, far inside their limits of 2 and 15 mV, and every row passes at both settings. With the schematic cell the same strobe pairs moved the margin step a code by 0.84% at most and code 1 by 0.1 mV. No coarser step held: a 20 ps cap with trtol=1 gave a least differential 1.3% low at tt_1v80_25, because ngspice's default chgtol of 1e-14 C sets the truncation tolerance on nodes of a few fF, and a 50 ps cap with reltol=1e-4 moved it by 3.1% at ss_1v62_m40 when halved (in the first read after the writes, so we take it to be the precharge tail). The noise bench's 1 ps .tran, which only times the integration window for its .noise, has no options line and so runs at ngspice's default tolerances (reltol 1e-3, trtol 7) without KLU, which breaks .noise.
 
 Access time along the se path at code 7, 50% to 50%, from the strobe bench (CI run, extracted slice), against the plan's table:
 
