@@ -1,4 +1,4 @@
-rusense timing path: se_in and data wordline gate after rep_en at each strobe code, and the lead a code gains
+rusense timing path: se_in and data wordline gate after rep_en at each strobe code, and the advance a code gains
 .include $ROOT/benches/lib/drivers.spice
 .include $ROOT/netlist/rs_timing.spice
 .include $ROOT/netlist/rs_decoder.spice
@@ -112,7 +112,7 @@ end
 
 * FIGURES
 * T is the strobe line's step over codes 0 to 7, T - delta the wordline
-* line's over codes 1 to 7, and delta the lead of se over the data wordline
+* line's over codes 1 to 7, and delta the advance of se over the data wordline
 * that each code from 2 to 7 adds to the one before.
 if vecmin(ran) > 0
   let se_ps = se_time * 1e12

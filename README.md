@@ -54,7 +54,7 @@ Every figure here is from ngspice on the kit's transistors, except the sequencer
 | differential at se in a code 0 read, mV | at most 2 (own row) | 0.39 | 0.37 | 0.46 | 0.26 | 0.49 | CI, strobe, extracted slice and cells |
 | differential at the commit point at code 1, size, mV | at most 15 (own row) | 5.56 | 0.54 | 7.04 | 6.03 | 7.33 | CI, strobe, extracted slice and cells |
 | differential a code adds at the commit point, codes 1 to 7, mV | 10 to 30 (own rows) | 17.5 to 18.0 | 19.9 to 21.8 | 25.2 to 27.4 | 13.2 to 14.2 | 20.9 to 21.9 | CI, strobe, extracted slice and cells |
-| lead a code adds to se_in over the data wordline, least, ps | at least 13 (own row) | 41.4 | 63.5 | 32.9 | 47.9 | 34.5 | CI, timing, extracted replica cells |
+| advance a code gives se_in over the data wordline, least, ps | at least 13 (own row) | 41.4 | 63.5 | 32.9 | 47.9 | 34.5 | CI, timing, extracted replica cells |
 | pre_n falls after the later wordline, ps | at least 0 (own row) | 128 | 189 | 79 | 157 | 101 | CI, strobe, extracted slice and cells |
 | cycles whose strobe moved when code changed 300 ps after the edge | 0 (own row) | 0 | 0 | 0 | 0 | 0 | CI, strobe, extracted slice and cells |
 | done before the next edge at code 7, 3 ns period | 1 (own row) | 1 | 1 | 1 | 1 | 1 | CI, strobe, extracted slice and cells |
@@ -116,7 +116,7 @@ se time after the clock and the data-bitline differential at the commit point ag
 Without mismatch code 1 reads right with its 8 mV, so a die fails code 1 when one of its columns has an offset of about that size against the data. The same bench also prints the differential at se's 50% point, which does not rise steadily over codes 1 to 3 (14.4, 6.9 and 18.9 mV at tt_1v80_25). The rows use the commit point, where the amplifier has taken its input.
 
 
-The timing bench (benches/timing.sp) runs the timing path alone, driven as the control drives it in a read and loaded by the se driver and the decoder, and reads once at each code. It gives the strobe step T, the wordline line's step T - delta and the lead over the data wordline that each code adds to se_in (delta). The project's row code_lead_min holds that lead to at least 13 ps at every corner: at ff_1v98_m40, where the commit-point differential grows fastest, a code adds about 0.77 mV a ps of lead (25.7 to 28.1 mV in the strobe bench for 33 to 36 ps here), so a smaller lead could not give margin_step_min's 10 mV at any corner. Before the cell was drawn the least lead was 41.2, 63.6, 33.3, 47.9 and 34.5 ps at tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40 (signoff sim, runs of 2026-12-26). The planted fault tests/faults/wordline_line_strobe_step.patch gives the wordline line the strobe line's steps, and the timing bench then gives -0.08 to -0.02 ps, so code_lead_min fails at every corner. The fault reruns only this bench, about a sixth of the strobe bench's CPU.
+The timing bench (benches/timing.sp) runs the timing path alone, driven as the control drives it in a read and loaded by the se driver and the decoder, and reads once at each code. It gives the strobe step T, the wordline line's step T - delta and the advance over the data wordline that each code adds to se_in (delta). The project's row code_lead_min holds that advance to at least 13 ps at every corner: at ff_1v98_m40, where the commit-point differential grows fastest, a code adds about 0.77 mV a ps of advance (25.7 to 28.1 mV in the strobe bench for 33 to 36 ps here), so a smaller advance could not give margin_step_min's 10 mV at any corner. Before the cell was drawn the least advance was 41.2, 63.6, 33.3, 47.9 and 34.5 ps at tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40 (signoff sim, runs of 2026-12-26). The planted fault tests/faults/wordline_line_strobe_step.patch gives the wordline line the strobe line's steps, and the timing bench then gives -0.08 to -0.02 ps, so code_lead_min fails at every corner. The fault reruns only this bench, about a sixth of the strobe bench's CPU.
 
 ## Margin readout
 

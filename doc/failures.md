@@ -263,3 +263,8 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Seen: with the drawn and extracted bit cell in every bench, the read bench gave 12.17 pJ at tt_1v80_25 against the 12 pJ of read_energy, where the schematic cell gave 11.96 pJ (clean-clone CI runs on commits 949a3fb and b6dbfdb). Access rose from 2.340 to 2.364 ns at tt_1v80_25 and from 3.451 to 3.485 ns at ss_1v62_m40, and the least differential at sf_1v62_125 fell from 93.0 to 80.4 mV, all still within their rows.
 - Cause: each extracted cell brings 0.61 fF of bitline and 1.24 fF of wordline wire, 3.3 fF more on each bitline and 10.3 fF more on each wordline than the 2.0 um pitch estimate, and 20.6 fF more on the replica wordline, whose strap runs down the column in m2. The extracted devices carry no source and drain resistance, so the cell also reads 4 to 5% more current. The split between these was not run apart (the energy bench was not run with the drawn cell).
 - Status: open, in signoff/pending as read_energy. No attempt has been made yet. The energy bench with the drawn cell comes first, then the amplifiers and the control, which the architecture names as the largest blocks.
+
+## Bit cell columns too close across the joint
+- Seen: the first drawing of rs_bitcell passed Magic's DRC alone and in a tile, but KLayout's deck reported nsdm.1 and psdm.1 (0.38 um implant spacing) across the joint between two columns of cells (scratch tile of 2 columns by 3 rows). A tile with rows placed one on another without mirroring failed ndiff to n-well and n-well spacing in both tools.
+- Cause: the n diffusions of the access and pull-down devices sat 0.015 um too near the cell's side, where the next column's p implant begins, and the cell's top and bottom edges are only legal against their own mirror image.
+- Fix: the n columns moved 0.015 um inward, and rows are to be mirrored, so that neighbours share the bitline contacts and the n-well tap. Both tiles are then clean in Magic and KLayout. The tiles are scratch checks; no committed check abuts cells until the array is drawn.
