@@ -68,10 +68,17 @@ def supplies(blocks):
     return [supply(block) for block in blocks]
 
 
+# The light array holds a few rows for the strobe, powerup and model benches,
+# under the same subcircuit names as the whole array.
+LIGHT = ("rs_array_light.spice",)
+
+
 def read_levels(folder=LEVELS):
     """Subcircuits of the SPICE levels: name -> (ports, element lines), continuations joined."""
     levels = {}
     for path in sorted(folder.glob("*.spice")):
+        if path.name in LIGHT:
+            continue
         current = None
         for raw in path.read_text().splitlines():
             line = raw.strip()
@@ -82,6 +89,8 @@ def read_levels(folder=LEVELS):
                 continue
             words = line.split()
             if words[0].lower() == ".subckt":
+                if words[1] in levels:
+                    raise EnergyDeckError(f"{path.name}: {words[1]} is defined twice")
                 current = (words[2:], [])
                 levels[words[1]] = current
             elif words[0].lower() == ".ends":

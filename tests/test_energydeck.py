@@ -65,3 +65,12 @@ def test_deck_takes_the_read_bench_transient_setting():
     tran = [index for index, line in enumerate(lines) if line.startswith(".tran")]
     assert len(tran) == 1
     assert lines[tran[0]:tran[0] + 2] == readdeck.transient(12.05)
+
+
+def test_a_level_defined_twice_fails():
+    with pytest.raises(energydeck.EnergyDeckError, match="defined twice"):
+        energydeck.read_levels(CASES / "twice")
+
+
+def test_the_light_array_is_left_out():
+    assert energydeck.read_levels(CASES / "light") == energydeck.read_levels(CASES / "good")

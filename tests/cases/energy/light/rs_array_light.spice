@@ -1,0 +1,2 @@
+.subckt rs_timing rep_en vdd vss
+.ends rs_timing
