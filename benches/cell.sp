@@ -36,6 +36,10 @@ vbl_kick bl_kick vss {vdd - 0.9}
 vblb_kick blb_kick vss {vdd - 0.9}
 xkick wl bl_kick blb_kick vdd vss rs_bitcell
 
+* The supply and the held bitlines start up, so that the first step under uic
+* kicks no storage node through its capacitance.
+.ic v(vdd)={vdd} v(bl_read)={vdd} v(blb_read)={vdd} v(rbl_read)={vdd}
+.ic v(bl_write)={vdd} v(blb_write)={vdd} v(bl_kick)={vdd - 0.9} v(blb_kick)={vdd - 0.9}
 .ic v(xread.q)=0 v(xread.qb)={vdd}
 .ic v(xwrite.q)={vdd} v(xwrite.qb)=0
 .ic v(xkick.q)=0 v(xkick.qb)={vdd}

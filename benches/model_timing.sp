@@ -181,6 +181,7 @@ xddin15 0 din15 vdrv 0 tb_buf
 
 * STATE AT START
 * Idle control, and row 0 holding the read bench's first word, 0x5555.
+.ic v(vdd)={vdd} v(vdrv)={vdd}
 .ic v(xctl.act_state)=0 v(xctl.keep)={vdd}
 .ic v(xr0c0.q)={vdd} v(xr0c0.qb)=0
 .ic v(xr0c1.q)=0 v(xr0c1.qb)={vdd}

@@ -189,6 +189,7 @@ def deck(levels=None):
         "",
         "* CONTROL IDLE AND ARRAY PRESET",
         ".ic v(xtop.xctl.act_state)=0 v(xtop.xctl.keep)={vdd}",
+        *readdeck.supplies_up([*supplies(blocks), "vdrv"]),
         *readdeck.preset_lines(range(readdeck.WORDS), contents),
     ]
     lines += [

@@ -61,6 +61,14 @@ def checkerboard(row, inverse=False):
     return word ^ 0xFFFF if inverse else word
 
 
+def supplies_up(nodes):
+    """.ic of the supply nodes: under uic a supply that steps from 0 at the first
+    step would kick every preset node through its capacitance."""
+    if not nodes:
+        raise ValueError("no supply node to start up")
+    return [".ic " + " ".join(f"v({node})={{vdd}}" for node in nodes)]
+
+
 def transient(stop_ns):
     """The .tran and .options lines of a run that starts from the preset state."""
     if not stop_ns > 0:
@@ -288,6 +296,7 @@ def deck(rows, title, code=DEFAULT_CODE, light=False):
         "",
         "* CONTROL IDLE",
         ".ic v(xtop.xctl.act_state)=0 v(xtop.xctl.keep)={vdd}",
+        *supplies_up(["vdd", "vdrv"]),
         "",
         "* ARRAY PRESET",
         "* Written rows only hold the inverse of their first write, so every write",

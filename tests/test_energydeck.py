@@ -74,3 +74,12 @@ def test_a_level_defined_twice_fails():
 
 def test_the_light_array_is_left_out():
     assert energydeck.read_levels(CASES / "light") == energydeck.read_levels(CASES / "good")
+
+
+def test_deck_starts_every_supply_up():
+    levels = energydeck.read_levels(CASES / "good")
+    ic = [line for line in energydeck.deck(levels).splitlines() if line.startswith(".ic v(sup_")]
+    assert len(ic) == 1
+    for block in ("amplifiers", "control", "registers", "strobe", "replica"):
+        assert f"v(sup_{block})={{vdd}}" in ic[0]
+    assert "v(vdrv)={vdd}" in ic[0]

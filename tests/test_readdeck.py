@@ -283,3 +283,14 @@ def test_transient_lines():
 def test_transient_refuses_a_run_that_does_not_advance(stop_ns):
     with pytest.raises(ValueError):
         readdeck.transient(stop_ns)
+
+
+def test_decks_start_with_the_supplies_up():
+    deck = readdeck.deck([0, 15], "rusense read: rows 0 and 15").splitlines()
+    assert ".ic v(vdd)={vdd} v(vdrv)={vdd}" in deck
+    assert readdeck.supplies_up(["sup_a", "vdrv"]) == [".ic v(sup_a)={vdd} v(vdrv)={vdd}"]
+
+
+def test_supplies_up_needs_a_node():
+    with pytest.raises(ValueError):
+        readdeck.supplies_up([])
