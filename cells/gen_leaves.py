@@ -44,6 +44,7 @@ STOP_CHAIN = [(0.84, 0.42), (1.68, 0.84), (4.0, 2.0)]   # three inverters after 
 
 # CONTROL
 REGISTER_OUTPUT = dict(wp=1.68, wn=0.84)
+KEEPER = dict(wp=0.42, l=0.5)
 DELAY = dict(wp=0.84, wn=0.42, l=0.15)            # done's inverters; act must clear before a 3 ns edge at ss_1v62_m40
 PRECHARGE_DELAY = dict(wp=0.84, wn=0.42, l=0.25)
 PULSE_INVERTERS = 5
@@ -146,10 +147,14 @@ def register():
     sch = Schematic("rs_register", GENERATOR)
     sch.pins(["d", "open", "closed"], ["q"])
     sch.mos("n", 0.42, 0.15, "store", "open", "d", "input gate")
-    sch.mos("p", 0.84, 0.15, "store", "closed", "d", "input gate")
+    sch.mos("p", 0.42, 0.15, "store", "closed", "d", "input gate, minimum width: open and closed switch every cycle")
     inverter(sch, "store", "store_b", why="keeper and output inverter", **SMALL_INVERTER)
-    sch.mos("p", 0.42, 0.15, "keep_p", "store_b", "vdd", "weak keeper")
-    sch.mos("p", 0.42, 0.15, "store", "open", "keep_p", "weak keeper")
+
+    # Only the keeper's nmos is clocked, so open carries one gate of each of
+    # the 24 latches and closed two. The input gate's nmos overdrives the
+    # long keeper pmos, but its minimum pmos cannot write a 1 against an
+    # unclocked keeper nmos.
+    sch.mos("p", KEEPER["wp"], KEEPER["l"], "store", "store_b", "vdd", "weak keeper, long channel, not clocked")
     sch.mos("n", 0.42, 0.15, "store", "closed", "keep_n", "weak keeper")
     sch.mos("n", 0.42, 0.15, "keep_n", "store_b", "vss", "weak keeper")
     inverter(sch, "store_b", "q", why="drives the wire to its block", **REGISTER_OUTPUT)
@@ -179,27 +184,28 @@ def control_core():
     nand(sch, ["se_in", "se_in_late"], "done_b", why="done falls with se_in", wp=0.84, wn=0.84)
 
     sch.section("ACT BUFFERS")
-    inverter(sch, "act_state", "act_b", why="act and the precharge delay", wp=4.0, wn=2.0)
-    inverter(sch, "act_b", "act", why="se driver, replica gate and the register gate", wp=8.0, wn=4.0)
+    inverter(sch, "act_state", "act_b", why="act, rep_en and the precharge delay", wp=4.0, wn=2.0)
+    inverter(sch, "act_b", "act", why="se driver, write enable and the register gate", wp=8.0, wn=4.0)
 
     # pre_n rises two gates after act_state and falls after the delayed copy
     # of act, past the fall of both wordlines.
     sch.section("PRECHARGE")
     chain(sch, "act_b", "act_late", PRECHARGE_INVERTERS, why="wordline fall margin", **PRECHARGE_DELAY)
-    nor(sch, ["act_late", "act_state"], "precharge", why="wide nmos, the timed fall into the pre_n driver", wp=6.0, wn=4.0)
-    inverter(sch, "precharge", "pre_n", why="17 precharges, line resets and wire; rep_en waits for its rise", wp=15.0, wn=7.5)
+    nor(sch, ["act_late", "act_state"], "precharge", why="wide nmos for the fall into the pre_n driver", wp=4.0, wn=2.5)
+    inverter(sch, "precharge", "pre_n", why="17 precharges, line resets and wire; not on the access path", wp=10.0, wn=5.0)
 
-    # rep_en waits for pre_n, so the replica precharge and the detector's
-    # clear are off before the replica wordline rises.
+    # rep_en rises beside act and pre_n, two gates after act_state, and the
+    # replica row gate and wordline driver add four more before rwl. That
+    # keeps the replica precharge and the detector's clear off before rwl
+    # rises without waiting for pre_n, whose rise is slowed by its load.
     sch.section("REPLICA ENABLE")
-    nand(sch, ["pre_n", "act"], "rep_en_b", why="pre_n next to the output, it arrives last", wp=1.68, wn=1.68)
-    inverter(sch, "rep_en_b", "rep_en", why="replica NAND3 and wire", wp=2.0, wn=1.0)
+    inverter(sch, "act_b", "rep_en", why="replica row gate and wire, a light load beside act", wp=2.0, wn=1.0)
 
     # The registers close two gates after clk rises, inside the 300 ps that a
     # code pin may change after the edge at ss_1v62_m40.
     sch.section("REGISTER GATE")
-    nor(sch, ["pre_n", "act", "clk"], "open", why="fast close and fast open", wp=5.0, wn=2.0)
-    inverter(sch, "open", "closed", why="24 latches", wp=3.0, wn=1.5)
+    nor(sch, ["pre_n", "act", "clk"], "open", why="fast close and fast open, 24 input gates and wire", wp=3.0, wn=1.5)
+    inverter(sch, "open", "closed", why="24 input gates and wire", wp=2.0, wn=1.0)
 
     sch.section("WRITE AND READ ENABLES")
     nand(sch, ["write", "act"], "wen_b", why="series nmos", wp=0.84, wn=0.84)

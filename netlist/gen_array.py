@@ -5,10 +5,11 @@ import sys
 ROWS = 16
 COLUMNS = 16
 # k, replica cells whose wordline is rwl. Both delay lines start at the
-# detector, so k sets only how soon the detector trips. The whole replica
-# row reads, because the rising rwl kicks rbl above vdd through the long
-# access devices and more cells pull it back sooner.
-REPLICA_CELLS_ON = 16
+# detector, so k sets only how soon the detector trips. Half the column
+# reads: rwl then carries half the gates and strap, and rises sooner, so
+# the detector came only 25 ps later than with 16 at ss_1v62_m40 (timing
+# bench).
+REPLICA_CELLS_ON = 8
 
 # The light array of the benches that read one row: every column carries
 # that row, and the first LIGHT_FULL_COLUMNS columns carry all 16 rows.
@@ -70,17 +71,13 @@ def replica_lines(cells_on):
         lines.append(f"xrep{index} rwl rbl vdd vss rs_replica_cell")
     lines.append("")
 
-    # The idle cells only add their junction load, so rbl matches a data bitline.
+    # The idle cells only add their junction load, so rbl matches a data
+    # bitline. rwl carries no dummy load: both lines start at the detector,
+    # so rwl need not match a data wordline, and every cell on it costs read
+    # energy.
     lines.append(f"* IDLE CELLS ({ROWS - cells_on})")
     for index in range(cells_on, ROWS):
         lines.append(f"xrep{index} vss rbl vdd vss rs_replica_cell")
-    lines.append("")
-
-    # The rest of the replica row loads rwl as a data row loads its wordline.
-    # Their cells sit on vss in place of a bitline, so no current flows.
-    lines.append(f"* DUMMY CELLS ON RWL ({COLUMNS - cells_on})")
-    for index in range(cells_on, COLUMNS):
-        lines.append(f"xdummy{index} rwl vss vdd vss rs_replica_cell")
     lines.append(".ends rs_replica_column")
     return lines
 

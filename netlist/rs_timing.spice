@@ -6,9 +6,9 @@
 .subckt rs_timing rep_en act pre_n wen cs0 cs1 cs2 cw0 cw1 cw2 se_in wlg vdd vss
 
 * REPLICA PATH
-* The replica row gate is a data row gate with act in place of the
-* predecoded address, so the replica wordline falls with act.
-xrgate rep_en act vdd rsel vdd vss rs_row_gate
+* The replica row gate is a data row gate with its address inputs tied high,
+* so rwl follows rep_en, which rises and falls with act.
+xrgate rep_en vdd vdd rsel vdd vss rs_row_gate
 xrwl rsel rwl vdd vss rs_wl_driver
 xrep rwl rbl vdd vss rs_replica_column
 xpre pre_n rbl rbl_dummy vdd rs_precharge
