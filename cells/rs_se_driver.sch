@@ -63,14 +63,14 @@ C {lab_pin.sym} 1380 -100 0 0 {name=l37 lab=chain_1}
 C {lab_pin.sym} 1420 -130 0 0 {name=l38 lab=chain_2}
 C {lab_pin.sym} 1420 -70 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1420 -100 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=M11 W=30.6 L=0.15 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -300 0 0 {name=M11 W=20.4 L=0.15 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 -300 0 0 {name=l41 lab=chain_2}
 C {lab_pin.sym} 1720 -330 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 1720 -270 0 0 {name=l43 lab=se}
 C {lab_pin.sym} 1720 -300 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -100 0 0 {name=M12 W=15.3 L=0.15 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -100 0 0 {name=M12 W=10.2 L=0.15 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 -100 0 0 {name=l45 lab=chain_2}
 C {lab_pin.sym} 1720 -130 0 0 {name=l46 lab=se}
 C {lab_pin.sym} 1720 -70 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1720 -100 0 0 {name=l48 lab=vss}
-T {2.5, 5 and 15.3 units of 2/1 um. The last stage is more than the 11.6 units that make size picks for 16 amplifiers and the trunk (149.9 fF): while se slews the amplifiers' precharge devices and tail conduct together, and a driver of 10.96 units drew 0.5 pJ a read more (energy bench at tt). The first two stages are 2.5 and 1.3 times the first cut, as the drawn column hangs 8 and 11 fF of wire on their outputs: with 1 and 3.9 units se came 339 ps after se_in at tt with the extracted slice, against 231 ps in the schematic} 1060 -380 0 0 0.2 0.2 {}
+T {2.5, 5 and 10.2 units of 2/1 um, the last in 12 fingers. The last stage is near the 11.6 units that make size picks for 16 amplifiers and the trunk (149.9 fF). The amplifiers' 0.84 um precharge devices took load off se, so the stage came down from 15.3 units to keep se where it was against the data wordline: 15.3 units would bring se 7 ps earlier at tt and take that much differential from the bitlines. With the schematic columns and 1 um precharge devices, a driver of 10.96 units drew 0.5 pJ a read more than one of 15.3 (energy bench at tt), since the amplifiers' precharge devices and tail conduct together while se slews. The first two stages are 2.5 and 1.3 times the first cut, as the drawn column hangs 8 and 11 fF of wire on their outputs: with 1 and 3.9 units se came 339 ps after se_in at tt with the extracted slice, against 231 ps in the schematic} 1060 -380 0 0 0.2 0.2 {}

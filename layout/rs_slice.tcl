@@ -292,26 +292,30 @@ proc column {} {
   # pair nodes carry two. The gate contacts sit in the outer gaps, so out and
   # outb run on I2 and I3 with mirrored neighbours, and no column's output
   # runs beside another's.
-  set y [row n $y 1.25 0.25 {pA/I1 pA:tie pA/I1 out:spine:L:I2:dn outb/I3 out:spine:L:I2:dn pA/I1}]
+  set y [row n $y 1.25 0.15 {pA/I1 pA:tie pA/I1 out:spine:L:I2:dn outb/I3 out:spine:L:I2:dn pA/I1}]
   set y [expr {$y - 1.1}]
-  set y [row n $y 1.25 0.25 {pB/I4 outb:spine:R:I3:up out/I2 outb:spine:R:I3:up pB/I4 pB:tie:L pB/I4}]
+  set y [row n $y 1.25 0.15 {pB/I4 outb:spine:R:I3:up out/I2 outb:spine:R:I3:up pB/I4 pB:tie:L pB/I4}]
   set y [expr {$y - 0.55}]
-  set y [row n $y 1.25 0.25 {pB/I4 pB:tie:L pB/I4 outb:spine:R:I3:dn out/I2 outb:spine:R:I3:dn pB/I4}]
+  set y [row n $y 1.25 0.15 {pB/I4 pB:tie:L pB/I4 outb:spine:R:I3:dn out/I2 outb:spine:R:I3:dn pB/I4}]
   set y [expr {$y - 1.1}]
-  set y [row n $y 1.25 0.25 {pA/I1 out:spine:L:I2:up outb/I3 out:spine:L:I2:up pA/I1 pA:tie pA/I1}]
+  set y [row n $y 1.25 0.15 {pA/I1 out:spine:L:I2:up outb/I3 out:spine:L:I2:up pA/I1 pA:tie pA/I1}]
+
+  # Space for the 1.2 um that the 0.15 um latch gates gave back, so that the
+  # se rails below still pass between the driver's gate_b wires.
+  set y [expr {$y - 1.2}]
   set y [tap p [expr {$y - 0.35}] {L R}]
   band vss
   set y [expr {$y - 1.0}]
 
   # amplifier PMOS and output latch inverters
   set well_top [expr {$y + 0.75}]
-  set y [row p $y 0.5 0.15 {vdd/L,R se:rail:up pA/I1 se:rail:up vdd/L,R se:rail:up pB/I4 se:rail:up vdd/L,R}]
+  set y [row p $y 0.42 0.15 {vdd/L,R se:rail:up pA/I1 se:rail:up vdd/L,R se:rail:up pB/I4 se:rail:up vdd/L,R}]
   set y [expr {$y - 1.0}]
-  set y [row p $y 0.5 0.15 {vdd/L,R se:rail:up outb/I3 se:rail:up vdd/L,R se:rail:up out/I2 se:rail:up vdd/L,R}]
+  set y [row p $y 0.42 0.15 {vdd/L,R se:rail:up outb/I3 se:rail:up vdd/L,R se:rail:up out/I2 se:rail:up vdd/L,R}]
   set y [expr {$y - 0.3}]
-  set y [row p $y 1.5 0.15 {outb/I3 out:line:L:I2 vdd/L,R outb:line:R:I3 out/I2} 0.7]
+  set y [row p $y 1.0 0.15 {outb/I3 out:line:L:I2 vdd/L,R outb:line:R:I3 out/I2} 0.7]
   set y [expr {$y - 0.3}]
-  set y [row p $y 1.0 0.15 {
+  set y [row p $y 1.5 0.15 {
     vdd/L,R outb:line:R:I3 set/I1 outb:line:R:I3 vdd/L,R out:line:L:I2 reset/I4 out:line:L:I2 vdd/L,R} 0.7]
   set y [tap n [expr {$y - 0.35}] {L R}]
   rect nwell 0 [expr {$y - 0.2}] $pitch $well_top
@@ -335,12 +339,12 @@ proc column {} {
 
   # output latch PMOS
   set well_top [expr {$y + 0.5}]
-  set y [row p $y 1.0 0.15 {
+  set y [row p $y 0.5 0.15 {
     state_b/I2 set:line:L:I1 sa/ state:line:R:I3 vdd/R state_b:line:L:I2 sb/
     reset:line:R:I4 state/I3} 0.7]
   set y [expr {$y - 0.3}]
   set q {vdd/R reset:line:R:I4 sq/I3 state_b:line:L:I2 q/L state_b:line:L:I2 sq/I3 reset:line:R:I4}
-  set y [row p $y 0.75 0.15 [list {*}[times 2 $q] vdd/R] 0.7]
+  set y [row p $y 1.125 0.15 [list {*}[times 2 $q] vdd/R] 0.7]
   set y [tap n [expr {$y - 0.35}]]
   set bottom [expr {$y - 0.5}]
   rect nwell 0 [expr {$y - 0.2}] $pitch $well_top
@@ -403,7 +407,7 @@ proc driver {} {
   set y [expr {$y - 0.3}]
   set y [row p $y 2.5 0.15 [list {*}[times 2 {vdd/I6,I7 c1:spine:L:I4 c2/I5 c1:spine:L:I4}] vdd/I6,I7]]
   set y [expr {$y - 0.3}]
-  set y [row p $y 2.55 0.15 [list {*}[times 6 {vdd/I6,I7 c2:spine:L:I5 se/I1,I2 c2:spine:L:I5}] vdd/I6,I7]]
+  set y [row p $y 1.7 0.15 [list {*}[times 6 {vdd/I6,I7 c2:spine:L:I5 se/I1,I2 c2:spine:L:I5}] vdd/I6,I7]]
   set y [tap n [expr {$y - 0.35}] {I6 I7}]
   rect nwell 0 [expr {$y - 0.2}] $pitch $well_top
   band vdd
@@ -413,7 +417,7 @@ proc driver {} {
   # NMOS
   set y [tap p $y {I6 I7}]
   set y [expr {$y - 0.35}]
-  set y [row n $y 1.275 0.15 [list {*}[times 6 {vss/I6,I7 c2:spine:L:I5 se/I1,I2 c2:spine:L:I5}] vss/I6,I7]]
+  set y [row n $y 0.85 0.15 [list {*}[times 6 {vss/I6,I7 c2:spine:L:I5 se/I1,I2 c2:spine:L:I5}] vss/I6,I7]]
   set y [expr {$y - 0.3}]
   set y [row n $y 2.5 0.15 {vss/I6,I7 c1:spine:L:I4 c2/I5 c1:spine:L:I4 vss/I6,I7}]
   set y [expr {$y - 0.3}]
