@@ -264,9 +264,9 @@ proc column {} {
 
   # precharge
   set well_top [expr {$y + 0.5}]
-  set y [row p $y 0.625 0.15 {blb/R pre_n:rail:up vdd/I2,I3 pre_n:rail:up bl/L pre_n:rail:up vdd/I2,I3 pre_n:rail:up blb/R}]
+  set y [row p $y 0.42 0.15 {blb/R pre_n:rail:up vdd/I2,I3 pre_n:rail:up bl/L pre_n:rail:up vdd/I2,I3 pre_n:rail:up blb/R}]
   set y [expr {$y - 1.0}]
-  set y [row p $y 0.625 0.15 {bl/L pre_n:rail:up blb/R}]
+  set y [row p $y 0.42 0.15 {bl/L pre_n:rail:up blb/R}]
   foreach r $rails {
     lassign $r net y0 y1
     foreach name {I1 I4} { railvia $name $net [expr {($y0 + $y1) / 2.0}] }
