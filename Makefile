@@ -14,7 +14,7 @@ READ_RUNS := read_rows0 read_rows4 read_rows8 read_rows12
 READ_DECKS := build/read.sp $(addprefix build/,$(addsuffix .sp,$(READ_RUNS))) build/margin_0to7.sp \
   build/energy.sp build/offset_slice.sp
 
-.PHONY: all setup netlist size read mc energy crossings plots test check clean check-corner slice lvs pex slice-png march march-reset flow model compare margin bitcell bitcell-png
+.PHONY: all setup netlist size read mc energy crossings plots test check clean check-corner strobe-seeds slice lvs pex slice-png march march-reset flow model compare margin bitcell bitcell-png
 
 all: netlist
 
@@ -105,6 +105,20 @@ margin: check-corner netlist slice bitcell build/margin_$(MARGIN_TAG).sp
 	  --corner $(CORNER) $(MARGIN_DRAWS) || status=1;) \
 	$(PYTHON) -m rusense.margin $(MARGIN_OUT) --codes '$(CODE)' $(if $(MARGIN_DRAWS),--offsets $(MARGIN_OUT)/offset) \
 	  || status=1; \
+	exit $$status
+
+# STROBE OVER MISMATCH
+# The strobe bench at CORNER over fixed mismatch draws, outside CI, and one
+# row a draw. signoff seeds draw k with SEED*10000 + k, and takes 2 draws at
+# least, so SAMPLES=8 SEED=0 runs seeds 1 to 8 beside the run without mismatch.
+STROBE_SAMPLES := $(if $(filter command line,$(origin SAMPLES)),$(SAMPLES),8)
+STROBE_SEED := $(if $(SEED),$(SEED),0)
+STROBE_OUT := build/strobe_seeds/$(CORNER)_seed$(STROBE_SEED)
+strobe-seeds: check-corner netlist slice bitcell
+	status=0; \
+	/usr/bin/time -v signoff sim -j $(JOBS) --out $(STROBE_OUT) signoff/rusense.toml strobe \
+	  --corner $(CORNER) --samples $(STROBE_SAMPLES) --seed $(STROBE_SEED) || status=1; \
+	$(PYTHON) -m rusense.strobeseeds $(STROBE_OUT) $(CORNER) || status=1; \
 	exit $$status
 
 SAMPLES ?= 30

@@ -8,21 +8,21 @@ GENERATOR = "gen_leaves.py"
 
 # DELAY LINES (W and L in um)
 DETECTOR = dict(wp=6.0, wn=0.42)                  # NOR2 on rbl, drives both lines
-# The stages are half the first cut's size (NAND 0.84/1.68, inverter 2.5/0.84)
-# for read energy: the two lines drew 2.33 pJ a read at that size and 1.63 pJ
-# at this one (energy bench at tt).
-STAGE_NAND = dict(wp=0.42, wn=0.84, l=0.15)     # only the rising tap is timed
-STAGE_INVERTER = dict(wp=1.26, wn=0.42, l=0.15)
-# A MOS capacitor pair, not an inverter: no output node to charge and no
-# current through it while the tap slews. Its size sets delta, and so both the
-# differential a code adds and the access time at code 7. 0.84/0.42 left less
-# than 10 mV a code at ss_1v62 and 125 C, and 1.15/0.575 took the access at
-# ss_1v62_m40 to 3.56 ns until the se driver's first stages were widened for
-# the drawn column's wiring (strobe and read benches, extracted slice).
-STEP_LOAD = dict(wp=1.15, wn=0.575)              # one unit of the strobe line's extra load
+# The timed edges of a stage are the NAND's fall, into the step loads in the
+# strobe line, and the inverter's rise into the next stage and a select gate.
+# The NAND's nmos pair is twice the first size and the inverter's pmos about
+# 1.6 times, for matching: with 0.84 and 1.26 one stage's delay moved by 3 to
+# 7 ps over mismatch draws at sf_1v62_125 (timing path, node by node).
+STAGE_NAND = dict(wp=0.42, wn=1.68)               # pmos only resets
+STAGE_INVERTER = dict(wp=2.0, wn=0.42)            # nmos only resets
+# An nmos gate on the stage's NAND output, which an nmos pulls down, so delta
+# follows the nmos as the cell current does, where a load on the tap followed
+# the pmos: sf_1v62_125 then gained against ff_1v98_m40. Its size sets delta,
+# and so both the differential a code adds and the access time at code 7.
+STEP_LOAD = dict(wn=4.6)                          # two units a tap
 # Only the rising tap is timed: the select NAND falls, the merge NAND rises,
 # the NOR falls and the output NAND rises. The other devices only reset.
-SELECT_NAND = dict(wp=0.84, wn=1.26)
+SELECT_NAND = dict(wp=0.84, wn=2.5)          # twice the first nmos, for matching
 MERGE_NAND = dict(wp=2.5, wn=1.26)
 MERGE_NOR = dict(wp=2.5, wn=3.0)
 OUTPUT_NAND = dict(wp=5.0, wn=2.0)
@@ -70,7 +70,7 @@ def detector():
 
 def delay_stage():
     sch = Schematic("rs_delay_stage", GENERATOR)
-    sch.pins(["in", "en"], ["out"])
+    sch.pins(["in", "en"], ["out", "gated"])
     nand(sch, ["in", "en"], "gated", why="in next to the output, held low while en is low", **STAGE_NAND)
     inverter(sch, "gated", "out", why="one step with the next stage and a select gate as load", **STAGE_INVERTER)
     return sch
@@ -79,8 +79,7 @@ def delay_stage():
 def step_load():
     sch = Schematic("rs_step_load", GENERATOR)
     sch.pins(["in"], [])
-    sch.mos("p", STEP_LOAD["wp"], 0.15, "vdd", "in", "vdd", "gate load, sets delta against the wordline line")
-    sch.mos("n", STEP_LOAD["wn"], 0.15, "vss", "in", "vss", "gate load, source and drain on its rail")
+    sch.mos("n", STEP_LOAD["wn"], 0.15, "vss", "in", "vss", "gate load on a falling node, sets delta against the wordline line")
     return sch
 
 

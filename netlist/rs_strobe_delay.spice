@@ -3,41 +3,34 @@
 xdetect rbl pre_n tap0 vdd vss rs_detector
 
 * DELAY LINE
-xstage1 tap0 pre_n tap1 vdd vss rs_delay_stage
-xstage2 tap1 pre_n tap2 vdd vss rs_delay_stage
-xstage3 tap2 pre_n tap3 vdd vss rs_delay_stage
-xstage4 tap3 pre_n tap4 vdd vss rs_delay_stage
-xstage5 tap4 pre_n tap5 vdd vss rs_delay_stage
-xstage6 tap5 pre_n tap6 vdd vss rs_delay_stage
-xstage7 tap6 pre_n tap7 vdd vss rs_delay_stage
+xstage1 tap0 pre_n tap1 tap1_gated vdd vss rs_delay_stage
+xstage2 tap1 pre_n tap2 tap2_gated vdd vss rs_delay_stage
+xstage3 tap2 pre_n tap3 tap3_gated vdd vss rs_delay_stage
+xstage4 tap3 pre_n tap4 tap4_gated vdd vss rs_delay_stage
+xstage5 tap4 pre_n tap5 tap5_gated vdd vss rs_delay_stage
+xstage6 tap5 pre_n tap6 tap6_gated vdd vss rs_delay_stage
+xstage7 tap6 pre_n tap7 tap7_gated vdd vss rs_delay_stage
 
 * Tap 7 drives no further stage, so it gets the input of one as a dummy load.
-xstage_dummy tap7 pre_n tap8 vdd vss rs_delay_stage
+xstage_dummy tap7 pre_n tap8 tap8_gated vdd vss rs_delay_stage
 
 * STEP LOADS
-* Each tap carries three load units more than in the wordline's line, which
-* sets delta, the difference of the two steps.
-xload1a tap1 vdd vss rs_step_load
-xload1b tap1 vdd vss rs_step_load
-xload1c tap1 vdd vss rs_step_load
-xload2a tap2 vdd vss rs_step_load
-xload2b tap2 vdd vss rs_step_load
-xload2c tap2 vdd vss rs_step_load
-xload3a tap3 vdd vss rs_step_load
-xload3b tap3 vdd vss rs_step_load
-xload3c tap3 vdd vss rs_step_load
-xload4a tap4 vdd vss rs_step_load
-xload4b tap4 vdd vss rs_step_load
-xload4c tap4 vdd vss rs_step_load
-xload5a tap5 vdd vss rs_step_load
-xload5b tap5 vdd vss rs_step_load
-xload5c tap5 vdd vss rs_step_load
-xload6a tap6 vdd vss rs_step_load
-xload6b tap6 vdd vss rs_step_load
-xload6c tap6 vdd vss rs_step_load
-xload7a tap7 vdd vss rs_step_load
-xload7b tap7 vdd vss rs_step_load
-xload7c tap7 vdd vss rs_step_load
+* Two load units on each stage's NAND output, which the wordline's line
+* leaves bare, set delta, the difference of the two steps.
+xload1a tap1_gated vdd vss rs_step_load
+xload1b tap1_gated vdd vss rs_step_load
+xload2a tap2_gated vdd vss rs_step_load
+xload2b tap2_gated vdd vss rs_step_load
+xload3a tap3_gated vdd vss rs_step_load
+xload3b tap3_gated vdd vss rs_step_load
+xload4a tap4_gated vdd vss rs_step_load
+xload4b tap4_gated vdd vss rs_step_load
+xload5a tap5_gated vdd vss rs_step_load
+xload5b tap5_gated vdd vss rs_step_load
+xload6a tap6_gated vdd vss rs_step_load
+xload6b tap6_gated vdd vss rs_step_load
+xload7a tap7_gated vdd vss rs_step_load
+xload7b tap7_gated vdd vss rs_step_load
 
 * MUX
 xmux tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 c0 c1 c2 half0_b half1_b vdd vss rs_tap_mux

@@ -7,19 +7,19 @@
 xenable pre_n se_in en stop vdd vss rs_line_enable
 
 * DELAY LINE
-xstage1 tap0 en tap1 vdd vss rs_delay_stage
-xstage2 tap1 en tap2 vdd vss rs_delay_stage
-xstage3 tap2 en tap3 vdd vss rs_delay_stage
-xstage4 tap3 en tap4 vdd vss rs_delay_stage
-xstage5 tap4 en tap5 vdd vss rs_delay_stage
-xstage6 tap5 en tap6 vdd vss rs_delay_stage
-xstage7 tap6 en tap7 vdd vss rs_delay_stage
-xstage_dummy tap7 en tap8 vdd vss rs_delay_stage
+xstage1 tap0 en tap1 tap1_gated vdd vss rs_delay_stage
+xstage2 tap1 en tap2 tap2_gated vdd vss rs_delay_stage
+xstage3 tap2 en tap3 tap3_gated vdd vss rs_delay_stage
+xstage4 tap3 en tap4 tap4_gated vdd vss rs_delay_stage
+xstage5 tap4 en tap5 tap5_gated vdd vss rs_delay_stage
+xstage6 tap5 en tap6 tap6_gated vdd vss rs_delay_stage
+xstage7 tap6 en tap7 tap7_gated vdd vss rs_delay_stage
+xstage_dummy tap7 en tap8 tap8_gated vdd vss rs_delay_stage
 
 * CODE 0
 * Tap 0 reaches the mux only in a write, so a code 0 read leaves the data
 * wordline low. A write always takes code 0 here.
-xwrite_tap tap0 wen write_tap vdd vss rs_delay_stage
+xwrite_tap tap0 wen write_tap write_tap_gated vdd vss rs_delay_stage
 
 * MUX
 xmux write_tap tap1 tap2 tap3 tap4 tap5 tap6 tap7 c0 c1 c2 half0_b half1_b vdd vss rs_tap_mux
