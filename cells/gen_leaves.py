@@ -11,7 +11,7 @@ DETECTOR = dict(wp=6.0, wn=0.42)                  # NOR2 on rbl, drives both lin
 # The timed edges of a stage are the NAND's fall, into the step loads in the
 # strobe line, and the inverter's rise into the next stage and a select gate.
 # The NAND's nmos pair is twice the first size and the inverter's pmos about
-# 1.6 times, for matching: with 0.84 and 1.26 one stage's delay moved by 3 to
+# 1.6 times, for matching: with 0.84 and 1.26 one stage's delay moved by up to
 # 7 ps over mismatch draws at sf_1v62_125 (timing path, node by node).
 STAGE_NAND = dict(wp=0.42, wn=1.68)               # pmos only resets
 STAGE_INVERTER = dict(wp=2.0, wn=0.42)            # nmos only resets
