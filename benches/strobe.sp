@@ -267,6 +267,8 @@ let supply = v(vdd)[0]
 let half = supply / 2
 let low = supply / 10
 let committed = supply - 0.5
+let released = supply * 0.8
+let opening = supply / 5
 let drains = (v(xslice.xsa0.pair_bl) + v(xslice.xsa0.pair_blb)) / 2
 let diff = v(blb0) - v(bl0)
 
@@ -283,6 +285,7 @@ let dv_se = vector(cycles)
 let dv_commit = vector(cycles)
 let wl_late = vector(cycles)
 let pre_after = vector(cycles)
+let release_lead = vector(cycles)
 let act_fall = vector(cycles)
 let read_ok = vector(cycles)
 let ran = vector(cycles)
@@ -303,6 +306,15 @@ while k < cycles
   let ran[k] = (t_clk gt 0) * (t_rwl gt t_clk) * (t_pre gt t_clk) * (t_pre lt stop) * (t_act gt t_clk)
   let edge[k] = t_clk
   let act_fall[k] = t_act
+
+  * rep_en no longer waits for pre_n, so the replica precharge and the
+  * detector's clear must be off before the replica cells open.
+  let t_released = -1
+  let t_open = -1
+  meas tran t_released when v(pre_n)=$&released rise=1 td=$&start
+  meas tran t_open when v(xtim.rwl)=$&opening rise=1 td=$&start
+  let ran[k] = ran[k] * (t_released gt t_clk) * (t_open gt t_clk) * (t_open lt stop)
+  let release_lead[k] = t_open - t_released
 
   * The data wordline stays low in a code 0 read, so only the replica
   * wordline then bounds precharge.
@@ -398,6 +410,8 @@ if vecmin(ran) > 0
 
   let pre_after_wl = vecmin(pre_after) * 1e12
   echo "pre_after_wl_ps = $&pre_after_wl"
+  let release_before_rwl = vecmin(release_lead) * 1e12
+  echo "release_before_rwl_ps = $&release_before_rwl"
   let done_ok = (act_fall[7] lt (edge[7] + 3e-9)) * (act_fall[10] lt (edge[10] + 3e-9))
   echo "done_ok = $&done_ok"
   let code_hold_errors = 0
@@ -436,7 +450,6 @@ if vecmin(ran) > 0
   let t_clk = -1
   let t_act = -1
   let t_rep = -1
-  let t_release = -1
   let t_rwl = -1
   let t_tap = -1
   let t_sein = -1
@@ -446,7 +459,6 @@ if vecmin(ran) > 0
   meas tran t_clk when v(clk)=$&half rise=1 td=$&start
   meas tran t_act when v(act)=$&half rise=1 td=$&start
   meas tran t_rep when v(rep_en)=$&half rise=1 td=$&start
-  meas tran t_release when v(pre_n)=$&half rise=1 td=$&start
   meas tran t_rwl when v(xtim.rwl)=$&half rise=1 td=$&start
   meas tran t_tap when v(xtim.tap0)=$&half rise=1 td=$&start
   meas tran t_sein when v(se_in)=$&half rise=1 td=$&start
@@ -455,7 +467,7 @@ if vecmin(ran) > 0
     meas tran t_out when v(xslice.outb0)=$&half fall=1 td=$&t_se
     meas tran t_q when v(q0)=$&half rise=1 td=$&t_out
   end
-  if t_clk > 0 & t_act > t_clk & t_rep > t_clk & t_release > t_clk & t_rwl > t_rep & t_tap > t_rwl & t_sein > t_tap & t_se > t_sein & t_out > t_se & t_q > t_out
+  if t_clk > 0 & t_act > t_clk & t_rep > t_clk & t_rwl > t_rep & t_tap > t_rwl & t_sein > t_tap & t_se > t_sein & t_out > t_se & t_q > t_out
     let seg_clk_act = (t_act - t_clk) * 1e12
     let seg_clk_rep = (t_rep - t_clk) * 1e12
     let seg_rep_rwl = (t_rwl - t_rep) * 1e12
@@ -465,7 +477,6 @@ if vecmin(ran) > 0
     let seg_se_out = (t_out - t_se) * 1e12
     let seg_out_q = (t_q - t_out) * 1e12
     let seg_total = (t_q - t_clk) * 1e12
-    let release_lead = (t_rep - t_release) * 1e12
     echo "seg_clk_act_ps = $&seg_clk_act"
     echo "seg_clk_rep_en_ps = $&seg_clk_rep"
     echo "seg_rep_en_rwl_ps = $&seg_rep_rwl"
@@ -475,7 +486,6 @@ if vecmin(ran) > 0
     echo "seg_se_out_ps = $&seg_se_out"
     echo "seg_out_q_ps = $&seg_out_q"
     echo "seg_clk_q_ps = $&seg_total"
-    echo "pre_n_before_rep_en_ps = $&release_lead"
   else
     echo "strobe: an access segment edge is missing"
   end

@@ -13,8 +13,9 @@ vgnd vss 0 0
 
 * CONTROL EDGES
 * One read a cycle at codes 0 to 7, 4.5 ns apart as in the strobe bench. In
-* the read path act rises first, pre_n about 20 ps later and rep_en about
-* 80 ps after pre_n. Here the three fall at a fixed time, 2.9 ns after act,
+* the read path rep_en rises with act and pre_n follows. Here rep_en comes
+* 100 ps after act, which moves every code alike, and the figures are
+* differences between codes. The three fall at a fixed time, 2.9 ns after act,
 * which is after se_in at code 7 at every corner; a cycle whose se_in comes
 * later is void. The captured code moves while act is low.
 vact act_src vss pulse(0 {vdd} 1n 30p 30p 2.87n 4.5n)

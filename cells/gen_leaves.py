@@ -31,7 +31,7 @@ DECODE_NAND = dict(wp=0.42, wn=0.42)
 
 # WORDLINE MUX OUTPUT
 # Past the mux both sides have the same gates. se_in drives rs_se_driver, a
-# NAND3 (P 2.0, N 2.5) and inverters of 5/2.5, 10/5 and 30.6/15.3 into 16
+# NAND3 (P 2.0, N 2.5) and inverters of 5/2.5, 10/5 and 20.4/10.2 into 16
 # amplifiers. wlg drives the decoder's row NAND3 (P 0.84, N 2.0) and the
 # three-stage rs_wl_driver (2/1, 5.4/2.7, 14.5/7.2) into 16 cells. The
 # wordline's mux ends in an AOI21, the strobe mux's NAND2 scaled to wlg with
@@ -39,7 +39,7 @@ DECODE_NAND = dict(wp=0.42, wn=0.42)
 # puts code 1 near zero differential at the commit point, set on the strobe
 # bench with the drawn slice, and must follow any resize of rs_se_driver or
 # of the step loads.
-WORDLINE_OUTPUT = dict(wp=5.5, wn=2.0, stop_wp=10.0, stop_wn=4.0)
+WORDLINE_OUTPUT = dict(wp=5.0, wn=2.0, stop_wp=10.0, stop_wn=4.0)
 STOP_CHAIN = [(0.84, 0.42), (1.68, 0.84), (4.0, 2.0)]   # three inverters after se_in
 
 # CONTROL

@@ -13,7 +13,7 @@ T {INPUT INVERTERS} 160 -420 0 0 0.3 0.3 {}
 T {Both inverters sit in the same state while the amplifier precharges, so out and outb
 see equal loads whatever the latch holds. The amplifier is very sensitive to unequal
 output loads: in a transient run at tt, 1 fF more on outb moved its offset past 40 mV.} 160 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=M1 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=M1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 -300 0 0 {name=l1 lab=outb}
 C {lab_pin.sym} 220 -330 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 220 -270 0 0 {name=l3 lab=set}
@@ -23,7 +23,7 @@ C {lab_pin.sym} 180 -100 0 0 {name=l5 lab=outb}
 C {lab_pin.sym} 220 -130 0 0 {name=l6 lab=set}
 C {lab_pin.sym} 220 -70 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 220 -100 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=M3 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -300 0 0 {name=l9 lab=out}
 C {lab_pin.sym} 520 -330 0 0 {name=l10 lab=vdd}
 C {lab_pin.sym} 520 -270 0 0 {name=l11 lab=reset}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 480 -100 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 520 -130 0 0 {name=l14 lab=reset}
 C {lab_pin.sym} 520 -70 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 520 -100 0 0 {name=l16 lab=vss}
-T {3/0.15 and 1/0.15: the wider pull-up drives the 9 to 11 fF of wire on set and reset in the drawn column. 3:1 still keeps the threshold below the common-mode dip of out and outb (0.18 V on reset at the dip of a 7 mV read at ff_1v98_m40). Against 2.5/1.26 the 2/1 inverter saved 0.04 pJ a read for 12 ps more from out to q (energy and strobe benches at tt)} 160 -380 0 0 0.2 0.2 {}
+T {2/0.15 and 1/0.15: 2:1 keeps the threshold below the common-mode dip of out and outb. Against 2.5/1.26 it saves 0.04 pJ a read for 12 ps more from out to q (energy and strobe benches at tt). 3 um here with a 4.5 um q pull-up took about 100 ps off out to q at ss_1v62_m40 with the drawn column's wiring, but read energy has less room than access} 160 -380 0 0 0.2 0.2 {}
 T {NOR LATCH, STATE HIGH AFTER OUTB FELL} 760 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M5 W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 -300 0 0 {name=l17 lab=state}
@@ -77,12 +77,12 @@ C {lab_pin.sym} 1720 -70 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1720 -100 0 0 {name=l48 lab=vss}
 T {set and reset devices wide, feedback devices at 0.5 um to lighten set, reset and state_b} 760 -380 0 0 0.2 0.2 {}
 T {Q DRIVER, Q = NOR(STATE_B, RESET)} 1960 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=M13 W=4.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=M13 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1980 -300 0 0 {name=l49 lab=reset}
 C {lab_pin.sym} 2020 -330 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 2020 -270 0 0 {name=l51 lab=series_q}
 C {lab_pin.sym} 2020 -300 0 0 {name=l52 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 -300 0 0 {name=M14 W=4.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -300 0 0 {name=M14 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2280 -300 0 0 {name=l53 lab=state_b}
 C {lab_pin.sym} 2320 -330 0 0 {name=l54 lab=series_q}
 C {lab_pin.sym} 2320 -270 0 0 {name=l55 lab=q}
@@ -97,4 +97,4 @@ C {lab_pin.sym} 2280 -100 0 0 {name=l61 lab=reset}
 C {lab_pin.sym} 2320 -130 0 0 {name=l62 lab=q}
 C {lab_pin.sym} 2320 -70 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 2320 -100 0 0 {name=l64 lab=vss}
-T {Reset pulls q low one gate after out falls. Series pull-up of 4.5 um for 10 fF: the rise through it was the slowest step from out to q at ss_1v62_m40 in the drawn column. In the schematic column 4 um drew 0.1 pJ a read more than 3 um (energy bench at tt)} 1960 -380 0 0 0.2 0.2 {}
+T {Reset pulls q low one gate after out falls. Series pull-up of 3 um for 10 fF: 4 um drew 0.1 pJ a read more (energy bench at tt)} 1960 -380 0 0 0.2 0.2 {}

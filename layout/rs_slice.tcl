@@ -315,7 +315,7 @@ proc column {} {
   set y [expr {$y - 0.3}]
   set y [row p $y 1.0 0.15 {outb/I3 out:line:L:I2 vdd/L,R outb:line:R:I3 out/I2} 0.7]
   set y [expr {$y - 0.3}]
-  set y [row p $y 1.5 0.15 {
+  set y [row p $y 1.0 0.15 {
     vdd/L,R outb:line:R:I3 set/I1 outb:line:R:I3 vdd/L,R out:line:L:I2 reset/I4 out:line:L:I2 vdd/L,R} 0.7]
   set y [tap n [expr {$y - 0.35}] {L R}]
   rect nwell 0 [expr {$y - 0.2}] $pitch $well_top
@@ -344,7 +344,7 @@ proc column {} {
     reset:line:R:I4 state/I3} 0.7]
   set y [expr {$y - 0.3}]
   set q {vdd/R reset:line:R:I4 sq/I3 state_b:line:L:I2 q/L state_b:line:L:I2 sq/I3 reset:line:R:I4}
-  set y [row p $y 1.125 0.15 [list {*}[times 2 $q] vdd/R] 0.7]
+  set y [row p $y 0.75 0.15 [list {*}[times 2 $q] vdd/R] 0.7]
   set y [tap n [expr {$y - 0.35}]]
   set bottom [expr {$y - 0.5}]
   rect nwell 0 [expr {$y - 0.2}] $pitch $well_top

@@ -259,12 +259,42 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Cause: the row procedure draws W across the column, so wider single devices ran into the neighbouring sense column. With fingers in place of width, the NMOS rows moved down, and the spine of chain_2's NMOS row came 0.035 um from the columns' se rail, which crosses the driver's left side at that height.
 - Fix: chain_1 and chain_2 take their width in fingers of at most 2.5 um, and the driver's NMOS section starts 0.3 um lower. DRC and LVS then pass with the slice's area unchanged (1295.4 um2).
 
-## Read energy over its limit with the drawn cell (open)
+## Read energy over its limit with the drawn cell
 - Seen: with the drawn and extracted bit cell in every bench, the read bench gave 12.17 pJ at tt_1v80_25 against the 12 pJ of read_energy, where the schematic cell gave 11.96 pJ (clean-clone CI runs on commits 949a3fb and b6dbfdb). Access rose from 2.340 to 2.364 ns at tt_1v80_25 and from 3.451 to 3.485 ns at ss_1v62_m40, and the least differential at sf_1v62_125 fell from 93.0 to 80.4 mV, all still within their rows.
 - Cause: each extracted cell brings 0.61 fF of bitline and 1.24 fF of wordline wire, 3.3 fF more on each bitline and 10.3 fF more on each wordline than the 2.0 um pitch estimate, and 20.6 fF more on the replica wordline, whose strap runs down the column in m2. The extracted devices carry no source and drain resistance, so the cell also reads 4 to 5% more current. The split between these was not run apart (the energy bench was not run with the drawn cell).
-- Status: open, in signoff/pending as read_energy. No attempt has been made yet. The energy bench with the drawn cell comes first, then the amplifiers and the control, which the architecture names as the largest blocks.
+- The energy bench with the drawn cell failed at first (.ic syntax error) because it read the light array's rs_array, which shares the whole array's name. It now leaves the light array out and refuses a level defined twice. Its split at tt_1v80_25 was then 10.91 pJ: amplifiers 3.47, control and pre_n driver 1.44, output latches and q 1.37, se driver 0.96, wordline line 0.89, decoder and wordline drivers 0.76, strobe line 0.76, replica 0.75, bitline restore 0.42, registers 0.07 (signoff sim, extracted slice and cells, run of 2026-12-26).
+- Attempt 1, control and replica: rep_en from act rather than from pre_n, the pre_n driver at 10/5 with its NOR at 4/2.5, minimum register input gates with only the keeper's nmos clocked, and 8 replica cells with no dummy load on rwl. The read bench at tt_1v80_25 gave 11.73 pJ (signoff sim, run of 2026-12-26).
+- Attempt 2, slice: the amplifier's precharge devices at 0.84 um, its PMOS latch at 1 um and NMOS latch at 5/0.15, the bitline precharge at 0.84 um, the se driver's last stage at 20.4/10.2, and wider output latch pull-ups. Amplifiers 3.26 pJ and se driver 0.83 pJ in the energy bench, and 11.93 pJ in the read bench alone.
+- Attempt 3, delay lines: nmos-only step loads carry about 20% less gate than MOS pairs for the same delta, but the stages sized for matching took the two lines from 1.65 to 2.09 pJ, and the three parts together gave 11.99 pJ (read bench at tt_1v80_25, run of 2026-12-27). A select NAND back at 1.26 um gave 0.06 pJ back and was not taken, because the margin over mismatch was run with the matched select.
+- Attempt 4, output latch: its input inverters' pull-ups back at 2 um and the q pull-up at 3 um gave 11.70 pJ, for 83 ps more access at ss_1v62_m40 (3.109 ns).
+- Status: read_energy is met (the README gives CI's figure). The 11.0 pJ aim is not reached after these four attempts and stands in signoff/pending as energy_aim. The largest lever found, the amplifier without its pair-node precharge (0.75 pJ less in a screening deck), is not taken, because the noise bench's estimate sets its balanced point through that precharge and could not then judge latch_noise.
 
 ## Bit cell columns too close across the joint
 - Seen: the first drawing of rs_bitcell passed Magic's DRC alone and in a tile, but KLayout's deck reported nsdm.1 and psdm.1 (0.38 um implant spacing) across the joint between two columns of cells (scratch tile of 2 columns by 3 rows). A tile with rows placed one on another without mirroring failed ndiff to n-well and n-well spacing in both tools.
 - Cause: the n diffusions of the access and pull-down devices sat 0.015 um too near the cell's side, where the next column's p implant begins, and the cell's top and bottom edges are only legal against their own mirror image.
 - Fix: the n columns moved 0.015 um inward, and rows are to be mirrored, so that neighbours share the bitline contacts and the n-well tap. Both tiles are then clean in Magic and KLayout. The tiles are scratch checks; no committed check abuts cells until the array is drawn.
+
+## Registers could not take a 1 with an unclocked keeper
+- Seen: the energy bench at tt_1v80_25 gave read_errors 8 and no data wordline, with the register input gate's pmos at 0.42 um and the keeper an unclocked inverter of 0.42/0.5 (signoff sim, run of 2026-12-26).
+- Cause: the deck starts with uic, so every register holds 0, and the keeper's nmos held it there against the minimum pmos and the nmos passing a degraded 1. The code registers kept code 0.
+- Fix: the keeper's nmos is clocked by closed again, and only its long pmos is unclocked. The same bench then read right.
+
+## Slice LVS shorts after the se driver and latch change
+- Seen: LVS of rs_slice failed with se shorted to xsed/gate_b once the NMOS latch rows shrank with their 0.15 um gates, and with se shorted to every column's set net when the driver's last stage was drawn in eight wider fingers (signoff run signoff/slice.toml).
+- Cause: the columns' se rails run across to the driver's output track, and rows that moved up or a shorter driver put those rails onto the driver's gate_b and set wiring.
+- Fix: a 1.2 um gap below the shorter latch rows keeps every row beneath where it was, and the last stage keeps 12 fingers at 1.7/0.85 um. DRC and LVS then pass with the slice's area unchanged.
+
+## Offset sigma up with the short NMOS latch
+- Seen: with the NMOS latch at 5/0.15 in place of 5/0.25, the offset bench gave 6.87 mV over 30 samples in the read path and 7.13 mV in the slice's configuration, against 5.51 and 5.63 mV (signoff sim and signoff run, extracted slice, runs of 2026-12-26).
+- Cause: the latch's mismatch reaches the input at a gain of about 0.9, and its threshold mismatch grows as its area shrinks.
+- Attempt: the latch back at 0.25 um, with the wider output latch pull-ups of that time, gave 12.12 pJ at tt_1v80_25 against 11.99 pJ with the short latch, over read_energy's 12 pJ, and 3.061 against 3.026 ns at ss_1v62_m40 (read bench, runs of 2026-12-27). The short latch is kept, because read energy has less room than the offset, which stays under its 8 mV limit. The long latch with the narrower output latch pull-ups was not run.
+
+## Margin a code near its limit over mismatch
+- Seen: at sf_1v62_125 the least step a code was 10.16 mV over 8 mismatch draws, against 13.24 mV without mismatch (make strobe-seeds, run of 2026-12-27). One strobe stage moved by up to 6.8 ps and the select NANDs by up to 3.7 ps, each tap's offset showing as a long step beside a short one.
+- Cause: the stage inverter's 1.26 um pmos drove three step loads on each tap, and the stage and select devices were at or near minimum width.
+- Fix: the step loads hang on each stage's NAND output as nmos gates (two of 4.6 um a stage), so delta follows an nmos as the cell current does, and the stage NAND's nmos is 1.68 um, the inverter's pmos 2.0 um and the select NAND's nmos 2.5 um. The same draws then gave 13.37 mV, and the spread of the step a code over the five corners fell from 2.1 to 1.8 times.
+
+## Supply step kicked the preset cells
+- Seen: in the cell bench at sf_1v62_125 the write cell's q rose to about 2.8 V in the first picoseconds and every qb to about 0.7 V, settling within about 1 ns, with the schematic cell as with the extracted one (waveform of signoff sim, run of 2026-12-26). Every measure started at 0.3 ns or later.
+- Cause: the decks that start under uic left the supply node at 0 V in their initial state, so its step to vdd at the first time point coupled into every preset node.
+- Fix: the cell, read, margin, energy and model timing decks set vdd, the drivers' supply and the held bitlines in .ic. The write cell's q then stayed within 53 mV of vdd, from the wordline's rise, and the cell bench's figures did not change in their printed digits.
