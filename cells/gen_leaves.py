@@ -13,7 +13,11 @@ DETECTOR = dict(wp=6.0, wn=0.42)                  # NOR2 on rbl, drives both lin
 # The NAND's nmos pair is twice the first size and the inverter's pmos about
 # 1.6 times, for matching: with 0.84 and 1.26 one stage's delay moved by up to
 # 7 ps over mismatch draws at sf_1v62_125 (timing path, node by node).
-STAGE_NAND = dict(wp=0.42, wn=1.68)               # pmos only resets
+# The NAND's pmos only resets, but it lifts the NAND's output and its step
+# loads after pre_n falls. At 0.42 um the strobe line took 1.3 ns to clear at
+# ss_1v62_m40, and from a forced power-up state the control then missed idle
+# before the first edge (powerup bench).
+STAGE_NAND = dict(wp=1.0, wn=1.68)
 STAGE_INVERTER = dict(wp=2.0, wn=0.42)            # nmos only resets
 # An nmos gate on the stage's NAND output, which an nmos pulls down, so delta
 # follows the nmos as the cell current does, where a load on the tap followed
