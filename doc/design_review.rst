@@ -325,13 +325,18 @@ says that none does yet.
        out.
      - serious
      - rs_bitcell is drawn and extracted alone first, and every bench that
-       holds it simulates the extracted cell. Its row pitch is 3.825 um,
-       and it adds 3.3 fF of wire to each bitline and 10.3 fF to each
-       wordline against the estimates.
-     - the locked rows at the five corners with the extracted cell (README,
-       "What the drawn cell did to the rows"). The aims of the next step
-       (access 3.30 ns at ss_1v62_m40, read energy 11.0 pJ) are not met
-       yet.
+       holds it simulates the extracted cell (3.825 um row pitch, 3.3 fF
+       more wire on each bitline and 10.3 fF on each wordline than the
+       estimates). The rows then won back their room: rep_en from act, the
+       delay stages and step loads sized for matching with the loads on
+       the stage NAND's output, a lighter amplifier, se driver and control,
+       and 8 replica cells. Access at ss_1v62_m40, the least differential
+       at sf_1v62_125 and the margin steps meet their aims. Read energy
+       meets its 12 pJ limit but not the 11.0 pJ aim after four recorded
+       attempts, and stands in signoff/pending (energy_aim).
+     - the locked rows at the five corners with the extracted cell, and the
+       README's "Room in the rows" table from CI. The crossings were not
+       run on this design (signoff/pending, crossings).
    * - U4
      - The plan's levers did not bring CI within 180 CPU minutes.
      - serious
@@ -356,17 +361,26 @@ says that none does yet.
      - Mismatch in the two delay lines makes the margin a code uneven, and
        at sf_1v62_125 a die can fall under margin_step_min.
      - serious
-     - Not fixed yet. The strobe bench over fixed mismatch seeds at
-       tt_1v80_25 and sf_1v62_125 is not yet a make target.
-     - none yet; listed in signoff/pending (margin_mismatch).
+     - make strobe-seeds runs the strobe bench over fixed mismatch draws.
+       The stage NAND's nmos (1.68 um), the inverter's pmos (2.0 um) and
+       the select NAND's nmos (2.5 um) are sized for matching, and the step
+       loads hang on the NAND's output. The least step a code over eight
+       draws went from 10.16 to 13.37 mV at sf_1v62_125. The two lines'
+       stages are not interleaved, since the timing path is not drawn.
+     - make strobe-seeds at tt_1v80_25 and sf_1v62_125 (README, "Margin a
+       code over mismatch"), run on the delay lines as drawn but before the
+       later control, slice and trim changes; not run again on the final
+       design (signoff/pending, margin_mismatch).
    * - U7
      - The datasheet said code 1 reads right without mismatch, which holds
        in row 9 of the strobe bench, while make margin on rows 0 and 15
        failed code 1 in 2 bits of 64.
      - minor
-     - The datasheet gives the whole path's result.
-     - make margin at tt_1v80_25 (README, Margin readout). The other
-       corners are not run on this design (signoff/pending, margin_runs).
+     - The datasheet gives the whole path's result, with the run it came
+       from.
+     - make margin at tt_1v80_25 on the design before this step (README,
+       Margin readout). It was not run on this design, nor at the other
+       corners (signoff/pending, margin_runs).
    * - U8
      - Against the kit's OpenRAM sense amplifier, the larger input pair
        costs 15 times the energy a decision.

@@ -35,7 +35,7 @@ Sense-enable is not a fixed inverter chain. A replica column with its own wordli
 
 ## Results
 
-Every figure here is from ngspice on the kit's transistors, except the sequencer's rows (Icarus around the real-number model, and the stock flow). Every bench that holds the bit cell, the replica cell or the slice runs them drawn and extracted (Magic extraction, wiring capacitance): columns 0 to 3 and the se driver are the slice, and every rs_bitcell and rs_replica_cell is the extracted cell. The rest of the path is the schematic netlists, and the noise bench runs the schematic amplifier. Runs, all of 2026-12-26, on this design (CI on commit 34ce155):
+Every figure here is from ngspice on the kit's transistors, except the sequencer's rows (Icarus around the real-number model, and the stock flow). Every bench that holds the bit cell, the replica cell or the slice runs them drawn and extracted (Magic extraction, wiring capacitance): columns 0 to 3 and the se driver are the slice, and every rs_bitcell and rs_replica_cell is the extracted cell. The rest of the path is the schematic netlists, and the noise bench runs the schematic amplifier. Runs of 2026-12-26 and 2026-12-27 on this design (CI on commit abbaae3):
 
 - **CI**: `signoff run` on signoff/rusense.toml, signoff/slice.toml and signoff/bitcell.toml as `make check` runs them, from a clean clone with an empty HOME.
 - **sim**: `signoff sim signoff/rusense.toml BENCH --corner CORNER`, the same decks as CI.
@@ -45,26 +45,27 @@ Every figure here is from ngspice on the kit's transistors, except the sequencer
 | Figure | Limit | tt_1v80_25 | ss_1v62_m40 | ff_1v98_m40 | sf_1v62_125 | fs_1v98_m40 | Run |
 |---|---|---|---|---|---|---|---|
 | read errors, bits (writes and reads of rows 0 and 15) | 0 | 0 | 0 | 0 | 0 | 0 | CI, read, extracted slice and cells |
-| access time at code 7, clk 50% to q 50% into 10 fF, ns | at most 3.5; 2.5 at tt (stretch) | 2.365 | 3.486 | 1.740 | 2.860 | 1.927 | CI, read, extracted slice and cells |
-| bitline differential at se at code 7, least, mV | at least 70 | 113.5 | 143.0 | 204.4 | 80.3 | 145.1 | CI, read, extracted slice and cells |
-| read energy a cycle, precharge included, pJ | at most 12, at tt | **12.18** | 9.61 | 14.41 | 9.77 | 15.04 | CI, read, extracted slice and cells |
-| offset sigma, 30 samples, mV | at most 8 (stretch 5) | **5.51** | | | | | CI, offset, extracted slice |
-| latch input-referred noise, mV rms (.noise estimate) | at most 1.2 | 0.94 | 1.05 | 0.79 | 1.14 | 0.76 | CI, noise, schematic |
-| strobe step, least / largest, ps | 60 to 240 | 114.5 / 118.2 | 172.3 / 177.1 | 88.1 / 92.3 | 134.5 / 138.8 | 95.2 / 98.4 | CI, strobe, extracted slice and cells |
-| differential at se in a code 0 read, mV | at most 2 (own row) | 0.39 | 0.37 | 0.46 | 0.26 | 0.49 | CI, strobe, extracted slice and cells |
-| differential at the commit point at code 1, size, mV | at most 15 (own row) | 5.56 | 0.54 | 7.04 | 6.03 | 7.33 | CI, strobe, extracted slice and cells |
-| differential a code adds at the commit point, codes 1 to 7, mV | 10 to 30 (own rows) | 17.5 to 18.0 | 19.9 to 21.8 | 25.2 to 27.4 | 13.2 to 14.2 | 20.9 to 21.9 | CI, strobe, extracted slice and cells |
-| advance a code gives se_in over the data wordline, least, ps | at least 13 (own row) | 41.4 | 63.5 | 32.9 | 47.9 | 34.5 | CI, timing, extracted replica cells |
-| pre_n falls after the later wordline, ps | at least 0 (own row) | 128 | 189 | 79 | 157 | 101 | CI, strobe, extracted slice and cells |
+| access time at code 7, clk 50% to q 50% into 10 fF, ns | at most 3.5; 2.5 at tt (stretch) | 2.216 | 3.182 | 1.601 | 2.724 | 1.790 | CI, read, extracted slice and cells |
+| bitline differential at se at code 7, least, mV | at least 70 | 124.7 | 97.9 | 180.4 | 101.8 | 151.9 | CI, read, extracted slice and cells |
+| read energy a cycle, precharge included, pJ | at most 12, at tt | 11.82 | 9.35 | 13.94 | 9.50 | 14.59 | CI, read, extracted slice and cells |
+| offset sigma, 30 samples, mV | at most 8 (stretch 5) | **5.91** | | | | | CI, offset, extracted slice |
+| latch input-referred noise, mV rms (.noise estimate) | at most 1.2 | 0.92 | 1.04 | 0.77 | 1.14 | 0.74 | CI, noise, schematic |
+| strobe step, least / largest, ps | 60 to 240 | 108.3 / 116.4 | 149.7 / 160.5 | 80.3 / 86.5 | 132.1 / 141.7 | 88.5 / 95.1 | CI, strobe, extracted slice and cells |
+| differential at se in a code 0 read, mV | at most 2 (own row) | 0.44 | 0.42 | 0.46 | 0.35 | 0.50 | CI, strobe, extracted slice and cells |
+| differential at the commit point at code 1, size, mV | at most 15 (own row) | 7.34 | 0.46 | 6.88 | 8.35 | 8.73 | CI, strobe, extracted slice and cells |
+| differential a code adds at the commit point, codes 1 to 7, mV | 10 to 30 (own rows) | 18.3 to 19.5 | 16.5 to 19.2 | 23.6 to 27.7 | 14.9 to 15.9 | 21.7 to 23.9 | CI, strobe, extracted slice and cells |
+| advance a code gives se_in over the data wordline, least, ps | at least 13 (own row) | 43.6 | 53.5 | 31.7 | 54.0 | 34.9 | CI, timing, extracted replica cells |
+| pre_n through 80% before the replica wordline through 20%, ps | at least 0 (own row) | 58 | 88 | 35 | 74 | 46 | CI, strobe, extracted slice and cells |
+| pre_n falls after the later wordline, ps | at least 0 (own row) | 149 | 206 | 100 | 184 | 118 | CI, strobe, extracted slice and cells |
 | cycles whose strobe moved when code changed 300 ps after the edge | 0 (own row) | 0 | 0 | 0 | 0 | 0 | CI, strobe, extracted slice and cells |
 | done before the next edge at code 7, 3 ns period | 1 (own row) | 1 | 1 | 1 | 1 | 1 | CI, strobe, extracted slice and cells |
-| write wordline pulse at code 0, ps, and the write right |  | 958, yes | 1389, yes | 734, yes | 1128, yes | 804, yes | CI, strobe, extracted slice and cells |
+| write wordline pulse at code 0, ps, and the write right |  | 947, yes | 1268, yes | 700, yes | 1150, yes | 783, yes | CI, strobe, extracted slice and cells |
 | cycles from a forced state to idle | at most 1 (own row) | 0 | 0 | 0 | 0 | 0 | CI, powerup, extracted cells |
-| access time, model against transistors, error, % | at most 10 | 0.62 | 0.67 | 0.44 | 0.65 | 0.66 | CI, model bench, extracted slice and cells |
+| access time, model against transistors, error, % | at most 10 | 0.42 | 0.71 | 0.33 | 0.27 | 0.61 | CI, model bench, extracted slice and cells |
 | March bench failed checks, and unknown outputs after reset | 0 and 0 | 0 and 0 | | | | | CI, march and march_reset, model in Icarus |
 | flow violations, and setup and hold slack at slow and at fast, ns | 0, and at least 0 | 0, and 2.062, 0.760, 4.025, 0.169 | | | | | CI, flow, sky130hd |
 
-Figures in bold miss a target and stand in signoff/pending. Read energy at tt_1v80_25 is 12.18 pJ, over its 12 pJ limit, since the bit cell was drawn (see "What the drawn cell did to the rows"); it stands in signoff/pending for the next step. The specification sets read energy at typical only, and the fast corners' figures are given for information. The offset sigma meets 8 mV but not the 5 mV stretch target, and the mean offset of the same 30 samples is 2.65 mV (samples from -8.66 to +12.51 mV, five reads of the bisection each). The slice's own sign-off, `signoff run signoff/slice.toml`, passes DRC, LVS and the planted layout fault, and gives an offset sigma of 5.63 mV over 30 samples of the drawn slice alone, and `signoff run signoff/bitcell.toml` passes DRC, LVS, its planted fault and its seven rows on the extracted cells (see Bit cell). The strobe bench holds the drawn slice and the read path's columns, so its se and data wordline meet as in a read. In it code 0 fails to read at every corner by design, and code 1 leaves 0.5 to 7.3 mV at the commit point. The crossings outside CI missed bitline_differential at ss_1v62_125 with the schematic cell and were not run with the drawn one (see Crossings). The model agrees with the transistors on access time within 0.7% at every corner and gives the read path's commit-point differential at codes 1 and 7, and the test-mode sequencer meets its bench, reset test and flow rows (see their sections).
+Figures in bold miss a target and stand in signoff/pending. Every locked row is met at the five corners. Read energy at tt_1v80_25 is 11.82 pJ, inside its 12 pJ limit again but above the 11.0 pJ that the plan aims at (see Room in the rows). The specification sets read energy at typical only, and the fast corners' figures are given for information. The offset sigma meets 8 mV but not the 5 mV stretch target; the NMOS latch at 5/0.15 took it from 5.51 mV, a trade for read energy. The mean offset of the same 30 samples is 1.45 mV (samples from -8.92 to +15.50 mV, five reads of the bisection each). The slice's own sign-off, `signoff run signoff/slice.toml`, passes DRC, LVS and the planted layout fault, and gives an offset sigma of 6.15 mV over 30 samples of the drawn slice alone, and `signoff run signoff/bitcell.toml` passes DRC, LVS, its planted fault and its seven rows on the extracted cells (see Bit cell). The strobe bench holds the drawn slice and the read path's columns, so its se and data wordline meet as in a read. In it code 0 fails to read at every corner by design, and code 1 leaves 0.5 to 8.7 mV at the commit point. The crossings outside CI were not run on this design (see Crossings). The model agrees with the transistors on access time within 0.8% at every corner and gives the read path's commit-point differential at codes 1 and 7, and the test-mode sequencer meets its bench, reset test and flow rows (see their sections).
 
 ## Getting started
 
@@ -78,7 +79,7 @@ Set up and run the tests (pytest, then `signoff run` on signoff/rusense.toml wit
 
     make setup check
 
-`make read CORNER=ss_1v62_m40` reads at another corner of the configuration. It runs the 16 words as four runs of four rows side by side (`-j JOBS`, 4 at most) and prints one summary. `make margin CODE=0..7 CORNER=...` reads rows 0 and 15 at each code (see Margin readout). `make size` prints the chain sizing, `make energy` the energy of one read by block, `make mc` runs 30 fixed-seed mismatch samples of the offset bench, `make crossings` runs the corners outside CI, `make slice lvs pex` draws, checks and extracts the slice, and `make bitcell` draws both bit cells. `make model compare CORNER=ss_1v62_m40` runs the model against the transistors, `make march` and `make march-reset` run the sequencer's bench and reset test in Icarus, and `make flow` takes the sequencer through the stock OpenROAD flow.
+`make read CORNER=ss_1v62_m40` reads at another corner of the configuration. It runs the 16 words as four runs of four rows side by side (`-j JOBS`, 4 at most) and prints one summary. `make margin CODE=0..7 CORNER=...` reads rows 0 and 15 at each code (see Margin readout). `make size` prints the chain sizing, `make energy` the energy of one read by block, `make mc` runs 30 fixed-seed mismatch samples of the offset bench, `make strobe-seeds CORNER=sf_1v62_125` runs the strobe bench over eight mismatch draws (see Margin a code over mismatch), `make crossings` runs the corners outside CI, `make slice lvs pex` draws, checks and extracts the slice, and `make bitcell` draws both bit cells. `make model compare CORNER=ss_1v62_m40` runs the model against the transistors, `make march` and `make march-reset` run the sequencer's bench and reset test in Icarus, and `make flow` takes the sequencer through the stock OpenROAD flow.
 
 ## Ports
 
@@ -100,23 +101,61 @@ Code c moves se by c steps of T and the data wordline by c steps of T - delta, s
 
 ![se time and commit-point differential against the strobe code at the five corners](doc/strobe_codes.png)
 
-se time after the clock and the data-bitline differential at the commit point against the code (strobe bench with the drawn slice, extracted; `make plots` draws it from the strobe logs of the last `make check`). At tt_1v80_25 (signoff sim, run of 2026-12-26, the same deck as CI):
+se time after the clock and the data-bitline differential at the commit point against the code (strobe bench with the drawn slice, extracted; `make plots` draws it from the strobe logs of the last `make check`). At tt_1v80_25 (CI on commit abbaae3, run of 2026-12-27):
 
 | Code | se after clk, ps | differential at the commit point, mV | read of both polarities |
 |---|---|---|---|
-| 0 | 1105 | -1.8 | fails |
-| 1 | 1223 | 8.0 | right |
-| 2 | 1338 | 26.9 | right |
-| 3 | 1453 | 44.9 | right |
-| 4 | 1567 | 62.6 | right |
-| 5 | 1682 | 80.5 | right |
-| 6 | 1797 | 98.2 | right |
-| 7 | 1912 | 116.6 | right |
+| 0 | 1046 | -2.1 | fails |
+| 1 | 1162 | 7.3 | right |
+| 2 | 1271 | 26.1 | right |
+| 3 | 1380 | 44.8 | right |
+| 4 | 1488 | 63.1 | right |
+| 5 | 1597 | 81.8 | right |
+| 6 | 1706 | 100.1 | right |
+| 7 | 1815 | 119.6 | right |
 
-Without mismatch code 1 reads right with its 8 mV, so a die fails code 1 when one of its columns has an offset of about that size against the data. The same bench also prints the differential at se's 50% point, which does not rise steadily over codes 1 to 3 (14.4, 6.9 and 18.9 mV at tt_1v80_25). The rows use the commit point, where the amplifier has taken its input.
+Without mismatch code 1 reads right in row 9 with its 7.3 mV, so a die fails code 1 when one of its columns has an offset of about that size against the data. Over the five corners code 1 leaves 0.5 to 8.7 mV at the commit point. The same bench also prints the differential at se's 50% point, which does not rise steadily over codes 1 to 3 (11.8, 8.0 and 16.2 mV at tt_1v80_25). The rows use the commit point, where the amplifier has taken its input.
 
 
-The timing bench (benches/timing.sp) runs the timing path alone, driven as the control drives it in a read and loaded by the se driver and the decoder, and reads once at each code. It gives the strobe step T, the wordline line's step T - delta and the advance over the data wordline that each code adds to se_in (delta). The project's row code_lead_min holds that advance to at least 13 ps at every corner: at ff_1v98_m40, where the commit-point differential grows fastest, a code adds about 0.77 mV a ps of advance (25.7 to 28.1 mV in the strobe bench for 33 to 36 ps here), so a smaller advance could not give margin_step_min's 10 mV at any corner. Before the cell was drawn the least advance was 41.2, 63.6, 33.3, 47.9 and 34.5 ps at tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40 (signoff sim, runs of 2026-12-26). The planted fault tests/faults/wordline_line_strobe_step.patch gives the wordline line the strobe line's steps, and the timing bench then gives -0.08 to -0.02 ps, so code_lead_min fails at every corner. The fault reruns only this bench, about a sixth of the strobe bench's CPU.
+The timing bench (benches/timing.sp) runs the timing path alone, driven as the control drives it in a read and loaded by the se driver and the decoder, and reads once at each code. It gives the strobe step T, the wordline line's step T - delta and the advance over the data wordline that each code adds to se_in (delta). The project's row code_lead_min holds that advance to at least 13 ps at every corner: at ff_1v98_m40, where the commit-point differential grows fastest, a code adds about 0.77 mV a ps of advance (25.7 to 28.1 mV in the strobe bench for 33 to 36 ps here), so a smaller advance could not give margin_step_min's 10 mV at any corner. Before the cell was drawn the least advance was 41.2, 63.6, 33.3, 47.9 and 34.5 ps at tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40 (signoff sim, runs of 2026-12-26). With the step loads on the stage NAND's output, the least advance in CI on commit abbaae3 is 43.6, 53.5, 31.7, 54.0 and 34.9 ps at the same corners. The planted fault tests/faults/wordline_line_strobe_step.patch gives the wordline line the strobe line's step loads, and the timing bench then gave -0.14 ps at ff_1v98_m40 on the delay lines' commit af049ab (signoff sim on a patched copy), so code_lead_min fails; before the step loads moved it gave -0.08 to -0.02 ps at every corner. The fault reruns only this bench, about a sixth of the strobe bench's CPU.
+
+## Margin a code over mismatch
+
+Mismatch in the two delay lines moves each stage's delay and each select gate's edge, so the differential that a code adds varies from code to code and from die to die. `make strobe-seeds CORNER=... [SAMPLES=8] [SEED=0]` runs the strobe bench over fixed mismatch draws (the kit's mismatch on every device) beside the run without mismatch, and rusense/strobeseeds.py prints a row for each draw. signoff numbers draw k of a run with SEED*10000 + k and takes two draws at least, so SAMPLES=8 SEED=0 gives ngspice seeds 1 to 8.
+
+The delay stages and select gates are sized for matching. On the design before this step the least step a code over the same eight draws was 10.16 mV at sf_1v62_125 (13.24 mV without mismatch), because one stage moved by up to 6.8 ps and the select NANDs by up to 3.7 ps (doc/failures.md, "Margin a code near its limit over mismatch"). The stage NAND's nmos is now 1.68 um, the inverter's pmos 2.0 um and the select NAND's nmos 2.5 um, and the step loads are nmos gates on the NAND's output. The runs below are `make strobe-seeds` at both corners on commit af049ab, which holds the delay lines as drawn now except the stage NAND's reset pmos (0.42 um then), before the control, slice, output latch and trim changes of this step (extracted slice and cells, runs of 2026-12-27, about 3000 s of CPU for the nine runs of a corner, 1.8 GB a run). They were not run again on the final design for lack of machine time, and stand in signoff/pending (margin_mismatch) until they are.
+
+At sf_1v62_125:
+
+| Draw | code 1 at the commit point, mV | least step a code, mV | largest step a code, mV | least strobe step, ps | largest strobe step, ps |
+|---|---|---|---|---|---|
+| seed 1 | 7.48 | 14.47 | 16.74 | 121.1 | 137.5 |
+| seed 2 | 7.66 | 13.82 | 15.99 | 121.6 | 133.6 |
+| seed 3 | 6.38 | 13.75 | 16.71 | 122.7 | 136.3 |
+| seed 4 | 7.49 | 14.24 | 16.57 | 122.9 | 132.1 |
+| seed 5 | 10.15 | 14.56 | 16.31 | 120.7 | 132.3 |
+| seed 6 | 8.41 | 13.37 | 17.37 | 118.9 | 137.0 |
+| seed 7 | 6.34 | 13.65 | 16.77 | 121.2 | 137.4 |
+| seed 8 | 12.15 | 13.92 | 17.96 | 119.7 | 138.2 |
+| without mismatch | 8.80 | 14.80 | 16.11 | 124.1 | 133.2 |
+
+At tt_1v80_25:
+
+| Draw | code 1 at the commit point, mV | least step a code, mV | largest step a code, mV | least strobe step, ps | largest strobe step, ps |
+|---|---|---|---|---|---|
+| seed 1 | 6.47 | 17.72 | 20.38 | 99.7 | 112.8 |
+| seed 2 | 6.67 | 17.03 | 19.60 | 100.2 | 109.9 |
+| seed 3 | 5.59 | 16.94 | 20.52 | 100.9 | 112.4 |
+| seed 4 | 6.54 | 17.63 | 19.88 | 101.2 | 108.6 |
+| seed 5 | 9.38 | 16.98 | 20.20 | 99.2 | 108.8 |
+| seed 6 | 7.56 | 16.51 | 20.67 | 98.3 | 112.5 |
+| seed 7 | 5.29 | 16.71 | 20.62 | 100.3 | 113.2 |
+| seed 8 | 11.44 | 17.06 | 21.92 | 98.5 | 113.3 |
+| without mismatch | 7.87 | 18.25 | 19.45 | 102.0 | 109.7 |
+
+The least step a code over the draws is 13.37 mV at sf_1v62_125 and 16.51 mV at tt_1v80_25, against margin_step_min's 10 mV, and the draws take 0.2 to 1.4 mV off the step without mismatch where they took 1.3 to 3.1 mV before. The sizes cost 0.44 pJ a read in the two lines (see Read energy), and the stronger stages shortened the step at ss_1v62_m40 from 172 to 177 ps to 141 to 151 ps on that commit (150 to 160 ps in CI on the final design, with the reset pmos).
+
+The readout's resolution follows from the table. A die first fails at the code whose differential its worst column's offset and noise exceed, so the first failing code places that margin within one code: 13.4 to 18.0 mV at sf_1v62_125 and 16.5 to 21.9 mV at tt_1v80_25 over these draws. Code 1's own residual moves from draw to draw by up to 5.8 mV at sf_1v62_125 and 6.2 mV at tt_1v80_25, which shifts the whole scale by as much. The first failing code can therefore sit up to about one step and 6 mV from the margin that the offset bench measures for a die. Note that a sample number does not give the same draws in the offset bench and the read path (see Margin readout), so no seed here is compared with an offset sample.
 
 ## Margin readout
 
@@ -250,7 +289,7 @@ The planted fault tests/faults/march_reports_next_code.patch reports the code on
 | dV* = tau_l s | 18.8 mV |
 | six offset sigmas plus three noise sigmas, from the plan's 5 mV and 0.8 mV | 32.4 mV |
 
-The wordline driver has the counts above. The se driver keeps three stages but is larger than make size asks (15.3 units in its last stage against 11.6): while se slews, each amplifier's precharge devices and tail conduct together, and a driver of 10.96 units drew 0.5 pJ a read more in the amplifiers (energy bench at tt_1v80_25, doc/failures.md). Its NAND3 (P 2.0, N 2.5) and first two inverters (5/2.5 and 10/5) are wider than the taper asks, because the drawn column hangs 9, 8 and 11 fF of wire on their outputs. With the schematic's sizes se came 339 ps after se_in at tt_1v80_25 in the drawn slice, against 231 ps in the schematic, and it now comes 252 ps after (strobe bench, extracted slice). The replica has K = 16 cells, and the detector fires 185 ps after the replica wordline at tt_1v80_25 (CI strobe run). In an earlier tree K = 8 moved the detector 58 ps later and left the differentials as they were (doc/failures.md, "Replica size moves the detector, not the differential"). make size asks 17.3 ps of delta for 20 mV a code. The step loads (1.15/0.575 um MOS capacitor pairs, three a tap) give about 18 mV a code at tt_1v80_25. They set delta, and their size is a trade between the least differential a code adds at the hot, low-supply corners and the access time at ss_1v62_m40 (doc/failures.md, "Margin step under 10 mV at the hot low-supply crossings"). The wordline line's output pmos (5.5 um) is the trim that puts code 1 near zero at the commit point, and it was set on the strobe bench with the drawn slice (doc/failures.md, "Code 1 reads right in the read path").
+The wordline driver has the counts above. The se driver keeps three stages. Its last stage is 10.2 units (20.4/10.2 in 12 fingers), near the 11.6 that make size asks, since the amplifiers' precharge devices are now 0.84 um and load se less. Its NAND3 (P 2.0, N 2.5) and first two inverters (5/2.5 and 10/5) are wider than the taper asks, because the drawn column hangs 9, 8 and 11 fF of wire on their outputs, and se comes 252 ps after se_in at tt_1v80_25 (CI strobe bench, extracted slice). rep_en rises with act, two gates after the act latch, and the replica row gate and wordline driver put four more gates before the replica wordline, so pre_n has released the replica bitline and the detector's clear before the replica cells open. The project's row precharge_before_replica holds that order in every cycle of the strobe bench (pre_n through 80% before the replica wordline reaches 20%), with 35 ps at ff_1v98_m40, the least (CI). The replica has K = 8 cells and no dummy load on its wordline. Both delay lines start at the detector, so K sets only how soon the detector fires: 260 ps after the replica wordline at tt_1v80_25 (CI), and 8 cells cost 25 ps at ss_1v62_m40 against 16 (timing bench) for 0.2 pJ less a read (doc/failures.md, "Replica size moves the detector, not the differential"). make size asks 17.3 ps of delta for 20 mV a code. Each delay stage is a NAND2 (nmos 1.68 um, and a 1.0 um pmos that resets it) and an inverter (pmos 2.0 um), and the strobe line's stages carry two nmos gate loads of 4.6 um on the NAND's output, where the wordline line's carry none. The loads sit where an nmos pulls the node down, so delta follows an nmos current as the cell's read current does, and the step a code spreads over the five corners by 1.9 times (14.9 to 27.7 mV in CI) against 2.1 with MOS pairs on each tap. The stage and select sizes are set by matching (see Margin a code over mismatch). The wordline line's output pmos (5.0 um) is the trim that puts code 1 near zero at the commit point, set on the strobe bench with the drawn slice (doc/failures.md, "Code 1 reads right in the read path").
 
 ## Bit cell
 
@@ -299,27 +338,53 @@ Both runs are clean-clone CI runs of 2026-12-26 with the extracted slice: commit
 | read energy, pJ | at most 12 | tt_1v80_25 | 11.96 | **12.17** |
 | model against transistors, % | at most 10 | five corners | 0.46 to 0.66 | 0.53 to 0.73 |
 
-The drawn cell adds 3.3 fF of wire to each bitline, 10.3 fF to each wordline and 20.6 fF to the replica wordline, and the extracted cell reads 4 to 5% more current. Read energy is now over its limit and stands in signoff/pending for the next step, which must earn its room back against these loads. Every other locked row still holds at the five corners. The least differential at sf_1v62_125 keeps 10.4 mV over its 70 mV, and access at ss_1v62_m40 0.015 ns under 3.5 ns. The crossings were not run with the drawn cell. At ss_1v62_125 the schematic cell already left 66.1 mV against 70, and the drawn cell's loads take more from it, so that crossing stays in signoff/pending.
+The drawn cell adds 3.3 fF of wire to each bitline, 10.3 fF to each wordline and 20.6 fF to the replica wordline, and the extracted cell reads 4 to 5% more current. Read energy went over its limit, and the least differential at sf_1v62_125 kept only 10.4 mV over its 70 mV and access at ss_1v62_m40 0.015 ns under 3.5 ns. The next section gives the room that the rows have won back. At the crossing ss_1v62_125 the drawn cell left 57.2 mV at se at code 7, against 66.1 mV with the schematic cell (read bench with --at temp=125, signoff sim on commit 6b0b94a, run of 2026-12-27).
+
+## Room in the rows
+
+The drawn cell's loads left three rows close to their limits. Each aim below is judged in CI with the drawn and extracted cells and slice, against the clean-clone CI run before this step.
+
+| Row | Aim | Before (CI on 34ce155) | Now (CI on abbaae3) | Aim met |
+|---|---|---|---|---|
+| access at code 7, ss_1v62_m40, ns | 3.30 or less (limit 3.5) | 3.486 | 3.182 | yes |
+| read energy, tt_1v80_25, pJ | 11.0 or less (limit 12) | **12.18** | 11.82 | **no** |
+| least bitline differential at se, sf_1v62_125, mV | 88 or more (limit 70) | 80.3 | 101.8 | yes |
+| margin_step_min and margin_step_max over the five corners, mV | inside 10 to 30 | 13.2 and 27.4 | 14.9 and 27.7 | yes |
+| latch_noise, largest over the five corners, mV | under 1.2, no more gate on the bitlines | 1.14 | 1.14 | yes |
+| offset sigma, 30 samples, tt_1v80_25, mV | at most 8 (not an aim) | 5.51 | 5.91 |  |
+
+Access at ss_1v62_m40, the least differential at sf_1v62_125 and the margin steps meet their aims, and latch noise holds. Read energy meets read_energy's 12 pJ but not the 11.0 pJ aim, after four recorded attempts (doc/failures.md, "Read energy over its limit with the drawn cell"), and stands in signoff/pending as energy_aim. What moved the rows:
+
+- Control and replica: rep_en rises with act, two gates after the act latch, where it waited for pre_n's rise. The pre_n driver is 10/5 with its NOR at 4/2.5, the registers' input gates are at minimum width with only the keeper's nmos clocked, and the replica column reads with 8 cells and carries no dummy load on its wordline. This took 165 ps from clk to rep_en at ss_1v62_m40 and about 0.45 pJ from a read. The project's row precharge_before_replica holds the replica precharge off before the replica wordline opens in every cycle of the strobe bench.
+- Delay lines: the step loads are nmos gates on each stage's NAND output, where an nmos pulls the node down, so delta follows an nmos current as the cell's read current does, and the stage and select devices are sized for matching (see Margin a code over mismatch). The steps at ss_1v62_m40 fell from 172 to 177 ps to 150 to 160 ps, the step a code now spreads 1.8 times over the corners where it spread 2.1 times, and the least differential at sf_1v62_125 rose with it. The two lines draw 0.44 pJ more a read.
+- Slice: the amplifier's precharge devices are 0.84 um, its PMOS latch 1 um and its NMOS latch 5/0.15, the bitline precharge 0.84 um with a 0.42 um equalizer, and the se driver's last stage 20.4/10.2. The amplifiers and the se driver draw about 0.4 pJ less. The short NMOS latch took the offset sigma from 5.51 to the figure in the table, inside its 8 mV limit, because read energy has less room (doc/failures.md, "Offset sigma up with the short NMOS latch").
+- Output latch: its pull-ups were widened for speed and set back to 2 and 3 um, which gave 0.28 pJ back for 83 ps of access at ss_1v62_m40.
+- Trim: the wordline line's output pmos went from 5.5 to 5.0 um, so code 1 stays near zero at the commit point with the faster amplifier.
+- The delay stage NAND's reset pmos is 1.0 um. At 0.42 um the strobe line took 1.3 ns to clear after pre_n fell at ss_1v62_m40, and from a forced power-up state the control missed idle before the first edge (powerup_idle 2 cycles in the CI run on commit 302f0f4, doc/failures.md). Its gate on every tap cost 9 ps a step and 72 ps of access at ss_1v62_m40 and 0.12 pJ a read (CI on 302f0f4 against abbaae3).
+
+The access segments are in Budgets, the energy split in Read energy. The crossings and make margin were not run on this design (signoff/pending, crossings and margin_runs).
+
 
 ## Read energy
 
-The read bench's figure is the supply energy of each read cycle, precharge included, averaged over the four checked reads, every one of which toggles all of q. The energy bench (`make energy`) runs one read at code 7 with each block on its own supply, and gives this split at tt_1v80_25 (`make energy` on commit b6dbfdb, run of 2026-12-26, schematic, 4.8 min CPU, 2.7 GB), beside the first cut's split from the plan:
+The read bench's figure is the supply energy of each read cycle, precharge included, averaged over the four checked reads, every one of which toggles all of q. The energy bench (`make energy`) runs one read at code 7 with each block on its own supply. Its split at tt_1v80_25, beside the first cut's from the plan, the design with the drawn cell before this step (commit 09296e1) and this design before the delay stage's reset pmos was widened (commit 302f0f4), all `make energy` runs of 2026-12-26 and 2026-12-27 with the extracted slice and cells, 3 to 4 min CPU and 2.7 GB each:
 
-| Block | First cut, pJ | This tree, pJ |
-|---|---|---|
-| sense amplifiers | 2.61 | 3.41 |
-| control and pre_n driver | 1.45 | 1.44 |
-| output latches and q | 1.52 | 1.37 |
-| se driver and trunk | 0.81 | 0.96 |
-| wordline delay line and its mux | 0.77 | 0.89 |
-| strobe delay line and its mux | 0.50 | 0.76 |
-| decoder, wordline drivers and replica | 0.36 | 1.38 |
-| dummy row on the replica wordline | 2.09 | none, no DC path |
-| bitline restore | 1.21 | 0.41 |
-| input registers | 0.22 | 0.07 |
-| total | 11.87 (read bench) | 10.69 |
+| Block | First cut, pJ | Drawn cell, before, pJ | Now, pJ |
+|---|---|---|---|
+| sense amplifiers | 2.61 | 3.47 | 3.19 |
+| output latches and q | 1.52 | 1.37 | 1.28 |
+| control and pre_n driver | 1.45 | 1.44 | 1.18 |
+| wordline delay line and its mux | 0.77 | 0.89 | 1.05 |
+| strobe delay line and its mux | 0.50 | 0.76 | 1.03 |
+| se driver and trunk | 0.81 | 0.96 | 0.83 |
+| decoder and wordline drivers | 0.36, with the replica | 0.76 | 0.76 |
+| replica | | 0.75 | 0.55 |
+| bitline restore | 1.21 | 0.42 | 0.45 |
+| input registers | 0.22 | 0.07 | 0.09 |
+| dummy row on the replica wordline | 2.09 | none, no DC path | none |
+| total | 11.87 (read bench) | 10.91 | 10.42 |
 
-The plan budgets 10 pJ. The read bench gives 11.96 pJ at tt_1v80_25 (CI on commit b6dbfdb), inside the 12 pJ limit by 0.04 pJ. The se driver's wider first stages and the larger step loads added 0.16 pJ to the 11.80 pJ of the CI run before them. It sits about 1.2 pJ above the energy bench because the four extracted columns carry 9 to 11 fF of wiring on each of out, outb, the pair nodes, the tail, set, reset and state_b, and because one of its reads also loads the next write's data into the input registers. The amplifiers are the largest block: the input pair's drains and one of out and outb swing fully in all 16 of them in every read, and the plan's 16/0.35 pair is held for latch noise. Their precharge devices and tail also conduct together while se slews, so the se driver is kept larger than make size asks. doc/failures.md, "Read energy over its limit with the larger amplifier", records the four attempts that brought the read bench from 14.90 pJ to this figure.
+The read bench gives 11.82 pJ at tt_1v80_25 (CI on commit abbaae3), against 12.18 pJ before this step, so read_energy has 0.18 pJ of room. The split is of commit 302f0f4, whose read bench gave 11.70 pJ; the delay stage's wider reset pmos of the final design added 0.12 pJ. It sits about 1.3 pJ above the energy bench because the four extracted columns carry 9 to 11 fF of wiring on each of out, outb, the pair nodes, the tail, set, reset and state_b, and because one of its reads also loads the next write's data into the input registers. The energy came from the control (rep_en from act, a lighter pre_n driver and register gate), the replica (8 cells, no dummy load), the amplifiers (lighter precharge devices, PMOS latch and NMOS latch gates) and the se driver that they let shrink, and the output latch. The delay lines gave 0.44 pJ of it back, for the stage sizes that matching needs (see Margin a code over mismatch). The plan's aim of 11.0 pJ, which would leave read_energy room for the drawn array, is not reached after four recorded attempts (doc/failures.md, "Read energy over its limit with the drawn cell") and stands in signoff/pending as energy_aim. The largest lever left is the amplifier's pair-node precharge, about 0.75 pJ in a screening deck, which the noise bench's method needs as it stands.
 
 ## Slice layout
 
@@ -329,7 +394,7 @@ layout/rs_slice.tcl draws columns 0 to 3 (precharge, amplifier, output latch) at
 
 ## Crossings
 
-`make crossings` runs each block's shortest benches (noise, offset, powerup, strobe, timing and read) at three supply and temperature pairs that the specification allows but CI's corners do not hold, reached from a CI corner with `--at`. No crossing was run with the drawn bit cell, the KLU option or the 7 ps read step. The strobe and read figures are from runs of 2026-12-26 on the design with the schematic cell, the same signoff sim lines as `make crossings`, with the extracted slice. The noise, offset and powerup figures are from runs of the same day on the design before the se driver and step load change (the noise bench on the schematic, the offset bench on the extracted slice without mismatch), and were not run again.
+`make crossings` runs each block's shortest benches (noise, offset, powerup, strobe, timing and read) at three supply and temperature pairs that the specification allows but CI's corners do not hold, reached from a CI corner with `--at`. The crossings were not run on this design, and stand in signoff/pending. With the drawn cell, before the changes of "Room in the rows", the read bench at ss_1v62_125 gave 57.2 mV at se at code 7 (signoff sim with --at temp=125 on commit 6b0b94a, run of 2026-12-27, 611 s CPU), with its reads right and access 3.380 ns. The table below is of the design with the schematic cell, without KLU and with the 5 ps read step. The strobe and read figures are from runs of 2026-12-26 on the design with the schematic cell, the same signoff sim lines as `make crossings`, with the extracted slice. The noise, offset and powerup figures are from runs of the same day on the design before the se driver and step load change (the noise bench on the schematic, the offset bench on the extracted slice without mismatch), and were not run again.
 
 | Figure | ss_1v62_125 | ff_1v98_125 | ff_1v62_125 |
 |---|---|---|---|
@@ -369,27 +434,27 @@ The light read took the model bench from 1102 to 743 CPU seconds at ss_1v62_m40 
 | sf_1v62_125 | 2.829 | 2.8313 | +0.08% |
 | fs_1v98_m40 | 1.908 | 1.9072 | -0.04% |
 
-The read bench's figures are those of the CI run on commit b6dbfdb and the light read's those of signoff sim runs of the model bench on the same design (schematic cell, runs of 2026-12-26). With the drawn cell, in the CI run on commit 34ce155:
+The read bench's figures are those of the CI run on commit b6dbfdb and the light read's those of signoff sim runs of the model bench on the same design (schematic cell, runs of 2026-12-26). With the drawn cell and the changes of "Room in the rows", in the CI run on commit abbaae3:
 
 | Corner | read bench, ns | model bench's light read, ns | difference | model, ns | model against the light read |
 |---|---|---|---|---|---|
-| tt_1v80_25 | 2.365 | 2.3645 | -0.02% | 2.3791 | 0.62% |
-| ss_1v62_m40 | 3.486 | 3.4850 | -0.02% | 3.5084 | 0.67% |
-| ff_1v98_m40 | 1.740 | 1.7389 | -0.04% | 1.7466 | 0.44% |
-| sf_1v62_125 | 2.860 | 2.8590 | -0.02% | 2.8775 | 0.65% |
-| fs_1v98_m40 | 1.927 | 1.9261 | -0.07% | 1.9389 | 0.66% |
+| tt_1v80_25 | 2.216 | 2.2151 | -0.03% | 2.2243 | 0.42% |
+| ss_1v62_m40 | 3.182 | 3.1819 | -0.02% | 3.2043 | 0.71% |
+| ff_1v98_m40 | 1.601 | 1.6001 | -0.04% | 1.6054 | 0.33% |
+| sf_1v62_125 | 2.724 | 2.7237 | -0.01% | 2.7312 | 0.27% |
+| fs_1v98_m40 | 1.790 | 1.7891 | -0.06% | 1.8000 | 0.61% |
 
-The model bench in the CI run on commit b6dbfdb (the same bench as `make model compare`). The access times are at code 7, clk 50% to q 50% of the slowest bit, from the model with the run's parameters and from the one-row transistor read with the extracted slice. T and delta come from se and the data wordline at codes 1 and 7 in the timing run, and t_k and a from column 0's commit-point differential there, which the model then gives exactly. A run on the design before took 11 to 13 CPU minutes a corner and peaked at 2.9 GB, in the transistor read.
+The model bench in the CI run on commit abbaae3 (the same bench as `make model compare`). The access times are at code 7, clk 50% to q 50% of the slowest bit, from the model with the run's parameters and from the one-row transistor read with the extracted slice. T and delta come from se and the data wordline at codes 1 and 7 in the timing run, and t_k and a from column 0's commit-point differential there, which the model then gives exactly. A run on the design before took 11 to 13 CPU minutes a corner and peaked at 2.9 GB, in the transistor read.
 
 | Corner | T, ps | delta, ps | s, mV/ps | t_k, ps | a | tau_l, ps | t0, ps | t_out, ps | commit differential at codes 1 / 7, mV | model, ns | transistors, ns | error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_25 | 114.8 | 41.9 | 0.957 | 67.7 | 0.455 | 26.0 | 145.4 | 245.0 | 15.4 / 124.9 | 2.351 | 2.337 | 0.60% |
-| ss_1v62_m40 | 172.8 | 64.3 | 0.771 | 85.1 | 0.431 | 40.3 | 179.6 | 430.7 | 8.8 / 137.1 | 3.467 | 3.446 | 0.63% |
-| ff_1v98_m40 | 88.5 | 34.0 | 1.701 | 45.6 | 0.467 | 15.9 | 94.6 | 178.9 | 18.7 / 180.4 | 1.728 | 1.720 | 0.46% |
-| sf_1v62_125 | 134.7 | 48.4 | 0.632 | 86.1 | 0.463 | 31.2 | 182.3 | 296.0 | 15.5 / 100.5 | 2.842 | 2.825 | 0.59% |
-| fs_1v98_m40 | 95.5 | 35.1 | 1.377 | 52.5 | 0.457 | 21.9 | 120.6 | 193.5 | 17.9 / 150.3 | 1.918 | 1.905 | 0.66% |
+| tt_1v80_25 | 108.6 | 44.4 | 0.918 | 69.7 | 0.467 | 20.5 | 135.4 | 236.7 | 14.5 / 128.8 | 2.224 | 2.215 | 0.42% |
+| ss_1v62_m40 | 150.2 | 55.2 | 0.741 | 83.1 | 0.434 | 33.8 | 176.7 | 418.5 | 5.2 / 111.6 | 3.204 | 3.182 | 0.71% |
+| ff_1v98_m40 | 80.5 | 32.2 | 1.659 | 45.5 | 0.476 | 11.8 | 88.6 | 172.8 | 15.1 / 167.7 | 1.605 | 1.600 | 0.33% |
+| sf_1v62_125 | 132.6 | 54.8 | 0.612 | 89.7 | 0.465 | 26.3 | 162.2 | 283.9 | 15.2 / 108.8 | 2.731 | 2.724 | 0.27% |
+| fs_1v98_m40 | 88.8 | 36.5 | 1.335 | 53.9 | 0.469 | 16.5 | 116.5 | 188.4 | 16.3 / 153.4 | 1.800 | 1.789 | 0.61% |
 
-Access agrees within 0.7% at every corner, with the model 8 to 21 ps slower than the transistors. The fit of t_k and a makes the model's commit-point differential at codes 1 and 7 that of the timing run, so its step a code (a s delta) is the read path's. Before the fit the model's straight line from the wordline's 50% point gave 184.1 and 362.8 mV at codes 1 and 7 at tt_1v80_25 where the transistors held 53.2 and 135.6 mV, twice the margin a code (doc/failures.md, "Model's commit differential above the transistors'"). Note that row 0, which the timing run reads, leaves more at code 1 than row 9 of the strobe bench (15.4 against 8.0 mV at tt_1v80_25). The two benches differ in the row they read and in their light arrays, and the cause was not run apart.
+Access agrees within 0.8% at every corner, with the model 5 to 22 ps slower than the transistors. The fit of t_k and a makes the model's commit-point differential at codes 1 and 7 that of the timing run, so its step a code (a s delta) is the read path's. Before the fit the model's straight line from the wordline's 50% point gave 184.1 and 362.8 mV at codes 1 and 7 at tt_1v80_25 where the transistors held 53.2 and 135.6 mV, twice the margin a code (doc/failures.md, "Model's commit differential above the transistors'"). Note that row 0, which the timing run reads, leaves more at code 1 than row 9 of the strobe bench (14.5 against 7.3 mV at tt_1v80_25 in CI on commit abbaae3). The two benches differ in the row they read and in their light arrays, and the cause was not run apart.
 
 The planted fault tests/faults/input_pair_minimum.patch draws the amplifier's input pair at 0.42/0.15 in one finger. On a patched copy the noise bench gives 3.47, 5.23, 3.46, 4.07 and 2.84 mV rms at tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40 against 1.2 mV (signoff sim, schematic), so latch_noise fails at every corner. The patch changes the schematic and not the drawn slice, so its effect on the model was taken from the model bench's latch run alone on the schematic netlists that `signoff sim --schematic` gives, at tt_1v80_25, with and without the patch: tau_l moves from 19.9 to 13.8 ps, t0 from 93.9 to 131.4 ps and t_out from 141.7 to 172.0 ps.
 
@@ -408,7 +473,7 @@ The planted fault tests/faults/input_pair_minimum.patch draws the amplifier's in
 
 ### CI on two cores
 
-A machine may have only 2 cores, where CI must still finish within 120 minutes, so a clean clone's `.ci/run` must use at most 180 CPU minutes (user time of the whole run, from `/usr/bin/time -v`). The clean-clone run of commit b6dbfdb took 239 CPU minutes with nothing else running. The clean-clone run of commit 34ce155, with the levers below and the drawn cell, took **172.7 CPU minutes** (10362 s of user time, 135 s of system time) and 47.6 minutes on the clock on 8 cores, four runs at a time, with nothing else running (`/usr/bin/time -v bash .ci/run` with an empty HOME, run of 2026-12-26). All three configurations ran in it: the read path's (39.4 minutes of spec and 4.9 of its three planted faults on the clock), the slice's with its 30 offset samples (2.7 minutes), and the bit cells'. On 2 cores that CPU time alone is about 87 minutes on the clock (an estimate; no 2-core run was made). An earlier clean-clone run of commit 949a3fb, with the 5 ps read cap, seven offset reads, the strobe bench without KLU and six runs at a time, took 224 CPU minutes with up to four other runs beside it.
+A machine may have only 2 cores, where CI must still finish within 120 minutes, so a clean clone's `.ci/run` must use at most 180 CPU minutes (user time of the whole run, from `/usr/bin/time -v`). **The clean-clone run of this design, commit abbaae3, took 210.2 CPU minutes** (12610 s of user time) and 39.1 minutes on the clock on 8 cores, six runs at a time (JOBS=6 in the environment) with nothing else running (`/usr/bin/time -v bash .ci/run` with an empty HOME, run of 2026-12-27), over the budget. Its per-bench cost was not measured apart, and it stands in signoff/pending (ci_budget). The run of commit 302f0f4, with other runs beside it, took 203.6 CPU minutes. The figures below are of the design before this step. The clean-clone run of commit b6dbfdb took 239 CPU minutes with nothing else running. The clean-clone run of commit 34ce155, with the levers below and the drawn cell, took **172.7 CPU minutes** (10362 s of user time, 135 s of system time) and 47.6 minutes on the clock on 8 cores, four runs at a time, with nothing else running (`/usr/bin/time -v bash .ci/run` with an empty HOME, run of 2026-12-26). All three configurations ran in it: the read path's (39.4 minutes of spec and 4.9 of its three planted faults on the clock), the slice's with its 30 offset samples (2.7 minutes), and the bit cells'. On 2 cores that CPU time alone is about 87 minutes on the clock (an estimate; no 2-core run was made). An earlier clean-clone run of commit 949a3fb, with the 5 ps read cap, seven offset reads, the strobe bench without KLU and six runs at a time, took 224 CPU minutes with up to four other runs beside it.
 
 Each lever was timed at ss_1v62_m40 before it was chosen (signoff sim of the bench under `/usr/bin/time -v`, runs of 2026-12-26, with other benches running beside them, so a pair run side by side is the fair comparison):
 
@@ -458,18 +523,18 @@ ngspice caps its time step at the first .tran argument, and the figures follow t
 
 Access and read energy move by less than 0.3% and the differentials by less than 1% in both benches at both corners. With the schematic cell, the read bench's earlier 5 ps cap against 2 ps moved access by 0.03% and the least differential by 0.2% at tt_1v80_25 (the design review's runs), and against 2.5 ps by 0.03% at most at ss_1v62_m40. The near-zero figures move by 0.04 mV at most, far inside their limits of 2 and 15 mV, and every row passes at both settings. With the schematic cell the same strobe pairs moved the margin step a code by 0.84% at most and code 1 by 0.1 mV. No coarser step held: a 20 ps cap with trtol=1 gave a least differential 1.3% low at tt_1v80_25, because ngspice's default chgtol of 1e-14 C sets the truncation tolerance on nodes of a few fF, and a 50 ps cap with reltol=1e-4 moved it by 3.1% at ss_1v62_m40 when halved (in the first read after the writes, so we take it to be the precharge tail). The noise bench's 1 ps .tran, which only times the integration window for its .noise, has no options line and so runs at ngspice's default tolerances (reltol 1e-3, trtol 7) without KLU, which breaks .noise.
 
-Access time along the se path at code 7, 50% to 50%, from the strobe bench (CI run, extracted slice), against the plan's table:
+Access time along the se path at code 7, 50% to 50%, from the strobe bench (extracted slice and cells), against the plan's table. "Before" is the CI run on commit 34ce155, and "now" the CI run on commit abbaae3 (run of 2026-12-27):
 
-| Segment | Plan, tt | Measured, tt_1v80_25 | Plan, slowest | Measured, ss_1v62_m40 | Measured between |
-|---|---|---|---|---|---|
-| clock buffer, registers, act | 150 | 280 | 230 | 409 | clk to rep_en (act itself at 181 and 263) |
-| replica NAND3 and wordline driver | 110 | 182 | 170 | 258 | rep_en to the replica wordline |
-| replica discharge and detector | 110 | 185 | 200 | 254 | replica wordline to the detector output |
-| mux and code 7 | 760 | 1012 | 1150 | 1510 | detector output to se_in |
-| se gate and driver into 16 amplifiers | 220 | 252 | 320 | 356 | se_in to se |
-| amplifier resolution | 100 | 185 | 200 | 243 | se to the amplifier output |
-| output latch and Q driver | 120 | 237 | 240 | 408 | amplifier output to q |
-| total | 1570 | 2334 | 2510 | 3438 | clk to q |
+| Segment | Plan, tt | Before, tt_1v80_25 | Now, tt_1v80_25 | Plan, slowest | Before, ss_1v62_m40 | Now, ss_1v62_m40 | Measured between |
+|---|---|---|---|---|---|---|---|
+| clock buffer, registers, act | 150 | 280 | 169 | 230 | 409 | 244 | clk to rep_en, which now rises with act |
+| replica NAND3 and wordline driver | 110 | 182 | 173 | 170 | 258 | 246 | rep_en to the replica wordline |
+| replica discharge and detector | 110 | 185 | 260 | 200 | 254 | 352 | replica wordline to the detector output |
+| mux and code 7 | 760 | 1012 | 960 | 1150 | 1510 | 1341 | detector output to se_in |
+| se gate and driver into 16 amplifiers | 220 | 252 | 252 | 320 | 356 | 360 | se_in to se |
+| amplifier resolution | 100 | 185 | 170 | 200 | 243 | 236 | se to the amplifier output |
+| output latch and Q driver | 120 | 237 | 226 | 240 | 408 | 392 | amplifier output to q |
+| total | 1570 | 2334 | 2210 | 2510 | 3438 | 3171 | clk to q |
 
-Column 0 of the strobe bench is a column of the drawn slice, and its q came 2.334 and 3.438 ns after clk. The read bench, whose slowest bit is also in the drawn slice, gives 2.340 and 3.451 ns. The drawn slice's wiring, 9 to 11 fF on each of out, outb, the pair nodes, set, reset and state_b, costs about 0.25 ns at ss_1v62_m40 against schematic columns (the meas lines of the read bench in a signoff sim run of the design before the se driver change, 3.37 to 3.46 ns against 3.14 to 3.19 ns). The clock path, the replica, the amplifier and output latch of the drawn slice and the steps are over the plan. The clock path waits for pre_n's rise before rep_en, and the half-size delay stages with their step loads give 115 to 118 ps steps at tt_1v80_25 where the plan took 90.
+Column 0 of the strobe bench is a column of the drawn slice. The read bench, whose slowest bit is also in the drawn slice, gives 2.216 and 3.182 ns in the same run. At the slowest corner 267 ps came off. rep_en no longer waits for pre_n, whose rise is slowed by 17 precharges, which took 165 ps from the clock path. The stronger delay stages took the steps from 172 to 177 ps down to 150 to 160 ps, 169 ps over seven codes. The lighter amplifier took 7 ps off its resolution and 16 ps off the output latch, whose pull-ups were widened and then set back for read energy (doc/failures.md, "Read energy over its limit with the drawn cell"). Eight replica cells in place of 16 gave 98 ps back between the replica wordline and the detector, for 0.2 pJ less a read.
 

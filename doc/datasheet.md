@@ -2,9 +2,7 @@
 
 rusense is the read path of a 16-word by 16-bit SRAM in SKY130 at 1.8 V, for an accelerator's scratchpad. Each access reads or writes one whole 16-bit word. Sense-enable is timed by a replica bitline and a delay line whose tap is a 3-bit strobe code on pins, so a tester can move the strobe earlier, code by code, until reads fail and read the sense margin that was left.
 
-Every figure below names its run. CI is `make check` on commit b6dbfdb (run of 2026-12-26, clean clone), in which the read, offset, strobe and model benches use the drawn and extracted slice for columns 0 to 3 and the se driver and the schematic elsewhere, and the noise and powerup benches use the schematic. Minimum and maximum are taken over the five corners tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40, and typical is tt_1v80_25.
-
-The figures below are of the design with the schematic bit cell. With the drawn and extracted cell, access at code 7 is 2.364 ns at tt_1v80_25 and 3.485 ns at ss_1v62_m40, the least bitline differential at se is 80.4 mV at sf_1v62_125, and read energy is 12.17 pJ at tt_1v80_25, over its 12 pJ limit (clean-clone CI on commit 949a3fb; README, "What the drawn cell did to the rows").
+Every figure below names its run. CI is `make check` on commit abbaae3 (run of 2026-12-27, clean clone), in which every bench that holds the bit cell, the replica cell or the slice runs them drawn and extracted: columns 0 to 3 and the se driver are the slice, and the rest of the path is the schematic. The noise bench runs the schematic amplifier. Minimum and maximum are taken over the five corners tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40, and typical is tt_1v80_25.
 
 ## Pins
 
@@ -34,22 +32,23 @@ addr, we, din and code are captured at the rising edge and held while the cycle 
 
 | Parameter | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|
-| access time at code 7, clk 50% to q 50% | 1.722 | 2.340 | 3.451 | ns | at most 3.5 | CI, read, extracted slice |
-| bitline differential at se at code 7, least over columns | 93.0 | 130.3 | 230.9 | mV | at least 70 | CI, read, extracted slice |
-| read energy a cycle, precharge included | 9.59 | 11.96 | 14.76 | pJ | at most 12 at typical | CI, read, extracted slice |
-| read errors, rows 0 and 15, checkerboard and inverse | 0 | 0 | 0 | bits | 0 | CI, read, extracted slice |
-| sense amplifier offset, sigma of 30 samples | | 5.50 | | mV | at most 8 | CI, offset, extracted slice |
-| sense amplifier offset, mean of the same samples | | 2.55 | | mV | | CI, offset, extracted slice |
-| latch input-referred noise (.noise estimate) | 0.76 | 0.94 | 1.14 | mV rms | at most 1.2 | CI, noise, schematic |
-| strobe step between adjacent codes | 88.0 | 114.6 to 117.7 | 177.1 | ps | 60 to 240 | CI, strobe, extracted slice |
-| differential a code adds at the commit point (s delta) | 13.8 | 17.6 to 18.9 | 28.1 | mV | 10 to 30 | CI, strobe, extracted slice |
-| differential at the commit point at code 1, size | 3.29 | 8.03 | 10.16 | mV | at most 15 | CI, strobe, extracted slice |
-| differential at se in a code 0 read | 0.29 | 0.44 | 0.55 | mV | at most 2 | CI, strobe, extracted slice |
-| write wordline pulse at code 0 | 734 | 958 | 1392 | ps | | CI, strobe, extracted slice |
-| clock cycles from a forced power-up state to idle | 0 | 0 | 0 | cycles | at most 1 | CI, powerup, schematic |
-| access time, model against transistors | 0.46 | 0.60 | 0.66 | % | at most 10 | CI, model bench, extracted slice |
+| access time at code 7, clk 50% to q 50% | 1.601 | 2.216 | 3.182 | ns | at most 3.5 | CI, read, extracted slice and cells |
+| bitline differential at se at code 7, least over columns | 97.9 | 124.7 | 180.4 | mV | at least 70 | CI, read, extracted slice and cells |
+| read energy a cycle, precharge included | 9.35 | 11.82 | 14.59 | pJ | at most 12 at typical | CI, read, extracted slice and cells |
+| read errors, rows 0 and 15, checkerboard and inverse | 0 | 0 | 0 | bits | 0 | CI, read, extracted slice and cells |
+| sense amplifier offset, sigma of 30 samples |  | 5.91 |  | mV | at most 8 | CI, offset, extracted slice |
+| sense amplifier offset, mean of the same samples |  | 1.45 |  | mV |  | CI, offset, extracted slice |
+| latch input-referred noise (.noise estimate) | 0.74 | 0.92 | 1.14 | mV rms | at most 1.2 | CI, noise, schematic |
+| strobe step between adjacent codes | 80.3 | 108.3 to 116.4 | 160.5 | ps | 60 to 240 | CI, strobe, extracted slice and cells |
+| differential a code adds at the commit point (s delta) | 14.9 | 18.3 to 19.5 | 27.7 | mV | 10 to 30 | CI, strobe, extracted slice and cells |
+| differential at the commit point at code 1, size | 0.46 | 7.34 | 8.73 | mV | at most 15 | CI, strobe, extracted slice and cells |
+| differential at se in a code 0 read | 0.35 | 0.44 | 0.50 | mV | at most 2 | CI, strobe, extracted slice and cells |
+| pre_n released before the replica wordline opens | 35 | 58 | 88 | ps | at least 0 | CI, strobe, extracted slice and cells |
+| write wordline pulse at code 0 | 700 | 947 | 1268 | ps |  | CI, strobe, extracted slice and cells |
+| clock cycles from a forced power-up state to idle | 0 | 0 | 0 | cycles | at most 1 | CI, powerup, extracted cells |
+| access time, model against transistors | 0.27 | 0.42 | 0.71 | % | at most 10 | CI, model bench, extracted slice and cells |
 
-The access time at ss_1v62_m40 is set by the drawn slice's columns, whose wiring adds about 0.25 ns against the schematic columns. The se driver's first stages are wide for the drawn column's wiring, which saved 122 ps of access at ss_1v62_m40, and the longer strobe steps that give a larger differential a code took back 110 ps of it. The read energy limit holds at typical, by 0.04 pJ. The fast corners draw more, 14.12 pJ at ff_1v98_m40 and 14.76 pJ at fs_1v98_m40.
+Access at ss_1v62_m40 is 3.182 ns, against the 3.30 ns that the plan aims at before the array is drawn, and 2.5 ns at typical (stretch) is met with 2.216 ns. The read energy limit holds at typical with 11.82 pJ. The fast corners draw more, 13.94 pJ at ff_1v98_m40 and 14.59 pJ at fs_1v98_m40. The plan's aim of 11.0 pJ at typical is not met (README, "Read energy").
 
 ## Strobe code
 
@@ -61,74 +60,62 @@ se time after clk and commit-point differential at each code (CI, strobe bench w
 
 | Code | se, tt, ps | se, ss_1v62_m40, ps | se, ff_1v98_m40, ps | differential, tt, mV | differential, least and largest over the corners, mV |
 |---|---|---|---|---|---|
-| 0 | 1105 | 1574 | 808 | -1.8 | -2.2 to -1.5 |
-| 1 | 1223 | 1751 | 900 | 8.0 | 3.3 to 10.2 |
-| 2 | 1338 | 1924 | 989 | 26.9 | 23.5 to 36.4 |
-| 3 | 1453 | 2096 | 1077 | 44.9 | 37.5 to 62.1 |
-| 4 | 1567 | 2269 | 1165 | 62.6 | 51.4 to 88.1 |
-| 5 | 1682 | 2442 | 1254 | 80.5 | 65.2 to 114.9 |
-| 6 | 1797 | 2615 | 1342 | 98.2 | 79.0 to 141.3 |
-| 7 | 1912 | 2787 | 1431 | 116.6 | 92.9 to 169.4 |
+| 0 | 1046 | 1481 | 756 | -2.1 | -2.3 to -1.7 |
+| 1 | 1162 | 1641 | 842 | 7.3 | -0.5 to 8.7 |
+| 2 | 1271 | 1792 | 923 | 26.1 | 16.0 to 30.7 |
+| 3 | 1380 | 1942 | 1004 | 44.8 | 33.0 to 54.6 |
+| 4 | 1488 | 2092 | 1084 | 63.1 | 50.2 to 79.2 |
+| 5 | 1597 | 2242 | 1165 | 81.8 | 67.9 to 104.3 |
+| 6 | 1706 | 2392 | 1245 | 100.1 | 84.8 to 128.8 |
+| 7 | 1815 | 2543 | 1326 | 119.6 | 100.6 to 156.5 |
 
-s delta at each corner, the least and largest a code adds over codes 1 to 7 (CI, strobe bench, extracted slice):
+s delta at each corner, the least and largest a code adds over codes 1 to 7 (CI, strobe bench, extracted slice and cells):
 
 | Corner | tt_1v80_25 | ss_1v62_m40 | ff_1v98_m40 | sf_1v62_125 | fs_1v98_m40 |
 |---|---|---|---|---|---|
-| s delta, mV a code | 17.6 to 18.9 | 20.7 to 22.3 | 25.7 to 28.1 | 13.8 to 15.0 | 21.1 to 22.2 |
+| s delta, mV a code | 18.3 to 19.5 | 16.5 to 19.2 | 23.6 to 27.7 | 14.9 to 15.9 | 21.7 to 23.9 |
 
-In the whole read path on this design (`make margin CODE=0..2 CORNER=tt_1v80_25`, extracted slice, no mismatch, run of 2026-12-26) code 2 reads right and code 1 fails in 2 bits of 64, with 6.2 and 11.4 mV at se on the least column. On the design before the se driver, step load and trim change (`make margin CODE=0..7 CORNER=tt_1v80_25`, the same day), the least bitline differential at se over the 16 columns and the result of reading rows 0 and 15 in both polarities, beside the access time that the model gives at each code (model with the parameters of `make model compare CORNER=tt_1v80_25` on this design, its read replayed with +code=c):
-
-| Code | differential at se, mV | read | access, model, ns |
-|---|---|---|---|
-| 7 | 155.2 | right | 2.332 |
-| 6 | 116.9 | right | 2.230 |
-| 5 | 91.9 | right | 2.129 |
-| 4 | 67.5 | right | 2.027 |
-| 3 | 43.4 | right | 1.926 |
-| 2 | 19.9 | right | 1.825 |
-| 1 | 2.2 | right | 1.725 |
-| 0 | 0.0 | 32 of 64 bits wrong | |
-
-On that design the transistors gave 2.344 ns at code 7 in the model bench's read and 2.348 ns in CI's read bench, and the model's differential ran above the transistors' at lower codes (doc/failures.md, "Model's commit differential above the transistors'"), so its access there was low by up to about 30 ps at code 1.
+Over eight mismatch draws of the kit (`make strobe-seeds`, on commit af049ab, which holds the delay lines as drawn now except the stage NAND's reset pmos (0.42 um then), and not the later control, slice and trim changes, runs of 2026-12-27), the least step a code was 13.37 mV at sf_1v62_125 and 16.51 mV at tt_1v80_25, the largest 17.96 and 21.92 mV, and code 1 at the commit point 6.34 to 12.15 and 5.29 to 11.44 mV. The readout therefore places a die's margin within one code, 13 to 22 mV, and code 1's own spread over the draws shifts the scale by up to about 6 mV. These draws were not run again on the final design.
 
 ## Offset and noise
 
 ![offset over 30 mismatch samples](offset_histogram.png)
 
-The offset bench finds the input offset of one amplifier of the drawn slice by bisection over repeated reads on precharged and released bitlines, with the other 15 amplifiers on se. Over 30 fixed-seed mismatch samples at tt_1v80_25 the sigma is 5.50 mV and the mean 2.55 mV, with samples from -8.92 to +12.07 mV (CI on commit b6dbfdb). The run before the se driver change gave 5.09 and 1.44 mV. The slice alone, without the schematic amplifiers on se, gives 5.58 mV and a mean of 2.64 mV (CI, slice sign-off). Latch noise is an estimate from .noise at the balanced strobe point (ngspice has no periodic noise analysis): 0.94 mV rms at tt_1v80_25 and 1.14 mV at sf_1v62_125, the largest.
+The offset bench finds the input offset of one amplifier of the drawn slice by bisection over repeated reads on precharged and released bitlines, with the other 15 amplifiers on se. Over 30 fixed-seed mismatch samples at tt_1v80_25 the sigma is 5.91 mV and the mean 1.45 mV, with samples from -8.92 to 15.50 mV (CI). The NMOS latch at 5/0.15 is the reason for the rise from 5.51 mV on the design before, a trade for read energy (README, "Room in the rows"). Latch noise is an estimate from .noise at the balanced strobe point (ngspice has no periodic noise analysis): 0.92 mV rms at tt_1v80_25 and 1.14 mV at sf_1v62_125, the largest.
 
 ## Read energy by block
 
 ![read energy by block](energy_blocks.png)
 
-One read at code 7 at tt_1v80_25 with each block on its own supply (`make energy` on commit b6dbfdb, run of 2026-12-26, schematic, 4.8 min CPU, 2.7 GB):
+One read at code 7 at tt_1v80_25 with each block on its own supply (`make energy` on commit 302f0f4, which differs from the CI commit only in the delay stage's reset pmos, run of 2026-12-27, extracted slice and cells, 2.7 min CPU, 2.7 GB):
 
 | Block | pJ |
 |---|---|
-| sense amplifiers | 3.41 |
-| control and pre_n driver | 1.44 |
-| output latches and q | 1.37 |
-| se driver and trunk | 0.96 |
-| wordline delay line and its mux | 0.89 |
-| strobe delay line and its mux | 0.76 |
-| decoder and wordline drivers | 0.72 |
-| replica | 0.66 |
-| bitline restore | 0.41 |
-| input registers | 0.07 |
-| total | 10.69 |
+| sense amplifiers | 3.19 |
+| output latches and q | 1.28 |
+| control and pre_n driver | 1.18 |
+| wordline delay line and its mux | 1.05 |
+| strobe delay line and its mux | 1.03 |
+| se driver and trunk | 0.83 |
+| decoder and wordline drivers | 0.76 |
+| replica | 0.55 |
+| bitline restore | 0.45 |
+| input registers | 0.09 |
+| total | 10.42 |
 
-The read bench gives 11.96 pJ at tt_1v80_25 (CI), 0.04 pJ under the limit. It sits above the energy bench because the four extracted columns carry 9 to 11 fF of wiring on each of their amplifier and latch nodes, and because one of its reads also loads the next write's data into the input registers.
+The read bench gives 11.82 pJ at tt_1v80_25 (CI). It sits above the energy bench because the four extracted columns carry 9 to 11 fF of wiring on each of their amplifier and latch nodes, and because one of its reads also loads the next write's data into the input registers.
 
 ## Layout
 
 ![the drawn slice](rs_slice.png)
 
-The slice holds columns 0 to 3 (precharge, sense amplifier and output latch) and the se driver, at a 3.0 um column pitch: 16.9 by 76.65 um, 1295.4 um2 (Magic, layout/rs_slice.tcl). The input pair and the NMOS latch are split into fingers in common-centroid rows with dummies at both ends, and out and outb are drawn as mirror images. It passes DRC and LVS (CI, slice sign-off). The array, the timing and columns 4 to 15 are not drawn.
+The slice holds columns 0 to 3 (precharge, sense amplifier and output latch) and the se driver, at a 3.0 um column pitch: 16.9 by 76.65 um, 1295.4 um2 (Magic, layout/rs_slice.tcl). The input pair and the NMOS latch are split into fingers in common-centroid rows with dummies at both ends, and out and outb are drawn as mirror images. The bit cell and the replica cell are drawn at 3.0 by 3.825 um (layout/rs_bitcell.tcl). Both pass DRC and LVS (CI, slice and bit cell sign-offs). The array, the timing and columns 4 to 15 are not drawn.
 
 ## Test mode
 
 A tester reads a pattern that reads both polarities in every column at code 7, then at each lower code, and notes the first code that fails. Every code between 7 and that one passed, so the margin left at code 7 is about (7 - first failing code + 1/2) s delta, with s delta from the table above. Code 0 fails on every die, so the sweep always ends. The test-mode sequencer rtl/rs_march.sv runs March C- at each code from 7 down to 0 and reports the first failing code (README, "Test-mode sequencer").
 
-The wordline line's trim is set on the strobe bench with the drawn slice and the read path's columns, so code 1 leaves 3.3 to 10.2 mV at the commit point in row 9 over the five corners (signoff sim, extracted slice, run of 2026-12-26). In row 9 of the strobe bench code 1 reads right without mismatch, but the whole read path fails it: make margin on rows 0 and 15 at tt_1v80_25 gave 2 wrong bits of 64 at code 1 without mismatch, so there the readout first fails at code 1. Row 0 leaves 15.4 mV at code 1 at tt_1v80_25 (model bench's timing run), so its columns fail code 1 later. The whole read path was run in make margin on this design only at tt_1v80_25 (README, "Margin readout").
+The wordline line's trim is set on the strobe bench with the drawn slice and the read path's columns, so code 1 leaves 0.5 to 8.7 mV at the commit point in row 9 over the five corners (CI). The whole read path (rows 0 and 15 in make margin) was last run on the design before this step: at tt_1v80_25 without mismatch it read code 2 right and failed code 1 in 2 bits of 64, so there the readout first failed at code 1 (README, "Margin readout"). make margin was not run on this design, and stands in signoff/pending (margin_runs).
 
 The plots are made by `make plots` (rusense/plots.py) from the strobe and offset logs of `make check` and the energy bench's log of `make energy`. The layout picture is made by `make slice-png` from the slice built by `make slice`.
+

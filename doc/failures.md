@@ -266,8 +266,8 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Attempt 1, control and replica: rep_en from act rather than from pre_n, the pre_n driver at 10/5 with its NOR at 4/2.5, minimum register input gates with only the keeper's nmos clocked, and 8 replica cells with no dummy load on rwl. The read bench at tt_1v80_25 gave 11.73 pJ (signoff sim, run of 2026-12-26).
 - Attempt 2, slice: the amplifier's precharge devices at 0.84 um, its PMOS latch at 1 um and NMOS latch at 5/0.15, the bitline precharge at 0.84 um, the se driver's last stage at 20.4/10.2, and wider output latch pull-ups. Amplifiers 3.26 pJ and se driver 0.83 pJ in the energy bench, and 11.93 pJ in the read bench alone.
 - Attempt 3, delay lines: nmos-only step loads carry about 20% less gate than MOS pairs for the same delta, but the stages sized for matching took the two lines from 1.65 to 2.09 pJ, and the three parts together gave 11.99 pJ (read bench at tt_1v80_25, run of 2026-12-27). A select NAND back at 1.26 um gave 0.06 pJ back and was not taken, because the margin over mismatch was run with the matched select.
-- Attempt 4, output latch: its input inverters' pull-ups back at 2 um and the q pull-up at 3 um gave 11.70 pJ, for 83 ps more access at ss_1v62_m40 (3.109 ns).
-- Status: read_energy is met (the README gives CI's figure). The 11.0 pJ aim is not reached after these four attempts and stands in signoff/pending as energy_aim. The largest lever found, the amplifier without its pair-node precharge (0.75 pJ less in a screening deck), is not taken, because the noise bench's estimate sets its balanced point through that precharge and could not then judge latch_noise.
+- Attempt 4, output latch: its input inverters' pull-ups back at 2 um and the q pull-up at 3 um gave 11.70 pJ, for 83 ps more access at ss_1v62_m40 (3.109 ns). The delay stage's wider reset pmos (the entry "Strobe line slow to clear from a forced state") then added 0.12 pJ, and CI on commit abbaae3 gave 11.82 pJ.
+- Status: read_energy is met, 11.82 pJ in CI on commit abbaae3. The 11.0 pJ aim is not reached after these four attempts and stands in signoff/pending as energy_aim. The largest lever found, the amplifier without its pair-node precharge (0.75 pJ less in a screening deck), is not taken, because the noise bench's estimate sets its balanced point through that precharge and could not then judge latch_noise.
 
 ## Bit cell columns too close across the joint
 - Seen: the first drawing of rs_bitcell passed Magic's DRC alone and in a tile, but KLayout's deck reported nsdm.1 and psdm.1 (0.38 um implant spacing) across the joint between two columns of cells (scratch tile of 2 columns by 3 rows). A tile with rows placed one on another without mirroring failed ndiff to n-well and n-well spacing in both tools.
@@ -285,7 +285,7 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Fix: a 1.2 um gap below the shorter latch rows keeps every row beneath where it was, and the last stage keeps 12 fingers at 1.7/0.85 um. DRC and LVS then pass with the slice's area unchanged.
 
 ## Offset sigma up with the short NMOS latch
-- Seen: with the NMOS latch at 5/0.15 in place of 5/0.25, the offset bench gave 6.87 mV over 30 samples in the read path and 7.13 mV in the slice's configuration, against 5.51 and 5.63 mV (signoff sim and signoff run, extracted slice, runs of 2026-12-26).
+- Seen: with the NMOS latch at 5/0.15 in place of 5/0.25, the offset bench gave 6.87 mV over 30 samples in the read path and 7.13 mV in the slice's configuration, against 5.51 and 5.63 mV (signoff sim and signoff run, extracted slice, runs of 2026-12-26). With the output latch's pull-ups set back, CI on commit abbaae3 gave 5.91 mV in the read path.
 - Cause: the latch's mismatch reaches the input at a gain of about 0.9, and its threshold mismatch grows as its area shrinks.
 - Attempt: the latch back at 0.25 um, with the wider output latch pull-ups of that time, gave 12.12 pJ at tt_1v80_25 against 11.99 pJ with the short latch, over read_energy's 12 pJ, and 3.061 against 3.026 ns at ss_1v62_m40 (read bench, runs of 2026-12-27). The short latch is kept, because read energy has less room than the offset, which stays under its 8 mV limit. The long latch with the narrower output latch pull-ups was not run.
 
@@ -298,3 +298,8 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Seen: in the cell bench at sf_1v62_125 the write cell's q rose to about 2.8 V in the first picoseconds and every qb to about 0.7 V, settling within about 1 ns, with the schematic cell as with the extracted one (waveform of signoff sim, run of 2026-12-26). Every measure started at 0.3 ns or later.
 - Cause: the decks that start under uic left the supply node at 0 V in their initial state, so its step to vdd at the first time point coupled into every preset node.
 - Fix: the cell, read, margin, energy and model timing decks set vdd, the drivers' supply and the held bitlines in .ic. The write cell's q then stayed within 53 mV of vdd, from the wordline's rise, and the cell bench's figures did not change in their printed digits.
+
+## Strobe line slow to clear from a forced state
+- Seen: the clean-clone CI run on commit 302f0f4 failed powerup_idle at ss_1v62_m40 with 2 cycles. From the forced state with act and we high, se_in was still high 50 ps before the first clock edge, so the edge started a cycle that was not over by the next check. pre_n fell at 0.79 ns, the strobe line's NAND outputs rose through 0.8 V at 1.30 ns, the taps fell at 1.5 to 1.6 ns and se_in at 2.12 ns (ngspice on the run's deck, run of 2026-12-27).
+- Cause: each stage NAND's pmos, 0.42 um and only there to reset, lifts the NAND's output with its two 4.6 um step loads and the inverter's input once pre_n falls. With the loads moved onto that node, the reset at ss_1v62_m40 took about 0.5 ns a stage, all stages at once, where it had been quicker with the loads on the tap.
+- Fix: the NAND's pmos is 1.0 um. The powerup bench then gave 0 cycles at ss_1v62_m40 (signoff sim), and CI on commit abbaae3 0 at every corner. Its gate on every tap cost 9 ps a step and 72 ps of access at ss_1v62_m40, and 0.12 pJ a read.
