@@ -153,7 +153,7 @@ At tt_1v80_25:
 | seed 8 | 11.44 | 17.06 | 21.92 | 98.5 | 113.3 |
 | without mismatch | 7.87 | 18.25 | 19.45 | 102.0 | 109.7 |
 
-The least step a code over the draws is 13.37 mV at sf_1v62_125 and 16.51 mV at tt_1v80_25, against margin_step_min's 10 mV, and the draws take 0.2 to 1.4 mV off the step without mismatch where they took 1.3 to 3.1 mV before. The sizes cost 0.44 pJ a read in the two lines (see Read energy), and the stronger stages shortened the step at ss_1v62_m40 from 172 to 177 ps to 141 to 151 ps on that commit (150 to 160 ps in CI on the final design, with the reset pmos).
+On the final design (commit 24fb1c5, the same circuit as CI's abbaae3), `make strobe-seeds CORNER=sf_1v62_125 JOBS=8` gave, for seeds 1 to 8, least steps a code of 15.24, 13.50, 14.40, 14.30, 13.94, 13.69, 15.17 and 13.75 mV (14.90 without mismatch), largest steps of 16.10 to 17.64 mV, code 1 at the commit point 4.56 to 9.82 mV (8.35 without) and strobe steps of 128.1 to 142.5 ps (run of 2026-12-27, beside one other run). The least step over the draws is 13.50 mV there. tt_1v80_25 was not run on the final design. On af049ab the least step a code over the draws was 13.37 mV at sf_1v62_125 and 16.51 mV at tt_1v80_25, against margin_step_min's 10 mV, and the draws take 0.2 to 1.4 mV off the step without mismatch where they took 1.3 to 3.1 mV before. The sizes cost 0.44 pJ a read in the two lines (see Read energy), and the stronger stages shortened the step at ss_1v62_m40 from 172 to 177 ps to 141 to 151 ps on that commit (150 to 160 ps in CI on the final design, with the reset pmos).
 
 The readout's resolution follows from the table. A die first fails at the code whose differential its worst column's offset and noise exceed, so the first failing code places that margin within one code: 13.4 to 18.0 mV at sf_1v62_125 and 16.5 to 21.9 mV at tt_1v80_25 over these draws. Code 1's own residual moves from draw to draw by up to 5.8 mV at sf_1v62_125 and 6.2 mV at tt_1v80_25, which shifts the whole scale by as much. The first failing code can therefore sit up to about one step and 6 mV from the margin that the offset bench measures for a die. Note that a sample number does not give the same draws in the offset bench and the read path (see Margin readout), so no seed here is compared with an offset sample.
 
@@ -394,7 +394,7 @@ layout/rs_slice.tcl draws columns 0 to 3 (precharge, amplifier, output latch) at
 
 ## Crossings
 
-`make crossings` runs each block's shortest benches (noise, offset, powerup, strobe, timing and read) at three supply and temperature pairs that the specification allows but CI's corners do not hold, reached from a CI corner with `--at`. The crossings were not run on this design, and stand in signoff/pending. With the drawn cell, before the changes of "Room in the rows", the read bench at ss_1v62_125 gave 57.2 mV at se at code 7 (signoff sim with --at temp=125 on commit 6b0b94a, run of 2026-12-27, 611 s CPU), with its reads right and access 3.380 ns. The table below is of the design with the schematic cell, without KLU and with the 5 ps read step. The strobe and read figures are from runs of 2026-12-26 on the design with the schematic cell, the same signoff sim lines as `make crossings`, with the extracted slice. The noise, offset and powerup figures are from runs of the same day on the design before the se driver and step load change (the noise bench on the schematic, the offset bench on the extracted slice without mismatch), and were not run again.
+`make crossings` runs each block's shortest benches (noise, offset, powerup, strobe, timing and read) at three supply and temperature pairs that the specification allows but CI's corners do not hold, reached from a CI corner with `--at`. On this design the read bench at ss_1v62_125 gave 83.0 mV at se at code 7, with its reads right and access 3.236 ns (signoff sim with --at temp=125 on commit 24fb1c5, the same circuit as CI's abbaae3, run of 2026-12-27), so bitline_differential is met there. The other crossings and benches of make crossings were not run on this design, and stand in signoff/pending. With the drawn cell, before the changes of "Room in the rows", the read bench at ss_1v62_125 gave 57.2 mV at se at code 7 (signoff sim with --at temp=125 on commit 6b0b94a, run of 2026-12-27, 611 s CPU), with its reads right and access 3.380 ns. The table below is of the design with the schematic cell, without KLU and with the 5 ps read step. The strobe and read figures are from runs of 2026-12-26 on the design with the schematic cell, the same signoff sim lines as `make crossings`, with the extracted slice. The noise, offset and powerup figures are from runs of the same day on the design before the se driver and step load change (the noise bench on the schematic, the offset bench on the extracted slice without mismatch), and were not run again.
 
 | Figure | ss_1v62_125 | ff_1v98_125 | ff_1v62_125 |
 |---|---|---|---|

@@ -75,7 +75,7 @@ s delta at each corner, the least and largest a code adds over codes 1 to 7 (CI,
 |---|---|---|---|---|---|
 | s delta, mV a code | 18.3 to 19.5 | 16.5 to 19.2 | 23.6 to 27.7 | 14.9 to 15.9 | 21.7 to 23.9 |
 
-Over eight mismatch draws of the kit (`make strobe-seeds`, on commit af049ab, which holds the delay lines as drawn now except the stage NAND's reset pmos (0.42 um then), and not the later control, slice and trim changes, runs of 2026-12-27), the least step a code was 13.37 mV at sf_1v62_125 and 16.51 mV at tt_1v80_25, the largest 17.96 and 21.92 mV, and code 1 at the commit point 6.34 to 12.15 and 5.29 to 11.44 mV. The readout therefore places a die's margin within one code, 13 to 22 mV, and code 1's own spread over the draws shifts the scale by up to about 6 mV. These draws were not run again on the final design.
+Over eight mismatch draws of the kit (`make strobe-seeds`, on commit af049ab, which holds the delay lines as drawn now except the stage NAND's reset pmos (0.42 um then), and not the later control, slice and trim changes, runs of 2026-12-27), the least step a code was 13.37 mV at sf_1v62_125 and 16.51 mV at tt_1v80_25, the largest 17.96 and 21.92 mV, and code 1 at the commit point 6.34 to 12.15 and 5.29 to 11.44 mV. The readout therefore places a die's margin within one code, 13 to 22 mV, and code 1's own spread over the draws shifts the scale by up to about 6 mV. On the final design the same eight draws at sf_1v62_125 gave a least step of 13.50 mV and code 1 at 4.56 to 9.82 mV (make strobe-seeds on commit 24fb1c5, run of 2026-12-27); tt_1v80_25 was not run again.
 
 ## Offset and noise
 
