@@ -368,9 +368,9 @@ says that none does yet.
        draws went from 10.16 to 13.37 mV at sf_1v62_125. The two lines'
        stages are not interleaved, since the timing path is not drawn.
      - make strobe-seeds at tt_1v80_25 and sf_1v62_125 (README, "Margin a
-       code over mismatch"), run on the delay lines as drawn but before the
-       later control, slice and trim changes; not run again on the final
-       design (signoff/pending, margin_mismatch).
+       code over mismatch"), at sf_1v62_125 on the final design (least
+       step 13.50 mV over eight draws); tt_1v80_25 only before the later
+       control, slice and trim changes (signoff/pending, margin_mismatch).
    * - U7
      - The datasheet said code 1 reads right without mismatch, which holds
        in row 9 of the strobe bench, while make margin on rows 0 and 15

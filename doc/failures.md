@@ -248,11 +248,11 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Attempt 3: that stage and a 5 um output pmos gave 16.0 and 17.0 mV, with margin_step_min at 9.06 mV at sf_1v62_125. At that corner the read bench's least column sits about 17 mV under column 0 of the strobe bench (115.3 against 131.9 mV before these changes), so code 1 under 15 mV there left bitline_differential under its 70 mV: with about 10.5 mV a code, code 1 and code 7 cannot both be met by moving the wordline alone.
 - Fix: the se driver's first stages are widened for the drawn column's wiring, NAND3 P 2.0 and N 2.5, and inverters of 5/2.5 and 10/5 (chain_2 was 7.8/3.9). se now follows se_in by 252 ps at tt_1v80_25, and with the old step loads the access at code 7 fell by 80 ps there and by 122 ps at ss_1v62_m40 (strobe bench, extracted slice). That time pays for step loads of 1.15/0.575 in place of 0.84/0.42, so delta and the differential a code grow by about a third, and the wordline line's output pmos goes from 7 to 5.5 um. The strobe bench then gave 8.0, 3.3, 10.2, 8.6 and 10.1 mV at code 1 at tt_1v80_25, ss_1v62_m40, ff_1v98_m40, sf_1v62_125 and fs_1v98_m40, 13.8 to 28.1 mV a code, and 114.5 mV at se at code 7 on column 0 at sf_1v62_125 (signoff sim, extracted slice). The whole read path then failed code 1 in 2 bits of 64 at tt_1v80_25 without mismatch and read code 2 right (`make margin CODE=0..2`, extracted slice). Sizes 1.0/0.5 with a 6 um output pmos gave 8.3 to 10.7 mV at code 1 and 12.0 to 23.7 mV a code with 52 ps less access at ss_1v62_m40, but 96.0 mV at se at code 7 at sf_1v62_125.
 
-## Bitline differential under 70 mV at ss_1v62_125 (open)
+## Bitline differential under 70 mV at ss_1v62_125
 - Seen: with the se driver, step loads and trim of the entry above, the read bench at ss_1v62_m40 with --at temp=125 gave 66.1 mV at se at code 7 on its least column, against 89.6 mV on column 0 of the strobe bench at the same crossing (signoff sim, extracted slice). Before the change it gave 85.9 mV.
 - Cause: the trim now puts code 1 near zero in the read path, so code 7 holds about seven codes of differential and no longer the 40 to 50 mV more that the old trim left at every code. The hot, low-supply crossing has the least cell current.
 - Attempt: a 6 um trim in place of 5.5 um moved the data wordline earlier. The read bench at ss_1v62_125 then gave 69.2 mV, still under 70, and code 1 rose from 10.1 to 13.2 mV at fs_1v98_m40 and from 10.2 to 13.8 mV at ff_1v98_m40 (strobe bench), near the 15 mV of code1_near_zero. It was not kept.
-- Status: open, in signoff/pending as crossings. ss_1v62_125 lies outside CI's corners, and its reads were right.
+- Status: open, in signoff/pending as crossings. ss_1v62_125 lies outside CI's corners, and its reads were right. With the drawn cell it fell to 57.2 mV (commit 6b0b94a). The delay lines' step loads on the stage NAND's output, which raised delta at the hot low-supply corners against the fast ones, then gave 83.0 mV (signoff sim with --at temp=125 on commit 24fb1c5, run of 2026-12-27), so the row is met at that crossing; the other crossings were not run on this design.
 
 ## se driver rows widened past the column
 - Seen: the first redraw of the wider se driver gave the driver cell a width of 6.3 um against its 4.5 um pitch, and the next one 14 Magic met1.2 spacing errors and one KLayout m1.2 error near y = -31.4 um (make lvs).
