@@ -10,8 +10,8 @@ GENERATOR = "gen_leaves.py"
 DETECTOR = dict(wp=6.0, wn=0.42)                  # NOR2 on rbl, drives both lines
 # The timed edges of a stage are the NAND's fall, into the step loads in the
 # strobe line, and the inverter's rise into the next stage and a select gate.
-# The NAND's nmos pair is twice the first size and the inverter's pmos about
-# 1.6 times, for matching: with 0.84 and 1.26 one stage's delay moved by up to
+# The NAND's nmos pair is twice its earlier 0.84 um (the first cut's size)
+# and the inverter's pmos 1.6 times its earlier 1.26 um, for matching: with 0.84 and 1.26 one stage's delay moved by up to
 # 7 ps over mismatch draws at sf_1v62_125 (timing path, node by node).
 # The NAND's pmos only resets, but it lifts the NAND's output and its step
 # loads after pre_n falls. At 0.42 um the strobe line took 1.3 ns to clear at
@@ -26,7 +26,7 @@ STAGE_INVERTER = dict(wp=2.0, wn=0.42)            # nmos only resets
 STEP_LOAD = dict(wn=4.6)                          # two units a tap
 # Only the rising tap is timed: the select NAND falls, the merge NAND rises,
 # the NOR falls and the output NAND rises. The other devices only reset.
-SELECT_NAND = dict(wp=0.84, wn=2.5)          # twice the first nmos, for matching
+SELECT_NAND = dict(wp=0.84, wn=2.5)          # about twice the earlier 1.26 um nmos, for matching
 MERGE_NAND = dict(wp=2.5, wn=1.26)
 MERGE_NOR = dict(wp=2.5, wn=3.0)
 OUTPUT_NAND = dict(wp=5.0, wn=2.0)
