@@ -6,7 +6,7 @@ specification with concrete failing cases, each of which is listed below. A
 second pass over the plan added cases S1 to S3, and a review of the first
 cut's netlists and waveforms against the revised plan added T1 to T18. A
 fourth reading, of the margin, CI on two cores and the drawn array, added U1
-to U8. The last column gives the test or run that covers each one in this tree today, or
+to U8, and a measurement of the delivered macro added U9. The last column gives the test or run that covers each one in this tree today, or
 says that none does yet.
 
 .. list-table::
@@ -388,3 +388,10 @@ says that none does yet.
      - None now. The amplifiers are the largest block of read energy, where
        the 11.0 pJ aim must be found.
      - the energy bench's split in the README.
+   * - U9
+     - The documents let inputs change at the edge, gave no setup or clock
+       low time, and left out column 3's coupling to se_in and se and the
+       neighbour bitline coupling.
+     - serious
+     - The documents state them.
+     - None; bitline_coupling is pending.

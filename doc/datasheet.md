@@ -25,8 +25,14 @@ Every figure below names its run. CI is `make check` on commit abbaae3 (run of 2
 | load on each q | | 10 | | fF |
 | clock period | 5 | | | ns |
 | clock high time | 1 | | | ns |
+| clock low time | 3.5 | | | ns |
+| inputs settled before the next rising edge | 3.5 | | | ns |
 
-addr, we, din and code are captured at the rising edge and held while the cycle is active, so they may change at any time after the edge. A cycle ends within 4.4 ns of its edge at ss_1v62_m40, and the 5 ns period leaves se low for more than 4 ns between reads. The sense amplifiers are characterized with 3 ns with se low before a read, and 1 ns is too short for them to reset. The macro has no reset pin. From the forced power-up states of the powerup bench (act and we high, and act low) the control is idle within the first clock low phase.
+addr, we, din and code are captured at the rising edge and held while the cycle is active. They must be held after the rising edge. The benches change addr, we and din at the clock's falling edge, 1 ns after it, and code also 300 ps after it. An input that changes at the edge itself is taken into that cycle and the access fails.
+
+The input registers open only once the cycle has ended and clk is low, so the inputs must be settled, and clk low, for the time that the benches give them (3.5 ns in the strobe bench, 4 ns in the read bench). A clock held high for most of the period fails at the slow corners.
+
+A cycle ends within 4.4 ns of its edge at ss_1v62_m40, and the 5 ns period leaves se low for more than 4 ns between reads. The sense amplifiers are characterized with 3 ns with se low before a read, and 1 ns is too short for them to reset. The macro has no reset pin. From the forced power-up states of the powerup bench (act and we high, and act low) the control is idle within the first clock low phase.
 
 ## Characteristics
 
@@ -36,13 +42,13 @@ addr, we, din and code are captured at the rising edge and held while the cycle 
 | bitline differential at se at code 7, least over columns | 97.9 | 124.7 | 180.4 | mV | at least 70 | CI, read, extracted slice and cells |
 | read energy a cycle, precharge included | 9.35 | 11.82 | 14.59 | pJ | at most 12 at typical | CI, read, extracted slice and cells |
 | read errors, rows 0 and 15, checkerboard and inverse | 0 | 0 | 0 | bits | 0 | CI, read, extracted slice and cells |
-| sense amplifier offset, sigma of 30 samples |  | 5.91 |  | mV | at most 8 | CI, offset, extracted slice |
-| sense amplifier offset, mean of the same samples |  | 1.45 |  | mV |  | CI, offset, extracted slice |
+| sense amplifier offset, column 1, sigma of 30 samples |  | 5.91 |  | mV | at most 8 | CI, offset, extracted slice |
+| sense amplifier offset, column 1, mean of the same samples |  | 1.45 |  | mV |  | CI, offset, extracted slice |
 | latch input-referred noise (.noise estimate) | 0.74 | 0.92 | 1.14 | mV rms | at most 1.2 | CI, noise, schematic |
 | strobe step between adjacent codes | 80.3 | 108.3 to 116.4 | 160.5 | ps | 60 to 240 | CI, strobe, extracted slice and cells |
 | differential a code adds at the commit point (s delta) | 14.9 | 18.3 to 19.5 | 27.7 | mV | 10 to 30 | CI, strobe, extracted slice and cells |
-| differential at the commit point at code 1, size | 0.46 | 7.34 | 8.73 | mV | at most 15 | CI, strobe, extracted slice and cells |
-| differential at se in a code 0 read | 0.35 | 0.44 | 0.50 | mV | at most 2 | CI, strobe, extracted slice and cells |
+| differential at the commit point at code 1, size, column 0 of row 9 | 0.46 | 7.34 | 8.73 | mV | at most 15 | CI, strobe, extracted slice and cells |
+| differential at se in a code 0 read, column 0 of row 9 | 0.35 | 0.44 | 0.50 | mV | at most 2 | CI, strobe, extracted slice and cells |
 | pre_n released before the replica wordline opens | 35 | 58 | 88 | ps | at least 0 | CI, strobe, extracted slice and cells |
 | write wordline pulse at code 0 | 700 | 947 | 1268 | ps |  | CI, strobe, extracted slice and cells |
 | clock cycles from a forced power-up state to idle | 0 | 0 | 0 | cycles | at most 1 | CI, powerup, extracted cells |
@@ -52,7 +58,9 @@ Access at ss_1v62_m40 is 3.182 ns, against the 3.30 ns that the plan aims at bef
 
 ## Strobe code
 
-Code c moves se by c steps of T and the data wordline by c steps of T - delta, so each code adds the bitline differential gained in delta, s delta, at the amplifier's commit point (when the input pair's drains have fallen 0.5 V). Code 0 holds the data wordline low in a read, so the amplifiers decide on offset and noise alone.
+Code c moves se by c steps of T and the data wordline by c steps of T - delta, so each code adds the bitline differential gained in delta, s delta, at the amplifier's commit point (when the input pair's drains have fallen 0.5 V). Code 0 holds the data wordline low in a read, so the amplifiers decide on offset and noise alone, and column 3 also on the coupling below.
+
+Column 3 of the drawn slice, whose blb3 runs beside se_in and se, carries a systematic differential at se that exceeds both rows' limits at every corner and misreads at code 2 at ss_1v62_m40 without mismatch.
 
 ![se time and commit-point differential against the strobe code](strobe_codes.png)
 
@@ -81,7 +89,7 @@ Over eight mismatch draws of the kit (`make strobe-seeds`, on commit af049ab, wh
 
 ![offset over 30 mismatch samples](offset_histogram.png)
 
-The offset bench finds the input offset of one amplifier of the drawn slice by bisection over repeated reads on precharged and released bitlines, with the other 15 amplifiers on se. Over 30 fixed-seed mismatch samples at tt_1v80_25 the sigma is 5.91 mV and the mean 1.45 mV, with samples from -8.92 to 15.50 mV (CI). The NMOS latch at 5/0.15 is the reason for the rise from 5.51 mV on the design before, a trade for read energy (README, "Room in the rows"). Latch noise is an estimate from .noise at the balanced strobe point (ngspice has no periodic noise analysis): 0.92 mV rms at tt_1v80_25 and 1.14 mV at sf_1v62_125, the largest.
+The offset bench finds the input offset of the amplifier of column 1 of the drawn slice by bisection over repeated reads on precharged and released bitlines, with the other 15 amplifiers on se. Over 30 fixed-seed mismatch samples at tt_1v80_25 the sigma is 5.91 mV and the mean 1.45 mV, with samples from -8.92 to 15.50 mV (CI). Column 3 has a systematic offset of its own from the same coupling (see Strobe code). The NMOS latch at 5/0.15 is the reason for the rise from 5.51 mV on the design before, a trade for read energy (README, "Room in the rows"). Latch noise is an estimate from .noise at the balanced strobe point (ngspice has no periodic noise analysis): 0.92 mV rms at tt_1v80_25 and 1.14 mV at sf_1v62_125, the largest.
 
 ## Read energy by block
 
@@ -115,7 +123,7 @@ The slice holds columns 0 to 3 (precharge, sense amplifier and output latch) and
 
 A tester reads a pattern that reads both polarities in every column at code 7, then at each lower code, and notes the first code that fails. Every code between 7 and that one passed, so the margin left at code 7 is about (7 - first failing code + 1/2) s delta, with s delta from the table above. Code 0 fails on every die, so the sweep always ends. The test-mode sequencer rtl/rs_march.sv runs March C- at each code from 7 down to 0 and reports the first failing code (README, "Test-mode sequencer").
 
-The wordline line's trim is set on the strobe bench with the drawn slice and the read path's columns, so code 1 leaves 0.5 to 8.7 mV at the commit point in row 9 over the five corners (CI). The whole read path (rows 0 and 15 in make margin) was last run on the design before this step: at tt_1v80_25 without mismatch it read code 2 right and failed code 1 in 2 bits of 64, so there the readout first failed at code 1 (README, "Margin readout"). make margin was not run on this design, and stands in signoff/pending (margin_runs).
+The wordline line's trim is set on the strobe bench with the drawn slice and the read path's columns, so code 1 leaves 0.5 to 8.7 mV at the commit point in column 0 of row 9 over the five corners (CI). The whole read path (rows 0 and 15 in make margin) was last run on the design before this step: at tt_1v80_25 without mismatch it read code 2 right and failed code 1 in 2 bits of 64, so there the readout first failed at code 1 (README, "Margin readout"). make margin was not run on this design, and stands in signoff/pending (margin_runs).
 
 The plots are made by `make plots` (rusense/plots.py) from the strobe and offset logs of `make check` and the energy bench's log of `make energy`. The layout picture is made by `make slice-png` from the slice built by `make slice`.
 

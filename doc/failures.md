@@ -303,3 +303,13 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 - Seen: the clean-clone CI run on commit 302f0f4 failed powerup_idle at ss_1v62_m40 with 2 cycles. From the forced state with act and we high, se_in was still high 50 ps before the first clock edge, so the edge started a cycle that was not over by the next check. pre_n fell at 0.79 ns, the strobe line's NAND outputs rose through 0.8 V at 1.30 ns, the taps fell at 1.5 to 1.6 ns and se_in at 2.12 ns (ngspice on the run's deck, run of 2026-12-27).
 - Cause: each stage NAND's pmos, 0.42 um and only there to reset, lifts the NAND's output with its two 4.6 um step loads and the inverter's input once pre_n falls. With the loads moved onto that node, the reset at ss_1v62_m40 took about 0.5 ns a stage, all stages at once, where it had been quicker with the loads on the tap.
 - Fix: the NAND's pmos is 1.0 um. The powerup bench then gave 0 cycles at ss_1v62_m40 (signoff sim), and CI on commit abbaae3 0 at every corner. Its gate on every tap cost 9 ps a step and 72 ps of access at ss_1v62_m40, and 0.12 pJ a read.
+
+## Column 3 coupled to se_in and se (not fixed)
+- Seen: a measurement of the delivered macro outside the project's benches, with the extracted slice and no mismatch, found column 3 with a systematic differential at se in code 0 and code 1 reads above the limits of code0_no_differential and code1_near_zero at every corner, and a misread at code 2 at ss_1v62_m40. Column 0, which the strobe bench reads, stayed within them. No project bench has repeated it.
+- Cause: in the drawn slice blb3 runs beside se_in and se, and is the only bitline with more than a trace of coupling to either. The se_in edge, shortly before se, lifts the floating blb3.
+- Status: open. The offset sigma and bitline_differential still hold with it, and the readout's first failing code gives the margin of the worst column, column 3 included. The README and datasheet state the coupling, and that the rows are of column 0 of row 9.
+
+## Neighbour bitline coupling under 70 mV at ss_1v62_125 (not fixed)
+- Seen: a measurement of the delivered macro outside the project's benches, with the coupling of the scratch extraction between each bl and the blb of the column before, and the same data in every column, gave a differential at se under the 70 mV of bitline_differential at ss_1v62_125, least in column 3. The checkerboard, whose neighbouring bitlines fall together, kept the row. No project bench has repeated it.
+- Cause: a column whose reference bitline lies beside a falling neighbour loses part of its differential, and column 3 also carries the coupling of the entry above.
+- Status: open, in signoff/pending as bitline_coupling, until the array is drawn and extracted whole.
