@@ -347,7 +347,7 @@ says that none does yet.
        amplifiers on se in place of 12 whole columns saved about 1% and was
        not taken, and a stand-in with m on our own subcircuits is not used.
      - the README's budget table and the clean-clone CI run of commit
-       34ce155, 172.7 CPU minutes.
+       08cb22e, 130.0 CPU minutes at four runs at a time.
    * - U5
      - A coarser time step moves the figures, and read energy had 0.3% of
        room.

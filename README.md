@@ -475,7 +475,7 @@ The planted fault tests/faults/input_pair_minimum.patch draws the amplifier's in
 
 ### CI on two cores
 
-A machine may have only 2 cores, where CI must still finish within 120 minutes, so a clean clone's `.ci/run` must use at most 180 CPU minutes (user time of the whole run, from `/usr/bin/time -v`). **The clean-clone run of this design, commit abbaae3, took 210.2 CPU minutes** (12610 s of user time) and 39.1 minutes on the clock on 8 cores, six runs at a time (JOBS=6 in the environment) with nothing else running (`/usr/bin/time -v bash .ci/run` with an empty HOME, run of 2026-12-27), over the budget. Its per-bench cost was not measured apart, and it stands in signoff/pending (ci_budget). The run of commit 302f0f4, with other runs beside it, took 203.6 CPU minutes. The figures below are of the design before this step. The clean-clone run of commit b6dbfdb took 239 CPU minutes with nothing else running. The clean-clone run of commit 34ce155, with the levers below and the drawn cell, took **172.7 CPU minutes** (10362 s of user time, 135 s of system time) and 47.6 minutes on the clock on 8 cores, four runs at a time, with nothing else running (`/usr/bin/time -v bash .ci/run` with an empty HOME, run of 2026-12-26). All three configurations ran in it: the read path's (39.4 minutes of spec and 4.9 of its three planted faults on the clock), the slice's with its 30 offset samples (2.7 minutes), and the bit cells'. On 2 cores that CPU time alone is about 87 minutes on the clock (an estimate; no 2-core run was made). An earlier clean-clone run of commit 949a3fb, with the 5 ps read cap, seven offset reads, the strobe bench without KLU and six runs at a time, took 224 CPU minutes with up to four other runs beside it.
+A machine may have only 2 cores, where CI must still finish within 120 minutes, so a clean clone's `.ci/run` must use at most 180 CPU minutes (user time of the whole run, from `/usr/bin/time -v`). **The clean-clone run of commit 08cb22e took 130.0 CPU minutes** (7798 s of user time, 102 s of system time) and 36.1 minutes on the clock on 8 cores, four runs at a time (make's default of JOBS, nproc capped at 4), with nothing else running (`/usr/bin/time -v bash .ci/run` with an empty HOME, run of 2026-12-27). Its circuits are those of commit abbaae3, whose clean-clone run with JOBS=6 in the environment took 210.2 CPU minutes, because ngspice runs with the kit's models are bound by memory traffic and slow each other down. All three configurations ran in it: the read path's (29.1 minutes of spec and 4.1 of its three planted faults on the clock), the slice's with its 30 offset samples (2.4 minutes) and the bit cells' (under 10 s). On 2 cores make runs two at a time.
 
 Each lever was timed at ss_1v62_m40 before it was chosen (signoff sim of the bench under `/usr/bin/time -v`, runs of 2026-12-26, with other benches running beside them, so a pair run side by side is the fair comparison):
 
@@ -492,21 +492,21 @@ Each lever was timed at ss_1v62_m40 before it was chosen (signoff sim of the ben
 
 A stand-in of one amplifier, latch and precharge device with m=12 took a third off the strobe bench with the same figures, but it puts m on subcircuits of our own, which ngspice can silently drop, so it is not used.
 
-Each bench at one corner, with the CI setting of this tree (signoff sim, user time and peak memory from `/usr/bin/time -v`, runs of 2026-12-26 made beside other runs, so they are upper bounds):
+Each bench in the clean-clone run of commit 08cb22e, four runs at a time. The time is each run's own on the clock, from the times of its deck and its log; ngspice runs one thread, so it is close to the run's CPU time. Peak memory is from `/usr/bin/time -v` on signoff sim runs of 2026-12-26.
 
-| Bench | What it runs | Runs in CI | CPU at one corner | Peak memory |
+| Bench | What it runs | Runs in CI | Time a run | Peak memory |
 |---|---|---|---|---|
-| read | whole path, rows 0 and 15, 4 writes and 5 reads, extracted slice and cells, 5 ps, KLU | 5 corners | 548 s at tt_1v80_25, 530 s at ss_1v62_m40 (7 ps); 589 to 639 s a corner on the clock in the CI run on commit 34ce155 | 2.9 GB |
-| model | three block runs and a read of row 9 with the light array, extracted slice and cells, the model in Icarus | 5 corners | 697 s at ss_1v62_m40 (KLU, row 0 read) | 2.9 GB, 1.9 GB with the light read |
-| strobe | control, timing, decoder, the drawn slice and the other 12 columns, row 9 and two full columns of cells, one cycle a code, 10 ps, KLU | 5 corners | 270 to 492 s a corner on the clock in the CI run on commit 34ce155, four runs at a time | 1.8 GB |
-| timing | the timing path alone with its loads, one read a code, 10 ps, KLU | 5 corners, and 5 more in the timing fault | 70 to 102 s | 0.66 GB |
-| offset | the slice and 12 amplifiers on se, five reads of a bisection, one sample, 5 ps, KLU | 30 samples in each of the two configurations | 36 s (two samples in 73 s) | 0.56 GB |
-| powerup | control and one row from forced states, 10 ps, KLU | 5 corners | 77 s at ss_1v62_m40 | 2.3 GB |
-| noise | one amplifier, .op and .noise | 5 corners, and 5 more in the noise fault | 14 s | 0.30 GB |
-| cell | one cell of each kind on ideal bitlines, 5 ps, KLU | 5 corners, and 4 in signoff/bitcell.toml | 2 s | 0.10 GB |
-| march, march_reset | the sequencer's bench and reset test in Icarus | once each, and once in the sequencer fault | 4 s and under 1 s | 0.01 GB |
-| flow | the stock OpenROAD flow on sky130hd and timing at slow and fast | once | 81 s | 0.67 GB |
-| energy (outside CI) | one read with a supply a block | | 4.0 min (240 s), schematic cell, default solver | 2.7 GB |
+| read | whole path, rows 0 and 15, 4 writes and 5 reads, extracted slice and cells, 7 ps, KLU | 5 corners | 426 to 441 s | 2.9 GB |
+| model | three block runs and a read of row 9 with the light array, extracted slice and cells, the model in Icarus | 5 corners | 297 to 316 s (the read 151 to 162 s, timing 76 to 85 s, latch 58 to 68 s, bitline 10 to 14 s) | 1.9 GB |
+| strobe | control, timing, decoder, the drawn slice and the other 12 columns, row 9 and two full columns of cells, one cycle a code, 10 ps, KLU | 5 corners | 190 to 363 s | 1.8 GB |
+| timing | the timing path alone with its loads, one read a code, 10 ps, KLU | 5 corners, and 5 more in the timing fault | 45 to 51 s, 49 to 102 s in the fault | 0.66 GB |
+| offset | the slice and 12 amplifiers on se, five reads of a bisection, one sample, 5 ps, KLU | 30 samples in each of the two configurations | 30 to 44 s a sample with the 12 amplifiers (1070 s in all), 491 s for the 30 of the slice alone | 0.56 GB |
+| powerup | control and one row from forced states, 10 ps, KLU | 5 corners | 50 to 90 s | 2.3 GB |
+| noise | one amplifier, .op and .noise | 5 corners, and 5 more in the noise fault | 12 to 91 s, 13 to 122 s in the fault | 0.30 GB |
+| cell | one cell of each kind on ideal bitlines, 5 ps, KLU | 4 corners in signoff/bitcell.toml | 0.7 to 1.5 s | 0.10 GB |
+| march, march_reset | the sequencer's bench and reset test in Icarus | once each, and once in the sequencer fault | 4 s and under 1 s (runs of 2026-12-26) | 0.01 GB |
+| flow | the stock OpenROAD flow on sky130hd and timing at slow and fast | once | 112 s | 0.67 GB |
+| energy (outside CI) | one read with a supply a block | | 3 to 4 min (see Read energy) | 2.7 GB |
 
 ### Convergence
 
