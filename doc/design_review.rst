@@ -346,8 +346,9 @@ says that none does yet.
        offset search, and four sign-off runs at a time. The strobe bench with 12 separate
        amplifiers on se in place of 12 whole columns saved about 1% and was
        not taken, and a stand-in with m on our own subcircuits is not used.
-     - the README's budget table and the clean-clone CI run of commit
-       08cb22e, 130.0 CPU minutes at four runs at a time.
+     - the README's budget table and the clean-clone CI runs of commits
+       08cb22e (130.0 CPU minutes, four runs at a time) and 36ab87a (126.8
+       CPU minutes and 65.2 on the clock, held to two cores).
    * - U5
      - A coarser time step moves the figures, and read energy had 0.3% of
        room.

@@ -475,7 +475,7 @@ The planted fault tests/faults/input_pair_minimum.patch draws the amplifier's in
 
 ### CI on two cores
 
-A machine may have only 2 cores, where CI must still finish within 120 minutes, so a clean clone's `.ci/run` must use at most 180 CPU minutes (user time of the whole run, from `/usr/bin/time -v`). **The clean-clone run of commit 08cb22e took 130.0 CPU minutes** (7798 s of user time, 102 s of system time) and 36.1 minutes on the clock on 8 cores, four runs at a time (make's default of JOBS, nproc capped at 4), with nothing else running (`/usr/bin/time -v bash .ci/run` with an empty HOME, run of 2026-12-27). Its circuits are those of commit abbaae3, whose clean-clone run with JOBS=6 in the environment took 210.2 CPU minutes, because ngspice runs with the kit's models are bound by memory traffic and slow each other down. All three configurations ran in it: the read path's (29.1 minutes of spec and 4.1 of its three planted faults on the clock), the slice's with its 30 offset samples (2.4 minutes) and the bit cells' (under 10 s). On 2 cores make runs two at a time.
+A machine may have only 2 cores, where CI must still finish within 120 minutes, so a clean clone's `.ci/run` must use at most 180 CPU minutes (user time of the whole run, from `/usr/bin/time -v`). **The clean-clone run of commit 08cb22e took 130.0 CPU minutes** (7798 s of user time, 102 s of system time) and 36.1 minutes on the clock on 8 cores, four runs at a time (make's default of JOBS, nproc capped at 4), with nothing else running (`/usr/bin/time -v bash .ci/run` with an empty HOME, run of 2026-12-27). Its circuits are those of commit abbaae3, whose clean-clone run with JOBS=6 in the environment took 210.2 CPU minutes, because ngspice runs with the kit's models are bound by memory traffic and slow each other down. All three configurations ran in it: the read path's (29.1 minutes of spec and 4.1 of its three planted faults on the clock), the slice's with its 30 offset samples (2.4 minutes) and the bit cells' (under 10 s). **On 2 cores the clean-clone run of commit 36ab87a took 126.8 CPU minutes** (7606 s of user time, 84 s of system time) and 65.2 minutes on the clock, with the whole run held to two cores by `taskset -c 0,1`, so that nproc gave 2 and make ran two at a time (run of 2026-12-27). It passed with the same figures as the run of 08cb22e.
 
 Each lever was timed at ss_1v62_m40 before it was chosen (signoff sim of the bench under `/usr/bin/time -v`, runs of 2026-12-26, with other benches running beside them, so a pair run side by side is the fair comparison):
 
