@@ -307,7 +307,7 @@ Each entry gives what failed, its cause and the fix. Figures name the run that s
 ## Column 3 coupled to se_in and se (not fixed)
 - Seen: a measurement of the delivered macro outside the project's benches, with the extracted slice and no mismatch, found column 3 with a systematic differential at se in code 0 and code 1 reads above the limits of code0_no_differential and code1_near_zero at every corner, and a misread at code 2 at ss_1v62_m40. Column 0, which the strobe bench reads, stayed within them. No project bench has repeated it.
 - Cause: in the drawn slice blb3 runs beside se_in and se, and is the only bitline with more than a trace of coupling to either. The se_in edge, shortly before se, lifts the floating blb3.
-- Status: open. The offset sigma and bitline_differential still hold with it, and the readout's first failing code gives the margin of the worst column, column 3 included. The README and datasheet state the coupling, and that the rows are of column 0 of row 9.
+- Status: open. The offset sigma, and bitline_differential in the checkerboard read, still hold with it, and the readout's first failing code gives the margin of the worst column, column 3 included. The README and datasheet state the coupling, and that the rows are of column 0 of row 9.
 
 ## Neighbour bitline coupling under 70 mV at ss_1v62_125 (not fixed)
 - Seen: a measurement of the delivered macro outside the project's benches, with the coupling of the scratch extraction between each bl and the blb of the column before, and the same data in every column, gave a differential at se under the 70 mV of bitline_differential at ss_1v62_125, least in column 3. The checkerboard, whose neighbouring bitlines fall together, kept the row. No project bench has repeated it.
